@@ -1,0 +1,104 @@
+"""The ixcor command."""
+
+import argparse
+import json
+import shlex
+import sys
+import tomllib
+from pathlib import Path
+
+from .kit import Kit
+from .liberty.header import read_header
+from .liberty.writer import write_liberty
+from .nldm.characterise import Characteriser, Settings
+from .spice.cache import Cache
+from .spice.pool import run_all
+
+
+def cell_list(config: Path, name: str) -> list[str]:
+    data = tomllib.loads(Path(config).read_text())
+    if name not in data:
+        raise SystemExit(f"{config} has no cell list {name!r}")
+    return list(data[name])
+
+
+def corner_list(config: Path, name: str) -> list[str]:
+    data = tomllib.loads(Path(config).read_text())
+    corners = data.get("corners", {})
+    if name not in corners:
+        raise SystemExit(f"{config} has no corner list {name!r}")
+    return list(corners[name])
+
+
+def char(args) -> int:
+    kit = Kit()
+    cells = args.cells.split(",") if args.cells else cell_list(args.config, args.set)
+    corners = args.corners.split(",") if args.corners else corner_list(args.config, args.corner_set)
+    out = Path(args.out)
+    cache = Cache(None if args.no_cache else out / "cache")
+    settings = Settings()
+    command = "ixcor " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+
+    jobs = [(cell, corner) for corner in corners for cell in cells]
+
+    def work(job, folder):
+        cell, corner = job
+        return Characteriser(kit, cell, corner, folder, cache, settings).run()
+
+    results = run_all(jobs, work, out / "runs", workers=args.jobs)
+
+    status = 0
+    for corner in corners:
+        header = read_header(kit.liberty_path(corner))
+        kept, left_out = [], []
+        for result in results:
+            if result.corner != corner:
+                continue
+            (left_out if result.missed else kept).append(result)
+        path = out / "lib" / corner / f"ixcor_{corner}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        write_liberty(path, f"ixcor_sky130_fd_sc_hd__{corner}", header, [r.cell for r in kept], command)
+
+        measure = out / "measure" / corner
+        measure.mkdir(parents=True, exist_ok=True)
+        for result in kept + left_out:
+            summary = {
+                "cell": result.cell.name, "corner": corner, "written": result in kept,
+                "transients": result.transients, "cached": result.cached,
+                "seconds": round(result.seconds, 2), "cpu_seconds": round(result.cpu_seconds, 2),
+                "arcs": [{"related_pin": a.arc.related_pin, "output": a.arc.output,
+                          "timing_sense": a.arc.timing_sense, "timing_type": a.arc.timing_type,
+                          "grid": [len(a.index_1), len(a.index_2)], "rounds": a.rounds,
+                          "side_states": [a.arc.side_states[k] for k in a.selected],
+                          "worst_centre_miss_pct": round(a.worst_centre_pct, 2), "missed": a.missed}
+                         for a in result.arcs]}
+            (measure / f"{result.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
+        for result in left_out:
+            worst = max(a.worst_centre_pct for a in result.missed)
+            print(f"left out: {result.cell.name} at {corner}, centre check misses by {worst:.1f}% "
+                  f"after {Settings.rounds} rounds", file=sys.stderr)
+        print(f"{path}: {len(kept)} cells written, {len(left_out)} left out")
+    return status
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="ixcor")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("char", help="Liberty for a list of cells at a list of corners")
+    command.add_argument("--config", default="configs/cells.toml")
+    command.add_argument("--set", default="first", help="cell list in the config")
+    command.add_argument("--cells", help="comma-separated cells, in place of --set")
+    command.add_argument("--corner-set", default="sample", help="corner list in the config")
+    command.add_argument("--corners", help="comma-separated corners, in place of --corner-set")
+    command.add_argument("--out", default="build")
+    command.add_argument("--jobs", type=int)
+    command.add_argument("--no-cache", action="store_true")
+    command.set_defaults(function=char)
+
+    args = parser.parse_args(argv)
+    return args.function(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+"""Transients on a bench of parallel cell copies, measured with the library's thresholds.
+
+One transient drives every copy from the same input sources and gives each copy its
+own load, so one run measures a whole row of a table. Each measured event is an input
+edge and the output edge it must cause. Before the edge the output must sit at the
+opposite rail and by the end of its window at the new one, or the run is an error.
+"""
+
+from dataclasses import dataclass
+
+from ..spice.deck import output_node, node, pwl
+from ..spice.runner import Runner
+from ..spice.session import SpiceError
+
+SETTLED = 0.1
+
+
+@dataclass
+class Event:
+    pin: str
+    pin_edge: str
+    output: str
+    output_edge: str
+    start: float
+    end: float
+
+
+@dataclass
+class Result:
+    delay: list[float]
+    slew: list[float]
+
+
+def other(edge: str) -> str:
+    return "fall" if edge == "rise" else "rise"
+
+
+class Bench:
+    def __init__(self, runner: Runner, header, vdd: float, slots: int, outputs: list[str]):
+        self.runner = runner
+        self.outputs = outputs
+        self.header = header
+        self.vdd = vdd
+        self.slots = slots
+
+    def transient(self, waveforms: dict[str, tuple[bool, list[tuple[float, bool]], float]],
+                  loads: list[float], events: list[Event], stop: float,
+                  charge_pins: list[tuple[str, float, float]] = ()) -> tuple[list[Result], dict[str, float]]:
+        """Run one transient and return a Result per event, one entry per load.
+
+        waveforms maps each input pin to (initial level, [(ramp start, new level)], full-swing time),
+        where the time may be a (rise, fall) pair.
+        charge_pins lists (pin, from, to) windows over which the pin's source charge is integrated.
+        """
+        if not 0 < len(loads) <= self.slots:
+            raise ValueError(f"{len(loads)} loads for a bench of {self.slots} copies")
+        slot_loads = list(loads) + [loads[-1]] * (self.slots - len(loads))
+        vdd = self.vdd
+
+        commands = []
+        for pin, (initial, steps, ramp) in sorted(waveforms.items()):
+            source = pwl(vdd if initial else 0.0, [(t, vdd if level else 0.0) for t, level in steps], ramp)
+            commands.append(f"alter @v{node(pin)}[pwl] = {source}")
+        for slot, load in enumerate(slot_loads):
+            for pin in self.outputs:
+                commands.append(f"alter c{output_node(pin, slot)} = {load:.9g}")
+
+        shortest = min(min(ramp) if isinstance(ramp, tuple) else ramp for _, _, ramp in waveforms.values())
+        step = max(0.5e-12, min(shortest / 20, 5e-12))
+        longest = max(10 * step, 50e-12)
+        commands.append(f"tran {step:.6g} {stop * 1.001 + 1e-12:.9g} 0 {longest:.6g}")
+
+        keys = []
+        for index, event in enumerate(events):
+            vin = self.header.input_threshold(event.pin_edge) * vdd
+            vout = self.header.output_threshold(event.output_edge) * vdd
+            lower, upper = (fraction * vdd for fraction in self.header.slew_thresholds(event.output_edge))
+            first, second = (lower, upper) if event.output_edge == "rise" else (upper, lower)
+            delay_after = event.start * 0.999
+            for slot in range(len(loads)):
+                out = f"v({output_node(event.output, slot)})"
+                tag = f"{index}_{slot}"
+                commands += [
+                    f"meas tran d{tag} trig v({node(event.pin)}) val={vin:.6g} td={delay_after:.9g} "
+                    f"{event.pin_edge}=1 targ {out} val={vout:.6g} td={delay_after:.9g} {event.output_edge}=1",
+                    f"meas tran s{tag} trig {out} val={first:.6g} td={delay_after:.9g} {event.output_edge}=1 "
+                    f"targ {out} val={second:.6g} td={delay_after:.9g} {event.output_edge}=1",
+                    f"meas tran b{tag} find {out} at={event.start:.9g}",
+                    f"meas tran e{tag} find {out} at={event.end:.9g}",
+                ]
+                keys += [f"d{tag}", f"s{tag}", f"b{tag}", f"e{tag}"]
+        for index, (pin, start, end) in enumerate(charge_pins):
+            commands.append(f"meas tran q{index} integ i(v{node(pin)}) from={start:.9g} to={end:.9g}")
+            keys.append(f"q{index}")
+        commands += [f"echo ixcor {key} = $&{key}" for key in keys]
+        commands.append("destroy all")
+
+        values = self.runner.run(commands, keys)
+
+        results = []
+        for index, event in enumerate(events):
+            delays, slews = [], []
+            for slot in range(len(loads)):
+                tag = f"{index}_{slot}"
+                before = values[f"b{tag}"] / vdd
+                after = values[f"e{tag}"] / vdd
+                start_level, end_level = (0.0, 1.0) if event.output_edge == "rise" else (1.0, 0.0)
+                if abs(before - start_level) > SETTLED or abs(after - end_level) > SETTLED:
+                    raise SpiceError(
+                        f"{event.output} of copy {slot} does not {event.output_edge} cleanly on {event.pin} "
+                        f"{event.pin_edge}: {before * vdd:.3g} V before, {after * vdd:.3g} V at the window's end")
+                delays.append(values[f"d{tag}"])
+                slews.append(values[f"s{tag}"] / self.header.slew_derate_from_library)
+            results.append(Result(delays, slews))
+        charges = {f"q{index}": values[f"q{index}"] for index in range(len(charge_pins))}
+        return results, charges

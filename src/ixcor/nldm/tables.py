@@ -1,0 +1,61 @@
+"""Grids, bilinear interpolation as OpenSTA does it, and the slowest of several side states."""
+
+import bisect
+import math
+
+import numpy as np
+
+
+def geometric(first: float, last: float, count: int) -> list[float]:
+    if not 0 < first < last or count < 2:
+        raise ValueError(f"a geometric grid needs 0 < first < last and two points or more: {first}, {last}, {count}")
+    return [float(value) for value in np.geomspace(first, last, count)]
+
+
+def bilinear(index_1: list[float], index_2: list[float], values, x: float, y: float) -> float:
+    """Bilinear value inside the grid, extrapolated linearly from the last interval outside it."""
+    if len(index_1) < 2 or len(index_2) < 2:
+        raise ValueError("interpolation needs two index values on each axis")
+    i = min(max(bisect.bisect_right(index_1, x) - 1, 0), len(index_1) - 2)
+    j = min(max(bisect.bisect_right(index_2, y) - 1, 0), len(index_2) - 2)
+    x0, x1 = index_1[i], index_1[i + 1]
+    y0, y1 = index_2[j], index_2[j + 1]
+    u = (x - x0) / (x1 - x0)
+    v = (y - y0) / (y1 - y0)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def slowest(candidates: dict[str, list[list[float]]]) -> tuple[list[list[float]], list[list[str]]]:
+    """The greatest value at each point over several side states, and which state gave it."""
+    if not candidates:
+        raise ValueError("no side state to choose from")
+    names = list(candidates)
+    shape = np.array(candidates[names[0]]).shape
+    for name in names:
+        if np.array(candidates[name]).shape != shape:
+            raise ValueError(f"side state {name} has a table of another shape")
+    stack = np.array([candidates[name] for name in names], dtype=float)
+    if not np.all(np.isfinite(stack)):
+        raise ValueError("a side state's table holds a value that is not finite")
+    choice = np.argmax(stack, axis=0)
+    values = np.max(stack, axis=0)
+    return values.tolist(), [[names[k] for k in row] for row in choice]
+
+
+def miss(table_value: float, simulated: float, percent: float, picoseconds: float) -> bool:
+    """True where a table value misses a simulated one by more than the larger allowance."""
+    allowed = max(abs(simulated) * percent / 100, picoseconds * 1e-12)
+    return abs(table_value - simulated) > allowed
+
+
+def midpoints(index: list[float]) -> list[float]:
+    return [(a + b) / 2 for a, b in zip(index, index[1:])]
+
+
+def insert(index: list[float], new: list[float]) -> list[float]:
+    merged = sorted(set(index) | set(new))
+    for a, b in zip(merged, merged[1:]):
+        if math.isclose(a, b, rel_tol=1e-9):
+            raise ValueError(f"index values {a} and {b} are too close to keep apart")
+    return merged

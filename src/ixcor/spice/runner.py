@@ -1,0 +1,43 @@
+"""One deck in one worker's run folder: batches go to the cache first, then to ngspice."""
+
+from pathlib import Path
+
+from .cache import Cache, deck_digest
+from .session import Session, SpiceError, parse_values
+
+
+class Runner:
+    def __init__(self, deck_text: str, folder: Path, name: str, cache: Cache):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.deck = self.folder / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        self.deck_key = deck_digest(deck_text, self.folder)
+        self.cache = cache
+        self.session = None
+        self.simulated = 0
+        self.cached = 0
+
+    def run(self, commands: list[str], keys: list[str]) -> dict[str, float]:
+        """The values of `keys`, from cached raw output or a fresh run."""
+        key = self.cache.key(self.deck_key, commands)
+        text = self.cache.get(key)
+        if text is not None:
+            self.cached += 1
+            return parse_values(text, keys)
+
+        if self.session is None:
+            self.session = Session(self.deck, self.folder)
+        text = self.session.batch(commands)
+        self.simulated += 1
+        try:
+            values = parse_values(text, keys)
+        except SpiceError as error:
+            raise SpiceError(f"{error} (deck {self.deck}, log {self.session.log_path})") from None
+        self.cache.put(key, text)
+        return values
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None

@@ -1,0 +1,192 @@
+import pytest
+
+from ixcor import model
+from ixcor.nldm.arcs import (
+    Arc,
+    FunctionError,
+    cell_arcs,
+    combinational_arcs,
+    parse_function,
+    register_arcs,
+    side_states,
+)
+
+POWER = [model.PgPin("VPWR", "primary_power", "VPWR"), model.PgPin("VGND", "primary_ground", "VGND")]
+
+
+def cell(name, inputs, outputs, ff=None):
+    pins = [model.Pin(pin, "input") for pin in inputs]
+    pins += [model.Pin(pin, "output", function=function) for pin, function in outputs.items()]
+    return model.Cell(name, 1e-12, POWER, pins, ff)
+
+
+def truth_table(text, names):
+    expression = parse_function(text)
+    rows = []
+    for number in range(2 ** len(names)):
+        assignment = {name: bool(number >> index & 1) for index, name in enumerate(names)}
+        rows.append(expression.evaluate(assignment))
+    return rows
+
+
+@pytest.mark.parametrize(
+    "text, reference",
+    [
+        ("(!A)", "(!A)"),
+        ("A'", "(!A)"),
+        ("(!A) | (!B)", "!(A&B)"),
+        ("A B", "A&B"),
+        ("A*B + !A*!B", "(!A&!B) | (A&B)"),
+        ("(A&B)'", "!A | !B"),
+        ("A ^ B", "(A&!B) | (!A&B)"),
+        ("A & B ^ C", "A & ((B&!C) | (!B&C))"),
+        ("A | B & C", "A | (B&C)"),
+        ("(A) (B) | 0", "A&B"),
+        ("A | 1", "1 | B"),
+    ],
+)
+def test_operators(text, reference):
+    assert truth_table(text, ["A", "B", "C"]) == truth_table(reference, ["A", "B", "C"])
+
+
+def test_variables():
+    assert parse_function("(!A1&!B1) | (!A2&!B1)").variables() == ["A1", "A2", "B1"]
+    assert parse_function("IQ").variables() == ["IQ"]
+    assert parse_function("1").variables() == []
+
+
+@pytest.mark.parametrize("text", ["(!A&", "A ) B", "A $ B", "", "(A | B", "A |", "!", "A 2"])
+def test_garbled_function(text):
+    with pytest.raises(FunctionError):
+        parse_function(text)
+
+
+def test_missing_value():
+    with pytest.raises(FunctionError):
+        parse_function("A & B").evaluate({"A": True})
+
+
+def test_inv():
+    assert side_states(parse_function("(!A)"), "A", ["A"]) == {"negative_unate": [{}]}
+
+
+def test_nand2():
+    assert side_states(parse_function("(!A) | (!B)"), "A", ["A", "B"]) == {"negative_unate": [{"B": True}]}
+
+
+def test_xnor2():
+    states = side_states(parse_function("(!A&!B) | (A&B)"), "A", ["A", "B"])
+    assert states == {"positive_unate": [{"B": True}], "negative_unate": [{"B": False}]}
+
+
+def test_a21oi():
+    function = parse_function("(!A1&!B1) | (!A2&!B1)")
+    inputs = ["A1", "A2", "B1"]
+    assert side_states(function, "B1", inputs) == {
+        "negative_unate": [
+            {"A1": False, "A2": False},
+            {"A1": False, "A2": True},
+            {"A1": True, "A2": False},
+        ]
+    }
+    assert side_states(function, "A1", inputs) == {"negative_unate": [{"A2": True, "B1": False}]}
+
+
+def test_independent_input():
+    assert side_states(parse_function("A"), "B", ["A", "B"]) == {}
+
+
+def test_pin_not_an_input():
+    with pytest.raises(ValueError):
+        side_states(parse_function("(!A)"), "B", ["A"])
+
+
+def test_function_variable_not_an_input():
+    with pytest.raises(ValueError):
+        side_states(parse_function("(!A) | (!B)"), "A", ["A"])
+
+
+def test_combinational_arcs():
+    xnor2 = cell("sky130_fd_sc_hd__xnor2_1", ["A", "B"], {"Y": "(!A&!B) | (A&B)"})
+    assert combinational_arcs(xnor2) == [
+        Arc("Y", "A", "positive_unate", "combinational", [{"B": True}]),
+        Arc("Y", "A", "negative_unate", "combinational", [{"B": False}]),
+        Arc("Y", "B", "positive_unate", "combinational", [{"A": True}]),
+        Arc("Y", "B", "negative_unate", "combinational", [{"A": False}]),
+    ]
+
+
+def test_output_without_function():
+    with pytest.raises(ValueError):
+        combinational_arcs(cell("broken", ["A"], {"Y": None}))
+
+
+def test_function_over_unknown_name():
+    with pytest.raises(ValueError):
+        combinational_arcs(cell("broken", ["A"], {"Y": "A & C"}))
+
+
+def dfxtp():
+    ff = model.FlipFlop("IQ", "IQ_N", "CLK", "D")
+    return cell("sky130_fd_sc_hd__dfxtp_1", ["CLK", "D"], {"Q": "IQ"}, ff)
+
+
+def test_dfxtp():
+    flop = dfxtp()
+    assert combinational_arcs(flop) == []
+    assert register_arcs(flop) == [
+        Arc("Q", "CLK", "non_unate", "rising_edge", [{"D": False}, {"D": True}], ["fall", "rise"]),
+    ]
+    assert cell_arcs(flop) == register_arcs(flop)
+
+
+def test_inverted_output_and_falling_clock():
+    ff = model.FlipFlop("IQ", "IQ_N", "!CLK", "D")
+    flop = cell("flop", ["CLK", "D"], {"Q": "IQ", "Q_N": "IQ_N"}, ff)
+    arcs = register_arcs(flop)
+    assert [arc.timing_type for arc in arcs] == ["falling_edge", "falling_edge"]
+    assert arcs[0].output == "Q" and arcs[0].output_edges == ["fall", "rise"]
+    assert arcs[1].output == "Q_N" and arcs[1].output_edges == ["rise", "fall"]
+    assert arcs[1].side_states == [{"D": False}, {"D": True}]
+
+
+def test_dfrtp():
+    ff = model.FlipFlop("IQ", "IQ_N", "CLK", "D", clear="!RESET_B")
+    flop = cell("sky130_fd_sc_hd__dfrtp_1", ["CLK", "D", "RESET_B"], {"Q": "IQ"}, ff)
+    assert register_arcs(flop) == [
+        Arc(
+            "Q",
+            "CLK",
+            "non_unate",
+            "rising_edge",
+            [{"D": False, "RESET_B": True}, {"D": True, "RESET_B": True}],
+            ["fall", "rise"],
+        ),
+        Arc("Q", "RESET_B", "positive_unate", "clear", [{}], ["fall"]),
+    ]
+
+
+def test_clear_on_inverted_output():
+    ff = model.FlipFlop("IQ", "IQ_N", "CLK", "D", clear="!RESET_B")
+    flop = cell("flop", ["CLK", "D", "RESET_B"], {"Q_N": "IQ_N"}, ff)
+    clear = register_arcs(flop)[1]
+    assert (clear.timing_sense, clear.output_edges) == ("negative_unate", ["rise"])
+
+
+def test_preset_holds_clear_inactive():
+    ff = model.FlipFlop("IQ", "IQ_N", "CLK", "D", clear="!RESET_B", preset="!SET_B")
+    flop = cell("flop", ["CLK", "D", "RESET_B", "SET_B"], {"Q": "IQ"}, ff)
+    preset = register_arcs(flop)[2]
+    assert preset == Arc("Q", "SET_B", "negative_unate", "preset", [{"RESET_B": True}], ["rise"])
+
+
+def test_next_state_not_a_pin():
+    ff = model.FlipFlop("IQ", "IQ_N", "CLK", "(D&!SCE) | (SCD&SCE)")
+    flop = cell("sky130_fd_sc_hd__sdfxtp_1", ["CLK", "D", "SCD", "SCE"], {"Q": "IQ"}, ff)
+    with pytest.raises(NotImplementedError, match="next_state"):
+        register_arcs(flop)
+
+
+def test_register_arcs_need_ff():
+    with pytest.raises(ValueError):
+        register_arcs(cell("sky130_fd_sc_hd__inv_1", ["A"], {"Y": "(!A)"}))

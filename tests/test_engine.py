@@ -1,0 +1,125 @@
+"""Session parsing, sources and the cache of raw ngspice output."""
+
+import shutil
+
+import pytest
+
+from ixcor.spice.cache import Cache
+from ixcor.spice.deck import pwl
+from ixcor.spice.runner import Runner
+from ixcor.spice.session import SpiceError, parse_values
+
+# parser
+
+
+def test_values_read():
+    text = "ngspice 3 -> echo ixcor d0 = $&d0\nixcor d0 = 7.454843e-11\nixcor s0 = 1.2E-10\n"
+    assert parse_values(text, ["d0", "s0"]) == {"d0": 7.454843e-11, "s0": 1.2e-10}
+
+
+def test_missing_key_fails():
+    with pytest.raises(SpiceError, match="no value for s0"):
+        parse_values("ixcor d0 = 1e-10\n", ["d0", "s0"])
+
+
+def test_garbled_number_fails():
+    with pytest.raises(SpiceError, match="not a number"):
+        parse_values("ixcor d0 = 1.2e-1x0\n", ["d0"])
+
+
+def test_not_finite_fails():
+    with pytest.raises(SpiceError, match="not finite"):
+        parse_values("ixcor d0 = nan\n", ["d0"])
+
+
+def test_error_line_fails():
+    text = "ixcor d0 = 1e-10\nError: measure  s0  trig(TARG) : out of interval\nixcor s0 = 2e-10\n"
+    with pytest.raises(SpiceError, match="out of interval"):
+        parse_values(text, ["d0", "s0"])
+
+
+def test_echoed_command_is_not_an_error():
+    text = "ngspice 5 -> meas tran e0 find v(y) at=1e-9 ; failed before\nixcor e0 = 1.6\n"
+    assert parse_values(text, ["e0"]) == {"e0": 1.6}
+
+
+# sources
+
+
+def test_pwl_ramps():
+    assert pwl(0.0, [(1e-10, 1.8), (5e-10, 0.0)], 2e-10) == "[ 0 0 1e-10 0 3e-10 1.8 5e-10 1.8 7e-10 0 ]"
+
+
+def test_pwl_rise_and_fall_times():
+    assert pwl(0.0, [(1e-10, 1.8), (5e-10, 0.0)], (2e-10, 1e-10)) == "[ 0 0 1e-10 0 3e-10 1.8 5e-10 1.8 6e-10 0 ]"
+
+
+def test_pwl_overlap_fails():
+    with pytest.raises(ValueError):
+        pwl(0.0, [(5e-10, 1.8), (1e-10, 0.0)], 2e-10)
+
+
+# cache, on a deck with no device models so that ngspice starts at once
+
+DIVIDER = """* divider for the cache test
+v1 in 0 dc 1
+r1 in out {resistance}
+r2 out 0 1k
+.end
+"""
+COMMANDS = ["op", "echo ixcor out = $&v(out)", "destroy all"]
+
+
+def divider(folder, cache, resistance):
+    return Runner(DIVIDER.format(resistance=resistance), folder, "divider", cache)
+
+
+@pytest.fixture
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+
+
+def test_cache_hit_and_changed_deck(tmp_path, ngspice):
+    cache = Cache(tmp_path / "cache")
+
+    first = divider(tmp_path / "a", cache, "1k")
+    assert first.run(COMMANDS, ["out"])["out"] == pytest.approx(0.5)
+    assert (first.simulated, first.cached) == (1, 0)
+    first.close()
+
+    again = divider(tmp_path / "b", cache, "1k")
+    assert again.run(COMMANDS, ["out"])["out"] == pytest.approx(0.5)
+    assert (again.simulated, again.cached) == (0, 1)
+
+    changed = divider(tmp_path / "c", cache, "3k")
+    assert changed.run(COMMANDS, ["out"])["out"] == pytest.approx(0.25)
+    assert (changed.simulated, changed.cached) == (1, 0)
+    changed.close()
+
+
+def test_cache_keeps_raw_output_only(tmp_path, ngspice, monkeypatch):
+    """A changed derived computation gives a new value from the same cached text."""
+    import ixcor.spice.runner as runner_module
+
+    cache = Cache(tmp_path / "cache")
+    runner = divider(tmp_path / "a", cache, "1k")
+    runner.run(COMMANDS, ["out"])
+    runner.close()
+
+    def doubled(text, keys):
+        return {key: 2 * value for key, value in parse_values(text, keys).items()}
+
+    monkeypatch.setattr(runner_module, "parse_values", doubled)
+    replay = divider(tmp_path / "b", cache, "1k")
+    assert replay.run(COMMANDS, ["out"])["out"] == pytest.approx(1.0)
+    assert replay.cached == 1
+
+
+def test_failed_run_is_not_cached(tmp_path, ngspice):
+    cache = Cache(tmp_path / "cache")
+    runner = divider(tmp_path / "a", cache, "1k")
+    with pytest.raises(SpiceError):
+        runner.run(["op", "echo ixcor out = $&v(nowhere)", "destroy all"], ["out"])
+    runner.close()
+    assert not any(path.is_file() for path in (tmp_path / "cache").rglob("*"))
