@@ -3,7 +3,7 @@
 import pytest
 
 from ixcor.nldm.characterise import load_at_limit
-from ixcor.nldm.tables import bilinear, geometric, insert, midpoints, miss, slowest
+from ixcor.nldm.tables import bilinear, blame, geometric, insert, midpoints, miss, slowest
 
 # a table whose four corners all differ, on unequal index steps
 INDEX_1 = [0.01, 0.05, 0.2]
@@ -102,3 +102,25 @@ def test_max_load_limits_not_reached_or_passed():
         load_at_limit([1e-15, 2e-15], [1.6e-9, 2e-9], 1.5e-9)
     with pytest.raises(ValueError):
         load_at_limit([2e-15, 1e-15], [1e-10, 2e-9], 1.5e-9)
+
+
+def test_blame_splits_the_curved_axis():
+    index = [1.0, 2.0, 3.0, 4.0]
+    # curved along index_1 only
+    along_1 = [[x * x + y for y in index] for x in index]
+    assert blame(index, index, along_1, 1, 1) == (True, False)
+    # curved along index_2 only, the same table transposed
+    along_2 = [[x + y * y for y in index] for x in index]
+    assert blame(index, index, along_2, 1, 1) == (False, True)
+    # equal curvature splits both
+    both = [[x * x + y * y for y in index] for x in index]
+    assert blame(index, index, both, 1, 1) == (True, True)
+    # a plane has no curvature, so both are split
+    plane = [[x + 2 * y for y in index] for x in index]
+    assert blame(index, index, plane, 1, 1) == (True, True)
+
+
+def test_blame_in_last_interval():
+    index = [1.0, 2.0, 4.0]
+    values = [[x * x * x + y for y in index] for x in index]
+    assert blame(index, index, values, 1, 1) == (True, False)

@@ -11,6 +11,7 @@ from .kit import Kit
 from .liberty.header import read_header
 from .liberty.writer import write_liberty
 from .nldm.characterise import Characteriser, Settings
+from .report import ReportError, cpu_report, write_report
 from .spice.cache import Cache
 from .spice.pool import run_all
 
@@ -37,7 +38,8 @@ def char(args) -> int:
     out = Path(args.out)
     cache = Cache(None if args.no_cache else out / "cache")
     settings = Settings()
-    command = "ixcor " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    # the header names what was built, not how many workers built it, so rebuilt files compare equal
+    command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)}"
 
     jobs = [(cell, corner) for corner in corners for cell in cells]
 
@@ -70,7 +72,7 @@ def char(args) -> int:
                           "timing_sense": a.arc.timing_sense, "timing_type": a.arc.timing_type,
                           "grid": [len(a.index_1), len(a.index_2)], "rounds": a.rounds,
                           "side_states": [a.arc.side_states[k] for k in a.selected],
-                          "worst_centre_miss_pct": round(a.worst_centre_pct, 2), "missed": a.missed}
+                          "worst_centre_error_pct": round(a.worst_centre_pct, 2), "missed": a.missed}
                          for a in result.arcs]}
             (measure / f"{result.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
         for result in left_out:
@@ -79,6 +81,25 @@ def char(args) -> int:
                   f"after {Settings.rounds} rounds", file=sys.stderr)
         print(f"{path}: {len(kept)} cells written, {len(left_out)} left out")
     return status
+
+
+def corners(args) -> int:
+    try:
+        written = write_report(Path(args.report), args.reference, Path(args.out), args.bound)
+    except ReportError as error:
+        raise SystemExit(f"ixcor corners: {error}") from None
+    print(f"{args.out}: {', '.join(errors.corner for errors in written)} against the kit's tables")
+    return 0
+
+
+def cpu(args) -> int:
+    command = "ixcor " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    try:
+        text = cpu_report(Path(args.measure), command)
+    except ReportError as error:
+        raise SystemExit(f"ixcor cpu: {error}") from None
+    Path(args.out).write_text(text)
+    return 0
 
 
 def main(argv=None) -> int:
@@ -95,6 +116,18 @@ def main(argv=None) -> int:
     command.add_argument("--jobs", type=int)
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(function=char)
+
+    command = commands.add_parser("corners", help="per-corner error against the kit's shipped tables, as Markdown")
+    command.add_argument("--report", required=True, help="the sign-off report.json")
+    command.add_argument("--reference", required=True, nargs="+", help="reference CSVs, or a quoted glob")
+    command.add_argument("--out", required=True, help="the Markdown file to write")
+    command.add_argument("--bound", type=float, default=25.0, help="median error bound in percent")
+    command.set_defaults(function=corners)
+
+    command = commands.add_parser("cpu", help="ngspice CPU time per cell and corner, as Markdown")
+    command.add_argument("--measure", default="build/measure")
+    command.add_argument("--out", required=True)
+    command.set_defaults(function=cpu)
 
     args = parser.parse_args(argv)
     return args.function(args)

@@ -57,7 +57,10 @@ class Bench:
         slot_loads = list(loads) + [loads[-1]] * (self.slots - len(loads))
         vdd = self.vdd
 
-        commands = []
+        saved = [f"v({node(pin)})" for pin in sorted(waveforms)]
+        saved += [f"v({output_node(event.output, slot)})" for event in events for slot in range(len(loads))]
+        saved += [f"i(v{node(pin)})" for pin, _, _ in charge_pins]
+        commands = ["delete all", "save " + " ".join(dict.fromkeys(saved))]
         for pin, (initial, steps, ramp) in sorted(waveforms.items()):
             source = pwl(vdd if initial else 0.0, [(t, vdd if level else 0.0) for t, level in steps], ramp)
             commands.append(f"alter @v{node(pin)}[pwl] = {source}")

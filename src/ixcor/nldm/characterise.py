@@ -21,7 +21,7 @@ from ..spice.deck import cell_deck
 from ..spice.runner import Runner
 from .arcs import Arc, cell_arcs
 from .bench import Bench, Event, other
-from .tables import bilinear, geometric, insert, midpoints, miss, slowest
+from .tables import bilinear, blame, geometric, insert, midpoints, miss, slowest
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -35,7 +35,7 @@ class Settings:
     rounds: int = 3
     half_bound_pct: float = 2.5
     half_bound_ps: float = 1.0
-    slots: int = 16
+    slots: int = 8
     capacitance_slew: float = 100e-12
     data_slew: float = 50e-12
     ladder: tuple[float, float] = (0.5e-15, 50e-15)
@@ -142,10 +142,11 @@ class Characteriser:
         phase = max(ramp) + window
         clock_steps, times = [], []
         t = 100e-12
-        for _ in range(3):
+        for count in range(3):
             clock_steps.append((t, not idle))
             times.append(t)
-            clock_steps.append((t + phase, idle))
+            if count < 2:
+                clock_steps.append((t + phase, idle))
             t += 2 * phase + data_ramp + 200e-12
         stop = times[-1] + phase
 
@@ -190,7 +191,14 @@ class Characteriser:
                 for q, name in enumerate(QUANTITIES)}
 
     def window(self) -> float:
-        return 2e-9 + 4 * self.limit
+        """Settling time after an input ramp, long enough for an output slew at the limit."""
+        return 2e-9 + 2 * self.limit
+
+    def states(self, arc: Arc) -> list[int]:
+        """Side states to simulate; one register state already measures both output edges."""
+        if arc.timing_type in ("rising_edge", "falling_edge"):
+            return [0]
+        return list(range(len(arc.side_states)))
 
     # max_capacitance
 
@@ -203,7 +211,7 @@ class Characteriser:
         settings = self.settings
         found = []
         for arc in arcs:
-            for state in range(len(arc.side_states)):
+            for state in self.states(arc):
                 ladder = geometric(*settings.ladder, settings.slots)
                 worst = self.ladder_slews(arc, state, ladder, 2e-9 + 8 * self.limit)
                 slope = (worst[-1] - worst[-2]) / (ladder[-1] - ladder[-2])
@@ -225,8 +233,8 @@ class Characteriser:
 
     def screen(self, arc: Arc, index_1, index_2) -> list[int]:
         """Side states that are slowest, in delay or slew, at a grid corner or the centre."""
-        if len(arc.side_states) == 1:
-            return [0]
+        if len(self.states(arc)) == 1:
+            return self.states(arc)
         centre = (math.sqrt(index_1[0] * index_1[-1]), math.sqrt(index_2[0] * index_2[-1]))
         points = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])] + [centre]
         for state in range(len(arc.side_states)):
@@ -260,10 +268,14 @@ class Characteriser:
                         simulated = centre_values[name][i][j]
                         estimate = bilinear(index_1, index_2, tables[name], s, l)
                         error = abs(estimate - simulated) / abs(simulated) * 100
-                        if miss(estimate, simulated, settings.half_bound_pct, settings.half_bound_ps):
+                        if abs(estimate - simulated) > settings.half_bound_ps * 1e-12:
                             worst = max(worst, error)
-                            new_1.append(s)
-                            new_2.append(l)
+                        if miss(estimate, simulated, settings.half_bound_pct, settings.half_bound_ps):
+                            split_1, split_2 = blame(index_1, index_2, tables[name], i, j)
+                            if split_1:
+                                new_1.append(s)
+                            if split_2:
+                                new_2.append(l)
             if not new_1:
                 return ArcResult(arc, index_1, index_2, tables, selected, round_number, worst, False)
             if round_number == settings.rounds:

@@ -59,3 +59,31 @@ def insert(index: list[float], new: list[float]) -> list[float]:
         if math.isclose(a, b, rel_tol=1e-9):
             raise ValueError(f"index values {a} and {b} are too close to keep apart")
     return merged
+
+
+def second_difference(index: list[float], values: list[float], k: int) -> float:
+    """The second derivative near interval k, from three neighbouring points."""
+    if len(index) < 3:
+        return 0.0
+    first = min(max(k - 1, 0), len(index) - 3)
+    x0, x1, x2 = index[first:first + 3]
+    y0, y1, y2 = values[first:first + 3]
+    return 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+
+
+def blame(index_1: list[float], index_2: list[float], values, i: int, j: int) -> tuple[bool, bool]:
+    """Which axes to split at table cell (i, j) whose centre misses.
+
+    Bilinear interpolation at a cell's centre errs by about h1^2 f11 / 8 plus h2^2 f22 / 8,
+    so the curvature of the neighbouring grid values along each axis tells which interval
+    to halve. An axis is split when it carries at least a third of the estimated error.
+    """
+    columns = [[row[j] for row in values], [row[j + 1] for row in values]]
+    curvature_1 = max(abs(second_difference(index_1, column, i)) for column in columns)
+    curvature_2 = max(abs(second_difference(index_2, values[row], j)) for row in (i, i + 1))
+    error_1 = (index_1[i + 1] - index_1[i]) ** 2 * curvature_1 / 8
+    error_2 = (index_2[j + 1] - index_2[j]) ** 2 * curvature_2 / 8
+    total = error_1 + error_2
+    if total == 0:
+        return True, True
+    return error_1 >= total / 3, error_2 >= total / 3
