@@ -3,7 +3,7 @@
 import pytest
 
 from ixcor.nldm.characterise import load_at_limit
-from ixcor.nldm.tables import bilinear, blame, geometric, insert, midpoints, miss, slowest
+from ixcor.nldm.tables import bilinear, blame, geometric, insert, midpoints, miss, slowest, slowest_states
 
 # a table whose four corners all differ, on unequal index steps
 INDEX_1 = [0.01, 0.05, 0.2]
@@ -124,3 +124,19 @@ def test_blame_in_last_interval():
     index = [1.0, 2.0, 4.0]
     values = [[x * x * x + y for y in index] for x in index]
     assert blame(index, index, values, 1, 1) == (True, False)
+
+
+def test_slowest_states_in_both_orders():
+    # state 0 is slowest in the first quantity, state 2 in the second, state 1 never
+    measured = {0: [5.0, 1.0], 1: [4.0, 2.0], 2: [3.0, 3.0]}
+    assert slowest_states(measured) == [0, 2]
+    assert slowest_states(dict(reversed(list(measured.items())))) == [0, 2]
+    assert slowest_states({0: [1.0, 1.0], 1: [2.0, 2.0]}) == [1]
+    assert slowest_states({1: [2.0, 2.0], 0: [1.0, 1.0]}) == [1]
+
+
+def test_slowest_states_garbled():
+    with pytest.raises(ValueError):
+        slowest_states({})
+    with pytest.raises(ValueError):
+        slowest_states({0: [1.0], 1: [1.0, 2.0]})

@@ -233,7 +233,12 @@ def git_commit() -> str | None:
     except OSError:
         return None
     name = result.stdout.strip()
-    return name if result.returncode == 0 and name else None
+    if result.returncode != 0 or not name:
+        return None
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
+    if status.returncode != 0:
+        return None
+    return f"{name} with uncommitted changes" if status.stdout.strip() else name
 
 
 def run_line(commit: str | None, date: str, signoff_verdict: str) -> str:

@@ -35,6 +35,15 @@ def other(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 
 
+def check_clean(event: Event, slot: int, before: float, after: float, vdd: float) -> None:
+    """The output must start within 10% of one rail and end within 10% of the other."""
+    start_level, end_level = (0.0, vdd) if event.output_edge == "rise" else (vdd, 0.0)
+    if abs(before - start_level) > SETTLED * vdd or abs(after - end_level) > SETTLED * vdd:
+        raise SpiceError(
+            f"{event.output} of copy {slot} does not {event.output_edge} cleanly on {event.pin} "
+            f"{event.pin_edge}: {before:.3g} V before, {after:.3g} V at the window's end")
+
+
 class Bench:
     def __init__(self, runner: Runner, header, vdd: float, slots: int, outputs: list[str]):
         self.runner = runner
@@ -105,13 +114,7 @@ class Bench:
             delays, slews = [], []
             for slot in range(len(loads)):
                 tag = f"{index}_{slot}"
-                before = values[f"b{tag}"] / vdd
-                after = values[f"e{tag}"] / vdd
-                start_level, end_level = (0.0, 1.0) if event.output_edge == "rise" else (1.0, 0.0)
-                if abs(before - start_level) > SETTLED or abs(after - end_level) > SETTLED:
-                    raise SpiceError(
-                        f"{event.output} of copy {slot} does not {event.output_edge} cleanly on {event.pin} "
-                        f"{event.pin_edge}: {before * vdd:.3g} V before, {after * vdd:.3g} V at the window's end")
+                check_clean(event, slot, values[f"b{tag}"], values[f"e{tag}"], vdd)
                 delays.append(values[f"d{tag}"])
                 slews.append(values[f"s{tag}"] / self.header.slew_derate_from_library)
             results.append(Result(delays, slews))

@@ -21,7 +21,7 @@ from ..spice.deck import cell_deck
 from ..spice.runner import Runner
 from .arcs import Arc, cell_arcs
 from .bench import Bench, Event, other
-from .tables import bilinear, blame, geometric, insert, midpoints, miss, slowest
+from .tables import bilinear, blame, geometric, insert, midpoints, miss, slowest, slowest_states
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 
@@ -239,12 +239,8 @@ class Characteriser:
         points = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])] + [centre]
         for state in range(len(arc.side_states)):
             self.measure(arc, state, points, self.window())
-        chosen = set()
-        for point in points:
-            for q in range(4):
-                values = [self.points[(id(arc), state)][point][q] for state in range(len(arc.side_states))]
-                chosen.add(max(range(len(values)), key=lambda k: values[k]))
-        return sorted(chosen)
+        return slowest_states({state: [value for point in points for value in self.points[(id(arc), state)][point]]
+                               for state in range(len(arc.side_states))})
 
     def arc_tables(self, arc: Arc, load_last: float) -> ArcResult:
         settings = self.settings

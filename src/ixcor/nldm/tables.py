@@ -43,6 +43,23 @@ def slowest(candidates: dict[str, list[list[float]]]) -> tuple[list[list[float]]
     return values.tolist(), [[names[k] for k in row] for row in choice]
 
 
+def slowest_states(measured: dict) -> list:
+    """Every state that gives the greatest value of at least one measured quantity.
+
+    measured maps each side state to its values, in one fixed order of points and quantities.
+    """
+    if not measured:
+        raise ValueError("no side state to choose from")
+    lengths = {len(values) for values in measured.values()}
+    if len(lengths) != 1 or 0 in lengths:
+        raise ValueError("side states were measured at different points")
+    states = list(measured)
+    chosen = set()
+    for k in range(lengths.pop()):
+        chosen.add(max(states, key=lambda state: measured[state][k]))
+    return sorted(chosen)
+
+
 def miss(table_value: float, simulated: float, percent: float, picoseconds: float) -> bool:
     """True where a table value misses a simulated one by more than the larger allowance."""
     allowed = max(abs(simulated) * percent / 100, picoseconds * 1e-12)
