@@ -30,16 +30,16 @@ def test_shipped_header(shipped):
 
 
 def test_shipped_ramp(shipped):
-    assert shipped.ramp_time(60e-12, "rise") == pytest.approx(100e-12)
-    assert shipped.slew_from_crossings(60e-12, "fall") == pytest.approx(60e-12)
+    assert shipped.ramp_time(60e-12, "rise") == pytest.approx(100e-12, rel=1e-9, abs=0)
+    assert shipped.slew_from_crossings(60e-12, "fall") == pytest.approx(60e-12, rel=1e-9, abs=0)
 
 
 def test_ramp_10_90_derate_half():
     header = read_header(CASE)
 
     # 100 ps * 0.5 / (0.9 - 0.1) = 62.5 ps
-    assert header.ramp_time(100e-12, "rise") == pytest.approx(62.5e-12)
-    assert header.slew_from_crossings(50e-12, "fall") == pytest.approx(100e-12)
+    assert header.ramp_time(100e-12, "rise") == pytest.approx(62.5e-12, rel=1e-9, abs=0)
+    assert header.slew_from_crossings(50e-12, "fall") == pytest.approx(100e-12, rel=1e-9, abs=0)
     assert header.violation_delay_degrade_pct is None
 
 

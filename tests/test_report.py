@@ -275,3 +275,12 @@ def test_cpu_report_refuses_cached_missing_or_garbled(tmp_path):
     (tmp_path / "ss_100C_1v60" / "sky130_fd_sc_hd__inv_1.json").write_text("{\"corner\": 1}")
     with pytest.raises(ReportError, match="not a characterisation summary"):
         cpu_report(tmp_path, "ixcor cpu")
+
+
+def test_cpu_report_picks_corners(tmp_path):
+    summary(tmp_path, "ss_100C_1v60", "sky130_fd_sc_hd__inv_1", 20.5)
+    summary(tmp_path, "tt_025C_1v80", "sky130_fd_sc_hd__inv_1", 30.0, cached=1)
+    text = cpu_report(tmp_path, "ixcor cpu", ["ss_100C_1v60"])
+    assert "tt_025C_1v80" not in text and "total is 20 CPU seconds over 1" in text
+    with pytest.raises(ReportError):
+        cpu_report(tmp_path, "ixcor cpu", ["ff_100C_1v95"])

@@ -41,7 +41,9 @@ def char(args) -> int:
     # the header names what was built, not how many workers built it, so rebuilt files compare equal
     command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)}"
 
+    # registers take the longest, so they start first and the pool does not end on one of them
     jobs = [(cell, corner) for corner in corners for cell in cells]
+    jobs.sort(key=lambda job: kit.cell_view(job[0], job[1]).ff is None)
 
     def work(job, folder):
         cell, corner = job
@@ -49,13 +51,11 @@ def char(args) -> int:
 
     results = run_all(jobs, work, out / "runs", workers=args.jobs)
 
-    status = 0
     for corner in corners:
         header = read_header(kit.liberty_path(corner))
         kept, left_out = [], []
-        for result in results:
-            if result.corner != corner:
-                continue
+        for cell in cells:
+            result = next(r for r in results if r.corner == corner and r.cell.name == kit.full_name(cell))
             (left_out if result.missed else kept).append(result)
         path = out / "lib" / corner / f"ixcor_{corner}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -80,7 +80,7 @@ def char(args) -> int:
             print(f"left out: {result.cell.name} at {corner}, centre check misses by {worst:.1f}% "
                   f"after {Settings.rounds} rounds", file=sys.stderr)
         print(f"{path}: {len(kept)} cells written, {len(left_out)} left out")
-    return status
+    return 0
 
 
 def corners(args) -> int:
@@ -95,7 +95,7 @@ def corners(args) -> int:
 def cpu(args) -> int:
     command = "ixcor " + " ".join(shlex.quote(word) for word in sys.argv[1:])
     try:
-        text = cpu_report(Path(args.measure), command)
+        text = cpu_report(Path(args.measure), command, args.corners.split(",") if args.corners else None)
     except ReportError as error:
         raise SystemExit(f"ixcor cpu: {error}") from None
     Path(args.out).write_text(text)
@@ -126,6 +126,7 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("cpu", help="ngspice CPU time per cell and corner, as Markdown")
     command.add_argument("--measure", default="build/measure")
+    command.add_argument("--corners", help="comma-separated corners, in place of all")
     command.add_argument("--out", required=True)
     command.set_defaults(function=cpu)
 

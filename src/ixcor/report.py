@@ -399,9 +399,9 @@ def write_report(report_path: Path, patterns: list[str], out: Path, bound: float
     return corners
 
 
-def cpu_report(measure: Path, command: str) -> str:
+def cpu_report(measure: Path, command: str, corners: list[str] | None = None) -> str:
     """CPU seconds of ngspice per cell and corner, from the summaries `ixcor char` writes."""
-    summaries = sorted(Path(measure).glob("*/*.json"))
+    summaries = sorted(path for path in Path(measure).glob("*/*.json") if not corners or path.parent.name in corners)
     if not summaries:
         raise ReportError(f"no characterisation summaries under {measure}")
     rows = []

@@ -1,8 +1,8 @@
 # Review findings and what covers them
 
-The plan was reviewed twice before any code. The first review gave ten findings (R1 to R10), and the second gave four cases (S1 to S4). This table names, for each, the test or run that covers it now, or the part that will cover it and its row in signoff/pending. A finding whose part is not built is covered by nothing yet, and says so.
+Two readings of the plan, both before any code, gave ten findings (R1 to R10) and four cases (S1 to S4). The cases of the second reading were found by reading alone, with nothing simulated. This table names, for each, the test or run that covers it now, or the part that will cover it and its row in signoff/pending. A finding whose part is not built is covered by nothing yet, and says so.
 
-## First review
+## First reading
 
 | Finding | Covered by | State |
 |---|---|---|
@@ -17,11 +17,11 @@ The plan was reviewed twice before any code. The first review gave ten findings 
 | R9. Sign-off and the planted faults did not fit | sign-off time measured in reports/benchmark.md | sign-off measured. Faults not built (`unbuilt:faults:*`) |
 | R10. Constraint tables need points between points | centre checks with index insertion, built for delay and slew tables in src/ixcor/nldm/characterise.py | not built for constraint tables (`unbuilt:constraints:dfrtp_2`) |
 
-## Second review
+## Second reading
 
 | Case | Covered by | State |
 |---|---|---|
 | S1. Nominal clock-to-Q measured at the pass bound hides a setup error | the rule that the capture window closes at a clock-to-Q measured in its own run, data settled long before the clock and held long after it, independent of both bounds, in the bisection and the dense sweep | not built (`unbuilt:constraints:nominal-clock-to-q`) |
 | S2. A hold test passes when Q shows the old value briefly | the rule that a pass also needs Q to keep the expected value, with no second crossing, to the end of the clock cycle, in the bisection and the dense sweep | not built (`unbuilt:constraints:stored-value`) |
 | S3. Falling-launch multiplier paths are called unsensitisable | the rule that both decks clock only the launch register and hold every other register at its assigned state, so the other registers' D inputs need not equal their present states | not built (`unbuilt:paths:launch-only-clocking`) |
-| S4. Plain-netlist registers may miss the 25% median | the per-cell medians against the shipped tables in reports/flight.md | measured, see reports/flight.md |
+| S4. Plain-netlist registers may miss the 25% median | the per-cell medians against the shipped tables in reports/flight.md, from `make flight` at commit d5592fc | held for dfxtp_1 at three corners: its own median error is 40.0% at ss_100C_1v60, 36.5% at ss_n40C_1v60 and 25.8% at tt_025C_1v80, and 24.7% and 23.4% at the two ff corners. Every corner's median over the five cells is within 25% (6.9% to 20.7%), so no corner misses. The remedy, characterising dfxtp_1 and dfrtp_2 from Magic-extracted netlists, is `unbuilt:extract:dfxtp_1` and `unbuilt:extract:dfrtp_2` |
