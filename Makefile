@@ -26,7 +26,7 @@ signoff: lib
 
 flight: setup
 	$(BIN)/ixcor char --set first --corners $(FLIGHT) --jobs $(JOBS)
-	signoff run signoff/flight.toml | tee build/flight.signoff.txt
+	signoff run signoff/flight.toml > build/flight.signoff.txt; status=$$?; cat build/flight.signoff.txt; exit $$status
 	$(BIN)/ixcor corners --report build/signoff/flight/report.json \
 	    --reference 'build/signoff/flight/models/reference.*.csv' --out reports/flight.md
 

@@ -264,6 +264,7 @@ class Characteriser:
                         simulated = centre_values[name][i][j]
                         estimate = bilinear(index_1, index_2, tables[name], s, l)
                         error = abs(estimate - simulated) / abs(simulated) * 100
+                        # a percentage of an error under the picosecond allowance says nothing near zero delay
                         if abs(estimate - simulated) > settings.half_bound_ps * 1e-12:
                             worst = max(worst, error)
                         if miss(estimate, simulated, settings.half_bound_pct, settings.half_bound_ps):
