@@ -284,3 +284,5 @@ def test_cpu_report_picks_corners(tmp_path):
     assert "tt_025C_1v80" not in text and "total is 20 CPU seconds over 1" in text
     with pytest.raises(ReportError):
         cpu_report(tmp_path, "ixcor cpu", ["ff_100C_1v95"])
+    with pytest.raises(ReportError, match="tt_025C_1v8$"):
+        cpu_report(tmp_path, "ixcor cpu", ["ss_100C_1v60", "tt_025C_1v8"])

@@ -404,6 +404,9 @@ def cpu_report(measure: Path, command: str, corners: list[str] | None = None) ->
     summaries = sorted(path for path in Path(measure).glob("*/*.json") if not corners or path.parent.name in corners)
     if not summaries:
         raise ReportError(f"no characterisation summaries under {measure}")
+    missing = [corner for corner in corners or [] if not (Path(measure) / corner).is_dir()]
+    if missing:
+        raise ReportError(f"no characterisation summaries under {measure} for {', '.join(missing)}")
     rows = []
     for path in summaries:
         try:

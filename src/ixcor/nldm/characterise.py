@@ -263,10 +263,9 @@ class Characteriser:
                     for j, l in enumerate(midpoints(index_2)):
                         simulated = centre_values[name][i][j]
                         estimate = bilinear(index_1, index_2, tables[name], s, l)
-                        error = abs(estimate - simulated) / abs(simulated) * 100
                         # a percentage of an error under the picosecond allowance says nothing near zero delay
                         if abs(estimate - simulated) > settings.half_bound_ps * 1e-12:
-                            worst = max(worst, error)
+                            worst = max(worst, abs(estimate - simulated) / abs(simulated) * 100)
                         if miss(estimate, simulated, settings.half_bound_pct, settings.half_bound_ps):
                             split_1, split_2 = blame(index_1, index_2, tables[name], i, j)
                             if split_1:
