@@ -1,4 +1,4 @@
-# Thin wrappers: set-up, the sample Liberty, tests, sign-off and the flight run
+# Set-up, builds, tests and sign-off of ixcor
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin

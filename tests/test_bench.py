@@ -12,18 +12,24 @@ FALL = Event("A", "rise", "Y", "fall", 1e-10, 5e-9)
 def test_clean_edges_pass():
     check_clean(RISE, 0, 0.0, 1.8, 1.8)
     check_clean(FALL, 0, 1.8, 0.0, 1.8)
-    check_clean(RISE, 0, 0.179, 1.621, 1.8)
 
 
-def test_just_past_ten_percent_fails():
-    with pytest.raises(SpiceError, match="before"):
-        check_clean(RISE, 0, 0.181, 1.8, 1.8)
-    with pytest.raises(SpiceError):
-        check_clean(RISE, 0, 0.0, 1.619, 1.8)
-    with pytest.raises(SpiceError):
-        check_clean(FALL, 0, 1.619, 0.0, 1.8)
-    with pytest.raises(SpiceError):
-        check_clean(FALL, 0, 1.8, 0.181, 1.8)
+# 1% of 1.8 V is 18 mV
+
+def test_just_inside_one_percent_passes():
+    check_clean(RISE, 0, 0.0179, 1.7821, 1.8)
+    check_clean(FALL, 0, 1.7821, 0.0179, 1.8)
+
+
+@pytest.mark.parametrize("event, before, after, where", [
+    (RISE, 0.0181, 1.8, "before"),
+    (RISE, 0.0, 1.7819, "window"),
+    (FALL, 1.7819, 0.0, "before"),
+    (FALL, 1.8, 0.0181, "window"),
+])
+def test_just_past_one_percent_fails(event, before, after, where):
+    with pytest.raises(SpiceError, match=where):
+        check_clean(event, 0, before, after, 1.8)
 
 
 def test_wrong_direction_fails():

@@ -4,10 +4,11 @@ import shutil
 
 import pytest
 
-from ixcor.spice.cache import Cache
+from ixcor.kit import Kit
+from ixcor.spice.cache import Cache, deck_digest, ngspice_version, session_digest
 from ixcor.spice.deck import pwl
 from ixcor.spice.runner import Runner
-from ixcor.spice.session import SpiceError, parse_values
+from ixcor.spice.session import Session, SpiceError, parse_values
 
 # parser
 
@@ -70,8 +71,8 @@ r2 out 0 1k
 COMMANDS = ["op", "echo ixcor out = $&v(out)", "destroy all"]
 
 
-def divider(folder, cache, resistance):
-    return Runner(DIVIDER.format(resistance=resistance), folder, "divider", cache)
+def divider(folder, cache, resistance, init=()):
+    return Runner(DIVIDER.format(resistance=resistance), folder, "divider", cache, init)
 
 
 @pytest.fixture
@@ -123,3 +124,91 @@ def test_failed_run_is_not_cached(tmp_path, ngspice):
         runner.run(["op", "echo ixcor out = $&v(nowhere)", "destroy all"], ["out"])
     runner.close()
     assert not any(path.is_file() for path in (tmp_path / "cache").rglob("*"))
+
+
+# the kit's ngspice init
+
+def test_session_reports_the_kits_mode(tmp_path, ngspice):
+    init = Kit().spice_init()
+    assert "set ngbehavior=hsa" in init
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER.format(resistance="1k"))
+    session = Session(deck, tmp_path, init)
+    try:
+        assert "Compatibility modes selected: hs a" in session.startup
+        assert parse_values(session.batch(["echo ixcor mode = $ngbehavior"]).replace("hsa", "1"), ["mode"])
+    finally:
+        session.close()
+
+
+def test_session_without_the_mode_notes_it(tmp_path, ngspice):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER.format(resistance="1k"))
+    session = Session(deck, tmp_path)
+    session.close()
+    assert "No compatibility mode selected" in session.startup
+
+
+def test_ignored_mode_fails(tmp_path, ngspice):
+    # ngspice takes no mode from a misspelt variable, and the session must not start
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER.format(resistance="1k"))
+    with pytest.raises(SpiceError, match="compatibility mode"):
+        Session(deck, tmp_path, ["set ngbehavior=hsa", "unset ngbehavior"])
+
+
+def test_init_text_changes_the_key(tmp_path):
+    deck = DIVIDER.format(resistance="1k")
+    version = "ngspice-45"
+    plain = session_digest(deck, tmp_path, [], version)
+    kit = session_digest(deck, tmp_path, ["set ngbehavior=hsa", "set ng_nomodcheck"], version)
+    other = session_digest(deck, tmp_path, ["set ngbehavior=hs", "set ng_nomodcheck"], version)
+    reordered = session_digest(deck, tmp_path, ["set ng_nomodcheck", "set ngbehavior=hsa"], version)
+    assert len({plain, kit, other, reordered}) == 4
+    assert kit == session_digest(deck, tmp_path, ["set ngbehavior=hsa", "set ng_nomodcheck"], version)
+
+
+def test_version_changes_the_key(tmp_path):
+    deck = DIVIDER.format(resistance="1k")
+    assert session_digest(deck, tmp_path, [], "ngspice-45") != session_digest(deck, tmp_path, [], "ngspice-46")
+
+
+def test_installed_version_is_read(ngspice):
+    assert ngspice_version().startswith("ngspice-")
+
+
+def test_included_model_file_changes_the_key(tmp_path):
+    models = tmp_path / "models.lib"
+    nested = tmp_path / "nested.spice"
+    nested.write_text(".param corner_shift=0\n")
+    models.write_text(f".lib tt\n.include \"{nested}\"\n.endl tt\n")
+    deck = f'* deck\n.lib "{models}" tt\nr1 a 0 1k\n.end\n'
+    first = deck_digest(deck, tmp_path)
+
+    nested.write_text(".param corner_shift=1\n")
+    second = deck_digest(deck, tmp_path)
+    assert second != first
+
+    models.write_text(f".lib tt\n.include \"{nested}\"\n.param extra=1\n.endl tt\n")
+    assert deck_digest(deck, tmp_path) not in (first, second)
+
+
+def test_missing_included_file_fails(tmp_path):
+    deck = f'* deck\n.include "{tmp_path / "absent.spice"}"\n.end\n'
+    with pytest.raises(FileNotFoundError, match="absent.spice"):
+        deck_digest(deck, tmp_path)
+
+
+def test_missing_or_empty_kit_init_fails(tmp_path):
+    from ixcor.kit import KitError
+
+    root = tmp_path / "pdk"
+    (root / "nokit" / "libs.ref" / "sky130_fd_sc_hd").mkdir(parents=True)
+    kit = Kit(root, "nokit")
+    with pytest.raises(KitError, match="spinit"):
+        kit.spice_init()
+    init = root / "nokit" / "libs.tech" / "combined" / "spinit"
+    init.parent.mkdir(parents=True)
+    init.write_text("* comments only\n\n")
+    with pytest.raises(KitError, match="no command"):
+        kit.spice_init()

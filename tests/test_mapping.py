@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
@@ -13,10 +14,24 @@ DESIGN = Path(__file__).parent / "cases" / "accumulate.v"
 # ABC's classic mapper; the default script's &nf aborts on a library with no buffer (see signoff/pending)
 CLASSIC = "-script +strash;dretime;map"
 
+# ABC's &nf, last line before it aborts
+NF_ABORT = "Error: Cannot find buffer gate in the library."
 
-def map_design(lib: Path, folder: Path, abc_options: str) -> str:
-    if shutil.which("yosys") is None:
-        pytest.fail("yosys is not on PATH")
+# seconds
+TIMEOUT = 600
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on PATH")
+    return path
+
+
+def run_map(lib: Path, folder: Path, abc_options: str) -> tuple[subprocess.CompletedProcess, str]:
+    """Yosys's run and log, failed or not."""
+    yosys = tool("yosys")
+    folder.mkdir(parents=True, exist_ok=True)
     log = folder / "map.log"
     script = folder / "map.ys"
     script.write_text(
@@ -26,9 +41,14 @@ def map_design(lib: Path, folder: Path, abc_options: str) -> str:
         f"abc -liberty {lib} {abc_options}\n"
         "opt_clean\n"
         f"tee -o {folder / 'stat.txt'} stat -liberty {lib}\n")
-    done = subprocess.run(["yosys", "-q", "-s", str(script), "-l", str(log)], capture_output=True, text=True,
-                          cwd=folder, env=dict(os.environ, TMPDIR="/tmp"))
-    assert done.returncode == 0, done.stderr[-3000:] + (log.read_text()[-3000:] if log.exists() else "")
+    done = subprocess.run([yosys, "-q", "-s", str(script), "-l", str(log)], capture_output=True, text=True,
+                          cwd=folder, env=dict(os.environ, TMPDIR="/tmp"), timeout=TIMEOUT)
+    return done, log.read_text() if log.exists() else ""
+
+
+def map_design(lib: Path, folder: Path, abc_options: str) -> str:
+    done, log = run_map(lib, folder, abc_options)
+    assert done.returncode == 0, done.stderr[-3000:] + log[-3000:]
     return (folder / "stat.txt").read_text()
 
 
@@ -52,10 +72,30 @@ def test_every_lib_maps_the_design(built_libs, tmp_path):
         check_mapping(lib, tmp_path, CLASSIC)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss ixcor:mapping:abc-default: &nf aborts without a buffer cell")
-def test_every_lib_maps_with_the_default_abc_script(built_libs, tmp_path):
+# pending row ixcor:mapping:abc-default: &nf aborts without a buffer cell
+def test_default_abc_script_aborts_in_nf_without_a_buffer(built_libs, tmp_path):
+    abc = tool("yosys-abc")
+    stdbuf = tool("stdbuf")
     for lib in built_libs:
-        check_mapping(lib, tmp_path, "")
+        folder = tmp_path / lib.parent.name
+        # -nocleanup keeps ABC's folder and the script Yosys wrote into it
+        done, log = run_map(lib, folder, "-nocleanup")
+        assert done.returncode != 0, f"{lib}: Yosys mapped the design with the default abc script"
+        # Yosys drops ABC's output when ABC dies and gives the wait status in hex: B is SIGSEGV
+        assert "ERROR: ABC failed with status B" in done.stderr + log, done.stderr[-3000:] + log[-3000:]
+
+        scripts = sorted(folder.glob("_tmp_yosys-abc-*/abc.script"))
+        assert len(scripts) == 1, f"{lib}: expected one kept ABC folder under {folder}, found {scripts}"
+        # ABC's output unbuffered, or its last line is lost when it dies
+        again = subprocess.run([stdbuf, "-o0", abc, "-s", "-f", str(scripts[0].relative_to(folder))],
+                               capture_output=True, text=True, cwd=folder, env=dict(os.environ, TMPDIR="/tmp"),
+                               timeout=TIMEOUT)
+        output = again.stdout + again.stderr
+        assert again.returncode == -signal.SIGSEGV, f"{lib}: ABC ended with {again.returncode}\n{output[-3000:]}"
+        lines = [line.strip() for line in again.stdout.splitlines()]
+        assert "+ &nf" in lines, f"{lib}: ABC did not reach &nf\n{output[-3000:]}"
+        following = lines[lines.index("+ &nf") + 1:lines.index("+ &nf") + 2]
+        assert following == [NF_ABORT], f"{lib}: &nf did not abort as expected\n{output[-3000:]}"
 
 
 def test_statistics_parse():

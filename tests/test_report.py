@@ -26,12 +26,14 @@ def write_reference(path, rows, columns=COLUMNS):
     return path
 
 
-def write_signoff(path, medians, verdict="PASS"):
+def write_signoff(path, medians, verdict="PASS", texts=None):
+    """texts, by corner, replace the sign-off sentence."""
+    texts = texts or {}
     report = {
         "verdict": verdict,
         "figures": {f"kit_median_error_{corner}_plain_pct": value for corner, value in medians.items()},
         "checks": {"reference": {"items": [
-            {"name": f"{corner}/plain", "status": "pass", "text": f"{value} % (at most 25)"}
+            {"name": f"{corner}/plain", "status": "pass", "text": texts.get(corner, f"{value} % (at most 25)")}
             for corner, value in medians.items()]}},
     }
     path.write_text(json.dumps(report))
@@ -152,6 +154,48 @@ def test_zero_or_negative_kit_value_is_counted_apart(tmp_path):
     errors = errors_of(tmp_path, [THREE[0], ("cell_b", "cell_fall", 3.0, 0.0), ("cell_b", "cell_fall", 3.0, -10.4)])
     assert errors.nonpositive == 2
     assert "cell_b" not in errors.by_cell
+
+
+# entries whose kit value is zero or less
+
+def report_with_count(tmp_path, rows, text):
+    write_reference(tmp_path / f"reference.{CORNER}.csv", rows)
+    write_signoff(tmp_path / "report.json", {CORNER: 20.0}, texts={CORNER: text})
+    write_report(tmp_path / "report.json", [str(tmp_path / "reference.*.csv")], tmp_path / "out.md",
+                 plots=tmp_path / "plots")
+    return (tmp_path / "out.md").read_text()
+
+
+# three counted entries and two with no relative error
+WITH_NONPOSITIVE = THREE + [("cell_b", "cell_fall", 3.0, 0.0), ("cell_b", "cell_rise", 3.0, -10.4)]
+NONPOSITIVE_LINE = ("2 delay entries have a kit value of zero or less, where no relative error exists, "
+                    "and are left out of ixcor's figures.")
+
+
+@pytest.mark.parametrize("count, sentence", [
+    (5, "The sign-off median includes them: its 5 entries are the 3 counted here plus these 2."),
+    (3, "The sign-off median leaves them out: its 3 entries are the 3 counted here."),
+    (4, "The counts differ: the sign-off median is of 4 entries, where ixcor counts 3, or 5 with these 2."),
+])
+def test_nonpositive_entries_worked_out_from_the_counts(tmp_path, count, sentence):
+    text = report_with_count(tmp_path, WITH_NONPOSITIVE,
+                             f"20.0 % (at most 25), the median of {count} entries; cell_c is furthest, at 30%")
+    assert f"{NONPOSITIVE_LINE} {sentence}" in text.splitlines()
+    assert "not known here" not in text
+
+
+def test_one_nonpositive_entry_included(tmp_path):
+    text = report_with_count(tmp_path, THREE + [("cell_b", "cell_fall", 3.0, 0.0)],
+                             "20.0 % (at most 25), the median of 4 entries; cell_c is furthest, at 30%")
+    assert ("1 delay entry has a kit value of zero or less, where no relative error exists, and is left out "
+            "of ixcor's figures. The sign-off median includes it: its 4 entries are the 3 counted here "
+            "plus this one.") in text.splitlines()
+
+
+def test_nonpositive_entries_need_the_signoff_count(tmp_path):
+    with pytest.raises(ReportError, match=f"no entry count .* for {CORNER}/plain"):
+        report_with_count(tmp_path, WITH_NONPOSITIVE, "20.0 % (at most 25)")
+    assert not (tmp_path / "out.md").exists()
 
 
 def test_empty_file(tmp_path):
@@ -286,3 +330,16 @@ def test_cpu_report_picks_corners(tmp_path):
         cpu_report(tmp_path, "ixcor cpu", ["ff_100C_1v95"])
     with pytest.raises(ReportError, match="tt_025C_1v8$"):
         cpu_report(tmp_path, "ixcor cpu", ["ss_100C_1v60", "tt_025C_1v8"])
+
+
+def test_cpu_report_refuses_a_named_corner_with_an_empty_folder(tmp_path, monkeypatch):
+    summary(tmp_path, "ss_100C_1v60", "sky130_fd_sc_hd__inv_1", 20.5)
+    (tmp_path / "tt_025C_1v80").mkdir()
+    with pytest.raises(ReportError, match="for tt_025C_1v80$"):
+        cpu_report(tmp_path, "ixcor cpu", ["ss_100C_1v60", "tt_025C_1v80"])
+
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as exit:
+        main(["cpu", "--measure", ".", "--corners", "ss_100C_1v60,tt_025C_1v80", "--out", "cpu.md"])
+    assert str(exit.value.code).endswith("for tt_025C_1v80")
+    assert not (tmp_path / "cpu.md").exists()

@@ -140,3 +140,26 @@ def test_slowest_states_garbled():
         slowest_states({})
     with pytest.raises(ValueError):
         slowest_states({0: [1.0], 1: [1.0, 2.0]})
+
+
+@pytest.mark.parametrize("index, new", [
+    ([1.0, 2.0], [1.0 + 0.98e-9]),
+    ([1.0 + 0.98e-9, 2.0], [1.0]),
+    ([1.0, 2.0], [1.0 - 0.98e-9]),
+    ([1.0 - 0.98e-9, 2.0], [1.0]),
+    ([2.0], [1.0, 1.0 + 0.98e-9]),
+])
+def test_insert_too_close(index, new):
+    with pytest.raises(ValueError, match="too close"):
+        insert(index, new)
+
+
+@pytest.mark.parametrize("index, new", [
+    ([1.0, 2.0], [1.0 + 1.02e-9]),
+    ([1.0 + 1.02e-9, 2.0], [1.0]),
+    ([1.0, 2.0], [1.0 - 1.02e-9]),
+    ([1.0 - 1.02e-9, 2.0], [1.0]),
+    ([2.0], [1.0, 1.0 + 1.02e-9]),
+])
+def test_insert_just_far_enough(index, new):
+    assert insert(index, new) == sorted(index + new)

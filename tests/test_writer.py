@@ -1,13 +1,14 @@
 import math
 import shutil
 import subprocess
+from dataclasses import replace
 
 import pytest
 from liberty.parser import parse_liberty
 
 from ixcor.kit import Kit
 from ixcor.liberty.header import read_header
-from ixcor.liberty.writer import write_liberty
+from ixcor.liberty.writer import capacitive_load_unit_text, time_unit_text, write_liberty
 from ixcor.model import Cell, PgPin, Pin, Table, TimingArc
 
 INDEX_1 = [10e-12, 100e-12]
@@ -90,3 +91,65 @@ def test_opensta_reads(header, tmp_path):
     assert "ixcor_read_done" in output
     problems = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
     assert problems == []
+
+
+@pytest.mark.parametrize("seconds, text", [(1e-12, "1ps"), (1e-11, "10ps"), (1e-10, "100ps"), (1e-9, "1ns"), (1e-9 * (1 + 0.5e-9), "1ns")])
+def test_time_unit_text(seconds, text):
+    assert time_unit_text(seconds) == text
+
+
+@pytest.mark.parametrize("seconds", [1e-8, 1e-13, 5e-12, 1e-9 * (1 + 2e-9), 0.0, -1e-9, math.nan, math.inf])
+def test_time_unit_text_rejects(seconds):
+    with pytest.raises(ValueError, match="time_unit"):
+        time_unit_text(seconds)
+
+
+@pytest.mark.parametrize("farads, text", [
+    (1e-12, ("1", "pf")),
+    (999e-12, ("999", "pf")),
+    (1e-15, ("1", "ff")),
+    (999e-15, ("999", "ff")),
+    (1000e-15, ("1", "pf")),
+    (1e-12 * (1 - 5e-10), ("1", "pf")),
+])
+def test_capacitive_load_unit_text(farads, text):
+    assert capacitive_load_unit_text(farads) == text
+
+
+@pytest.mark.parametrize("farads", [1.5e-15, 1e-18, 1e-9, 1e-9 * (1 - 5e-10), 0.0, -1e-12, math.nan, math.inf])
+def test_capacitive_load_unit_text_rejects(farads):
+    with pytest.raises(ValueError, match="capacitive_load_unit"):
+        capacitive_load_unit_text(farads)
+
+
+@pytest.mark.parametrize("name, value", [("time_unit", 1e-6), ("capacitive_load_unit", 1.5e-15)])
+def test_unit_rejected_by_writer(header, tmp_path, name, value):
+    path = tmp_path / "units.lib"
+    with pytest.raises(ValueError, match=name):
+        write_liberty(path, "units", replace(header, **{name: value}), [tiny_cell()], "ixcor test")
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("pin, name", [
+    ("A", "capacitance"),
+    ("A", "rise_capacitance"),
+    ("A", "fall_capacitance"),
+    ("Y", "max_capacitance"),
+])
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_non_finite_capacitance_rejected(header, tmp_path, pin, name, value):
+    cell = tiny_cell()
+    setattr(cell.pin(pin), name, value)
+    with pytest.raises(ValueError, match=f"pin {pin} {name} is {value}"):
+        write_liberty(tmp_path / "capacitance.lib", "capacitance", header, [cell], "ixcor test")
+
+
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+@pytest.mark.parametrize("value", [math.nan, -math.inf])
+def test_non_finite_index_rejected(header, tmp_path, axis, value):
+    cell = tiny_cell()
+    table = cell.pin("Y").timing[0].fall_transition
+    # a fresh list, because the table shares INDEX_1 and INDEX_2 with every other test
+    setattr(table, axis, [value, *getattr(table, axis)[1:]])
+    with pytest.raises(ValueError, match=f"fall_transition {axis} is {value}"):
+        write_liberty(tmp_path / "index.lib", "index", header, [cell], "ixcor test")

@@ -6,35 +6,128 @@ import shlex
 import sys
 import tomllib
 from pathlib import Path
+from typing import NoReturn
 
-from .kit import Kit
-from .liberty.header import read_header
+from .corners import CornerError, corner as corner_of
+from .kit import Kit, KitError
+from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_liberty
 from .nldm.characterise import Characteriser, Settings
 from .report import ReportError, cpu_report, write_report
 from .spice.cache import Cache
-from .spice.pool import run_all
+from .spice.pool import JobEnd, JobsFailed, run_all
+
+
+class ConfigError(ValueError):
+    pass
+
+
+def read_config(config: Path) -> dict:
+    try:
+        return tomllib.loads(Path(config).read_text(encoding="utf-8"))
+    except OSError as error:
+        raise ConfigError(f"cannot read {config}: {error.strerror or error}") from None
+    except UnicodeDecodeError:
+        raise ConfigError(f"{config} is not UTF-8 text") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{config} is not valid TOML: {error}") from None
+
+
+def listed_names(value, config: Path, name: str) -> list[str]:
+    if not isinstance(value, list) or not all(isinstance(item, str) and item.strip() for item in value):
+        raise ConfigError(f"{config}: {name} is not a list of names")
+    if not value:
+        raise ConfigError(f"{config}: {name} is empty")
+    return [item.strip() for item in value]
 
 
 def cell_list(config: Path, name: str) -> list[str]:
-    data = tomllib.loads(Path(config).read_text())
+    data = read_config(config)
     if name not in data:
-        raise SystemExit(f"{config} has no cell list {name!r}")
-    return list(data[name])
+        raise ConfigError(f"{config} has no cell list {name!r}")
+    return listed_names(data[name], config, f"cell list {name!r}")
 
 
 def corner_list(config: Path, name: str) -> list[str]:
-    data = tomllib.loads(Path(config).read_text())
+    data = read_config(config)
     corners = data.get("corners", {})
+    if not isinstance(corners, dict):
+        raise ConfigError(f"{config}: corners is not a table of corner lists")
     if name not in corners:
-        raise SystemExit(f"{config} has no corner list {name!r}")
-    return list(corners[name])
+        raise ConfigError(f"{config} has no corner list {name!r}")
+    return listed_names(corners[name], config, f"corner list {name!r}")
+
+
+def name_list(text: str) -> list[str]:
+    names = [name.strip() for name in text.split(",")]
+    if not all(names):
+        raise argparse.ArgumentTypeError(f"an empty name in {text!r}")
+    return names
+
+
+def job_count(text: str) -> int:
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a whole number: {text!r}") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, not {count}")
+    return count
+
+
+def repeated(names: list[str], what: str) -> None:
+    seen = set()
+    for name in names:
+        if name in seen:
+            raise ConfigError(f"{what} {name} is named twice")
+        seen.add(name)
+
+
+def one_line(text) -> str:
+    return " ".join(str(text).split())
+
+
+def stop(message) -> NoReturn:
+    """One line on stderr, then exit with status 1."""
+    print(f"ixcor char: {one_line(message)}", file=sys.stderr, flush=True)
+    raise SystemExit(1)
+
+
+def progress_line(end: JobEnd) -> str:
+    count = f"{end.finished} of {end.total} jobs"
+    if end.error is not None:
+        cell, corner = end.job
+        return f"{cell} {corner}: failed, {count}"
+    result = end.result
+    return (f"{result.cell.name} {result.corner}: {result.transients} transients, "
+            f"{result.cpu_seconds:.1f} CPU s, {count}")
+
+
+def print_progress(end: JobEnd) -> None:
+    # flushed so that a CI log shows each job as it ends
+    print(progress_line(end), flush=True)
 
 
 def char(args) -> int:
-    kit = Kit()
-    cells = args.cells.split(",") if args.cells else cell_list(args.config, args.set)
-    corners = args.corners.split(",") if args.corners else corner_list(args.config, args.corner_set)
+    # every cell and corner is checked before the first job, so a run that cannot finish simulates nothing
+    try:
+        cells = args.cells or cell_list(args.config, args.set)
+        corners = args.corners or corner_list(args.config, args.corner_set)
+        kit = Kit()
+        repeated([kit.full_name(cell) for cell in cells], "cell")
+        repeated(corners, "corner")
+
+        headers = {}
+        for corner in corners:
+            corner_of(corner)
+            headers[corner] = read_header(kit.liberty_path(corner))
+
+        views = {(kit.full_name(cell), corner): kit.cell_view(cell, corner) for corner in corners for cell in cells}
+        for cell in cells:
+            kit.subckt(cell)
+    except (ConfigError, KitError, CornerError, HeaderError) as error:
+        stop(error)
+
     out = Path(args.out)
     cache = Cache(None if args.no_cache else out / "cache")
     settings = Settings()
@@ -42,24 +135,29 @@ def char(args) -> int:
     command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)}"
 
     # registers take the longest, so they start first and the pool does not end on one of them
-    jobs = [(cell, corner) for corner in corners for cell in cells]
-    jobs.sort(key=lambda job: kit.cell_view(job[0], job[1]).ff is None)
+    jobs = [(kit.full_name(cell), corner) for corner in corners for cell in cells]
+    jobs.sort(key=lambda job: views[job].ff is None)
 
     def work(job, folder):
         cell, corner = job
-        return Characteriser(kit, cell, corner, folder, cache, settings).run()
+        return Characteriser.from_kit(kit, cell, corner, folder, cache, settings).run()
 
-    results = run_all(jobs, work, out / "runs", workers=args.jobs)
+    try:
+        results = run_all(jobs, work, out / "runs", workers=args.jobs, progress=print_progress)
+    except JobsFailed as failed:
+        for (cell, corner), error in failed.failures:
+            print(f"ixcor char: {cell} {corner} failed: {type(error).__name__}: {one_line(error)}",
+                  file=sys.stderr, flush=True)
+        stop(f"{len(failed.failures)} of {len(jobs)} jobs failed, so no Liberty was written")
 
     for corner in corners:
-        header = read_header(kit.liberty_path(corner))
         kept, left_out = [], []
         for cell in cells:
             result = next(r for r in results if r.corner == corner and r.cell.name == kit.full_name(cell))
             (left_out if result.missed else kept).append(result)
         path = out / "lib" / corner / f"ixcor_{corner}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
-        write_liberty(path, f"ixcor_sky130_fd_sc_hd__{corner}", header, [r.cell for r in kept], command)
+        write_liberty(path, f"ixcor_sky130_fd_sc_hd__{corner}", headers[corner], [r.cell for r in kept], command)
 
         measure = out / "measure" / corner
         measure.mkdir(parents=True, exist_ok=True)
@@ -72,6 +170,8 @@ def char(args) -> int:
                           "timing_sense": a.arc.timing_sense, "timing_type": a.arc.timing_type,
                           "grid": [len(a.index_1), len(a.index_2)], "rounds": a.rounds,
                           "side_states": [a.arc.side_states[k] for k in a.selected],
+                          "cases": [{"side_state": a.arc.side_states[case.state], "first_edge": case.first_edge}
+                                    for case in a.cases],
                           "worst_centre_error_pct": round(a.worst_centre_pct, 2), "missed": a.missed}
                          for a in result.arcs]}
             (measure / f"{result.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -93,9 +193,9 @@ def corners(args) -> int:
 
 
 def cpu(args) -> int:
-    command = "ixcor " + " ".join(shlex.quote(word) for word in sys.argv[1:])
+    command = "ixcor " + " ".join(shlex.quote(word) for word in args.words)
     try:
-        text = cpu_report(Path(args.measure), command, args.corners.split(",") if args.corners else None)
+        text = cpu_report(Path(args.measure), command, args.corners)
     except ReportError as error:
         raise SystemExit(f"ixcor cpu: {error}") from None
     Path(args.out).write_text(text)
@@ -109,11 +209,11 @@ def main(argv=None) -> int:
     command = commands.add_parser("char", help="Liberty for a list of cells at a list of corners")
     command.add_argument("--config", default="configs/cells.toml")
     command.add_argument("--set", default="first", help="cell list in the config")
-    command.add_argument("--cells", help="comma-separated cells, in place of --set")
+    command.add_argument("--cells", type=name_list, help="comma-separated cells, in place of --set")
     command.add_argument("--corner-set", default="sample", help="corner list in the config")
-    command.add_argument("--corners", help="comma-separated corners, in place of --corner-set")
+    command.add_argument("--corners", type=name_list, help="comma-separated corners, in place of --corner-set")
     command.add_argument("--out", default="build")
-    command.add_argument("--jobs", type=int)
+    command.add_argument("--jobs", type=job_count, help="workers, one or more; all cores if not given")
     command.add_argument("--no-cache", action="store_true")
     command.set_defaults(function=char)
 
@@ -126,11 +226,13 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("cpu", help="ngspice CPU time per cell and corner, as Markdown")
     command.add_argument("--measure", default="build/measure")
-    command.add_argument("--corners", help="comma-separated corners, in place of all")
+    command.add_argument("--corners", type=name_list, help="comma-separated corners, in place of all")
     command.add_argument("--out", required=True)
     command.set_defaults(function=cpu)
 
-    args = parser.parse_args(argv)
+    words = sys.argv[1:] if argv is None else list(argv)
+    args = parser.parse_args(words)
+    args.words = words
     return args.function(args)
 
 

@@ -72,6 +72,20 @@ class Kit:
             raise KitError(f"kit {self.name} has no device model library: {path} is missing")
         return path
 
+    def spice_init_path(self) -> Path:
+        path = self.path / "libs.tech" / "combined" / "spinit"
+        if not path.is_file():
+            raise KitError(f"kit {self.name} has no ngspice init for its device models: {path} is missing")
+        return path
+
+    def spice_init(self) -> list[str]:
+        """The commands of the kit's ngspice init, in order, without its comments."""
+        lines = [line.strip() for line in self.spice_init_path().read_text().splitlines()]
+        commands = [line for line in lines if line and not line.startswith("*")]
+        if not commands:
+            raise KitError(f"{self.spice_init_path()} holds no command")
+        return commands
+
     @cached_property
     def _subckts(self) -> dict[str, tuple[list[str], str]]:
         subckts = {}

@@ -25,6 +25,7 @@ from matplotlib.figure import Figure
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 PLAIN_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PLAIN_FIGURE = re.compile(r"kit_median_error_(.+)_plain_pct")
+SIGNOFF_COUNT = re.compile(r"\bthe median of (\d+) entries\b")
 
 BIN_WIDTH = 5.0
 LAST_EDGE = 100.0
@@ -214,6 +215,36 @@ def signoff_text(report: dict, path: Path, corner: str) -> str:
     raise ReportError(f"{path} has no reference item {name}")
 
 
+def signoff_count(text: str, path: Path, corner: str) -> int:
+    """The entry count in the sign-off command's sentence ("the median of N entries")."""
+    counts = {int(count) for count in SIGNOFF_COUNT.findall(text)}
+    if not counts:
+        raise ReportError(f"{path} gives no entry count (\"the median of N entries\") for {corner}/plain, "
+                          "so how it counts the entries with a kit value of zero or less cannot be worked out")
+    if len(counts) > 1:
+        raise ReportError(f"{path} gives more than one entry count for {corner}/plain: "
+                          f"{', '.join(str(count) for count in sorted(counts))}")
+    return counts.pop()
+
+
+def nonpositive_line(errors: CornerErrors, count: int) -> str:
+    """How the sign-off median treats the entries whose kit value is zero or less, worked out from the counts."""
+    counted = len(errors.errors)
+    nonpositive = errors.nonpositive
+    one = nonpositive == 1
+    line = (f"{plural(nonpositive, 'delay entry has', 'delay entries have')} a kit value of zero or less, "
+            f"where no relative error exists, and {'is' if one else 'are'} left out of ixcor's figures.")
+    these = "this one" if one else f"these {nonpositive}"
+    if count == counted + nonpositive:
+        return (f"{line} The sign-off median includes {'it' if one else 'them'}: its {count} entries are "
+                f"the {counted} counted here plus {these}.")
+    if count == counted:
+        return (f"{line} The sign-off median leaves {'it' if one else 'them'} out: its {count} entries are "
+                f"the {counted} counted here.")
+    return (f"{line} The counts differ: the sign-off median is of {count} entries, where ixcor counts "
+            f"{counted}, or {counted + nonpositive} with {these}.")
+
+
 def verdict(report: dict, path: Path) -> str:
     value = report.get("verdict")
     if not isinstance(value, str) or not value.strip():
@@ -258,6 +289,8 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: 
     """The Markdown text. Every value it needs from report.json is read before any line is made."""
     signoff = {errors.corner: signoff_median(report, report_path, errors.corner) for errors in corners}
     texts = {errors.corner: signoff_text(report, report_path, errors.corner) for errors in corners}
+    counts = {errors.corner: signoff_count(texts[errors.corner], report_path, errors.corner)
+              for errors in corners if errors.nonpositive}
     signoff_verdict = verdict(report, report_path)
     cells = {errors.corner: cell_medians(errors) for errors in corners}
     ours = {errors.corner: median_error(errors) for errors in corners}
@@ -322,9 +355,7 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: 
         else:
             lines.append("It holds no entries of other tables.")
         if errors.nonpositive:
-            lines.append(f"{plural(errors.nonpositive, 'delay entry has', 'delay entries have')} a kit value of "
-                         "zero or less, where no relative error exists, and are left out of ixcor's figures. "
-                         "How the sign-off command counts them is not known here.")
+            lines.append(nonpositive_line(errors, counts[corner]))
         lines += [
             f"{above[corner]} of {plural(len(rows), 'cell', 'cells')} {'has' if above[corner] == 1 else 'have'} "
             f"a median error above the bound of {bound:g} %.",
@@ -402,11 +433,13 @@ def write_report(report_path: Path, patterns: list[str], out: Path, bound: float
 def cpu_report(measure: Path, command: str, corners: list[str] | None = None) -> str:
     """CPU seconds of ngspice per cell and corner, from the summaries `ixcor char` writes."""
     summaries = sorted(path for path in Path(measure).glob("*/*.json") if not corners or path.parent.name in corners)
-    if not summaries:
-        raise ReportError(f"no characterisation summaries under {measure}")
-    missing = [corner for corner in corners or [] if not (Path(measure) / corner).is_dir()]
+    # a corner's folder may exist and be empty, so a named corner counts only with a summary in it
+    found = {path.parent.name for path in summaries}
+    missing = [corner for corner in corners or [] if corner not in found]
     if missing:
         raise ReportError(f"no characterisation summaries under {measure} for {', '.join(missing)}")
+    if not summaries:
+        raise ReportError(f"no characterisation summaries under {measure}")
     rows = []
     for path in summaries:
         try:

@@ -220,13 +220,18 @@ def time_unit_seconds(text: str, path) -> float:
     match = UNIT.match(text)
     if not match or match.group(2).lower() not in TIME_PREFIXES:
         raise HeaderError(f"time_unit in {path} is not a time: {text!r}")
-    return float_or_error(match.group(1), "time_unit", path) * TIME_PREFIXES[match.group(2).lower()]
+    scale = float_or_error(match.group(1), "time_unit", path)
+    if scale <= 0:
+        raise HeaderError(f"time_unit in {path} is not a positive time: {text!r}")
+    return scale * TIME_PREFIXES[match.group(2).lower()]
 
 
 def capacitive_load_unit_farads(value, path) -> float:
     if not isinstance(value, list) or len(value) != 2:
         raise HeaderError(f"capacitive_load_unit in {path} is not (number, unit): {value}")
     scale = as_number(value[0], "capacitive_load_unit", path)
+    if scale <= 0:
+        raise HeaderError(f"capacitive_load_unit in {path} has scale {scale}, not a positive number")
     unit = as_string(value[1], "capacitive_load_unit", path).lower()
     if unit not in CAPACITANCE_PREFIXES:
         raise HeaderError(f"capacitive_load_unit in {path} has unit {unit!r}, not one of {sorted(CAPACITANCE_PREFIXES)}")

@@ -246,8 +246,11 @@ def time_unit_text(seconds: float) -> str:
 
 
 def capacitive_load_unit_text(farads: float) -> tuple[str, str]:
-    for unit, scale in CAPACITANCE_UNITS.items():
-        multiple = farads / scale
-        if 1 <= multiple < 1000 and math.isclose(multiple, round(multiple), rel_tol=1e-9):
-            return str(round(multiple)), unit
-    raise ValueError(f"capacitive_load_unit of {farads} F is not a whole number of ff or pf")
+    # round() raises on nan and inf
+    if math.isfinite(farads):
+        for unit, scale in CAPACITANCE_UNITS.items():
+            multiple = farads / scale
+            whole = round(multiple)
+            if 1 <= whole <= 999 and math.isclose(multiple, whole, rel_tol=1e-9):
+                return str(whole), unit
+    raise ValueError(f"capacitive_load_unit of {farads} F is not a whole number of ff or pf from 1 to 999")

@@ -1,9 +1,8 @@
 """Transients on a bench of parallel cell copies, measured with the library's thresholds.
 
 One transient drives every copy from the same input sources and gives each copy its
-own load, so one run measures a whole row of a table. Each measured event is an input
-edge and the output edge it must cause. Before the edge the output must sit at the
-opposite rail and by the end of its window at the new one, or the run is an error.
+own load, so one run measures a whole row of a table. Before each measured edge the
+output must sit at the opposite rail, and by the end of its window at the new one.
 """
 
 from dataclasses import dataclass
@@ -12,7 +11,8 @@ from ..spice.deck import output_node, node, pwl
 from ..spice.runner import Runner
 from ..spice.session import SpiceError
 
-SETTLED = 0.1
+# an output within 1% of a rail has settled; at 10% a window cut to half passed a 9% delay error
+SETTLED = 0.01
 
 
 @dataclass
@@ -36,7 +36,7 @@ def other(edge: str) -> str:
 
 
 def check_clean(event: Event, slot: int, before: float, after: float, vdd: float) -> None:
-    """The output must start within 10% of one rail and end within 10% of the other."""
+    """The output must start settled at one rail and end settled at the other."""
     start_level, end_level = (0.0, vdd) if event.output_edge == "rise" else (vdd, 0.0)
     if abs(before - start_level) > SETTLED * vdd or abs(after - end_level) > SETTLED * vdd:
         raise SpiceError(
@@ -54,12 +54,14 @@ class Bench:
 
     def transient(self, waveforms: dict[str, tuple[bool, list[tuple[float, bool]], float]],
                   loads: list[float], events: list[Event], stop: float,
-                  charge_pins: list[tuple[str, float, float]] = ()) -> tuple[list[Result], dict[str, float]]:
+                  charge_pins: list[tuple[str, float, float]] = (),
+                  max_step: float | None = None) -> tuple[list[Result], dict[str, float]]:
         """Run one transient and return a Result per event, one entry per load.
 
         waveforms maps each input pin to (initial level, [(ramp start, new level)], full-swing time),
         where the time may be a (rise, fall) pair.
         charge_pins lists (pin, from, to) windows over which the pin's source charge is integrated.
+        max_step, where given, replaces the largest time step.
         """
         if not 0 < len(loads) <= self.slots:
             raise ValueError(f"{len(loads)} loads for a bench of {self.slots} copies")
@@ -79,7 +81,8 @@ class Bench:
 
         shortest = min(min(ramp) if isinstance(ramp, tuple) else ramp for _, _, ramp in waveforms.values())
         step = max(0.5e-12, min(shortest / 20, 5e-12))
-        longest = max(10 * step, 50e-12)
+        longest = max(10 * step, 50e-12) if max_step is None else max_step
+        step = min(step, longest)
         commands.append(f"tran {step:.6g} {stop * 1.001 + 1e-12:.9g} 0 {longest:.6g}")
 
         keys = []

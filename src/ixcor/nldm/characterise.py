@@ -1,17 +1,16 @@
 """NLDM delay and slew tables, output load limits and pin capacitance of one cell at one corner.
 
 Every number comes from transients of the cell's transistor netlist in one ngspice
-session. Side states are screened at the grid's corners and centre, the slowest ones
-run the whole grid, and each table cell's centre is checked against a fresh run,
-with index values inserted where bilinear interpolation misses by more than half
-the bound. An arc that still misses after the last round is reported, with its error,
-and its cell is left out of the written library.
+session. Each side state is run with either input edge first, so every edge is seen
+both from the DC operating point and right after the opposite edge, and the slowest
+of these cases at the grid's corners and centre are carried into the whole grid.
 """
 
 import math
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable, NamedTuple
 
 from .. import model
 from ..corners import corner as corner_of
@@ -24,6 +23,7 @@ from .bench import Bench, Event, other
 from .tables import bilinear, blame, geometric, insert, midpoints, miss, slowest, slowest_states
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+EDGES = ("rise", "fall")
 
 
 @dataclass
@@ -37,8 +37,31 @@ class Settings:
     half_bound_ps: float = 1.0
     slots: int = 8
     capacitance_slew: float = 100e-12
+    capacitance_step: float = 2e-12
     data_slew: float = 50e-12
     ladder: tuple[float, float] = (0.5e-15, 50e-15)
+
+
+class Case(NamedTuple):
+    """A side state and the related pin's first edge.
+
+    The first edge starts from the DC operating point and the second follows it,
+    so floating internal nodes meet each edge once settled and once as the opposite
+    edge left them.
+    """
+
+    state: int
+    first_edge: str
+
+
+@dataclass
+class Refined:
+    index_1: list[float]
+    index_2: list[float]
+    tables: dict[str, list[list[float]]]
+    rounds: int
+    worst_centre_pct: float
+    missed: bool
 
 
 @dataclass
@@ -47,10 +70,15 @@ class ArcResult:
     index_1: list[float]
     index_2: list[float]
     tables: dict[str, list[list[float]]]
-    selected: list[int]
+    cases: list[Case]
     rounds: int
     worst_centre_pct: float
     missed: bool
+
+    @property
+    def selected(self) -> list[int]:
+        """Side states of the chosen cases."""
+        return sorted({case.state for case in self.cases})
 
 
 @dataclass
@@ -77,56 +105,112 @@ def load_at_limit(loads: list[float], slews: list[float], limit: float) -> float
         raise ValueError("the load search needs loads in rising order")
     if slews[0] >= limit:
         raise ValueError(f"the output slew is {slews[0]:.4g} s at the least load, already past the limit {limit:.4g} s")
-    for (l0, s0), (l1, s1) in zip(zip(loads, slews), zip(loads[1:], slews[1:])):
-        if s1 >= limit:
-            u = (math.log(limit) - math.log(s0)) / (math.log(s1) - math.log(s0))
-            return math.exp(math.log(l0) + u * (math.log(l1) - math.log(l0)))
+    for (low_load, low_slew), (high_load, high_slew) in zip(zip(loads, slews), zip(loads[1:], slews[1:])):
+        if high_slew >= limit:
+            fraction = (math.log(limit) - math.log(low_slew)) / (math.log(high_slew) - math.log(low_slew))
+            return math.exp(math.log(low_load) + fraction * (math.log(high_load) - math.log(low_load)))
     raise ValueError(f"the output slew stays under the limit {limit:.4g} s up to {loads[-1]:.4g} F")
 
 
+def centre_misses(index_1, index_2, tables, centres, settings: Settings) -> tuple[list[float], list[float], float]:
+    """Index values to insert where a cell's centre misses, and the worst centre error in percent."""
+    new_1, new_2, worst = [], [], 0.0
+    for name in QUANTITIES:
+        for i, slew in enumerate(midpoints(index_1)):
+            for j, load in enumerate(midpoints(index_2)):
+                simulated = centres[name][i][j]
+                estimate = bilinear(index_1, index_2, tables[name], slew, load)
+                # a percentage of an error under the picosecond allowance says nothing near zero delay
+                if abs(estimate - simulated) > settings.half_bound_ps * 1e-12:
+                    worst = max(worst, abs(estimate - simulated) / abs(simulated) * 100)
+                if miss(estimate, simulated, settings.half_bound_pct, settings.half_bound_ps):
+                    split_1, split_2 = blame(index_1, index_2, tables[name], i, j)
+                    if split_1:
+                        new_1.append(slew)
+                    if split_2:
+                        new_2.append(load)
+    return new_1, new_2, worst
+
+
+def refine(index_1: list[float], index_2: list[float], simulate: Callable, settings: Settings) -> Refined:
+    """Check every cell's centre and insert index values until none misses or the rounds run out.
+
+    simulate(index_1, index_2) returns the tables of QUANTITIES over those axes.
+    """
+    for round_number in range(settings.rounds + 1):
+        tables = simulate(index_1, index_2)
+        centres = simulate(midpoints(index_1), midpoints(index_2))
+        new_1, new_2, worst = centre_misses(index_1, index_2, tables, centres, settings)
+        if not new_1 and not new_2:
+            return Refined(index_1, index_2, tables, round_number, worst, False)
+        if round_number == settings.rounds:
+            return Refined(index_1, index_2, tables, round_number, worst, True)
+        index_1 = insert(index_1, new_1)
+        index_2 = insert(index_2, new_2)
+    raise AssertionError("unreachable")
+
+
 class Characteriser:
-    def __init__(self, kit, cell: str, corner_name: str, folder: Path, cache: Cache, settings: Settings):
-        self.kit = kit
-        self.cell_name = kit.full_name(cell)
-        self.corner = corner_of(corner_name)
+    """One cell at one corner on a bench of parallel copies; from_kit builds the bench from the kit."""
+
+    def __init__(self, view: model.Cell, corner, header, bench: Bench, settings: Settings):
+        self.cell_name = view.name
+        self.view = view
+        self.corner = corner
+        self.header = header
+        self.bench = bench
         self.settings = settings
-        self.header = read_header(kit.liberty_path(corner_name))
-        self.view = kit.cell_view(self.cell_name, corner_name)
-        self.inputs = [pin.name for pin in self.view.pins if pin.direction == "input"]
-        self.outputs = [pin.name for pin in self.view.pins if pin.direction == "output"]
-        ports, _ = kit.subckt(self.cell_name)
-        deck = cell_deck(self.cell_name, self.corner, ports, self.inputs, self.outputs,
-                         str(kit.models_lib()), str(kit.netlist_path()), settings.slots)
-        self.runner = Runner(deck, folder, f"{self.cell_name}.{corner_name}", cache)
-        self.bench = Bench(self.runner, self.header, self.corner.vdd, settings.slots, self.outputs)
-        self.limit = self.header.default_max_transition
+        self.inputs = [pin.name for pin in view.pins if pin.direction == "input"]
+        self.outputs = [pin.name for pin in view.pins if pin.direction == "output"]
+        self.limit = header.default_max_transition
         self.points: dict[tuple, dict[tuple[float, float], tuple]] = {}
 
-    # waveforms and events of one arc's side state
+    @classmethod
+    def from_kit(cls, kit, cell: str, corner_name: str, folder: Path, cache: Cache, settings: Settings):
+        name = kit.full_name(cell)
+        where = corner_of(corner_name)
+        header = read_header(kit.liberty_path(corner_name))
+        view = kit.cell_view(name, corner_name)
+        inputs = [pin.name for pin in view.pins if pin.direction == "input"]
+        outputs = [pin.name for pin in view.pins if pin.direction == "output"]
+        ports, _ = kit.subckt(name)
+        deck = cell_deck(name, where, ports, inputs, outputs, str(kit.models_lib()), str(kit.netlist_path()),
+                         settings.slots)
+        runner = Runner(deck, folder, f"{name}.{corner_name}", cache, kit.spice_init())
+        bench = Bench(runner, header, where.vdd, settings.slots, outputs)
+        return cls(view, where, header, bench, settings)
+
+    # waveforms and events of one case
 
     def ramp(self, slew: float, edge: str) -> float:
         return self.header.ramp_time(slew, edge)
 
-    def stimulus(self, arc: Arc, state: int, slew: float, window: float):
-        """Input waveforms, measured events and stop time for one side state at one slew."""
-        ramp_rise, ramp_fall = self.ramp(slew, "rise"), self.ramp(slew, "fall")
-        levels = arc.side_states[state]
+    def stimulus(self, arc: Arc, case: Case, slew: float, window: float):
+        """Input waveforms, measured events and stop time for one case at one slew."""
+        ramps = {"rise": self.ramp(slew, "rise"), "fall": self.ramp(slew, "fall")}
+        levels = arc.side_states[case.state]
         start = 100e-12
 
         if arc.timing_type == "combinational":
-            fall_at = start + ramp_rise + window
-            stop = fall_at + ramp_fall + window
-            out_rise = "rise" if arc.timing_sense == "positive_unate" else "fall"
-            waveforms = {arc.related_pin: (False, [(start, True), (fall_at, False)], (ramp_rise, ramp_fall))}
+            first, second = case.first_edge, other(case.first_edge)
+            second_at = start + ramps[first] + window
+            stop = second_at + ramps[second] + window
+            initial = first == "fall"
+
+            def output_edge(edge):
+                return edge if arc.timing_sense == "positive_unate" else other(edge)
+
+            waveforms = {arc.related_pin: (initial, [(start, not initial), (second_at, initial)],
+                                           (ramps["rise"], ramps["fall"]))}
             for pin in self.inputs:
                 if pin != arc.related_pin:
-                    waveforms[pin] = (levels[pin], [], ramp_rise)
-            events = [Event(arc.related_pin, "rise", arc.output, out_rise, start, fall_at),
-                      Event(arc.related_pin, "fall", arc.output, other(out_rise), fall_at, stop)]
+                    waveforms[pin] = (levels[pin], [], ramps["rise"])
+            events = [Event(arc.related_pin, first, arc.output, output_edge(first), start, second_at),
+                      Event(arc.related_pin, second, arc.output, output_edge(second), second_at, stop)]
             return waveforms, events, stop
 
         if arc.timing_type in ("rising_edge", "falling_edge"):
-            return self.register_stimulus(arc, state, slew, window)
+            return self.register_stimulus(arc, case.state, slew, window)
         raise NotImplementedError(f"{arc.timing_type} arcs are not characterised yet ({self.cell_name})")
 
     def register_stimulus(self, arc: Arc, state: int, slew: float, window: float):
@@ -167,9 +251,9 @@ class Characteriser:
 
     # measured points
 
-    def measure(self, arc: Arc, state: int, points: list[tuple[float, float]], window: float) -> None:
-        """Fill in every point not yet simulated for this side state, one transient a slew row."""
-        store = self.points.setdefault((id(arc), state), {})
+    def measure(self, arc: Arc, case: Case, points: list[tuple[float, float]], window: float) -> None:
+        """Fill in every point not yet simulated for this case, one transient a slew row."""
+        store = self.points.setdefault((id(arc), case), {})
         rows: dict[float, list[float]] = {}
         for slew, load in points:
             if (slew, load) not in store:
@@ -178,32 +262,32 @@ class Characteriser:
             loads = sorted(set(loads))
             for chunk in range(0, len(loads), self.settings.slots):
                 part = loads[chunk:chunk + self.settings.slots]
-                waveforms, events, stop = self.stimulus(arc, state, slew, window)
+                waveforms, events, stop = self.stimulus(arc, case, slew, window)
                 results, _ = self.bench.transient(waveforms, part, events, stop)
                 by_edge = {event.output_edge: result for event, result in zip(events, results)}
                 for k, load in enumerate(part):
                     store[(slew, load)] = (by_edge["rise"].delay[k], by_edge["rise"].slew[k],
                                            by_edge["fall"].delay[k], by_edge["fall"].slew[k])
 
-    def values(self, arc: Arc, state: int, index_1, index_2) -> dict[str, list[list[float]]]:
-        store = self.points[(id(arc), state)]
-        return {name: [[store[(s, l)][q] for l in index_2] for s in index_1]
-                for q, name in enumerate(QUANTITIES)}
+    def values(self, arc: Arc, case: Case, index_1, index_2) -> dict[str, list[list[float]]]:
+        store = self.points[(id(arc), case)]
+        return {name: [[store[(slew, load)][k] for load in index_2] for slew in index_1]
+                for k, name in enumerate(QUANTITIES)}
 
     def window(self) -> float:
         """Settling time after an input ramp, long enough for an output slew at the limit."""
         return 2e-9 + 2 * self.limit
 
-    def states(self, arc: Arc) -> list[int]:
-        """Side states to simulate; one register state already measures both output edges."""
+    def cases(self, arc: Arc) -> list[Case]:
+        """Cases to simulate; one register state already measures both output edges."""
         if arc.timing_type in ("rising_edge", "falling_edge"):
-            return [0]
-        return list(range(len(arc.side_states)))
+            return [Case(0, "rise")]
+        return [Case(state, first) for state in range(len(arc.side_states)) for first in ("rise", "fall")]
 
     # max_capacitance
 
     def max_load(self, arcs: list[Arc]) -> float:
-        """The least load, over every arc, side state and edge, at which the output slew reaches the limit.
+        """The least load, over every arc, case and edge, at which the output slew reaches the limit.
 
         A first ladder of small loads gives the slope of slew against load, and a second
         ladder around the load that the slope points to brackets the limit itself.
@@ -211,36 +295,38 @@ class Characteriser:
         settings = self.settings
         found = []
         for arc in arcs:
-            for state in self.states(arc):
+            for case in self.cases(arc):
                 ladder = geometric(*settings.ladder, settings.slots)
-                worst = self.ladder_slews(arc, state, ladder, 2e-9 + 8 * self.limit)
+                worst = self.ladder_slews(arc, case, ladder, 2e-9 + 8 * self.limit)
                 slope = (worst[-1] - worst[-2]) / (ladder[-1] - ladder[-2])
                 if worst[-1] < self.limit:
                     if slope <= 0:
                         raise ValueError(f"{self.cell_name} output slew does not grow with load")
                     guess = ladder[-1] + (self.limit - worst[-1]) / slope
                     ladder = geometric(guess / 2, guess * 2, settings.slots)
-                    worst = self.ladder_slews(arc, state, ladder, 2e-9 + 10 * self.limit)
+                    worst = self.ladder_slews(arc, case, ladder, 2e-9 + 10 * self.limit)
                 found.append(load_at_limit(ladder, worst, self.limit))
         return min(found)
 
-    def ladder_slews(self, arc: Arc, state: int, ladder: list[float], window: float) -> list[float]:
-        waveforms, events, stop = self.stimulus(arc, state, self.settings.slew_last, window)
+    def ladder_slews(self, arc: Arc, case: Case, ladder: list[float], window: float) -> list[float]:
+        """The slower output edge's slew at each load of the ladder."""
+        waveforms, events, stop = self.stimulus(arc, case, self.settings.slew_last, window)
         results, _ = self.bench.transient(waveforms, ladder, events, stop)
         return [max(result.slew[k] for result in results) for k in range(len(ladder))]
 
     # screening and the full grid
 
-    def screen(self, arc: Arc, index_1, index_2) -> list[int]:
-        """Side states that are slowest, in delay or slew, at a grid corner or the centre."""
-        if len(self.states(arc)) == 1:
-            return self.states(arc)
+    def screen(self, arc: Arc, index_1, index_2) -> list[Case]:
+        """Cases that are slowest, in delay or slew, at a grid corner or the centre."""
+        cases = self.cases(arc)
+        if len(cases) == 1:
+            return cases
         centre = (math.sqrt(index_1[0] * index_1[-1]), math.sqrt(index_2[0] * index_2[-1]))
-        points = [(s, l) for s in (index_1[0], index_1[-1]) for l in (index_2[0], index_2[-1])] + [centre]
-        for state in range(len(arc.side_states)):
-            self.measure(arc, state, points, self.window())
-        return slowest_states({state: [value for point in points for value in self.points[(id(arc), state)][point]]
-                               for state in range(len(arc.side_states))})
+        points = [(slew, load) for slew in (index_1[0], index_1[-1]) for load in (index_2[0], index_2[-1])] + [centre]
+        for case in cases:
+            self.measure(arc, case, points, self.window())
+        return slowest_states({case: [value for point in points for value in self.points[(id(arc), case)][point]]
+                               for case in cases})
 
     def arc_tables(self, arc: Arc, load_last: float) -> ArcResult:
         settings = self.settings
@@ -248,58 +334,50 @@ class Characteriser:
         index_2 = geometric(settings.load_first, load_last, settings.points)
         selected = self.screen(arc, index_1, index_2)
 
-        worst = 0.0
-        for round_number in range(settings.rounds + 1):
-            grid = [(s, l) for s in index_1 for l in index_2]
-            centres = [(s, l) for s in midpoints(index_1) for l in midpoints(index_2)]
-            for state in selected:
-                self.measure(arc, state, grid + centres, self.window())
-            tables = self.slowest_tables(arc, selected, index_1, index_2)
-            centre_values = self.slowest_tables(arc, selected, midpoints(index_1), midpoints(index_2))
+        def simulate(axis_1, axis_2):
+            points = [(slew, load) for slew in axis_1 for load in axis_2]
+            for case in selected:
+                self.measure(arc, case, points, self.window())
+            return self.slowest_tables(arc, selected, axis_1, axis_2)
 
-            new_1, new_2, worst = [], [], 0.0
-            for name in QUANTITIES:
-                for i, s in enumerate(midpoints(index_1)):
-                    for j, l in enumerate(midpoints(index_2)):
-                        simulated = centre_values[name][i][j]
-                        estimate = bilinear(index_1, index_2, tables[name], s, l)
-                        # a percentage of an error under the picosecond allowance says nothing near zero delay
-                        if abs(estimate - simulated) > settings.half_bound_ps * 1e-12:
-                            worst = max(worst, abs(estimate - simulated) / abs(simulated) * 100)
-                        if miss(estimate, simulated, settings.half_bound_pct, settings.half_bound_ps):
-                            split_1, split_2 = blame(index_1, index_2, tables[name], i, j)
-                            if split_1:
-                                new_1.append(s)
-                            if split_2:
-                                new_2.append(l)
-            if not new_1:
-                return ArcResult(arc, index_1, index_2, tables, selected, round_number, worst, False)
-            if round_number == settings.rounds:
-                return ArcResult(arc, index_1, index_2, tables, selected, round_number, worst, True)
-            index_1 = insert(index_1, new_1)
-            index_2 = insert(index_2, new_2)
-        raise AssertionError("unreachable")
+        refined = refine(index_1, index_2, simulate, settings)
+        return ArcResult(arc, refined.index_1, refined.index_2, refined.tables, selected, refined.rounds,
+                         refined.worst_centre_pct, refined.missed)
 
     def slowest_tables(self, arc: Arc, selected, index_1, index_2) -> dict[str, list[list[float]]]:
-        per_state = {state: self.values(arc, state, index_1, index_2) for state in selected}
-        return {name: slowest({str(state): per_state[state][name] for state in selected})[0]
+        per_case = {case: self.values(arc, case, index_1, index_2) for case in selected}
+        return {name: slowest({str(case): per_case[case][name] for case in selected})[0]
                 for name in QUANTITIES}
 
     # pin capacitance
 
+    def charge_window(self, start: float, ramp: float, edge: str) -> tuple[float, float]:
+        """Times at which a straight input ramp crosses the slew thresholds, in order."""
+        lower, upper = self.header.slew_thresholds(edge)
+        if edge == "rise":
+            return start + lower * ramp, start + upper * ramp
+        return start + (1 - upper) * ramp, start + (1 - lower) * ramp
+
     def capacitance(self, pin: str, arcs: list[Arc]) -> tuple[float, float]:
-        """Charge over swing for a rising and a falling ramp, the greatest over the pin's side states."""
+        """Charge over swing between the slew thresholds of a rising and a falling ramp.
+
+        Each is the greatest over the pin's side states. Over a whole settled cycle the
+        charges of the two edges cancel, so only the transition itself can tell them apart.
+        """
         settings = self.settings
         states = [dict(state) for arc in arcs if arc.related_pin == pin for state in arc.side_states]
         if not states:
-            others = [p for p in self.inputs if p != pin]
-            states = [{p: bool(code >> k & 1) for k, p in enumerate(others)} for code in range(2 ** len(others))]
+            others = [name for name in self.inputs if name != pin]
+            states = [{name: bool(code >> k & 1) for k, name in enumerate(others)} for code in range(2 ** len(others))]
         rise_ramp = self.ramp(settings.capacitance_slew, "rise")
         fall_ramp = self.ramp(settings.capacitance_slew, "fall")
         window = 2e-9
         start = 100e-12
         fall_at = start + rise_ramp + window
         stop = fall_at + fall_ramp + window
+        windows = [(pin, *self.charge_window(start, rise_ramp, "rise")),
+                   (pin, *self.charge_window(fall_at, fall_ramp, "fall"))]
+        swings = [(upper - lower) * self.corner.vdd for lower, upper in map(self.header.slew_thresholds, EDGES)]
 
         rises, falls = [], []
         for levels in states:
@@ -307,11 +385,12 @@ class Characteriser:
             for other_pin in self.inputs:
                 if other_pin != pin:
                     waveforms[other_pin] = (levels.get(other_pin, False), [], rise_ramp)
-            _, charges = self.bench.transient(
-                waveforms, [settings.load_first], [], stop,
-                charge_pins=[(pin, start, fall_at), (pin, fall_at, stop)])
-            scale = settings.slots * self.corner.vdd
-            rise, fall = -charges["q0"] / scale, charges["q1"] / scale
+            _, charges = self.bench.transient(waveforms, [settings.load_first], [], stop, charge_pins=windows,
+                                              max_step=settings.capacitance_step)
+
+            # the source's current is negative while it charges the pin
+            rise = -charges["q0"] / (settings.slots * swings[0])
+            fall = charges["q1"] / (settings.slots * swings[1])
             if rise <= 0 or fall <= 0:
                 raise ValueError(f"{self.cell_name} pin {pin} drew no charge on a ramp: {rise:.3g} F, {fall:.3g} F")
             rises.append(rise)
@@ -346,7 +425,8 @@ class Characteriser:
                 pin.rise_capacitance, pin.fall_capacitance = rise, fall
                 pin.capacitance = max(rise, fall)
         finally:
-            cpu = self.runner.session.cpu_seconds() if self.runner.session else 0.0
-            self.runner.close()
-        return CellResult(cell, self.corner.name, results, self.runner.simulated, self.runner.cached,
+            runner = self.bench.runner
+            cpu = runner.session.cpu_seconds() if runner.session else 0.0
+            runner.close()
+        return CellResult(cell, self.corner.name, results, runner.simulated, runner.cached,
                           time.monotonic() - began, cpu)

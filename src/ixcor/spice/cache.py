@@ -1,8 +1,10 @@
-"""Raw ngspice output, keyed by the deck, the model files it includes and the commands sent."""
+"""Raw ngspice output, keyed by the deck, the model files it includes, ngspice's version,
+the init commands and the commands sent."""
 
 import hashlib
 import os
 import re
+import subprocess
 from functools import lru_cache
 from pathlib import Path
 
@@ -16,26 +18,30 @@ def _included(text: str) -> list[str]:
 
 
 @lru_cache(maxsize=None)
-def _file_digest(path: str, mtime_ns: int, size: int) -> str:
-    digest = hashlib.sha256()
+def _own_digest(path: str, mtime_ns: int, size: int) -> tuple[str, tuple[str, ...]]:
+    """Hash of one file's bytes, and the files it names."""
     text = Path(path).read_bytes()
-    digest.update(text)
-    base = Path(path).parent
-    for name in _included(text.decode("utf-8", errors="replace")):
-        child = Path(os.path.expandvars(name))
-        if not child.is_absolute():
-            child = base / child
-        digest.update(file_digest(child).encode())
-    return digest.hexdigest()
+    return hashlib.sha256(text).hexdigest(), tuple(_included(text.decode("utf-8", errors="replace")))
 
 
 def file_digest(path: Path) -> str:
-    """Hash of a file and of every file it includes, followed down the tree."""
+    """Hash of a file and of every file it includes, followed down the tree.
+
+    Only each file's own hash is kept between calls, so a change deep in the tree
+    shows even when the files above it are untouched.
+    """
     path = Path(path).resolve()
     if not path.is_file():
         raise FileNotFoundError(f"deck includes a missing file: {path}")
     stat = path.stat()
-    return _file_digest(str(path), stat.st_mtime_ns, stat.st_size)
+    own, names = _own_digest(str(path), stat.st_mtime_ns, stat.st_size)
+    digest = hashlib.sha256(own.encode())
+    for name in names:
+        child = Path(os.path.expandvars(name))
+        if not child.is_absolute():
+            child = path.parent / child
+        digest.update(file_digest(child).encode())
+    return digest.hexdigest()
 
 
 def deck_digest(deck_text: str, folder: Path) -> str:
@@ -45,6 +51,27 @@ def deck_digest(deck_text: str, folder: Path) -> str:
         if not child.is_absolute():
             child = Path(folder) / child
         digest.update(file_digest(child).encode())
+    return digest.hexdigest()
+
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise RuntimeError(f"cannot run ngspice -v: {error}") from None
+    match = re.search(r"\bngspice-\S+", done.stdout)
+    if done.returncode != 0 or not match:
+        raise RuntimeError(f"ngspice -v printed no version: {done.stdout[-500:]}{done.stderr[-500:]}")
+    return match.group(0)
+
+
+def session_digest(deck_text: str, folder: Path, init: list[str], version: str) -> str:
+    """Hash of everything a session's results depend on before its first command."""
+    digest = hashlib.sha256(deck_digest(deck_text, folder).encode())
+    digest.update(version.encode())
+    for line in init:
+        digest.update(b"\n" + line.encode())
     return digest.hexdigest()
 
 

@@ -4,11 +4,30 @@ import itertools
 import os
 import threading
 from concurrent.futures import Executor, ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Any, Callable
 
 _local = threading.local()
 _numbers = itertools.count()
 _lock = threading.Lock()
+
+
+@dataclass
+class JobEnd:
+    """One job's outcome: its result, or the exception it raised."""
+
+    job: Any
+    result: Any
+    error: BaseException | None
+    finished: int
+    total: int
+
+
+class JobsFailed(RuntimeError):
+    def __init__(self, failures: list[tuple[Any, BaseException]]):
+        self.failures = failures
+        super().__init__("jobs failed:\n" + "\n".join(f"{job}: {error}" for job, error in failures))
 
 
 def worker_folder(runs: Path) -> Path:
@@ -21,10 +40,12 @@ def worker_folder(runs: Path) -> Path:
     return _local.folder
 
 
-def run_all(jobs: list, function, runs: Path, workers: int | None = None, executor: Executor | None = None):
+def run_all(jobs: list, function, runs: Path, workers: int | None = None, executor: Executor | None = None,
+            progress: Callable[[JobEnd], None] | None = None):
     """Apply function(job, folder) to every job and return the results in job order.
 
-    A failed job raises once every job has ended, naming each failure.
+    progress, if given, is called with a JobEnd in the calling thread as each job ends, failed or not.
+    A failed job raises JobsFailed once every job has ended, naming each failure.
     """
     workers = workers or os.cpu_count() or 1
     own = executor is None
@@ -33,18 +54,22 @@ def run_all(jobs: list, function, runs: Path, workers: int | None = None, execut
     def task(job):
         return function(job, worker_folder(runs))
 
-    results, failures = {}, []
+    results, failures = {}, {}
     try:
         futures = {executor.submit(task, job): index for index, job in enumerate(jobs)}
-        for future in as_completed(futures):
+        for finished, future in enumerate(as_completed(futures), start=1):
             index = futures[future]
+            result, error = None, None
             try:
-                results[index] = future.result()
-            except Exception as error:
-                failures.append(f"{jobs[index]}: {error}")
+                result = results[index] = future.result()
+            except Exception as raised:
+                error = raised
+                failures[index] = raised
+            if progress is not None:
+                progress(JobEnd(jobs[index], result, error, finished, len(jobs)))
     finally:
         if own:
             executor.shutdown()
     if failures:
-        raise RuntimeError("jobs failed:\n" + "\n".join(failures))
+        raise JobsFailed([(jobs[index], failures[index]) for index in sorted(failures)])
     return [results[index] for index in range(len(jobs))]

@@ -2,17 +2,18 @@
 
 from pathlib import Path
 
-from .cache import Cache, deck_digest
+from .cache import Cache, ngspice_version, session_digest
 from .session import Session, SpiceError, parse_values
 
 
 class Runner:
-    def __init__(self, deck_text: str, folder: Path, name: str, cache: Cache):
+    def __init__(self, deck_text: str, folder: Path, name: str, cache: Cache, init: list[str] = ()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text(deck_text)
-        self.deck_key = deck_digest(deck_text, self.folder)
+        self.init = list(init)
+        self.deck_key = session_digest(deck_text, self.folder, self.init, ngspice_version())
         self.cache = cache
         self.session = None
         self.simulated = 0
@@ -27,7 +28,7 @@ class Runner:
             return parse_values(text, keys)
 
         if self.session is None:
-            self.session = Session(self.deck, self.folder)
+            self.session = Session(self.deck, self.folder, self.init)
         text = self.session.batch(commands)
         self.simulated += 1
         try:

@@ -1,10 +1,9 @@
-"""A persistent ngspice process in pipe mode, fed batches of control commands.
+"""A persistent ngspice process in pipe mode, so the device models load once per session.
 
-The deck is sourced once, so the device models load once per session. Each batch
-is a list of commands that ends with an echoed sentinel, and its result is the raw
-text ngspice printed up to that sentinel. Values come back as `ixcor <key> = <value>`
-lines and are parsed by `parse_values`, which fails on anything missing, garbled or
-reported as an error.
+Python sends batches of control commands, each closed by an echoed sentinel, and
+reads back the raw text that ngspice printed up to it. Values are printed as
+`ixcor <key> = <value>` lines, and anything missing, garbled or reported as an
+error fails the batch.
 """
 
 import os
@@ -53,9 +52,12 @@ def parse_values(text: str, keys: list[str]) -> dict[str, float]:
 
 
 class Session:
-    """One ngspice process for one deck, owned by one worker."""
+    """One ngspice process for one deck, owned by one worker.
 
-    def __init__(self, deck: Path, folder: Path):
+    init holds the kit's ngspice init commands, sent before the deck is sourced.
+    """
+
+    def __init__(self, deck: Path, folder: Path, init: list[str] = ()):
         self.deck = Path(deck)
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -68,13 +70,20 @@ class Session:
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p"], cwd=self.folder, env=env, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
-        text = self.batch(["set noaskquit", "set num_threads=1", f"source {self.deck.resolve()}"])
-        for line in text.splitlines():
+        self.init = list(init)
+        self.startup = self.batch(["set noaskquit", "set num_threads=1", *self.init, f"source {self.deck.resolve()}"])
+        for line in self.startup.splitlines():
             if PROMPT.match(line):
                 continue
             if re.search(r"error|cannot|can't|not found|unknown", line, re.IGNORECASE):
                 self.close()
                 raise SpiceError(f"ngspice could not load {self.deck}: {line.strip()} (log {self.log_path})")
+
+        # ngspice only notes a missing mode, so an init line it ignored would pass unseen
+        wanted = any(re.match(r"set\s+ngbehavior\s*=", line) for line in self.init)
+        if wanted and "No compatibility mode selected" in self.startup:
+            self.close()
+            raise SpiceError(f"ngspice ignored the init's compatibility mode for {self.deck} (log {self.log_path})")
 
     def batch(self, commands: list[str]) -> str:
         """Send commands and return everything ngspice printed for them."""

@@ -1,0 +1,225 @@
+Design review findings
+======================
+
+Each row is a fault that a reading of the plan or a review of the landed code could show with a failing case.
+The plan was read twice before any code (R1 to R10 and S1 to S4, by reading alone), and once more after the
+first landing (P1 to P5). The first landing was reviewed by running it (E1 to E13). A row whose part is not
+built yet is covered by nothing yet, and names its row in signoff/pending.
+
+Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
+check could pass that should fail, and low where a document or message says more than was done.
+
+Plan, first reading
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1. fa_1 A to SUM or xnor2_1 A to Y with B high, written as one non_unate group, times every
+       edge with the slower sense.
+     - high
+     - A pin pair whose side states give both senses is written as a positive_unate and a
+       negative_unate group, each from its own side states.
+     - tests/test_arcs.py::test_xnor2, and the sign-off command's liberty check of xnor2_1 in CI. Sensitising
+       a path stage with the reported sense is not built (``unbuilt:paths:correlation``).
+   * - R2. A CI library of the current-source cells and two registers cannot map the datapath.
+     - high
+     - A fixed mapping set in configs/cells.toml.
+     - tests/test_mapping.py::test_every_lib_maps_the_design on the first five cells. The rest of the set is
+       ``unbuilt:cells:*``.
+   * - R3. A side input that the launch register also reaches is held on an ideal source.
+     - high
+     - Two-frame sensitisation, fan-in cones kept, side inputs checked in the full deck.
+     - Not built (``unbuilt:paths:correlation``, ``unbuilt:paths:full-netlist``).
+   * - R4. xnor2_1, mux2i_2 and fa_1 stages with two inputs that move on one edge.
+     - high
+     - Stage tables span every moving input.
+     - Not built (``unbuilt:csm:tables``).
+   * - R5. buf_8's Miller capacitance counted twice at the output and missing at the input.
+     - high
+     - C_m as a two-terminal capacitor, C_o and C_i stored net of it.
+     - Not built (``unbuilt:csm:tables``, ``unbuilt:faults:dropped-miller``).
+   * - R6. A cache keyed on netlist and grid hides the swapped-bounds fault.
+     - high
+     - The cache holds raw ngspice output only. The capture window closes at a push-out limit.
+     - tests/test_engine.py::test_cache_hit_and_changed_deck and test_cache_keeps_raw_output_only. The capture
+       window is not built (``unbuilt:constraints:dfrtp_2``, ``unbuilt:faults:swapped-bounds``).
+   * - R7. Constraint runs with one ngspice process a step take hours.
+     - medium
+     - Persistent sessions and parallel copies in one transient.
+     - Sessions are built. Constraints are not (``unbuilt:constraints:dfrtp_2``).
+   * - R8. The Liberty stage is three to nine times over its CI budget.
+     - medium
+     - Persistent sessions, screening of side states, a row of loads in one transient.
+     - Built, and still over budget (E6): ``ixcor:ci:liberty-budget`` in signoff/pending, with the stage
+       times in reports/benchmark.md.
+   * - R9. Sign-off and the planted faults do not fit in CI.
+     - medium
+     - Sign-off booked at its measured rate, faults scoped to one arc.
+     - Sign-off time in reports/benchmark.md. Faults are not built (``unbuilt:faults:*``).
+   * - R10. A 5-point constraint axis misses between points by up to 2.7 times the bound.
+     - medium
+     - Centre checks and index insertion on constraint tables.
+     - Built for delay and slew tables only. Constraint tables are ``unbuilt:constraints:dfrtp_2``.
+
+Plan, second reading
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1. A clock-to-Q measured at a late pass bound stretches the capture window and hides a setup error.
+     - high
+     - Nominal clock-to-Q in a run of its own.
+     - Not built (``unbuilt:constraints:nominal-clock-to-q``).
+   * - S2. A hold test passes when Q shows the old value briefly and then takes the new one.
+     - high
+     - Q must keep the expected value to the end of the cycle.
+     - Not built (``unbuilt:constraints:stored-value``).
+   * - S3. Falling-launch multiplier paths are called unsensitisable when every register is clocked.
+     - medium
+     - Only the launch register is clocked.
+     - Not built (``unbuilt:paths:launch-only-clocking``).
+   * - S4. Plain-netlist dfxtp_1 lies 40.0% from the shipped tables at ss_100C_1v60.
+     - medium
+     - dfxtp_1 and dfrtp_2 are re-extracted with Magic.
+     - The per-cell figures of reports/flight.md. Each corner where dfxtp_1 misses stands in signoff/pending
+       (E11). The extraction is ``unbuilt:extract:dfxtp_1`` and ``unbuilt:extract:dfrtp_2``.
+
+Plan, third reading
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1. Extracted registers miss 10% at ff_n40C_1v95, leave that library, and the datapath cannot link.
+     - high
+     - The extraction study runs at both sample corners first; a missing register moves the sample corners.
+     - Not built (``unbuilt:extract:*``, ``unbuilt:corners:neighbour-sections``).
+   * - P2. Five setup and five hold paths at every corner, while CI runs one kind a corner.
+     - medium
+     - Five paths of each kind that runs at a corner.
+     - Not built (``unbuilt:paths:correlation``).
+   * - P3. The whole mapping set at two corners is about 30 minutes of CI.
+     - high
+     - CI characterises a fixed sample, and the mapping-set libraries are committed and signed off whole.
+     - Not built. The Liberty stage time stands as ``ixcor:ci:liberty-budget``.
+   * - P4. The registers named twice in the sample configuration, once plain and once extracted.
+     - medium
+     - Each register once, with its extracted netlist.
+     - Not built (``unbuilt:extract:*``).
+   * - P5. Integration settings held to 0.5% on delays are coarser than the 2 ps constraint check.
+     - medium
+     - One point of each constraint case bisected with production and reference settings in CI.
+     - Not built (``unbuilt:constraints:dfrtp_2``).
+
+Review of the first landing
+---------------------------
+
+The landed engine was run on a clean clone on two cores, profiled, read, and checked against a second bench
+at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.43%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - E1. A table curved only along load ends the rounds after round 0 with centres still missing, and the
+       arc is written as converged.
+     - high
+     - A round ends only when neither axis asks for a value (``refine`` in src/ixcor/nldm/characterise.py).
+     - tests/test_characterise.py::test_rounds_go_on_for_load_misses, test_rounds_go_on_for_slew_misses,
+       test_rounds_split_both_axes and test_step_still_misses_after_the_last_round. The first and the last
+       fail on the old loop.
+   * - E2. ff_n40C_1v95 inv_1 rise_transition at 0.294 ns and 9.42 fF is 0.13324 ns without the kit's
+       ``ngbehavior=hsa`` and 0.13068 ns with it.
+     - high
+     - Every session sends the kit's init commands, read from libs.tech/combined/spinit, before the deck,
+       and fails if ngspice still notes no compatibility mode. ngspice's version and the init lines are in
+       the cache key. The committed libraries are rebuilt.
+     - tests/test_engine.py::test_session_reports_the_kits_mode, test_ignored_mode_fails,
+       test_init_text_changes_the_key and test_version_changes_the_key.
+   * - E3. a21oi_1 A1 cell_rise at ss_100C_1v60 (A2=1, B1=0) is 1.1% slower from a DC start than after a
+       preceding edge, and the table held the faster.
+     - high
+     - Every side state runs with either input edge first, so each edge is met once from the DC operating
+       point and once right after the opposite edge. The slowest cases at the screening points are carried
+       into the grid. Register arcs keep one history (a stored value a clock cycle before the measured edge).
+     - tests/test_second_simulation.py::test_slowest_history_against_a_dc_start in CI, and
+       tests/test_characterise.py::test_tables_take_the_slower_history_for_each_edge.
+   * - E4. Windows cut to half let a 57 ps (9.3%) delay error through a 10%-of-rail clean-edge check.
+     - medium
+     - An output counts as settled within 1% of its rail.
+     - tests/test_bench.py::test_just_inside_one_percent_passes and test_just_past_one_percent_fails, on both
+       sides and both edges.
+   * - E5. rise_capacitance equals fall_capacitance by charge conservation, so a swapped edge cannot show.
+     - medium
+     - Charge over swing between the slew thresholds of the input ramp.
+     - tests/test_second_simulation.py::test_pin_capacitance_of_each_edge (each edge within 3% of a deck of
+       its own, the edges more than 6% apart) and
+       tests/test_characterise.py::test_pin_capacitance_is_charge_over_the_threshold_swing.
+   * - E6. The CI Liberty stage took 751 s on two cores for five of fifteen cells.
+     - medium
+     - Not repaired here. A trimmed model library, trapezoidal integration and benches sized to the row
+       come with the speed work.
+     - ``ixcor:ci:liberty-budget`` in signoff/pending, with the stage times in reports/benchmark.md.
+   * - E7. The default-ABC mapping test is a strict xfail that passes on any failure, and ``ixcor cpu``
+       takes a named corner whose folder is empty.
+     - medium
+     - The test asserts ABC's abort in &nf, and ``cpu_report`` needs a summary for every named corner.
+     - tests/test_mapping.py::test_default_abc_script_aborts_in_nf_without_a_buffer and
+       tests/test_report.py::test_cpu_report_refuses_a_named_corner_with_an_empty_folder.
+   * - E8. C-only re-extraction put the registers about 10% from the shipped tables at ss_100C_1v60 and
+       14% to 18% slow at one ff_n40C_1v95 point.
+     - high
+     - A study of C against R and C and of the neighbouring model sections fixes the extraction first.
+     - Not built (``unbuilt:extract:*``, ``unbuilt:corners:neighbour-sections``).
+   * - E9. The pickers (least load over cases, greatest slew over edges, greatest charge over side states,
+       the greater of rise and fall, the worst centre) and the header and writer limits had no test. A change
+       deep in a model file's include tree left the cache key unchanged within one process.
+     - medium
+     - Each file's own hash is cached, and the tree is hashed again on every call. Three header and writer
+       limits that did not hold were repaired (a time or load unit of zero or less, a load unit that rounds
+       to 1000).
+     - tests/test_characterise.py (both orders of each picker), tests/test_header.py, tests/test_writer.py,
+       tests/test_tables.py::test_insert_too_close and tests/test_engine.py::test_included_model_file_changes_the_key.
+   * - E10. The README called every number ixcor's own while input max_transition came from the kit, the
+       review table called R8 built, and two reports said more than their runs showed.
+     - low
+     - The README names every scalar taken from the kit, this table gives R8's state, and reports/flight.md,
+       reports/benchmark.md and the CPU reports are written again from fresh runs.
+     - The runs named in each report.
+   * - E11. dfxtp_1 misses 25% against the shipped tables at three corners, and only one stood in
+       signoff/pending.
+     - medium
+     - One row a corner, with its figure, until the extracted registers replace the cell.
+     - The ``ixcor:reference:`` rows of signoff/pending, from the flight run named in reports/flight.md.
+   * - E12. The review table was docs/design-review.md, not the doc/design_review.rst that the
+       specification names.
+     - low
+     - This file.
+     - None needed.
+   * - E13. ``ixcor char`` printed nothing for twelve minutes, a bad cell name gave a traceback, and
+       ``--jobs 0`` was taken.
+     - low
+     - One progress line a finished job, one clear line and a non-zero exit for each kit, config and
+       argument error, and a job count of at least one.
+     - tests/test_cli.py.

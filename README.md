@@ -1,6 +1,14 @@
 # ixcor
 
-ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWater sky130_fd_sc_hd library hold at transistor level. It characterises the kit's cells in ngspice from their transistor netlists and writes Liberty that OpenSTA and Yosys read. Every number in that Liberty comes from ixcor's own ngspice runs. Only names and scalars (pins, functions, areas, thresholds, units and operating conditions) are taken from the kit's shipped files.
+ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWater sky130_fd_sc_hd library hold at transistor level. It characterises the kit's cells in ngspice from their transistor netlists and writes Liberty that OpenSTA and Yosys read. Every capacitance, max_capacitance and timing table in that Liberty comes from ixcor's own ngspice runs. The rest is taken from the kit's shipped Liberty of the same corner:
+
+| Taken from the kit | Where it is written |
+|---|---|
+| cell, pin and pg_pin names, pin directions, functions, clock flags and ff groups | each cell |
+| cell areas | each cell |
+| units, thresholds, slew derate, nominal and operating conditions, voltage_map | the library header |
+| default_max_transition, a limit that also sets where max_capacitance is measured | the library header |
+| each input pin's max_transition, a limit of the kit and not a measurement | each input pin |
 
 What is built so far is the characterisation engine and its first cells (inv_1, nand2_1, xnor2_1, a21oi_1 and dfxtp_1). Path correlation, endpoint constraints by bisection, current-source models and re-extraction are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
 
@@ -27,23 +35,25 @@ make lib     # Liberty for the first cells at ss_100C_1v60 and ff_n40C_1v95, in 
 make test    # the same build, then every test
 ```
 
-`make signoff` judges the sample build with `signoff run signoff/sample.toml`, and `make flight` characterises the same cells at all five flight corners, judges them with signoff/flight.toml and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
+`ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. `make signoff` judges the sample build with `signoff run signoff/sample.toml`, and `make flight` characterises the same cells at all five flight corners, judges them with signoff/flight.toml and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
 
 ## How a cell is characterised
 
-`ixcor char` runs one job per cell and corner on a pool of workers. Each worker keeps one ngspice session per job, so the device models load once, and the session receives `alter`, `tran` and `meas` commands for every run. One transient drives up to eight copies of the cell from shared input sources, each copy with its own output load, so a run measures a whole row of a table and both output edges. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+`ixcor char` runs one job per cell and corner on a pool of workers. Each worker keeps one ngspice session per job, so the device models load once. The session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and a session in which ngspice notes no compatibility mode fails. It then receives `alter`, `tran` and `meas` commands for every run. One transient drives up to eight copies of the cell from shared input sources, each copy with its own output load, so a run measures a whole row of a table and both output edges. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|
 | max_capacitance | two load ladders at the largest input transition, giving the least load at which the output slew reaches the header's default_max_transition |
-| screening | every side state at the grid's four corners and centre; the slowest at any of those points, in delay or slew, go on |
-| tables | an 8 by 8 geometric grid, 5 ps to 1.5 ns by 0.5 fF to max_capacitance, with the greatest value over the chosen side states at each point |
-| centre checks | the centre of every grid cell against a fresh run; where bilinear interpolation misses by more than 2.5% or 1 ps, index values are inserted, for at most three rounds |
-| pin capacitance | charge over swing of a 100 ps input ramp, rise and fall, output at 0.5 fF, the greatest over the pin's side states |
+| screening | every case at the grid's four corners and centre, where a case is a side state run with either input edge first. The cases that are slowest at any of those points, in delay or slew, go on |
+| tables | an 8 by 8 geometric grid, 5 ps to 1.5 ns by 0.5 fF to max_capacitance, with the greatest value over the chosen cases at each point |
+| centre checks | the centre of every grid cell against a fresh run. Where bilinear interpolation misses by more than the larger of 2.5% and 1 ps, index values are inserted on the axis whose curvature explains the miss, for at most three rounds |
+| pin capacitance | charge drawn between the slew thresholds of a 100 ps input ramp, over the voltage between them, for rise and fall, output at 0.5 fF, the greatest over the pin's side states |
 
-A pin pair whose side states give both senses (xnor2_1) is written as a positive_unate and a negative_unate timing group, each from its own side states. dfxtp_1 gets its CLK to Q rising_edge arc. An arc that still misses after three rounds is left out with its cell and reported with its error. A run whose measurement is missing or not a number, or where ngspice reports an error, fails the job and keeps its deck and log in build/runs/.
+Running each side state with either input edge first matters where an internal node floats before the edge. In a21oi_1 with A2 high and B1 low, node a_113_297 sits between two off pfets while A1 is high, and a falling A1 raises Y more slowly when that node has settled from the DC operating point than right after a rising A1. Register arcs have one history, a stored value one clock cycle before the measured edge.
 
-The cache in build/cache holds raw ngspice output only, keyed by a hash of the commands sent, the deck and every model file it includes. Every measurement and table is recomputed from that output on each run.
+An output counts as settled within 1% of its rail, and a run whose output is not settled before an edge or at the end of its window fails. A pin pair whose side states give both senses (xnor2_1) is written as a positive_unate and a negative_unate timing group, each from its own side states. dfxtp_1 gets its CLK to Q rising_edge arc. An arc that still misses after three rounds is left out with its cell and reported with its error. A run whose measurement is missing or not a number, or where ngspice reports an error, fails the job and keeps its deck and log in build/runs/.
+
+The cache in build/cache holds raw ngspice output only, keyed by a hash of the commands sent, the deck, every model file it includes, ngspice's version and the init commands. Every measurement and table is recomputed from that output on each run.
 
 ## Which figures are checked where
 
@@ -52,7 +62,7 @@ The cache in build/cache holds raw ngspice output only, keyed by a hash of the c
 | delay and slew tables against fresh ngspice runs, on and between grid points | `signoff run signoff/sample.toml` in CI (two corners); `make flight` (five corners) |
 | median error against the kit's shipped tables, plain netlists, at most 25% | the same |
 | OpenSTA and Yosys reading each Liberty | the same |
-| pin capacitance against an AC analysis, and max_capacitance against one transient, at ss_100C_1v60 | tests/test_second_simulation.py, in CI |
+| pin capacitance against an AC analysis, rise_capacitance and fall_capacitance each against a deck of their own, max_capacitance against one transient, and a21oi_1 A1 cell_rise against a run from the DC operating point, all at ss_100C_1v60 | tests/test_second_simulation.py, in CI |
 | Yosys mapping a small design with every written Liberty | tests/test_mapping.py, in CI |
 | the three other corners (tt_025C_1v80, ss_n40C_1v60, ff_100C_1v95) | only `make flight`; figures in reports/flight.md |
 
@@ -68,7 +78,7 @@ The cache in build/cache holds raw ngspice output only, keyed by a hash of the c
 | signoff/ | sign-off configurations, their locked limits and the pending list |
 | lib/ | committed Liberty samples, rebuilt and compared in sign-off |
 | reports/ | short committed reports, each naming its run |
-| docs/ | design notes and the project's review table |
+| doc/ | design notes, and doc/design_review.rst, the table of review findings and the test or run that covers each |
 | tests/ | unit tests, tests/cases (inputs written here), tests/fixtures (files from elsewhere) |
 
 All packages named in the specification (numpy, scipy, liberty-parser, matplotlib, pytest) are served by the package registry and used as they are.
