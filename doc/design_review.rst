@@ -1,10 +1,10 @@
 Design review findings
 ======================
 
-Each row is a fault that a reading of the plan or a review of the landed code could show with a failing case.
+Each row is a fault that a reading of the plan, or a run of the landed code, could show with a failing case.
 The plan was read twice before any code (R1 to R10 and S1 to S4, by reading alone), and once more after the
-first landing (P1 to P5). The first landing was reviewed by running it (E1 to E13). A row whose part is not
-built yet is covered by nothing yet, and names its row in signoff/pending.
+first landing (P1 to P5). E1 to E13 come from running, profiling and reading the first landing. A row whose
+part is not built yet is covered by nothing yet, and names its row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -211,7 +211,7 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
        signoff/pending.
      - medium
      - One row a corner, with its figure, until the extracted registers replace the cell.
-     - The ``ixcor:reference:`` rows of signoff/pending, from the flight run named in reports/flight.md.
+     - The ``ixcor:plain-register:`` rows of signoff/pending, from the flight run named in reports/flight.md.
    * - E12. The review table was docs/design-review.md, not the doc/design_review.rst that the
        specification names.
      - low

@@ -39,7 +39,7 @@ make test    # the same build, then every test
 
 ## How a cell is characterised
 
-`ixcor char` runs one job per cell and corner on a pool of workers. Each worker keeps one ngspice session per job, so the device models load once. The session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and a session in which ngspice notes no compatibility mode fails. It then receives `alter`, `tran` and `meas` commands for every run. One transient drives up to eight copies of the cell from shared input sources, each copy with its own output load, so a run measures a whole row of a table and both output edges. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+`ixcor char` runs one job per cell and corner on a pool of workers. Each worker keeps one ngspice session per job, so the device models load once. The session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and the session fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. One transient drives up to eight copies of the cell from shared input sources, each copy with its own output load, so a run measures a whole row of a table and both output edges. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|
