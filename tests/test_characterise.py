@@ -209,7 +209,7 @@ def test_tables_take_the_slower_history_for_each_edge():
     assert result.cases == [Case(0, "rise")]
     slew, load = result.index_1[3], result.index_2[5]
     base = plane_delay(None, True, slew, load, {})
-    # inv_1 is negative_unate: a rising input gives cell_fall
+    # inv_1 is negative_unate, so a rising input gives cell_fall
     assert result.tables["cell_fall"][3][5] == pytest.approx(base * 1.03, rel=1e-12)
     assert result.tables["cell_rise"][3][5] == pytest.approx(base, rel=1e-12)
 

@@ -72,7 +72,7 @@ def test_every_lib_maps_the_design(built_libs, tmp_path):
         check_mapping(lib, tmp_path, CLASSIC)
 
 
-# pending row ixcor:mapping:abc-default: &nf aborts without a buffer cell
+# &nf aborts without a buffer cell (pending row ixcor:mapping:abc-default)
 def test_default_abc_script_aborts_in_nf_without_a_buffer(built_libs, tmp_path):
     abc = tool("yosys-abc")
     stdbuf = tool("stdbuf")
@@ -81,7 +81,7 @@ def test_default_abc_script_aborts_in_nf_without_a_buffer(built_libs, tmp_path):
         # -nocleanup keeps ABC's folder and the script Yosys wrote into it
         done, log = run_map(lib, folder, "-nocleanup")
         assert done.returncode != 0, f"{lib}: Yosys mapped the design with the default abc script"
-        # Yosys drops ABC's output when ABC dies and gives the wait status in hex: B is SIGSEGV
+        # Yosys drops ABC's output when ABC dies, and gives the wait status in hex (B is SIGSEGV)
         assert "ERROR: ABC failed with status B" in done.stderr + log, done.stderr[-3000:] + log[-3000:]
 
         scripts = sorted(folder.glob("_tmp_yosys-abc-*/abc.script"))

@@ -86,7 +86,7 @@ def test_pin_capacitance_of_each_edge(built_libs, tmp_path):
     pin = written_pin(built_libs, "sky130_fd_sc_hd__inv_1", "A")
     written = {"rise": float(pin["rise_capacitance"]) * 1e-12, "fall": float(pin["fall_capacitance"]) * 1e-12}
 
-    # one inverter, 0.5 fF load, 100 ps ramps; charge between the slew thresholds over their swing
+    # one inverter with a 0.5 fF load and 100 ps ramps, charge between the slew thresholds over their swing
     ramp = {edge: header.ramp_time(100e-12, edge) for edge in ("rise", "fall")}
     rise_at, fall_at = 200e-12, 3e-9
     windows = {}

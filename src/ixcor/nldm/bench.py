@@ -11,7 +11,7 @@ from ..spice.deck import output_node, node, pwl
 from ..spice.runner import Runner
 from ..spice.session import SpiceError
 
-# an output within 1% of a rail has settled; at 10% a window cut to half passed a 9% delay error
+# settled within 1% of a rail, because at 10% a window cut to half passed a 9% delay error
 SETTLED = 0.01
 
 
