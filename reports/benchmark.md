@@ -16,7 +16,7 @@ These are measurements, not timed tests. Nothing in CI fails on them.
 
 The Liberty stage spent 1285 ngspice CPU seconds on its ten jobs, by the progress lines of that run. It still takes 11.3 minutes for five of the fifteen cells of the mapping set, so the planned 13 minutes cannot hold the whole set. This stands as `ixcor:ci:liberty-budget` in signoff/pending.
 
-Running every side state with either input edge first doubles the transients of the screening and of the grid, while the kit's `ng_nomodcheck` cut the model load of each job. At commit 36304c9 the same stage took 758 s and 1483 CPU seconds.
+Running every side state with either input edge first doubles the transients of the screening and of the grid. At commit 36304c9 the same stage took 758 s and 1483 CPU seconds, so it came out shorter all the same. Where the time went was not profiled.
 
 ## ngspice CPU time per cell and corner
 
