@@ -3,8 +3,10 @@ Design review findings
 
 Each row is a fault that a reading of the plan, or a run of the landed code, could show with a failing case.
 The plan was read twice before any code (R1 to R10 and S1 to S4, by reading alone), and once more after the
-first landing (P1 to P5). E1 to E13 come from running, profiling and reading the first landing. A row whose
-part is not built yet is covered by nothing yet, and names its row in signoff/pending.
+first landing (P1 to P5). E1 to E13 come from running, profiling and reading the first landing, and the
+figures in their failing cases are from those runs of commit 36304c9 and its parent, as the plan's review
+record gives them. A row whose part is not built yet is covered by nothing yet, and names its row in
+signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -109,7 +111,7 @@ Plan, third reading
      - Test or run that covers it
    * - P1. Extracted registers miss 10% at ff_n40C_1v95, leave that library, and the datapath cannot link.
      - high
-     - The extraction study runs at both sample corners first; a missing register moves the sample corners.
+     - The extraction study runs at both sample corners first, and a missing register moves the sample corners.
      - Not built (``unbuilt:extract:*``, ``unbuilt:corners:neighbour-sections``).
    * - P2. Five setup and five hold paths at every corner, while CI runs one kind a corner.
      - medium
@@ -146,8 +148,8 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
        arc is written as converged.
      - high
      - A round ends only when neither axis asks for a value (``refine`` in src/ixcor/nldm/characterise.py).
-     - tests/test_characterise.py::test_rounds_go_on_for_load_misses, test_rounds_go_on_for_slew_misses,
-       test_rounds_split_both_axes and test_step_still_misses_after_the_last_round. The first and the last
+     - tests/test_characterise.py::test_rounds_go_on_until_the_centres_meet (curved along load, along slew
+       and along both) and test_step_still_misses_after_the_last_round. The load case and the last-round test
        fail on the old loop.
    * - E2. ff_n40C_1v95 inv_1 rise_transition at 0.294 ns and 9.42 fF is 0.13324 ns without the kit's
        ``ngbehavior=hsa`` and 0.13068 ns with it.
@@ -156,7 +158,9 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
        and fails if ngspice still notes no compatibility mode. ngspice's version and the init lines are in
        the cache key. The committed libraries are rebuilt.
      - tests/test_engine.py::test_session_reports_the_kits_mode, test_ignored_mode_fails,
-       test_init_text_changes_the_key and test_version_changes_the_key.
+       test_init_text_changes_the_key and test_version_changes_the_key. With the mode, the library that
+       ``make lib`` wrote at e3603be gives 0.130659 ns at the failing point (bilinear between its grid
+       values), against 0.133296 ns in lib/ at 36304c9.
    * - E3. a21oi_1 A1 cell_rise at ss_100C_1v60 (A2=1, B1=0) is 1.1% slower from a DC start than after a
        preceding edge, and the table held the faster.
      - high
@@ -164,7 +168,10 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
        point and once right after the opposite edge. The slowest cases at the screening points are carried
        into the grid. Register arcs keep one history (a stored value a clock cycle before the measured edge).
      - tests/test_second_simulation.py::test_slowest_history_against_a_dc_start in CI, and
-       tests/test_characterise.py::test_tables_take_the_slower_history_for_each_edge.
+       tests/test_characterise.py::test_tables_take_the_slower_history_for_each_edge. On the library that
+       ``make lib`` wrote at e3603be, that test's decks give 0.372236 ns from a DC start and 0.368050 ns after
+       a preceding edge at 212.08 ps and 9.960 fF, where the table holds 0.372216 ns. Register arcs keep one
+       history (``ixcor:history:sky130_fd_sc_hd__dfxtp_1``).
    * - E4. Windows cut to half let a 57 ps (9.3%) delay error through a 10%-of-rail clean-edge check.
      - medium
      - An output counts as settled within 1% of its rail.
@@ -174,7 +181,8 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
      - medium
      - Charge over swing between the slew thresholds of the input ramp.
      - tests/test_second_simulation.py::test_pin_capacitance_of_each_edge (each edge within 3% of a deck of
-       its own, the edges more than 6% apart) and
+       its own, the edges more than 6% apart). inv_1 A at ss_100C_1v60 is written as 2.1677 and 1.7969 fF
+       by ``make lib`` at e3603be, and that deck gives 2.1679 and 1.7968 fF. Also
        tests/test_characterise.py::test_pin_capacitance_is_charge_over_the_threshold_swing.
    * - E6. The CI Liberty stage took 751 s on two cores for five of fifteen cells.
      - medium

@@ -56,33 +56,16 @@ def curved_both(slew, load):
     return 100 * PS + 300 * PS * (slew / (1500 * PS)) ** 2 + 300 * PS * (load / (100 * FF)) ** 2
 
 
-def test_rounds_go_on_for_load_misses():
+@pytest.mark.parametrize("function, slew_grows, load_grows", [
+    (curved_load, False, True), (curved_slew, True, False), (curved_both, True, True),
+], ids=["load", "slew", "both"])
+def test_rounds_go_on_until_the_centres_meet(function, slew_grows, load_grows):
     settings = Settings()
     index_1, index_2 = start()
-    refined = refine(index_1, index_2, stub(curved_load), settings)
-    assert refined.index_1 == index_1
-    assert len(refined.index_2) > len(index_2)
+    refined = refine(index_1, index_2, stub(function), settings)
+    assert (len(refined.index_1) > len(index_1), len(refined.index_2) > len(index_2)) == (slew_grows, load_grows)
     assert refined.rounds >= 1 and not refined.missed
-    assert centres_within(refined, curved_load, settings)
-
-
-def test_rounds_go_on_for_slew_misses():
-    settings = Settings()
-    index_1, index_2 = start()
-    refined = refine(index_1, index_2, stub(curved_slew), settings)
-    assert len(refined.index_1) > len(index_1)
-    assert refined.index_2 == index_2
-    assert refined.rounds >= 1 and not refined.missed
-    assert centres_within(refined, curved_slew, settings)
-
-
-def test_rounds_split_both_axes():
-    settings = Settings()
-    index_1, index_2 = start()
-    refined = refine(index_1, index_2, stub(curved_both), settings)
-    assert len(refined.index_1) > len(index_1) and len(refined.index_2) > len(index_2)
-    assert not refined.missed
-    assert centres_within(refined, curved_both, settings)
+    assert centres_within(refined, function, settings)
 
 
 def test_plane_needs_no_round():

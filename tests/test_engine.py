@@ -136,7 +136,7 @@ def test_session_reports_the_kits_mode(tmp_path, ngspice):
     session = Session(deck, tmp_path, init)
     try:
         assert "Compatibility modes selected: hs a" in session.startup
-        assert parse_values(session.batch(["echo ixcor mode = $ngbehavior"]).replace("hsa", "1"), ["mode"])
+        assert "ixcor mode = hsa" in session.batch(["echo ixcor mode = $ngbehavior"]).splitlines()
     finally:
         session.close()
 

@@ -150,6 +150,10 @@ def refine(index_1: list[float], index_2: list[float], simulate: Callable, setti
     raise AssertionError("unreachable")
 
 
+def pin_names(view: model.Cell, direction: str) -> list[str]:
+    return [pin.name for pin in view.pins if pin.direction == direction]
+
+
 class Characteriser:
     """One cell at one corner on a bench of parallel copies; from_kit builds the bench from the kit."""
 
@@ -160,8 +164,8 @@ class Characteriser:
         self.header = header
         self.bench = bench
         self.settings = settings
-        self.inputs = [pin.name for pin in view.pins if pin.direction == "input"]
-        self.outputs = [pin.name for pin in view.pins if pin.direction == "output"]
+        self.inputs = pin_names(view, "input")
+        self.outputs = pin_names(view, "output")
         self.limit = header.default_max_transition
         self.points: dict[tuple, dict[tuple[float, float], tuple]] = {}
 
@@ -171,8 +175,7 @@ class Characteriser:
         where = corner_of(corner_name)
         header = read_header(kit.liberty_path(corner_name))
         view = kit.cell_view(name, corner_name)
-        inputs = [pin.name for pin in view.pins if pin.direction == "input"]
-        outputs = [pin.name for pin in view.pins if pin.direction == "output"]
+        inputs, outputs = pin_names(view, "input"), pin_names(view, "output")
         ports, _ = kit.subckt(name)
         deck = cell_deck(name, where, ports, inputs, outputs, str(kit.models_lib()), str(kit.netlist_path()),
                          settings.slots)
