@@ -5,7 +5,7 @@ BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 FLIGHT := tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95
 
-.PHONY: setup lib test signoff flight clean
+.PHONY: setup lib sample test signoff flight clean
 
 setup: $(VENV)/installed
 
@@ -15,17 +15,22 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+# the mapping set, then the committed counterpart of the sample from the same cache
 lib: setup
-	$(BIN)/ixcor char --set first --corner-set sample --jobs $(JOBS)
+	$(BIN)/ixcor char --set mapping --corner-set sample --jobs $(JOBS) --lib-dir lib
+	$(BIN)/ixcor char --set sample --corner-set sample --jobs $(JOBS) --name ixcor_sample --lib-dir lib/sample
 
-test: lib
+sample: setup
+	$(BIN)/ixcor char --set sample --corner-set sample --jobs $(JOBS) --name ixcor_sample
+
+test: sample
 	$(BIN)/python -m pytest -q
 
-signoff: lib
+signoff: sample
 	signoff run signoff/sample.toml
 
 flight: setup
-	$(BIN)/ixcor char --set first --corners $(FLIGHT) --jobs $(JOBS)
+	$(BIN)/ixcor char --set mapping --corners $(FLIGHT) --jobs $(JOBS) --out build/flight --cache build/cache
 	signoff run signoff/flight.toml > build/flight.signoff.txt; status=$$?; cat build/flight.signoff.txt; exit $$status
 	$(BIN)/ixcor corners --report build/signoff/flight/report.json \
 	    --reference 'build/signoff/flight/models/reference.*.csv' --out reports/flight.md

@@ -1,4 +1,4 @@
-"""Paths to what `make lib` built, for the tests that read it."""
+"""Paths to the sample that `make sample` built and to the committed Liberty."""
 
 from pathlib import Path
 
@@ -12,5 +12,13 @@ BUILD = ROOT / "build"
 def built_libs() -> list[Path]:
     libs = sorted((BUILD / "lib").glob("*/*.lib"))
     if not libs:
-        pytest.fail("no Liberty under build/lib: run `make lib` first")
+        pytest.fail("no Liberty under build/lib: run `make sample` first")
+    return libs
+
+
+@pytest.fixture
+def committed_libs() -> list[Path]:
+    libs = sorted((ROOT / "lib").glob("ixcor_*.lib"))
+    if not libs:
+        pytest.fail("no lib/ixcor_*.lib: run `make lib` and commit what it writes")
     return libs

@@ -162,22 +162,28 @@ def test_dfrtp():
             [{"D": False, "RESET_B": True}, {"D": True, "RESET_B": True}],
             ["fall", "rise"],
         ),
-        Arc("Q", "RESET_B", "positive_unate", "clear", [{}], ["fall"]),
+        Arc("Q", "RESET_B", "positive_unate", "clear", CLOCK_AND_DATA, ["fall"] * 4),
     ]
+
+
+# every clock level and data value while the control moves
+CLOCK_AND_DATA = [{"CLK": False, "D": False}, {"CLK": False, "D": True},
+                  {"CLK": True, "D": False}, {"CLK": True, "D": True}]
 
 
 def test_clear_on_inverted_output():
     ff = model.FlipFlop("IQ", "IQ_N", "CLK", "D", clear="!RESET_B")
     flop = cell("flop", ["CLK", "D", "RESET_B"], {"Q_N": "IQ_N"}, ff)
     clear = register_arcs(flop)[1]
-    assert (clear.timing_sense, clear.output_edges) == ("negative_unate", ["rise"])
+    assert (clear.timing_sense, clear.output_edges) == ("negative_unate", ["rise"] * 4)
 
 
 def test_preset_holds_clear_inactive():
     ff = model.FlipFlop("IQ", "IQ_N", "CLK", "D", clear="!RESET_B", preset="!SET_B")
     flop = cell("flop", ["CLK", "D", "RESET_B", "SET_B"], {"Q": "IQ"}, ff)
     preset = register_arcs(flop)[2]
-    assert preset == Arc("Q", "SET_B", "negative_unate", "preset", [{"RESET_B": True}], ["rise"])
+    states = [dict(state, RESET_B=True) for state in CLOCK_AND_DATA]
+    assert preset == Arc("Q", "SET_B", "negative_unate", "preset", states, ["rise"] * 4)
 
 
 def test_next_state_not_a_pin():

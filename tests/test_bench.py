@@ -38,8 +38,14 @@ def test_wrong_direction_fails():
 
 
 def test_load_count_limits():
-    bench = Bench(runner=None, header=None, vdd=1.8, slots=8, outputs=["Y"])
+    bench = Bench(runners={1: None, 2: None, 4: None, 8: None}, header=None, vdd=1.8, outputs=["Y"])
     with pytest.raises(ValueError):
         bench.transient({}, [], [], 1e-9)
     with pytest.raises(ValueError):
         bench.transient({}, [1e-15] * 9, [], 1e-9)
+
+
+@pytest.mark.parametrize("count, copies", [(1, 1), (2, 2), (3, 4), (4, 4), (5, 8), (8, 8)])
+def test_smallest_bench_that_holds_the_row(count, copies):
+    bench = Bench(runners={8: None, 1: None, 4: None, 2: None}, header=None, vdd=1.8, outputs=["Y"])
+    assert bench.copies(count) == copies

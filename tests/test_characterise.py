@@ -8,7 +8,8 @@ from ixcor.corners import corner
 from ixcor.kit import Kit
 from ixcor.liberty.header import read_header
 from ixcor.nldm.bench import Result
-from ixcor.nldm.characterise import (QUANTITIES, Case, Characteriser, Settings, centre_misses, refine)
+from ixcor.nldm.characterise import (QUANTITIES, Case, Characteriser, Settings, centre_misses, quantities,
+                                     refine)
 from ixcor.nldm.tables import bilinear, geometric, midpoints, miss
 
 CORNER = "ss_100C_1v60"
@@ -100,31 +101,28 @@ def test_worst_centre_in_both_orders():
 
 # a bench that answers from formulas
 
-class StubRunner:
-    session = None
-    simulated = 0
-    cached = 0
-
-    def close(self):
-        pass
-
-
 class StubBench:
     """Delay and slew from delay(event, first, slew, load, levels) and slew_of(...), charges from charge(...).
 
     first is True for the edge that starts from the DC operating point.
     """
 
-    def __init__(self, delay, slew_of, charge=None):
-        self.runner = StubRunner()
+    simulated = 0
+    cached = 0
+
+    def __init__(self, delay, slew_of, charge=None, levels_at_event=False):
         self.delay = delay
         self.slew_of = slew_of
         self.charge = charge
+        self.levels_at_event = levels_at_event
 
     def transient(self, waveforms, loads, events, stop, charge_pins=(), max_step=None):
         levels = {pin: initial for pin, (initial, _, _) in waveforms.items()}
         results = []
         for event in events:
+            if self.levels_at_event:
+                levels = {pin: ([initial] + [level for at, level in steps if at < event.start])[-1]
+                          for pin, (initial, steps, _) in waveforms.items()}
             _, steps, ramp = waveforms[event.pin]
             ramp_time = ramp if not isinstance(ramp, tuple) else ramp[0 if event.pin_edge == "rise" else 1]
             slew = ramp_time * 0.6
@@ -133,6 +131,12 @@ class StubBench:
                                   [self.slew_of(event, first, slew, load, levels) for load in loads]))
         charges = {f"q{k}": self.charge(pin, k, levels) for k, (pin, _, _) in enumerate(charge_pins)}
         return results, charges
+
+    def cpu_seconds(self):
+        return 0.0
+
+    def close(self):
+        pass
 
 
 def characteriser(cell, bench):
@@ -233,9 +237,9 @@ def charges(rise, fall):
 
 
 def test_pin_capacitance_is_charge_over_the_threshold_swing():
-    # 8 copies, 0.6 of 1.6 V between the 20% and 80% thresholds
+    # charge per copy, 0.6 of 1.6 V between the 20% and 80% thresholds
     cell = characteriser("inv_1", StubBench(plane_delay, proportional_slew(10000.0, 10000.0),
-                                            charge=charges(8 * 0.96 * 2 * FF, 8 * 0.96 * 1.5 * FF)))
+                                            charge=charges(0.96 * 2 * FF, 0.96 * 1.5 * FF)))
     rise, fall = cell.capacitance("A", cell_arcs_of(cell))
     assert rise == pytest.approx(2 * FF, rel=1e-12)
     assert fall == pytest.approx(1.5 * FF, rel=1e-12)
@@ -251,7 +255,7 @@ def test_pin_capacitance_takes_the_greatest_over_side_states_in_both_orders():
     # xnor2_1 A has side states B=0 and B=1
     for high, low in ((3 * FF, 2 * FF), (2 * FF, 3 * FF)):
         def charge(pin, k, levels, high=high, low=low):
-            value = 8 * 0.96 * (high if levels["B"] else low)
+            value = 0.96 * (high if levels["B"] else low)
             return -value if k == 0 else value
 
         cell = characteriser("xnor2_1", StubBench(plane_delay, proportional_slew(1.0, 1.0), charge=charge))
@@ -268,9 +272,60 @@ def test_pin_capacitance_fails_on_no_charge():
 def test_written_capacitance_is_the_greater_edge_in_both_orders():
     for rise, fall in ((2 * FF, 1.5 * FF), (1.5 * FF, 2 * FF)):
         bench = StubBench(plane_delay, proportional_slew(15000.0, 15000.0),
-                          charge=charges(8 * 0.96 * rise, 8 * 0.96 * fall))
+                          charge=charges(0.96 * rise, 0.96 * fall))
         result = characteriser("inv_1", bench).run()
         pin = result.cell.pin("A")
         assert pin.capacitance == pytest.approx(2 * FF, rel=1e-12)
         assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(rise, rel=1e-12),
                                                                 pytest.approx(fall, rel=1e-12))
+
+
+# clear arcs
+
+def test_clear_arc_stores_a_one_then_clears_it():
+    cell = characteriser("dfrtp_2", StubBench(plane_delay, proportional_slew(1.0, 1.0)))
+    clear = next(arc for arc in cell_arcs_of(cell) if arc.timing_type == "clear")
+    assert quantities(clear) == ("cell_fall", "fall_transition")
+    for state, levels in enumerate(clear.side_states):
+        waveforms, events, stop = cell.stimulus(clear, Case(state, "rise"), 100 * PS, 2e-9)
+        clock_initial, clock_steps, _ = waveforms["CLK"]
+        data_initial, data_steps, _ = waveforms["D"]
+        reset_initial, reset_steps, _ = waveforms["RESET_B"]
+        [event] = events
+
+        # one rising clock edge with D high stores the 1, and the clock ends at the side state's level
+        assert (clock_initial, clock_steps[0][1], clock_steps[-1][1]) == (False, True, levels["CLK"])
+        assert data_initial is True
+        assert data_steps == ([] if levels["D"] else [(data_steps[0][0], False)])
+        # RESET_B falls once, after every other input has moved
+        assert reset_initial is True and [level for _, level in reset_steps] == [False]
+        others = [t for t, _ in clock_steps + data_steps]
+        assert reset_steps[0][0] > max(others)
+        assert (event.pin, event.pin_edge, event.output, event.output_edge) == ("RESET_B", "fall", "Q", "fall")
+        assert event.start == reset_steps[0][0] and event.end == stop
+
+
+def test_preset_arc_tables_follow_its_output_edge():
+    from ixcor.nldm.arcs import Arc
+    preset = Arc("Q", "SET_B", "negative_unate", "preset", [{}], ["rise"])
+    assert quantities(preset) == ("cell_rise", "rise_transition")
+
+
+def test_clear_tables_take_the_slowest_clock_and_data_state_in_both_orders():
+    for slow in ({"CLK": False, "D": True}, {"CLK": True, "D": False}):
+        def delay(event, first, slew, load, levels, slow=slow):
+            match = all(levels[pin] == level for pin, level in slow.items())
+            return plane_delay(event, first, slew, load, levels) * (1.05 if match else 1.0)
+
+        def slew_of(event, first, slew, load, levels, slow=slow):
+            match = all(levels[pin] == level for pin, level in slow.items())
+            return 10000.0 * load * (1.05 if match else 1.0)
+
+        cell = characteriser("dfrtp_2", StubBench(delay, slew_of, levels_at_event=True))
+        clear = next(arc for arc in cell_arcs_of(cell) if arc.timing_type == "clear")
+        result = cell.arc_tables(clear, 100 * FF)
+        assert set(result.tables) == {"cell_fall", "fall_transition"}
+        assert [clear.side_states[case.state] for case in result.cases] == [slow]
+        slew, load = result.index_1[2], result.index_2[4]
+        expected = plane_delay(None, True, slew, load, slow) * 1.05
+        assert result.tables["cell_fall"][2][4] == pytest.approx(expected, rel=1e-12)

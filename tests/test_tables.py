@@ -163,3 +163,30 @@ def test_insert_too_close(index, new):
 ])
 def test_insert_just_far_enough(index, new):
     assert insert(index, new) == sorted(index + new)
+
+
+def test_slowest_states_within_the_margin():
+    # state 1 leads by 0.05% at the first place and state 2 by 0.2% at the second
+    measured = {0: [100.0, 100.0], 1: [100.05, 99.0], 2: [99.0, 100.2]}
+    assert slowest_states(measured) == [1, 2]
+    # state 0 comes within the margin where state 1 leads, but the slower of the two is kept
+    assert slowest_states(measured, 0.1) == [1, 2]
+    assert slowest_states(dict(reversed(list(measured.items()))), 0.1) == [1, 2]
+    # state 0 within the margin at both places stands for both others
+    assert slowest_states({0: [100.0, 100.0], 1: [100.05, 99.0], 2: [99.0, 100.08]}, 0.1) == [0]
+    # just past the margin both leaders stay
+    assert slowest_states({0: [100.0, 100.2], 1: [100.11, 99.0]}, 0.1) == [0, 1]
+    assert slowest_states({1: [100.11, 99.0], 0: [100.0, 100.2]}, 0.1) == [0, 1]
+
+
+def test_slowest_states_margin_in_picoseconds():
+    # 0.04 ps apart at 10 ps is 0.4%, inside a 0.05 ps margin
+    ps = 1e-12
+    measured = {0: [10.0 * ps, 20.0 * ps], 1: [10.04 * ps, 19.0 * ps]}
+    assert slowest_states(measured, 0.1, 0.05) == [0]
+    assert slowest_states({0: [10.0 * ps, 20.0 * ps], 1: [10.06 * ps, 19.0 * ps]}, 0.1, 0.05) == [0, 1]
+
+
+def test_slowest_states_negative_margin_fails():
+    with pytest.raises(ValueError):
+        slowest_states({0: [1.0]}, -0.1)

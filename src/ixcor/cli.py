@@ -2,7 +2,9 @@
 
 import argparse
 import json
+import re
 import shlex
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -16,6 +18,10 @@ from .nldm.characterise import Characteriser, Settings
 from .report import ReportError, cpu_report, write_report
 from .spice.cache import Cache
 from .spice.pool import JobEnd, JobsFailed, run_all
+from .spice.trim import TrimError, devices, trimmed_library
+
+PROJECT = Path(__file__).resolve().parents[2]
+HASH = re.compile(r"[0-9a-f]{40}|[0-9a-f]{64}")
 
 
 class ConfigError(ValueError):
@@ -75,6 +81,28 @@ def job_count(text: str) -> int:
     return count
 
 
+def stem(text: str) -> str:
+    if not re.fullmatch(r"[A-Za-z0-9_][A-Za-z0-9_.-]*", text):
+        raise argparse.ArgumentTypeError(f"not a name of letters, digits, '_', '.' and '-': {text!r}")
+    return text
+
+
+def source_commit(folder: Path) -> str:
+    """HEAD of the checkout holding folder, and whether its tracked files differ from HEAD."""
+    try:
+        head = subprocess.run(["git", "-C", str(folder), "rev-parse", "HEAD"], capture_output=True, text=True)
+        status = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True)
+    except OSError:
+        return "not in a git checkout"
+    commit = head.stdout.strip()
+    if head.returncode != 0 or status.returncode != 0 or not HASH.fullmatch(commit):
+        return "not in a git checkout"
+    if status.stdout.strip():
+        return f"{commit} with uncommitted changes"
+    return commit
+
+
 def repeated(names: list[str], what: str) -> None:
     seen = set()
     for name in names:
@@ -123,16 +151,24 @@ def char(args) -> int:
             headers[corner] = read_header(kit.liberty_path(corner))
 
         views = {(kit.full_name(cell), corner): kit.cell_view(cell, corner) for corner in corners for cell in cells}
+
+        # one trimmed model library for each set of devices, next to the cache that its path keys
+        out = Path(args.out)
+        folder = (Path(args.cache).parent if args.cache else out) / "models"
+        libraries, models = {}, {}
         for cell in cells:
-            kit.subckt(cell)
-    except (ConfigError, KitError, CornerError, HeaderError) as error:
+            wanted = frozenset(devices(kit.subckt(cell)[1]))
+            if wanted not in libraries:
+                libraries[wanted] = trimmed_library(kit.models_lib(), wanted, folder)
+            models[kit.full_name(cell)] = libraries[wanted]
+    except (ConfigError, KitError, CornerError, HeaderError, TrimError) as error:
         stop(error)
 
-    out = Path(args.out)
-    cache = Cache(None if args.no_cache else out / "cache")
+    cache = Cache(None if args.no_cache else Path(args.cache) if args.cache else out / "cache")
     settings = Settings()
     # the header names what was built, not how many workers built it, so rebuilt files compare equal
-    command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)}"
+    command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)} --name {args.name}"
+    commit = source_commit(PROJECT)
 
     # registers take the longest, so they start first and the pool does not end on one of them
     jobs = [(kit.full_name(cell), corner) for corner in corners for cell in cells]
@@ -140,7 +176,7 @@ def char(args) -> int:
 
     def work(job, folder):
         cell, corner = job
-        return Characteriser.from_kit(kit, cell, corner, folder, cache, settings).run()
+        return Characteriser.from_kit(kit, cell, corner, folder, cache, settings, models[cell]).run()
 
     try:
         results = run_all(jobs, work, out / "runs", workers=args.jobs, progress=print_progress)
@@ -155,9 +191,11 @@ def char(args) -> int:
         for cell in cells:
             result = next(r for r in results if r.corner == corner and r.cell.name == kit.full_name(cell))
             (left_out if result.missed else kept).append(result)
-        path = out / "lib" / corner / f"ixcor_{corner}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        write_liberty(path, f"ixcor_sky130_fd_sc_hd__{corner}", headers[corner], [r.cell for r in kept], command)
+        folder = Path(args.lib_dir) if args.lib_dir else out / "lib" / corner
+        path = folder / f"{args.name}_{corner}.lib"
+        folder.mkdir(parents=True, exist_ok=True)
+        write_liberty(path, f"{args.name}_{kit.library}__{corner}", headers[corner], [r.cell for r in kept],
+                      command, commit)
 
         measure = out / "measure" / corner
         measure.mkdir(parents=True, exist_ok=True)
@@ -208,13 +246,17 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("char", help="Liberty for a list of cells at a list of corners")
     command.add_argument("--config", default="configs/cells.toml")
-    command.add_argument("--set", default="first", help="cell list in the config")
+    command.add_argument("--set", default="mapping", help="cell list in the config")
     command.add_argument("--cells", type=name_list, help="comma-separated cells, in place of --set")
     command.add_argument("--corner-set", default="sample", help="corner list in the config")
     command.add_argument("--corners", type=name_list, help="comma-separated corners, in place of --corner-set")
-    command.add_argument("--out", default="build")
+    command.add_argument("--out", default="build", help="runs, measure summaries and OUT/lib/CORNER/ Liberty")
+    command.add_argument("--lib-dir", help="one folder for every corner's Liberty, in place of OUT/lib/CORNER/")
+    command.add_argument("--name", type=stem, default="ixcor", help="file stem and start of the library name")
     command.add_argument("--jobs", type=job_count, help="workers, one or more; all cores if not given")
-    command.add_argument("--no-cache", action="store_true")
+    caching = command.add_mutually_exclusive_group()
+    caching.add_argument("--cache", help="folder of raw ngspice output; OUT/cache if not given")
+    caching.add_argument("--no-cache", action="store_true")
     command.set_defaults(function=char)
 
     command = commands.add_parser("corners", help="per-corner error against the kit's shipped tables, as Markdown")

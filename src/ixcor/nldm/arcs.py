@@ -340,7 +340,7 @@ def register_arcs(cell: model.Cell) -> list[Arc]:
         if states:
             arcs.append(Arc(output, clock, "non_unate", clock_type, states, edges))
 
-        # clear forces the state to 0, preset to 1
+        # clear forces the state to 0, preset to 1, with the clock at either level and any data
         for role, (pin, active) in controls.items():
             stored = role == "preset"
             if value[not stored] == value[stored]:
@@ -349,7 +349,9 @@ def register_arcs(cell: model.Cell) -> list[Arc]:
             output_edge = edge(value[not stored], value[stored])
             pin_edge = "rise" if active else "fall"
             sense = "positive_unate" if output_edge == pin_edge else "negative_unate"
-            arcs.append(Arc(output, pin, sense, role, [others], [output_edge]))
+            states = [{clock: clock_level, data: data_level, **others}
+                      for clock_level in (False, True) for data_level in (False, True)]
+            arcs.append(Arc(output, pin, sense, role, states, [output_edge] * len(states)))
     return arcs
 
 

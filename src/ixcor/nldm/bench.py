@@ -45,12 +45,41 @@ def check_clean(event: Event, slot: int, before: float, after: float, vdd: float
 
 
 class Bench:
-    def __init__(self, runner: Runner, header, vdd: float, slots: int, outputs: list[str]):
-        self.runner = runner
+    """Benches of 1, 2, 4 and 8 copies, one runner each, since CPU grows with the copies simulated."""
+
+    def __init__(self, runners: dict, header, vdd: float, outputs: list[str], idle_load: float = 0.5e-15,
+                 max_step: float = 200e-12):
+        self.runners = dict(sorted(runners.items()))
         self.outputs = outputs
         self.header = header
         self.vdd = vdd
-        self.slots = slots
+        self.idle_load = idle_load
+        self.max_step = max_step
+
+    @property
+    def slots(self) -> int:
+        return max(self.runners)
+
+    def copies(self, count: int) -> int:
+        """The smallest bench that holds count loads."""
+        if not 0 < count <= self.slots:
+            raise ValueError(f"{count} loads for benches of at most {self.slots} copies")
+        return min(size for size in self.runners if size >= count)
+
+    @property
+    def simulated(self) -> int:
+        return sum(runner.simulated for runner in self.runners.values())
+
+    @property
+    def cached(self) -> int:
+        return sum(runner.cached for runner in self.runners.values())
+
+    def cpu_seconds(self) -> float:
+        return sum(runner.session.cpu_seconds() for runner in self.runners.values() if runner.session)
+
+    def close(self) -> None:
+        for runner in self.runners.values():
+            runner.close()
 
     def transient(self, waveforms: dict[str, tuple[bool, list[tuple[float, bool]], float]],
                   loads: list[float], events: list[Event], stop: float,
@@ -60,12 +89,15 @@ class Bench:
 
         waveforms maps each input pin to (initial level, [(ramp start, new level)], full-swing time),
         where the time may be a (rise, fall) pair.
-        charge_pins lists (pin, from, to) windows over which the pin's source charge is integrated.
+        Outputs that no event measures carry idle_load, and padding copies repeat the last load.
+        charge_pins lists (pin, from, to) windows over which the pin's source charge is integrated;
+        the charges returned are per copy.
         max_step, where given, replaces the largest time step.
         """
-        if not 0 < len(loads) <= self.slots:
-            raise ValueError(f"{len(loads)} loads for a bench of {self.slots} copies")
-        slot_loads = list(loads) + [loads[-1]] * (self.slots - len(loads))
+        copies = self.copies(len(loads))
+        runner = self.runners[copies]
+        slot_loads = list(loads) + [loads[-1]] * (copies - len(loads))
+        measured = {event.output for event in events} or set(self.outputs)
         vdd = self.vdd
 
         saved = [f"v({node(pin)})" for pin in sorted(waveforms)]
@@ -77,11 +109,12 @@ class Bench:
             commands.append(f"alter @v{node(pin)}[pwl] = {source}")
         for slot, load in enumerate(slot_loads):
             for pin in self.outputs:
-                commands.append(f"alter c{output_node(pin, slot)} = {load:.9g}")
+                value = load if pin in measured else self.idle_load
+                commands.append(f"alter c{output_node(pin, slot)} = {value:.9g}")
 
         shortest = min(min(ramp) if isinstance(ramp, tuple) else ramp for _, _, ramp in waveforms.values())
         step = max(0.5e-12, min(shortest / 20, 5e-12))
-        longest = max(10 * step, 50e-12) if max_step is None else max_step
+        longest = self.max_step if max_step is None else max_step
         step = min(step, longest)
         commands.append(f"tran {step:.6g} {stop * 1.001 + 1e-12:.9g} 0 {longest:.6g}")
 
@@ -110,7 +143,7 @@ class Bench:
         commands += [f"echo ixcor {key} = $&{key}" for key in keys]
         commands.append("destroy all")
 
-        values = self.runner.run(commands, keys)
+        values = runner.run(commands, keys)
 
         results = []
         for index, event in enumerate(events):
@@ -121,5 +154,5 @@ class Bench:
                 delays.append(values[f"d{tag}"])
                 slews.append(values[f"s{tag}"] / self.header.slew_derate_from_library)
             results.append(Result(delays, slews))
-        charges = {f"q{index}": values[f"q{index}"] for index in range(len(charge_pins))}
+        charges = {f"q{index}": values[f"q{index}"] / copies for index in range(len(charge_pins))}
         return results, charges

@@ -18,12 +18,22 @@ from ..liberty.header import read_header
 from ..spice.cache import Cache
 from ..spice.deck import cell_deck
 from ..spice.runner import Runner
-from .arcs import Arc, cell_arcs
+from .arcs import Arc, cell_arcs, control_pin
 from .bench import Bench, Event, other
 from .tables import bilinear, blame, geometric, insert, midpoints, miss, slowest, slowest_states
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 EDGES = ("rise", "fall")
+REGISTER_TYPES = ("rising_edge", "falling_edge")
+CONTROL_TYPES = ("clear", "preset")
+
+
+def quantities(arc: Arc) -> tuple[str, ...]:
+    """Tables of an arc: a clear or preset arc moves its output one way only."""
+    if arc.timing_type in CONTROL_TYPES:
+        edges = set(arc.output_edges)
+        return tuple(name for name in QUANTITIES if any(edge in name for edge in edges))
+    return QUANTITIES
 
 
 @dataclass
@@ -35,11 +45,27 @@ class Settings:
     rounds: int = 3
     half_bound_pct: float = 2.5
     half_bound_ps: float = 1.0
-    slots: int = 8
+    # a case within this of the slowest at every screening point adds nothing to the tables
+    screen_margin_pct: float = 0.1
+    screen_margin_ps: float = 0.05
+    benches: tuple[int, ...] = (1, 2, 4, 8)
+    method: str = "trap"
+    reltol: float = 5e-4
+    max_step: float = 200e-12
     capacitance_slew: float = 100e-12
     capacitance_step: float = 2e-12
     data_slew: float = 50e-12
     ladder: tuple[float, float] = (0.5e-15, 50e-15)
+    # max_capacitance ladders: settling after the ramp in multiples of the slew limit, and the
+    # second ladder's span either side of its guess
+    ladder_window: float = 4.0
+    bracket: float = 1.25
+    bracket_window: float = 6.0
+    bracket_tries: int = 3
+
+    @property
+    def slots(self) -> int:
+        return max(self.benches)
 
 
 class Case(NamedTuple):
@@ -115,7 +141,7 @@ def load_at_limit(loads: list[float], slews: list[float], limit: float) -> float
 def centre_misses(index_1, index_2, tables, centres, settings: Settings) -> tuple[list[float], list[float], float]:
     """Index values to insert where a cell's centre misses, and the worst centre error in percent."""
     new_1, new_2, worst = [], [], 0.0
-    for name in QUANTITIES:
+    for name in tables:
         for i, slew in enumerate(midpoints(index_1)):
             for j, load in enumerate(midpoints(index_2)):
                 simulated = centres[name][i][j]
@@ -170,17 +196,21 @@ class Characteriser:
         self.points: dict[tuple, dict[tuple[float, float], tuple]] = {}
 
     @classmethod
-    def from_kit(cls, kit, cell: str, corner_name: str, folder: Path, cache: Cache, settings: Settings):
+    def from_kit(cls, kit, cell: str, corner_name: str, folder: Path, cache: Cache, settings: Settings,
+                 models: Path | None = None):
+        """models is a device library with the kit's sections, by default the kit's whole one."""
         name = kit.full_name(cell)
         where = corner_of(corner_name)
         header = read_header(kit.liberty_path(corner_name))
         view = kit.cell_view(name, corner_name)
         inputs, outputs = pin_names(view, "input"), pin_names(view, "output")
         ports, _ = kit.subckt(name)
-        deck = cell_deck(name, where, ports, inputs, outputs, str(kit.models_lib()), str(kit.netlist_path()),
-                         settings.slots)
-        runner = Runner(deck, folder, f"{name}.{corner_name}", cache, kit.spice_init())
-        bench = Bench(runner, header, where.vdd, settings.slots, outputs)
+        runners = {}
+        for copies in settings.benches:
+            deck = cell_deck(name, where, ports, inputs, outputs, str(models or kit.models_lib()), str(kit.netlist_path()),
+                             copies, settings.method, settings.reltol)
+            runners[copies] = Runner(deck, folder, f"{name}.{corner_name}.{copies}", cache, kit.spice_init())
+        bench = Bench(runners, header, where.vdd, outputs, settings.load_first, settings.max_step)
         return cls(view, where, header, bench, settings)
 
     # waveforms and events of one case
@@ -212,8 +242,10 @@ class Characteriser:
                       Event(arc.related_pin, second, arc.output, output_edge(second), second_at, stop)]
             return waveforms, events, stop
 
-        if arc.timing_type in ("rising_edge", "falling_edge"):
+        if arc.timing_type in REGISTER_TYPES:
             return self.register_stimulus(arc, case.state, slew, window)
+        if arc.timing_type in CONTROL_TYPES:
+            return self.control_stimulus(arc, case.state, slew, window)
         raise NotImplementedError(f"{arc.timing_type} arcs are not characterised yet ({self.cell_name})")
 
     def register_stimulus(self, arc: Arc, state: int, slew: float, window: float):
@@ -252,6 +284,47 @@ class Characteriser:
                   Event(arc.related_pin, active, arc.output, other(edge), times[2], stop)]
         return waveforms, events, stop
 
+    def control_stimulus(self, arc: Arc, state: int, slew: float, window: float):
+        """A clock edge stores the value that the control then forces away, on one measured edge.
+
+        The side state gives the clock level and the data while the control moves. Data
+        that differs from the stored value moves only after the clock edge has settled.
+        """
+        ff = self.view.ff
+        clock, clock_active = control_pin(self.view, ff.clocked_on, "clocked_on")
+        clock_idle = not clock_active
+        data = ff.next_state.strip()
+        levels = dict(arc.side_states[state])
+        edge = arc.output_edges[state]
+        pin_edge = "rise" if (edge == "rise") == (arc.timing_sense == "positive_unate") else "fall"
+        control_active = pin_edge == "rise"
+        # clear forces the state to 0, so a 1 is stored first, and preset the other way
+        stored = arc.timing_type == "clear"
+
+        clock_ramp = self.ramp(self.settings.data_slew, "rise")
+        ramps = (self.ramp(slew, "rise"), self.ramp(slew, "fall"))
+        settle = clock_ramp + window
+        start = 100e-12
+        clock_steps = [(start, not clock_idle)]
+        if levels[clock] == clock_idle:
+            clock_steps.append((start + settle, clock_idle))
+        data_at = start + 2 * settle
+        control_at = data_at + clock_ramp + settle
+        stop = control_at + max(ramps) + window
+
+        waveforms = {clock: (clock_idle, clock_steps, clock_ramp),
+                     arc.related_pin: (not control_active, [(control_at, control_active)], ramps)}
+        for pin in self.inputs:
+            if pin in waveforms:
+                continue
+            if pin == data:
+                steps = [] if levels[pin] == stored else [(data_at, levels[pin])]
+                waveforms[pin] = (stored, steps, clock_ramp)
+            else:
+                waveforms[pin] = (levels[pin], [], clock_ramp)
+        events = [Event(arc.related_pin, pin_edge, arc.output, edge, control_at, stop)]
+        return waveforms, events, stop
+
     # measured points
 
     def measure(self, arc: Arc, case: Case, points: list[tuple[float, float]], window: float) -> None:
@@ -269,13 +342,13 @@ class Characteriser:
                 results, _ = self.bench.transient(waveforms, part, events, stop)
                 by_edge = {event.output_edge: result for event, result in zip(events, results)}
                 for k, load in enumerate(part):
-                    store[(slew, load)] = (by_edge["rise"].delay[k], by_edge["rise"].slew[k],
-                                           by_edge["fall"].delay[k], by_edge["fall"].slew[k])
+                    store[(slew, load)] = {f"cell_{edge}": by_edge[edge].delay[k] for edge in by_edge} | \
+                        {f"{edge}_transition": by_edge[edge].slew[k] for edge in by_edge}
 
     def values(self, arc: Arc, case: Case, index_1, index_2) -> dict[str, list[list[float]]]:
         store = self.points[(id(arc), case)]
-        return {name: [[store[(slew, load)][k] for load in index_2] for slew in index_1]
-                for k, name in enumerate(QUANTITIES)}
+        return {name: [[store[(slew, load)][name] for load in index_2] for slew in index_1]
+                for name in quantities(arc)}
 
     def window(self) -> float:
         """Settling time after an input ramp, long enough for an output slew at the limit."""
@@ -283,8 +356,10 @@ class Characteriser:
 
     def cases(self, arc: Arc) -> list[Case]:
         """Cases to simulate; one register state already measures both output edges."""
-        if arc.timing_type in ("rising_edge", "falling_edge"):
+        if arc.timing_type in REGISTER_TYPES:
             return [Case(0, "rise")]
+        if arc.timing_type in CONTROL_TYPES:
+            return [Case(state, "rise") for state in range(len(arc.side_states))]
         return [Case(state, first) for state in range(len(arc.side_states)) for first in ("rise", "fall")]
 
     # max_capacitance
@@ -292,22 +367,31 @@ class Characteriser:
     def max_load(self, arcs: list[Arc]) -> float:
         """The least load, over every arc, case and edge, at which the output slew reaches the limit.
 
-        A first ladder of small loads gives the slope of slew against load, and a second
-        ladder around the load that the slope points to brackets the limit itself.
+        A first ladder of small loads gives the slope of slew against load. A narrow second
+        ladder around the load that the slope points to then brackets the limit, and is
+        moved along the slope of its own ends for a few tries if it does not.
         """
         settings = self.settings
         found = []
         for arc in arcs:
             for case in self.cases(arc):
                 ladder = geometric(*settings.ladder, settings.slots)
-                worst = self.ladder_slews(arc, case, ladder, 2e-9 + 8 * self.limit)
-                slope = (worst[-1] - worst[-2]) / (ladder[-1] - ladder[-2])
-                if worst[-1] < self.limit:
+                worst = self.ladder_slews(arc, case, ladder, 2e-9 + settings.ladder_window * self.limit)
+                tries = 0
+                while not worst[0] < self.limit <= worst[-1]:
+                    if tries == settings.bracket_tries:
+                        raise ValueError(f"{self.cell_name} output slew does not reach the limit {self.limit:.4g} s "
+                                         f"within {ladder[0]:.4g} F to {ladder[-1]:.4g} F after {tries} tries")
+                    slope = (worst[-1] - worst[0]) / (ladder[-1] - ladder[0])
                     if slope <= 0:
                         raise ValueError(f"{self.cell_name} output slew does not grow with load")
-                    guess = ladder[-1] + (self.limit - worst[-1]) / slope
-                    ladder = geometric(guess / 2, guess * 2, settings.slots)
-                    worst = self.ladder_slews(arc, case, ladder, 2e-9 + 10 * self.limit)
+                    end = -1 if worst[-1] < self.limit else 0
+                    guess = ladder[end] + (self.limit - worst[end]) / slope
+                    if guess <= 0:
+                        raise ValueError(f"{self.cell_name} output slew is past the limit at the least load")
+                    ladder = geometric(guess / settings.bracket, guess * settings.bracket, settings.slots)
+                    worst = self.ladder_slews(arc, case, ladder, 2e-9 + settings.bracket_window * self.limit)
+                    tries += 1
                 found.append(load_at_limit(ladder, worst, self.limit))
         return min(found)
 
@@ -328,8 +412,9 @@ class Characteriser:
         points = [(slew, load) for slew in (index_1[0], index_1[-1]) for load in (index_2[0], index_2[-1])] + [centre]
         for case in cases:
             self.measure(arc, case, points, self.window())
-        return slowest_states({case: [value for point in points for value in self.points[(id(arc), case)][point]]
-                               for case in cases})
+        return slowest_states({case: [self.points[(id(arc), case)][point][name]
+                                      for point in points for name in quantities(arc)]
+                               for case in cases}, self.settings.screen_margin_pct, self.settings.screen_margin_ps)
 
     def arc_tables(self, arc: Arc, load_last: float) -> ArcResult:
         settings = self.settings
@@ -350,7 +435,7 @@ class Characteriser:
     def slowest_tables(self, arc: Arc, selected, index_1, index_2) -> dict[str, list[list[float]]]:
         per_case = {case: self.values(arc, case, index_1, index_2) for case in selected}
         return {name: slowest({str(case): per_case[case][name] for case in selected})[0]
-                for name in QUANTITIES}
+                for name in quantities(arc)}
 
     # pin capacitance
 
@@ -392,8 +477,8 @@ class Characteriser:
                                               max_step=settings.capacitance_step)
 
             # the source's current is negative while it charges the pin
-            rise = -charges["q0"] / (settings.slots * swings[0])
-            fall = charges["q1"] / (settings.slots * swings[1])
+            rise = -charges["q0"] / swings[0]
+            fall = charges["q1"] / swings[1]
             if rise <= 0 or fall <= 0:
                 raise ValueError(f"{self.cell_name} pin {pin} drew no charge on a ramp: {rise:.3g} F, {fall:.3g} F")
             rises.append(rise)
@@ -419,7 +504,7 @@ class Characteriser:
                     result = self.arc_tables(arc, load_last)
                     results.append(result)
                     tables = {name: model.Table(result.index_1, result.index_2, result.tables[name])
-                              for name in QUANTITIES}
+                              for name in result.tables}
                     pin.timing.append(model.TimingArc(arc.related_pin, arc.timing_sense, arc.timing_type,
                                                       **tables))
             for name in self.inputs:
@@ -428,8 +513,7 @@ class Characteriser:
                 pin.rise_capacitance, pin.fall_capacitance = rise, fall
                 pin.capacitance = max(rise, fall)
         finally:
-            runner = self.bench.runner
-            cpu = runner.session.cpu_seconds() if runner.session else 0.0
-            runner.close()
-        return CellResult(cell, self.corner.name, results, runner.simulated, runner.cached,
+            cpu = self.bench.cpu_seconds()
+            self.bench.close()
+        return CellResult(cell, self.corner.name, results, self.bench.simulated, self.bench.cached,
                           time.monotonic() - began, cpu)

@@ -43,20 +43,41 @@ def slowest(candidates: dict[str, list[list[float]]]) -> tuple[list[list[float]]
     return values.tolist(), [[names[k] for k in row] for row in choice]
 
 
-def slowest_states(measured: dict) -> list:
-    """Every state that gives the greatest value of at least one measured quantity.
+def slowest_states(measured: dict, percent: float = 0.0, picoseconds: float = 0.0) -> list:
+    """The fewest states that come within the margin of the greatest value of each measured quantity.
 
     measured maps each side state to its values, in one fixed order of points and quantities.
+    The margin is the larger of percent of that greatest value and picoseconds. States are
+    taken one at a time, first the one that comes within the margin at the most places not
+    yet held, then on a tie the slower there, so with no margin every state that is
+    strictly slowest somewhere is kept.
     """
     if not measured:
         raise ValueError("no side state to choose from")
     lengths = {len(values) for values in measured.values()}
     if len(lengths) != 1 or 0 in lengths:
         raise ValueError("side states were measured at different points")
+    if percent < 0 or picoseconds < 0:
+        raise ValueError("a margin cannot be negative")
     states = list(measured)
-    chosen = set()
-    for k in range(lengths.pop()):
-        chosen.add(max(states, key=lambda state: measured[state][k]))
+    places = range(lengths.pop())
+    near = {}
+    for state in states:
+        near[state] = set()
+        for k in places:
+            greatest = max(measured[other][k] for other in states)
+            if greatest - measured[state][k] <= max(abs(greatest) * percent / 100, picoseconds * 1e-12):
+                near[state].add(k)
+
+    def rank(state):
+        held = near[state] & open_places
+        return len(held), sum(measured[state][k] for k in held), -states.index(state)
+
+    chosen, open_places = [], set(places)
+    while open_places:
+        best = max(states, key=rank)
+        chosen.append(best)
+        open_places -= near[best]
     return sorted(chosen)
 
 

@@ -20,7 +20,7 @@ def output_node(pin: str, slot: int) -> str:
 
 
 def cell_deck(cell: str, corner, ports: list[str], inputs: list[str], outputs: list[str],
-              models: str, netlist: str, slots: int) -> str:
+              models: str, netlist: str, slots: int, method: str = "trap", reltol: float = 5e-4) -> str:
     """A bench of `slots` copies of one cell, every copy with its own output capacitors."""
     sources = "\n".join(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs)
 
@@ -40,7 +40,8 @@ def cell_deck(cell: str, corner, ports: list[str], inputs: list[str], outputs: l
         for pin in outputs:
             instances.append(f"c{output_node(pin, slot)} {output_node(pin, slot)} 0 1f")
 
-    return render("cell.sp", cell=cell, corner=corner.name, slots=slots, models=models,
+    return render("cell.sp", cell=cell, corner=corner.name, slots=slots, models=models, method=method,
+                  reltol=f"{reltol:g}",
                   process=corner.process, netlist=netlist, temp=f"{corner.temp:g}",
                   vdd=f"{corner.vdd:g}", sources=sources, instances="\n".join(instances))
 

@@ -2,7 +2,7 @@
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
-.option method=gear reltol=1e-4 trtol=0.15 abstol=1e-13 chgtol=1e-16 noinit
+.option method=${method} reltol=${reltol} trtol=0.15 abstol=1e-13 chgtol=1e-16 noinit
 
 * supplies
 vvpwr vpwr 0 ${vdd}
