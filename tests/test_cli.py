@@ -265,6 +265,13 @@ def test_default_places(kit_root, tmp_path, caches, monkeypatch):
     assert len(set(caches.models)) == 1 and caches.models[0].parent == out / "models"
 
 
+def test_relative_out_gives_an_absolute_model_library(kit_root, tmp_path, caches, monkeypatch):
+    # decks are sourced from their run folders, where a relative path would name nothing
+    monkeypatch.chdir(tmp_path)
+    main(["char", "--cells", "inv_1", "--corners", CORNER, "--out", "build", "--jobs", "1"])
+    assert caches.models[0].is_absolute() and caches.models[0].is_file()
+
+
 def test_lib_dir_and_name(kit_root, tmp_path, caches):
     out, lib_dir = tmp_path / "build", tmp_path / "lib" / "sample"
     main(["char", "--cells", "inv_1", "--corners", TWO_CORNERS, "--out", str(out), "--jobs", "2",

@@ -154,7 +154,7 @@ def char(args) -> int:
 
         # one trimmed model library for each set of devices, next to the cache that its path keys
         out = Path(args.out)
-        folder = (Path(args.cache).parent if args.cache else out) / "models"
+        folder = ((Path(args.cache).parent if args.cache else out) / "models").resolve()
         libraries, models = {}, {}
         for cell in cells:
             wanted = frozenset(devices(kit.subckt(cell)[1]))
