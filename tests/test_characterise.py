@@ -329,3 +329,31 @@ def test_clear_tables_take_the_slowest_clock_and_data_state_in_both_orders():
         slew, load = result.index_1[2], result.index_2[4]
         expected = plane_delay(None, True, slew, load, slow) * 1.05
         assert result.tables["cell_fall"][2][4] == pytest.approx(expected, rel=1e-12)
+
+
+# max_capacitance ladders
+
+def test_max_load_moves_the_second_ladder_until_it_brackets_the_limit():
+    # slew grows slowly up to 60 fF and steeply past it, so the first guess from the small loads is far too high
+    def slew_of(event, first, slew, load, levels):
+        return 5000.0 * load if load < 60 * FF else 5000.0 * 60 * FF + 60000.0 * (load - 60 * FF)
+
+    cell = characteriser("inv_1", StubBench(plane_delay, slew_of))
+    # 1.5 ns is reached at 60 fF + 1.2 ns / 60000 s/F = 80 fF
+    assert cell.max_load(cell_arcs_of(cell)) == pytest.approx(80 * FF, rel=0.02)
+
+
+def test_max_load_fails_when_no_ladder_brackets_the_limit():
+    # the slew levels off towards 1.2 ns and never reaches 1.5 ns
+    def slew_of(event, first, slew, load, levels):
+        return 1.2e-9 * (1 - math.exp(-load / (20 * FF)))
+
+    cell = characteriser("inv_1", StubBench(plane_delay, slew_of))
+    with pytest.raises(ValueError, match="does not reach the limit"):
+        cell.max_load(cell_arcs_of(cell))
+
+
+def test_max_load_fails_when_the_slew_falls_with_load():
+    cell = characteriser("inv_1", StubBench(plane_delay, lambda event, first, slew, load, levels: 1e-9 - 1e4 * load))
+    with pytest.raises(ValueError, match="does not grow with load"):
+        cell.max_load(cell_arcs_of(cell))

@@ -11,7 +11,7 @@ import pytest
 
 DESIGN = Path(__file__).parent / "cases" / "accumulate.v"
 
-# ABC's classic mapper; the default script's &nf aborts on a library with no buffer (see signoff/pending)
+# ABC's classic mapper, for a library with no buffer, where the default script's &nf aborts
 CLASSIC = "-script +strash;dretime;map"
 
 # ABC's &nf, last line before it aborts
@@ -60,24 +60,30 @@ def mapped_cells(stat: str) -> dict[str, int]:
     return cells
 
 
-def check_mapping(lib: Path, folder: Path, abc_options: str):
+def check_mapping(lib: Path, folder: Path, abc_options: str, register: str):
     cells = mapped_cells(map_design(lib, folder, abc_options))
     internal = [name for name in cells if name.startswith("$")]
     assert not internal, f"{lib}: Yosys left unmapped cells {internal}"
-    assert cells.get("sky130_fd_sc_hd__dfxtp_1") == 5, f"{lib}: the five registers are not dfxtp_1: {cells}"
+    assert cells.get(register) == 5, f"{lib}: the five registers are not {register}: {cells}"
 
 
-def test_every_lib_maps_the_design(built_libs, tmp_path):
+# the committed mapping set holds buf_1, which the default script's &nf needs
+def test_every_committed_lib_maps_the_design_with_the_default_script(committed_libs, tmp_path):
+    for lib in committed_libs:
+        check_mapping(lib, tmp_path / lib.stem, "", "sky130_fd_sc_hd__dfxtp_1")
+
+
+# the sample has no buffer and no plain register, so ABC's classic mapper and dfrtp_2 serve
+def test_every_sample_lib_maps_the_design(built_libs, tmp_path):
     for lib in built_libs:
-        check_mapping(lib, tmp_path, CLASSIC)
+        check_mapping(lib, tmp_path / lib.stem, CLASSIC, "sky130_fd_sc_hd__dfrtp_2")
 
 
-# &nf aborts without a buffer cell (pending row ixcor:mapping:abc-default)
 def test_default_abc_script_aborts_in_nf_without_a_buffer(built_libs, tmp_path):
     abc = tool("yosys-abc")
     stdbuf = tool("stdbuf")
     for lib in built_libs:
-        folder = tmp_path / lib.parent.name
+        folder = tmp_path / lib.stem
         # -nocleanup keeps ABC's folder and the script Yosys wrote into it
         done, log = run_map(lib, folder, "-nocleanup")
         assert done.returncode != 0, f"{lib}: Yosys mapped the design with the default abc script"

@@ -15,7 +15,7 @@ CORNER = "ss_100C_1v60"
 
 
 def written_pin(libs, cell, pin):
-    path = next(lib for lib in libs if lib.parent.name == CORNER)
+    path = next(lib for lib in libs if lib.stem.endswith(CORNER))
     library = parse_liberty(path.read_text())
     for group in library.get_groups("cell"):
         if group.args[0] == cell:
@@ -134,14 +134,15 @@ def test_max_capacitance_gives_max_transition(built_libs, tmp_path):
     assert max(slews.values()) == pytest.approx(1.5e-9, rel=0.02, abs=0), slews
 
 
-def test_slowest_history_against_a_dc_start(built_libs, tmp_path):
+def test_slowest_history_against_a_dc_start(committed_libs, tmp_path):
     """a21oi_1 A1 cell_rise with A2=1 and B1=0, where node a_113_297 floats between off pfets.
 
     From a DC start the edge is slower than right after a rising A1, and the table must hold the slower.
     """
     kit, where = Kit(), corner(CORNER)
     header = read_header(kit.liberty_path(CORNER))
-    index_1, index_2, values = written_table(built_libs, "sky130_fd_sc_hd__a21oi_1", "Y", "A1", "cell_rise")
+    # a21oi_1 is in the committed mapping set, not in the sample
+    index_1, index_2, values = written_table(committed_libs, "sky130_fd_sc_hd__a21oi_1", "Y", "A1", "cell_rise")
     i = min(range(len(index_1)), key=lambda k: abs(index_1[k] - 212e-12))
     j = min(range(len(index_2)), key=lambda k: abs(index_2[k] - 10e-15))
     slew, load, table = index_1[i], index_2[j], values[i][j]

@@ -10,7 +10,7 @@ ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWa
 | default_max_transition, a limit that also sets where max_capacitance is measured | the library header |
 | each input pin's max_transition, a limit of the kit and not a measurement | each input pin |
 
-What is built so far is the characterisation engine and its first cells (inv_1, nand2_1, xnor2_1, a21oi_1 and dfxtp_1). Path correlation, endpoint constraints by bisection, current-source models and re-extraction are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
+What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers still come from the kit's plain netlists. Path correlation, endpoint constraints by bisection, current-source models and re-extraction are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
 
 ## What it needs
 
@@ -37,23 +37,27 @@ make test    # the fixed sample afresh into build/lib/, then every test
 
 `make lib` is the main job. It characterises the fifteen cells of the mapping set in configs/cells.toml and writes lib/ixcor_ss_100C_1v60.lib and lib/ixcor_ff_n40C_1v95.lib, which are committed. `make test` characterises only the fixed sample and then runs every test.
 
-The sample of inv_1, a21oi_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a complex gate, a cell with two outputs and a register with a clear. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache, judges it with signoff/flight.toml and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
+The sample of inv_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, the two-input NAND that ABC needs to map a design with the sample alone, a cell with two outputs whose SUM comes from an OAI21 stage, and a register with a clear. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache, judges it with signoff/flight.toml and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
 
 ## How a cell is characterised
 
-`ixcor char` runs one job per cell and corner on a pool of workers. Each worker keeps one ngspice session per job, so the device models load once. The session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and the session fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. One transient drives up to eight copies of the cell from shared input sources, each copy with its own output load, so a run measures a whole row of a table and both output edges. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+`ixcor char` runs one job per cell and corner on a pool of workers. Before the first job it writes a device model library trimmed to the devices the cells call (sky130_fd_pr__nfet_01v8, pfet_01v8_hvt and, in the registers, special_nfet_01v8) from the kit's libs.tech/combined files into build/models/. It has the kit's sections and loads in about 0.1 s of CPU instead of about 5 s, and tests/test_trim.py shows that it prints the same digits as the full library at tt, ss and ff.
+
+Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points of xnor2_1 at ff_n40C_1v95 and dfrtp_2 at ss_100C_1v60. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|
-| max_capacitance | two load ladders at the largest input transition, giving the least load at which the output slew reaches the header's default_max_transition |
-| screening | every case at the grid's four corners and centre, where a case is a side state run with either input edge first. The cases that are slowest at any of those points, in delay or slew, go on |
+| max_capacitance | a ladder of eight loads from 0.5 to 50 fF at the largest input transition, then a ladder from the guess divided by 1.25 to the guess times 1.25, moved for up to three tries until it brackets the header's default_max_transition. The least load over every case and edge at which the output slew reaches that limit is written |
+| screening | every case at the grid's four corners and centre, where a case is a side state run with either input edge first. The fewest cases go on that come within the larger of 0.1% and 0.05 ps of the slowest delay and slew at each of those points |
 | tables | an 8 by 8 geometric grid, 5 ps to 1.5 ns by 0.5 fF to max_capacitance, with the greatest value over the chosen cases at each point |
 | centre checks | the centre of every grid cell against a fresh run. Where bilinear interpolation misses by more than the larger of 2.5% and 1 ps, index values are inserted on the axis whose curvature explains the miss, for at most three rounds |
 | pin capacitance | charge drawn between the slew thresholds of a 100 ps input ramp, over the voltage between them, for rise and fall, output at 0.5 fF, the greatest over the pin's side states |
 
-Running each side state with either input edge first matters where an internal node floats before the edge. In a21oi_1 with A2 high and B1 low, node a_113_297 sits between two off pfets while A1 is high, and a falling A1 raises Y more slowly when that node has settled from the DC operating point than right after a rising A1. Register arcs have one history, a stored value one clock cycle before the measured edge.
+Running each side state with either input edge first matters where an internal node floats before the edge. In a21oi_1 with A2 high and B1 low, node a_113_297 sits between two off pfets while A1 is high, and a falling A1 raises Y more slowly when that node has settled from the DC operating point than right after a rising A1. The screening margin drops a case only where another carried case comes within 0.1% or 0.05 ps of it at all five points. On a21oi_1, ha_1, xnor2_1 and dfrtp_2 at ss_100C_1v60 it changed no table point by more than 0.20% and saved up to 35% of the transients.
 
-An output counts as settled within 1% of its rail, and a run whose output is not settled before an edge or at the end of its window fails. A pin pair whose side states give both senses (xnor2_1) is written as a positive_unate and a negative_unate timing group, each from its own side states. dfxtp_1 gets its CLK to Q rising_edge arc. An arc that still misses after three rounds is left out with its cell and reported with its error. A run whose measurement is missing or not a number, or where ngspice reports an error, fails the job and keeps its deck and log in build/runs/.
+Registers get their clock-to-output arc (rising_edge), measured one clock cycle after the opposite value was stored. dfrtp_2 also gets its RESET_B clear arc (timing_type clear, positive_unate, cell_fall and fall_transition only). A clock edge first stores a 1, CLK and D are then set to one of their four combinations, and RESET_B falls with the table's input transition. The table takes the slowest combination at each point, as for side states. A second output that a run does not measure (ha_1 and fa_1) carries 0.5 fF.
+
+An output counts as settled within 1% of its rail, and a run whose output is not settled before an edge or at the end of its window fails. A pin pair whose side states give both senses (xnor2_1, xor2_1, the SUM outputs of ha_1 and fa_1) is written as a positive_unate and a negative_unate timing group, each from its own side states. An arc that still misses after three rounds is left out with its cell and reported with its error. A run whose measurement is missing or not a number, or where ngspice reports an error, fails the job and keeps its deck and log in build/runs/.
 
 The cache in build/cache holds raw ngspice output only, keyed by a hash of the commands sent, the deck, every model file it includes, ngspice's version and the init commands. Every measurement and table is recomputed from that output on each run.
 
@@ -65,6 +69,8 @@ The cache in build/cache holds raw ngspice output only, keyed by a hash of the c
 | median error against the kit's shipped tables, plain netlists, at most 25% | the same |
 | OpenSTA and Yosys reading each Liberty | the same |
 | pin capacitance against an AC analysis, rise_capacitance and fall_capacitance each against a deck of their own, max_capacitance against one transient, and a21oi_1 A1 cell_rise against a run from the DC operating point, all at ss_100C_1v60 | tests/test_second_simulation.py, in CI |
+| production integration settings against a tight reference run, within 0.5% or 0.2 ps | tests/test_accuracy.py, in CI |
+| the trimmed model library against the kit's full one, the same printed digits at tt, ss and ff | tests/test_trim.py, in CI |
 | Yosys mapping a small design with every written Liberty | tests/test_mapping.py, in CI |
 | the three other corners (tt_025C_1v80, ss_n40C_1v60, ff_100C_1v95) | only `make flight`; figures in reports/flight.md |
 
@@ -78,7 +84,7 @@ The cache in build/cache holds raw ngspice output only, keyed by a hash of the c
 | src/ixcor/liberty/ | header reading and the Liberty writer |
 | configs/cells.toml | cell and corner lists |
 | signoff/ | sign-off configurations, their locked limits and the pending list |
-| lib/ | committed Liberty samples, rebuilt and compared in sign-off |
+| lib/ | the committed mapping-set Liberty at the two sample corners, judged whole in CI, and in lib/sample/ the fixed sample that CI builds afresh and compares |
 | reports/ | short committed reports, each naming its run |
 | doc/ | design notes, and doc/design_review.rst, the table of review findings and the test or run that covers each |
 | tests/ | unit tests, tests/cases (inputs written here), tests/fixtures (files from elsewhere) |
