@@ -5,8 +5,10 @@ Each row is a fault that a reading of the plan, or a run of the landed code, cou
 The plan was read twice before any code (R1 to R10 and S1 to S4, by reading alone), and once more after the
 first landing (P1 to P5). E1 to E13 come from running, profiling and reading the first landing, and the
 figures in their failing cases are from those runs of commit 36304c9 and its parent, as the plan's review
-record gives them. A row whose part is not built yet is covered by nothing yet, and names its row in
-signoff/pending.
+record gives them. K1 to K10 come from the speed work and the rest of the mapping set: the runs made while
+building them, and one reading of the proposed changes against the specification and the plan alone, with
+ngspice runs of its own (K6 to K10). A row whose part is not built yet is covered by nothing yet, and names
+its row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -231,3 +233,82 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
      - One progress line a finished job, one clear line and a non-zero exit for each kit, config and
        argument error, and a job count of at least one.
      - tests/test_cli.py.
+
+Speed work and the mapping set
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - K1. A second max_capacitance ladder from half to twice the guess, settling 2 ns plus 4 times the
+       limit, left inv_1's Y at 1.58 V of 1.60 V at the end of its window at ss_100C_1v60 (the copy at
+       twice the guess), so the 1% settling rule failed the run.
+     - medium
+     - The second ladder spans the guess divided and multiplied by 1.25, settles for 2 ns plus 6 times the
+       limit, and is moved along the slope of its own ends for up to three tries.
+     - tests/test_characterise.py::test_max_load_moves_the_second_ladder_until_it_brackets_the_limit and
+       the two tests after it. ``make lib`` of the fifteen cells at both sample corners.
+   * - K2. dfrtp_2's clear arc has four side states (CLK and D low or high). D moves cell_fall by 0.02 ps
+       at most, and each of the four was strictly slowest somewhere at the five screening points, so all
+       four ran the whole grid (169 transients and 201 CPU s at ss_100C_1v60).
+     - low
+     - A case is dropped where a carried case comes within the larger of 0.1% and 0.05 ps of it at every
+       screening point. dfrtp_2 fell to 109 transients, with two clear cases (one of each CLK level).
+     - tests/test_tables.py::test_slowest_states_within_the_margin and the two tests after it. The table
+       shifts are K8.
+   * - K3. The stored-state lever: a DC operating point cannot choose a register's stored value. With
+       ``.nodeset`` v(q)=1.6 V on one copy of dfrtp_2 and 0 on the other, both came out at 1.6 V with CLK low
+       and at 0 with CLK high (ss_100C_1v60).
+     - low
+     - Not built. Register arcs keep the clock cycle that stores the opposite value.
+     - None. reports/benchmark.md names the lever as not built.
+   * - K4. A relative ``--out`` put a relative model library path into decks that ngspice sources from
+       their run folders, and all thirty jobs of the first ``make lib`` failed.
+     - low
+     - The trimmed library's folder is made absolute.
+     - tests/test_cli.py::test_relative_out_gives_an_absolute_model_library.
+   * - K5. ABC's classic mapper cannot map the design with inv_1, a21oi_1, ha_1 and dfrtp_2 alone ("Could
+       not match both phases of AIG node", no AND2 or NAND2 among its single-output cells).
+     - medium
+     - The fixed sample takes nand2_1 in place of a21oi_1. ha_1's SUM comes from an OAI21 stage, which
+       stands for the complex gate, and the a21oi_1 history test reads the committed mapping set.
+     - tests/test_mapping.py::test_every_sample_lib_maps_the_design.
+   * - K6. The proposed integration settings as the reading understood them (trapezoidal, reltol 5e-4,
+       trtol 0.15, 200 ps step, ngspice's default chgtol of 1e-14 C) put dfrtp_2's Q rise slew at 5 ps and
+       0.5 fF at ss_100C_1v60 at 33.90 ps against 32.41 ps, over 0.5% or 0.2 ps, and the CI test had no
+       point at the slowest input into the least load.
+     - medium
+     - The decks set chgtol to 1e-16 C and abstol to 1e-13 A, which the reading did not know. With them the
+       same point gives 32.545 ps against 32.421 ps. The test gained the point at 1.5 ns and 0.5 fF.
+     - tests/test_accuracy.py, worst 0.84 of the bound on xnor2_1 (1.5 ns, 0.5 fF, rise_transition,
+       161.020 against 160.347 ps) and 0.62 on dfrtp_2.
+   * - K7. The first max_capacitance ladder settles for a fixed 2 ns plus 4 times the limit, but its top load
+       is a fixed 50 fF. nor4_1 A fall at ss_n40C_1v60 has a 4.36 ns slew there and needs 9.53 ns to settle
+       against 8 ns, so the run fails although its limit lies inside the ladder. o21ai_0 A1 settles with 5%
+       to spare at that corner.
+     - medium
+     - Not repaired, since any change to the ladder's decks moves max_capacitance in its last digits and
+       so every table of the committed libraries. A longer window (2 ns plus 8 times the limit) or leaving
+       copies already past the limit out of the settling check would serve. No cell of the mapping set
+       meets it: o21ai_0 at ss_n40C_1v60, the slowest, leaves 0.68% of VDD at the end of that window,
+       against the 1% rule.
+     - The review's runs (nor4_1 is in no cell set), and ixcor's max_capacitance search of o21ai_0, nor2_1,
+       a21oi_1 and maj3_1 at ss_n40C_1v60 on this commit's decks.
+   * - K8. The screening margin bounds the shortfall only at the five screening points. On a21oi_1, ha_1,
+       xnor2_1 and dfrtp_2 at ss_100C_1v60 the tables moved by up to 0.20% at the shared grid points
+       (ha_1 A to SUM negative_unate rise_transition at 25.5 ps and 2.3 fF, 51.30 against 51.40 ps), twice
+       the margin, and only a21oi_1's B1 arcs there have more than one side state.
+     - low
+     - Kept, with the rule called greedy, since the shortfall is a fifth of a percent. fa_1 and maj3_1, whose
+       arcs have several side states, were measured the same way (K10).
+     - The comparison runs named in reports/benchmark.md.
+   * - K9. The output that a run does not measure carries 0.5 fF. Loading it with 100 fF made fa_1's SUM up
+       to 4.3% faster and ha_1's 1.5% to 3.1% faster at ss_100C_1v60, and COUT's slew up to 0.3% slower.
+     - low
+     - None. The least load is the slower choice for delay, and the slew shift is a third of a percent.
+     - The review's runs.

@@ -1,5 +1,7 @@
 """Production integration settings against a tight reference run of the same benches."""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import pytest
 
 from ixcor.kit import Kit
@@ -17,8 +19,9 @@ BOUND_PS = 0.2
 
 REFERENCE = Settings(method="gear", reltol=1e-6, max_step=0.2 * PS)
 
-# (input_net_transition, total_output_net_capacitance): the grid's first corner, its middle and its far corner
-POINTS = [(5 * PS, 0.5 * FF), (87 * PS, 7 * FF), (1500 * PS, 60 * FF)]
+# (input_net_transition, total_output_net_capacitance): the grid's first corner, its middle, its far corner and
+# the slowest input into the least load, where step control sees least of the output's charge
+POINTS = [(5 * PS, 0.5 * FF), (87 * PS, 7 * FF), (1500 * PS, 60 * FF), (1500 * PS, 0.5 * FF)]
 
 
 def share_of_bound(value: float, reference: float) -> float:
@@ -53,8 +56,11 @@ def measured(cell: str, corner: str, settings: Settings, folder):
 
 @pytest.mark.parametrize("cell, corner", [("xnor2_1", "ff_n40C_1v95"), ("dfrtp_2", "ss_100C_1v60")])
 def test_production_settings_against_the_tight_reference(cell, corner, tmp_path):
-    production = measured(cell, corner, Settings(), tmp_path / "production")
-    reference = measured(cell, corner, REFERENCE, tmp_path / "reference")
+    # the two runs go side by side, each in ngspice processes of its own
+    with ThreadPoolExecutor(2) as pool:
+        production = pool.submit(measured, cell, corner, Settings(), tmp_path / "production")
+        reference = pool.submit(measured, cell, corner, REFERENCE, tmp_path / "reference")
+        production, reference = production.result(), reference.result()
     assert production.keys() == reference.keys() and production
 
     shares = {key: share_of_bound(production[key], reference[key]) for key in reference}

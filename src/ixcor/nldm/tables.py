@@ -44,13 +44,13 @@ def slowest(candidates: dict[str, list[list[float]]]) -> tuple[list[list[float]]
 
 
 def slowest_states(measured: dict, percent: float = 0.0, picoseconds: float = 0.0) -> list:
-    """The fewest states that come within the margin of the greatest value of each measured quantity.
+    """States that, between them, come within the margin of the greatest value of each measured quantity.
 
     measured maps each side state to its values, in one fixed order of points and quantities.
     The margin is the larger of percent of that greatest value and picoseconds. States are
-    taken one at a time, first the one that comes within the margin at the most places not
-    yet held, then on a tie the slower there, so with no margin every state that is
-    strictly slowest somewhere is kept.
+    taken greedily, first the one that comes within the margin at the most places not yet
+    held, then on a tie the slower there. This need not give the smallest such set, and
+    with no margin every state that is strictly slowest somewhere is kept.
     """
     if not measured:
         raise ValueError("no side state to choose from")

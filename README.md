@@ -48,7 +48,7 @@ Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 cop
 | Step | What is simulated |
 |---|---|
 | max_capacitance | a ladder of eight loads from 0.5 to 50 fF at the largest input transition, then a ladder from the guess divided by 1.25 to the guess times 1.25, moved for up to three tries until it brackets the header's default_max_transition. The least load over every case and edge at which the output slew reaches that limit is written |
-| screening | every case at the grid's four corners and centre, where a case is a side state run with either input edge first. The fewest cases go on that come within the larger of 0.1% and 0.05 ps of the slowest delay and slew at each of those points |
+| screening | every case at the grid's four corners and centre, where a case is a side state run with either input edge first. Cases are taken greedily until, at each of those points, a taken case comes within the larger of 0.1% and 0.05 ps of the slowest delay and slew |
 | tables | an 8 by 8 geometric grid, 5 ps to 1.5 ns by 0.5 fF to max_capacitance, with the greatest value over the chosen cases at each point |
 | centre checks | the centre of every grid cell against a fresh run. Where bilinear interpolation misses by more than the larger of 2.5% and 1 ps, index values are inserted on the axis whose curvature explains the miss, for at most three rounds |
 | pin capacitance | charge drawn between the slew thresholds of a 100 ps input ramp, over the voltage between them, for rise and fall, output at 0.5 fF, the greatest over the pin's side states |
