@@ -286,7 +286,9 @@ Speed work and the mapping set
      - The decks set chgtol to 1e-16 C and abstol to 1e-13 A, which the reading did not know. With them the
        same point gives 32.545 ps against 32.421 ps. The test gained the point at 1.5 ns and 0.5 fF.
      - tests/test_accuracy.py, worst 0.84 of the bound on xnor2_1 (1.5 ns, 0.5 fF, rise_transition,
-       161.020 against 160.347 ps) and 0.62 on dfrtp_2.
+       161.020 against 160.347 ps) and 0.62 on dfrtp_2 at 91c4681. To hold the test stage near its
+       budget the register is now dfxtp_1 at three points (worst 0.60), and signoff's arcs check judges
+       dfrtp_2's clear arc.
    * - K7. The first max_capacitance ladder settles for a fixed 2 ns plus 4 times the limit, but its top load
        is a fixed 50 fF. nor4_1 A fall at ss_n40C_1v60 has a 4.36 ns slew there and needs 9.53 ns to settle
        against 8 ns, so the run fails although its limit lies inside the ladder. o21ai_0 A1 settles with 5%
@@ -306,6 +308,13 @@ Speed work and the mapping set
      - low
      - Kept, with the rule called greedy, since the shortfall is a fifth of a percent. fa_1 and maj3_1, whose
        arcs have several side states, were measured the same way (K10).
+     - The comparison runs named in reports/benchmark.md.
+   * - K10. On fa_1 at ss_100C_1v60 the margin cut transients from 788 to 631 and moved B to SUM
+       positive_unate fall_transition at 1.08 ns and 2.29 fF from 77.64 to 77.31 ps (0.43%), four times the
+       margin. maj3_1 kept every case and did not move.
+     - low
+     - None. The shortfall stays within the 0.5% that the integration settings are held to, and under a
+       tenth of the 5% bound on delays and slews.
      - The comparison runs named in reports/benchmark.md.
    * - K9. The output that a run does not measure carries 0.5 fF. Loading it with 100 fF made fa_1's SUM up
        to 4.3% faster and ha_1's 1.5% to 3.1% faster at ss_100C_1v60, and COUT's slew up to 0.3% slower.

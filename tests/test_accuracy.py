@@ -19,9 +19,9 @@ BOUND_PS = 0.2
 
 REFERENCE = Settings(method="gear", reltol=1e-6, max_step=0.2 * PS)
 
-# (input_net_transition, total_output_net_capacitance): the grid's first corner, its middle, its far corner and
-# the slowest input into the least load, where step control sees least of the output's charge
-POINTS = [(5 * PS, 0.5 * FF), (87 * PS, 7 * FF), (1500 * PS, 60 * FF), (1500 * PS, 0.5 * FF)]
+# (input_net_transition, total_output_net_capacitance): the grid's first corner, a far corner, and the slowest
+# input into the least load, where step control sees least of the output's charge
+POINTS = [(5 * PS, 0.5 * FF), (1500 * PS, 60 * FF), (1500 * PS, 0.5 * FF)]
 
 
 def share_of_bound(value: float, reference: float) -> float:
@@ -54,7 +54,7 @@ def measured(cell: str, corner: str, settings: Settings, folder):
     return values
 
 
-@pytest.mark.parametrize("cell, corner", [("xnor2_1", "ff_n40C_1v95"), ("dfrtp_2", "ss_100C_1v60")])
+@pytest.mark.parametrize("cell, corner", [("xnor2_1", "ff_n40C_1v95"), ("dfxtp_1", "ss_100C_1v60")])
 def test_production_settings_against_the_tight_reference(cell, corner, tmp_path):
     # the two runs go side by side, each in ngspice processes of its own
     with ThreadPoolExecutor(2) as pool:

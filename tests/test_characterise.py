@@ -212,18 +212,24 @@ def test_screening_keeps_both_histories_of_one_state():
         assert cell.screen(arc, *start()) == [Case(0, "fall"), Case(0, "rise")]
 
 
+def slower_in(slow):
+    """delay and slew_of that are 5% slower where the side inputs hold the levels of slow."""
+    def factor(levels):
+        return 1.05 if all(levels[pin] == level for pin, level in slow.items()) else 1.0
+
+    def delay(event, first, slew, load, levels):
+        return plane_delay(event, first, slew, load, levels) * factor(levels)
+
+    def slew_of(event, first, slew, load, levels):
+        return 10000.0 * load * factor(levels)
+
+    return delay, slew_of
+
+
 def test_screening_drops_side_states_that_are_never_slowest_in_both_orders():
     # a21oi_1 B1 has side states A1 A2 = 00, 01 and 10, numbered 0, 1 and 2
     for slow in ({"A1": False, "A2": True}, {"A1": True, "A2": False}):
-        def delay(event, first, slew, load, levels, slow=slow):
-            match = all(levels[pin] == level for pin, level in slow.items())
-            return plane_delay(event, first, slew, load, levels) * (1.05 if match else 1.0)
-
-        def slew_of(event, first, slew, load, levels, slow=slow):
-            match = all(levels[pin] == level for pin, level in slow.items())
-            return 10000.0 * load * (1.05 if match else 1.0)
-
-        cell = characteriser("a21oi_1", StubBench(delay, slew_of))
+        cell = characteriser("a21oi_1", StubBench(*slower_in(slow)))
         arc = next(arc for arc in cell_arcs_of(cell) if arc.related_pin == "B1")
         state = arc.side_states.index(slow)
         assert {case.state for case in cell.screen(arc, *start())} == {state}
@@ -313,15 +319,7 @@ def test_preset_arc_tables_follow_its_output_edge():
 
 def test_clear_tables_take_the_slowest_clock_and_data_state_in_both_orders():
     for slow in ({"CLK": False, "D": True}, {"CLK": True, "D": False}):
-        def delay(event, first, slew, load, levels, slow=slow):
-            match = all(levels[pin] == level for pin, level in slow.items())
-            return plane_delay(event, first, slew, load, levels) * (1.05 if match else 1.0)
-
-        def slew_of(event, first, slew, load, levels, slow=slow):
-            match = all(levels[pin] == level for pin, level in slow.items())
-            return 10000.0 * load * (1.05 if match else 1.0)
-
-        cell = characteriser("dfrtp_2", StubBench(delay, slew_of, levels_at_event=True))
+        cell = characteriser("dfrtp_2", StubBench(*slower_in(slow), levels_at_event=True))
         clear = next(arc for arc in cell_arcs_of(cell) if arc.timing_type == "clear")
         result = cell.arc_tables(clear, 100 * FF)
         assert set(result.tables) == {"cell_fall", "fall_transition"}

@@ -223,6 +223,7 @@ def caches(monkeypatch):
         def from_kit(cls, kit, cell, corner, folder, cache, settings, models):
             folders.append(cache.folder)
             folders.models.append(models)
+            folders.cells.append(cell)
             return cls(cell, corner)
 
         def run(self):
@@ -237,6 +238,7 @@ class Folders(list):
     def __init__(self):
         super().__init__()
         self.models = []
+        self.cells = []
 
 
 TWO_CORNERS = f"{CORNER},ff_n40C_1v95"
@@ -425,3 +427,64 @@ def test_progress_line():
 def test_progress_line_of_a_failed_job():
     end = JobEnd(("sky130_fd_sc_hd__nand2_1", CORNER), None, SpiceError("ngspice ended early"), 4, 10)
     assert progress_line(end) == f"sky130_fd_sc_hd__nand2_1 {CORNER}: failed, 4 of 10 jobs"
+
+
+# job order
+
+def test_transistors_counts_device_lines():
+    text = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND nfet w=1\n+ l=0.15\nX1 Y A VPWR VPWR pfet\n.ends\n"
+    assert cli.transistors(text) == 2
+    assert cli.transistors(".subckt empty A\n.ends\n") == 0
+
+
+def test_largest_cells_start_first(kit_root, tmp_path, caches):
+    # fa_1 has 28 devices, dfxtp_1 fewer, inv_1 two, whatever order they are named in
+    main(["char", "--cells", "inv_1,dfxtp_1,fa_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+          "--jobs", "1"])
+    assert [cell.split("__")[1] for cell in caches.cells] == ["fa_1", "dfxtp_1", "inv_1"]
+
+
+# cells left out for their median error against the kit
+
+def left_out_file(tmp_path, text):
+    path = tmp_path / "left_out.toml"
+    path.write_text(text)
+    return path
+
+
+def test_left_out_cells_are_neither_run_nor_written(kit_root, tmp_path, caches, capsys):
+    listed = left_out_file(tmp_path, f'[{CORNER}]\n"sky130_fd_sc_hd__a21oi_1" = 27.5\n'
+                                     '[tt_025C_1v80]\n"sky130_fd_sc_hd__inv_1" = 26.0\n')
+    out = tmp_path / "build"
+    main(["char", "--cells", "inv_1,a21oi_1", "--corners", TWO_CORNERS, "--out", str(out), "--jobs", "1",
+          "--left-out", str(listed)])
+    # a21oi_1 runs only at ff_n40C_1v95, and inv_1 at both, since tt_025C_1v80 is not built here
+    assert sorted(caches.cells) == ["sky130_fd_sc_hd__a21oi_1"] + ["sky130_fd_sc_hd__inv_1"] * 2
+    assert "left out: sky130_fd_sc_hd__a21oi_1 at ss_100C_1v60, its median error is 27.50%" in capsys.readouterr().err
+    assert not (out / "candidates").exists()
+
+
+def test_candidates_hold_the_left_out_cells(kit_root, tmp_path, caches):
+    listed = left_out_file(tmp_path, f'[{CORNER}]\n"a21oi_1" = 27.5\n')
+    out = tmp_path / "build"
+    main(["char", "--cells", "inv_1,a21oi_1", "--corners", CORNER, "--out", str(out), "--jobs", "1",
+          "--left-out", str(listed), "--candidates", str(out / "candidates")])
+    assert sorted(caches.cells) == ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__inv_1"]
+    written = (out / "lib" / CORNER / f"ixcor_{CORNER}.lib").read_text()
+    candidates = (out / "candidates" / CORNER / f"ixcor_{CORNER}.lib").read_text()
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in written and "a21oi_1" not in written.split("*/", 1)[1]
+    assert 'cell ("sky130_fd_sc_hd__inv_1")' in candidates and 'cell ("sky130_fd_sc_hd__a21oi_1")' in candidates
+
+
+@pytest.mark.parametrize("text", ['[ss_100C_1v60]\n"inv_1" = "high"\n', '[ss_100C_1v60]\n"inv_1" = 0\n',
+                                  'ss_100C_1v60 = 3\n', '[ss_100C_1v60\n'])
+def test_garbled_left_out_list_stops_before_any_job(kit_root, tmp_path, caches, capsys, text):
+    listed = left_out_file(tmp_path, text)
+    line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "b"),
+                                    "--left-out", str(listed)], "left_out.toml")
+    assert line and caches.cells == []
+
+
+def test_missing_left_out_list_stops(kit_root, tmp_path, caches, capsys):
+    one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "b"),
+                             "--left-out", str(tmp_path / "none.toml")], "none.toml")

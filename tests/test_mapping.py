@@ -9,7 +9,10 @@ from pathlib import Path
 
 import pytest
 
-DESIGN = Path(__file__).parent / "cases" / "accumulate.v"
+CASES = Path(__file__).parent / "cases"
+# (file, top): the registered design, and its logic alone for a library with no register
+SEQUENTIAL = (CASES / "accumulate.v", "accumulate")
+COMBINATIONAL = (CASES / "add_parity.v", "add_parity")
 
 # ABC's classic mapper, for a library with no buffer, where the default script's &nf aborts
 CLASSIC = "-script +strash;dretime;map"
@@ -28,15 +31,24 @@ def tool(name: str) -> str:
     return path
 
 
+def registers(lib: Path) -> list[str]:
+    """Cells of a Liberty file that hold an ff group."""
+    text = lib.read_text()
+    starts = [(match.start(), match.group(1)) for match in re.finditer(r'^\s*cell \("([^"]+)"\)', text, re.MULTILINE)]
+    ends = [start for start, _ in starts[1:]] + [len(text)]
+    return [name for (start, name), end in zip(starts, ends) if re.search(r"^\s*ff \(", text[start:end], re.MULTILINE)]
+
+
 def run_map(lib: Path, folder: Path, abc_options: str) -> tuple[subprocess.CompletedProcess, str]:
     """Yosys's run and log, failed or not."""
     yosys = tool("yosys")
+    design, top = SEQUENTIAL if registers(lib) else COMBINATIONAL
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "map.log"
     script = folder / "map.ys"
     script.write_text(
-        f"read_verilog {DESIGN}\n"
-        "synth -top accumulate -flatten\n"
+        f"read_verilog {design}\n"
+        f"synth -top {top} -flatten\n"
         f"dfflibmap -liberty {lib}\n"
         f"abc -liberty {lib} {abc_options}\n"
         "opt_clean\n"
@@ -60,23 +72,36 @@ def mapped_cells(stat: str) -> dict[str, int]:
     return cells
 
 
-def check_mapping(lib: Path, folder: Path, abc_options: str, register: str):
+def check_mapping(lib: Path, folder: Path, abc_options: str):
     cells = mapped_cells(map_design(lib, folder, abc_options))
     internal = [name for name in cells if name.startswith("$")]
     assert not internal, f"{lib}: Yosys left unmapped cells {internal}"
-    assert cells.get(register) == 5, f"{lib}: the five registers are not {register}: {cells}"
+    held = registers(lib)
+    # dfflibmap takes the plain register where there is one
+    wanted = "sky130_fd_sc_hd__dfxtp_1" if "sky130_fd_sc_hd__dfxtp_1" in held else held[0] if held else None
+    if wanted:
+        assert cells.get(wanted) == 5, f"{lib}: the five registers are not {wanted}: {cells}"
+    else:
+        assert cells, f"{lib}: no cell mapped"
+
+
+def test_registers_found_by_their_ff_group(tmp_path):
+    lib = tmp_path / "two.lib"
+    lib.write_text('library ("x") {\n  cell ("inv") {\n    area : 1;\n  }\n'
+                   '  cell ("flop") {\n    ff ("IQ", "IQ_N") {\n    }\n  }\n}\n')
+    assert registers(lib) == ["flop"]
 
 
 # the committed mapping set holds buf_1, which the default script's &nf needs
 def test_every_committed_lib_maps_the_design_with_the_default_script(committed_libs, tmp_path):
     for lib in committed_libs:
-        check_mapping(lib, tmp_path / lib.stem, "", "sky130_fd_sc_hd__dfxtp_1")
+        check_mapping(lib, tmp_path / lib.stem, "")
 
 
-# the sample has no buffer and no plain register, so ABC's classic mapper and dfrtp_2 serve
+# the sample has no buffer, so ABC's classic mapper serves
 def test_every_sample_lib_maps_the_design(built_libs, tmp_path):
     for lib in built_libs:
-        check_mapping(lib, tmp_path / lib.stem, CLASSIC, "sky130_fd_sc_hd__dfrtp_2")
+        check_mapping(lib, tmp_path / lib.stem, CLASSIC)
 
 
 def test_default_abc_script_aborts_in_nf_without_a_buffer(built_libs, tmp_path):

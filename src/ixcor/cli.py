@@ -15,7 +15,7 @@ from .kit import Kit, KitError
 from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_liberty
 from .nldm.characterise import Characteriser, Settings
-from .report import ReportError, cpu_report, write_report
+from .report import ReportError, cpu_report, git_commit, left_out_text, write_report
 from .spice.cache import Cache
 from .spice.pool import JobEnd, JobsFailed, run_all
 from .spice.trim import TrimError, devices, trimmed_library
@@ -103,6 +103,11 @@ def source_commit(folder: Path) -> str:
     return commit
 
 
+def transistors(subckt_text: str) -> int:
+    """Device instances of a cell's netlist, a measure of how long its job takes."""
+    return sum(1 for line in subckt_text.splitlines() if line[:1] in ("X", "x", "M", "m"))
+
+
 def repeated(names: list[str], what: str) -> None:
     seen = set()
     for name in names:
@@ -151,15 +156,16 @@ def char(args) -> int:
             headers[corner] = read_header(kit.liberty_path(corner))
 
         views = {(kit.full_name(cell), corner): kit.cell_view(cell, corner) for corner in corners for cell in cells}
+        left_out = left_out_list(Path(args.left_out), corners, kit) if args.left_out else {}
 
         # one trimmed model library for each set of devices, next to the cache that its path keys
         out = Path(args.out)
-        folder = ((Path(args.cache).parent if args.cache else out) / "models").resolve()
+        model_folder = ((Path(args.cache).parent if args.cache else out) / "models").resolve()
         libraries, models = {}, {}
         for cell in cells:
             wanted = frozenset(devices(kit.subckt(cell)[1]))
             if wanted not in libraries:
-                libraries[wanted] = trimmed_library(kit.models_lib(), wanted, folder)
+                libraries[wanted] = trimmed_library(kit.models_lib(), wanted, model_folder)
             models[kit.full_name(cell)] = libraries[wanted]
     except (ConfigError, KitError, CornerError, HeaderError, TrimError) as error:
         stop(error)
@@ -170,9 +176,13 @@ def char(args) -> int:
     command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)} --name {args.name}"
     commit = source_commit(PROJECT)
 
-    # registers take the longest, so they start first and the pool does not end on one of them
+    # the cells with most transistors take longest, so they start first and the pool does not end on one of them
     jobs = [(kit.full_name(cell), corner) for corner in corners for cell in cells]
-    jobs.sort(key=lambda job: views[job].ff is None)
+    if not args.candidates:
+        jobs = [job for job in jobs if job not in left_out]
+    jobs.sort(key=lambda job: -transistors(kit.subckt(job[0])[1]))
+
+    order = {kit.full_name(cell): index for index, cell in enumerate(cells)}
 
     def work(job, folder):
         cell, corner = job
@@ -187,19 +197,30 @@ def char(args) -> int:
         stop(f"{len(failed.failures)} of {len(jobs)} jobs failed, so no Liberty was written")
 
     for corner in corners:
-        kept, left_out = [], []
+        kept, missed, listed = [], [], []
         for cell in cells:
-            result = next(r for r in results if r.corner == corner and r.cell.name == kit.full_name(cell))
-            (left_out if result.missed else kept).append(result)
+            job = (kit.full_name(cell), corner)
+            result = next((r for r in results if r.corner == corner and r.cell.name == job[0]), None)
+            if result is None or job in left_out:
+                listed.append((job[0], result))
+            else:
+                (missed if result.missed else kept).append(result)
         folder = Path(args.lib_dir) if args.lib_dir else out / "lib" / corner
         path = folder / f"{args.name}_{corner}.lib"
         folder.mkdir(parents=True, exist_ok=True)
         write_liberty(path, f"{args.name}_{kit.library}__{corner}", headers[corner], [r.cell for r in kept],
                       command, commit)
+        if args.candidates:
+            # every cell that characterised cleanly, for a run that measures the listed cells again
+            candidates = Path(args.candidates) / corner / f"{args.name}_{corner}.lib"
+            candidates.parent.mkdir(parents=True, exist_ok=True)
+            cells_in = kept + [result for _, result in listed if not result.missed]
+            write_liberty(candidates, f"{args.name}_{kit.library}__{corner}", headers[corner],
+                          [r.cell for r in sorted(cells_in, key=lambda r: order[r.cell.name])], command, commit)
 
         measure = out / "measure" / corner
         measure.mkdir(parents=True, exist_ok=True)
-        for result in kept + left_out:
+        for result in kept + missed + [result for _, result in listed if result is not None]:
             summary = {
                 "cell": result.cell.name, "corner": corner, "written": result in kept,
                 "transients": result.transients, "cached": result.cached,
@@ -213,21 +234,45 @@ def char(args) -> int:
                           "worst_centre_error_pct": round(a.worst_centre_pct, 2), "missed": a.missed}
                          for a in result.arcs]}
             (measure / f"{result.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
-        for result in left_out:
+        for result in missed:
             worst = max(a.worst_centre_pct for a in result.missed)
             print(f"left out: {result.cell.name} at {corner}, centre check misses by {worst:.1f}% "
                   f"after {Settings.rounds} rounds", file=sys.stderr)
-        print(f"{path}: {len(kept)} cells written, {len(left_out)} left out")
+        for name, _ in listed:
+            print(f"left out: {name} at {corner}, its median error is {left_out[(name, corner)]:.2f}% "
+                  f"against the kit's tables ({args.left_out})", file=sys.stderr)
+        print(f"{path}: {len(kept)} cells written, {len(missed) + len(listed)} left out")
     return 0
 
 
 def corners(args) -> int:
+    # the commit is read before the report changes the checkout
+    source = f"{args.report} of the run at commit {git_commit() or 'unknown'}"
     try:
-        written = write_report(Path(args.report), args.reference, Path(args.out), args.bound)
+        written = write_report(Path(args.report), args.reference, Path(args.out), args.bound,
+                               written_path=args.written)
+        if args.left_out:
+            command = "ixcor " + " ".join(shlex.quote(word) for word in args.words)
+            Path(args.left_out).write_text(left_out_text(written, args.bound, command, source))
     except ReportError as error:
         raise SystemExit(f"ixcor corners: {error}") from None
     print(f"{args.out}: {', '.join(errors.corner for errors in written)} against the kit's tables")
     return 0
+
+
+def left_out_list(path: Path, corners: list[str], kit) -> dict[tuple[str, str], float]:
+    """(cell, corner) to its median error, for the named corners, from a list that ixcor corners wrote."""
+    data = read_config(path)
+    found = {}
+    for corner, cells in data.items():
+        if not isinstance(cells, dict):
+            raise ConfigError(f"{path}: {corner} is not a table of cells and median errors")
+        for cell, median in cells.items():
+            if isinstance(median, bool) or not isinstance(median, (int, float)) or not median > 0:
+                raise ConfigError(f"{path}: {corner} {cell} has no positive median error: {median!r}")
+            if corner in corners:
+                found[(kit.full_name(cell), corner)] = float(median)
+    return found
 
 
 def cpu(args) -> int:
@@ -257,6 +302,9 @@ def main(argv=None) -> int:
     caching = command.add_mutually_exclusive_group()
     caching.add_argument("--cache", help="folder of raw ngspice output; OUT/cache if not given")
     caching.add_argument("--no-cache", action="store_true")
+    command.add_argument("--left-out", help="cells to leave out at each corner, as `ixcor corners --left-out` wrote them")
+    command.add_argument("--candidates", help="characterise the left-out cells too, and write every cell to "
+                                              "CANDIDATES/CORNER/")
     command.set_defaults(function=char)
 
     command = commands.add_parser("corners", help="per-corner error against the kit's shipped tables, as Markdown")
@@ -264,6 +312,8 @@ def main(argv=None) -> int:
     command.add_argument("--reference", required=True, nargs="+", help="reference CSVs, or a quoted glob")
     command.add_argument("--out", required=True, help="the Markdown file to write")
     command.add_argument("--bound", type=float, default=25.0, help="median error bound in percent")
+    command.add_argument("--left-out", help="write the cells whose own median error exceeds the bound here, as TOML")
+    command.add_argument("--written", help="the sign-off report.json of the libraries written without those cells")
     command.set_defaults(function=corners)
 
     command = commands.add_parser("cpu", help="ngspice CPU time per cell and corner, as Markdown")

@@ -1,9 +1,10 @@
 """NLDM delay and slew tables, output load limits and pin capacitance of one cell at one corner.
 
-Every number comes from transients of the cell's transistor netlist in one ngspice
-session. Each side state is run with either input edge first, so every edge is seen
-both from the DC operating point and right after the opposite edge, and the slowest
-of these cases at the grid's corners and centre are carried into the whole grid.
+Every number comes from transients of the cell's transistor netlist, on benches of
+1 to 8 copies with one ngspice session each. Each side state is run with either input
+edge first, so every edge is seen both from the DC operating point and right after the
+opposite edge, and the cases that are slowest at the grid's corners and centre, to
+within a small margin, are carried into the whole grid.
 """
 
 import math
@@ -45,7 +46,7 @@ class Settings:
     rounds: int = 3
     half_bound_pct: float = 2.5
     half_bound_ps: float = 1.0
-    # a case within this of the slowest at every screening point adds nothing to the tables
+    # a case that a carried case comes within this of at every screening point is not carried
     screen_margin_pct: float = 0.1
     screen_margin_ps: float = 0.05
     benches: tuple[int, ...] = (1, 2, 4, 8)
@@ -193,7 +194,7 @@ class Characteriser:
         self.inputs = pin_names(view, "input")
         self.outputs = pin_names(view, "output")
         self.limit = header.default_max_transition
-        self.points: dict[tuple, dict[tuple[float, float], tuple]] = {}
+        self.points: dict[tuple, dict[tuple[float, float], dict[str, float]]] = {}
 
     @classmethod
     def from_kit(cls, kit, cell: str, corner_name: str, folder: Path, cache: Cache, settings: Settings,

@@ -43,7 +43,7 @@ The sample of inv_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting ce
 
 `ixcor char` runs one job per cell and corner on a pool of workers. Before the first job it writes a device model library trimmed to the devices the cells call (sky130_fd_pr__nfet_01v8, pfet_01v8_hvt and, in the registers, special_nfet_01v8) from the kit's libs.tech/combined files into build/models/. It has the kit's sections and loads in about 0.1 s of CPU instead of about 5 s, and tests/test_trim.py shows that it prints the same digits as the full library at tt, ss and ff.
 
-Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points of xnor2_1 at ff_n40C_1v95 and dfrtp_2 at ss_100C_1v60. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 at ss_100C_1v60 (the worst at 0.84 of that bound). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|
@@ -53,7 +53,7 @@ Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 cop
 | centre checks | the centre of every grid cell against a fresh run. Where bilinear interpolation misses by more than the larger of 2.5% and 1 ps, index values are inserted on the axis whose curvature explains the miss, for at most three rounds |
 | pin capacitance | charge drawn between the slew thresholds of a 100 ps input ramp, over the voltage between them, for rise and fall, output at 0.5 fF, the greatest over the pin's side states |
 
-Running each side state with either input edge first matters where an internal node floats before the edge. In a21oi_1 with A2 high and B1 low, node a_113_297 sits between two off pfets while A1 is high, and a falling A1 raises Y more slowly when that node has settled from the DC operating point than right after a rising A1. The screening margin drops a case only where another carried case comes within 0.1% or 0.05 ps of it at all five points. On a21oi_1, ha_1, xnor2_1 and dfrtp_2 at ss_100C_1v60 it changed no table point by more than 0.20% and saved up to 35% of the transients.
+Running each side state with either input edge first matters where an internal node floats before the edge. In a21oi_1 with A2 high and B1 low, node a_113_297 sits between two off pfets while A1 is high, and a falling A1 raises Y more slowly when that node has settled from the DC operating point than right after a rising A1. The screening margin drops a case only where another carried case comes within 0.1% or 0.05 ps of it at all five points. On a21oi_1, ha_1, xnor2_1, maj3_1, fa_1 and dfrtp_2 at ss_100C_1v60 it changed no table point by more than 0.43% (fa_1) and saved up to 35% of the transients (dfrtp_2).
 
 Registers get their clock-to-output arc (rising_edge), measured one clock cycle after the opposite value was stored. dfrtp_2 also gets its RESET_B clear arc (timing_type clear, positive_unate, cell_fall and fall_transition only). A clock edge first stores a 1, CLK and D are then set to one of their four combinations, and RESET_B falls with the table's input transition. The table takes the slowest combination at each point, as for side states. A second output that a run does not measure (ha_1 and fa_1) carries 0.5 fF.
 

@@ -2,22 +2,63 @@
 
 These are measurements, not timed tests. Nothing in CI fails on them.
 
+## CPU per job before and after the speed work
+
+The engine before (commit 690955d, checked out with `git worktree add /tmp/old 690955d`) and after (commit 182b241, whose engine is unchanged through 91c4681) characterised the first five cells at both sample corners in one run on this eight-core machine, side by side and with no cache:
+
+```
+cd /tmp/old && PYTHONPATH=/tmp/old/src taskset -c 0-3 .venv/bin/python -m ixcor.cli char \
+    --cells inv_1,nand2_1,xnor2_1,a21oi_1,dfxtp_1 --corners ss_100C_1v60,ff_n40C_1v95 --jobs 4 --no-cache --out /tmp/bench/old
+taskset -c 4-7 .venv/bin/ixcor char \
+    --cells inv_1,nand2_1,xnor2_1,a21oi_1,dfxtp_1 --corners ss_100C_1v60,ff_n40C_1v95 --jobs 4 --no-cache --out /tmp/bench/new
+```
+
+CPU is the ngspice CPU time of each job, as its progress line printed it (user and system time of its ngspice processes).
+
+| Cell | Corner | Transients before | CPU before (s) | Transients after | CPU after (s) | Ratio |
+|---|---|---:|---:|---:|---:|---:|
+| a21oi_1 | ff_n40C_1v95 | 565 | 297.6 | 469 | 77.6 | 3.84 |
+| a21oi_1 | ss_100C_1v60 | 299 | 123.4 | 253 | 41.3 | 2.99 |
+| dfxtp_1 | ff_n40C_1v95 | 24 | 172.2 | 24 | 66.6 | 2.59 |
+| dfxtp_1 | ss_100C_1v60 | 21 | 140.6 | 21 | 50.6 | 2.78 |
+| inv_1 | ff_n40C_1v95 | 207 | 37.5 | 109 | 10.6 | 3.54 |
+| inv_1 | ss_100C_1v60 | 121 | 26.5 | 167 | 14.1 | 1.88 |
+| nand2_1 | ff_n40C_1v95 | 370 | 123.6 | 283 | 39.3 | 3.15 |
+| nand2_1 | ss_100C_1v60 | 212 | 70.6 | 212 | 27.4 | 2.58 |
+| xnor2_1 | ff_n40C_1v95 | 536 | 462.6 | 494 | 132.6 | 3.49 |
+| xnor2_1 | ss_100C_1v60 | 260 | 196.3 | 260 | 72.1 | 2.72 |
+| all ten | | 2615 | 1650.9 | 2292 | 532.2 | 3.10 |
+
+Over the ten jobs the work took 3.10 times less CPU, and a job from 1.88 to 3.84 times less. inv_1 at ss_100C_1v60 gained least because its grid grew (167 transients against 121). The transient counts differ where the screening margin dropped cases and where the refinement rounds inserted different index values.
+
+## Where it comes from
+
+| Change | Measured effect | Run |
+|---|---|---|
+| model library trimmed to the cells' devices | loading a section takes 0.10 to 0.13 CPU s instead of 4.7 to 6.4 s, with the same printed measurements | `/usr/bin/time -v ngspice -b` on a deck with one `.lib` line, tt, ss and ff, three runs each; tests/test_trim.py |
+| trapezoidal integration, reltol 5e-4, 200 ps maximum step | within 0.84 of the bound (0.5% or 0.2 ps) of gear at reltol 1e-6 and a 0.2 ps step | tests/test_accuracy.py, three points each of xnor2_1 at ff_n40C_1v95 (worst 0.84) and dfxtp_1 at ss_100C_1v60 (worst 0.60). At 91c4681 the test also held dfrtp_2 at ss_100C_1v60, both arcs at four points, to 0.62 |
+| benches of 1, 2, 4 or 8 copies | a row of one or two loads no longer costs eight copies | part of the ratio above, not timed on its own |
+| second max_capacitance ladder at a quarter either side of the guess | the ladder settles for 2 ns plus 6 times the limit instead of 10 | part of the ratio above |
+| screening margin of 0.1% or 0.05 ps | transients 345 to 253 (a21oi_1), 169 to 109 (dfrtp_2), 264 to 249 (ha_1), 788 to 631 (fa_1), unchanged for xnor2_1 (260) and maj3_1 (246). Tables moved by 0.43% at most (fa_1), 0.20% at most in the other cells | each cell at ss_100C_1v60 characterised twice from one cache, with the margin at zero and at its default, and the tables compared at their shared grid points, by a script kept outside the repository |
+
+The integration settings were not timed apart from the other changes in this run.
+
+Two changes were not built. Starting a register from a stored value cannot be done from a DC operating point (doc/design_review.rst, K3), so each register transient still spends its first clock cycle storing the opposite value. A cheaper test than checking the centre of every grid cell was not tried.
+
+## The mapping set at the sample corners
+
+`make lib JOBS=6` at commit 182b241 (`taskset -c 2-7`, empty cache) took 3823 ngspice CPU seconds over its thirty jobs. fa_1 took 740 s at ss_100C_1v60 and 886 s at ff_n40C_1v95 (625 and 837 transients), because nine timing groups with four cases each run on a 28-transistor cell. dfrtp_2 took 160 s and 265 s, of which its clear arc took about half (125 s of 254 s at ff_n40C_1v95, in a profile that timed each transient by the caller that asked for it, a script kept outside the repository). The other cells took 4.5 to 199 s each.
+
 ## CI stages on two cores
 
-`bash .ci/run` was run on a fresh clone of commit e3603be on 2026-12-20, with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2), on this project's eight-core machine while `make flight` ran on the other six cores. The stage times are the ones `.ci/run` printed, and the last column is its own sum from the start of the install to the end of sign-off.
+`bash .ci/run` was run on a fresh clone of commit 91c4681 with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2), while `make flight` ran on the other six cores. The stage times are the ones `.ci/run` printed.
 
 | Stage | Time (s) | Planned (min) |
 |---|---:|---:|
-| install (`make setup`, a fresh virtual environment) | 32 | 5, with the tests |
-| Liberty, five cells at ss_100C_1v60 and ff_n40C_1v95 (`make lib`) | 679 | 13, for the whole mapping set |
-| tests (`make test`, with the Liberty already cached) | 39 | 5, with the install |
-| `signoff run signoff/sample.toml` | 8 | 8, with its planted faults |
-| install to sign-off | 758 | 60 |
+| install (`make setup`, a fresh virtual environment) | 40 | 5, with the tests |
+| the fixed sample's Liberty afresh at ss_100C_1v60 and ff_n40C_1v95 (`make sample`) | 544 | 6 |
+| tests (`make test`, with the sample already cached), 361 passed | 412 | 5, with the install |
+| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 10 |
+| install to sign-off | 1032 | 60 |
 
-The Liberty stage spent 1285 ngspice CPU seconds on its ten jobs, by the progress lines of that run. It still takes 11.3 minutes for five of the fifteen cells of the mapping set, so the planned 13 minutes cannot hold the whole set. This stands as `ixcor:ci:liberty-budget` in signoff/pending.
-
-Running every side state with either input edge first doubles the transients of the screening and of the grid. At commit 36304c9 the same stage took 758 s and 1483 CPU seconds, so it came out shorter all the same. Where the time went was not profiled.
-
-## ngspice CPU time per cell and corner
-
-reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md the two sample corners, both written by `ixcor cpu` from the per-job summaries of `make flight JOBS=6` at commit e3603be, run on a fresh clone with an empty cache under `taskset -c 2-7`. dfxtp_1 costs 115 to 145 CPU seconds a corner in 21 to 24 transients, because each transient carries eight register copies through three clock edges. The combinational cells cost 21 to 343 CPU seconds, most of it in the grid and the centre checks of xnor2_1 and a21oi_1.
+The sample's eight jobs took 898 ngspice CPU seconds by their progress lines. dfrtp_2 took 169 s at ss_100C_1v60 and 277 s at ff_n40C_1v95, ha_1 152 s and 198 s, and inv_1 and nand2_1 together 103 s. Both stages are over their plan, and stand as `ixcor:ci:liberty-budget` and `ixcor:ci:test-budget` in signoff/pending.
