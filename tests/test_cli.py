@@ -104,7 +104,7 @@ def test_mapping_is_the_default_cell_list(tmp_path, capsys):
 
 def test_sample_lies_in_the_mapping_set():
     sample = cell_list(CONFIG, "sample")
-    assert sample == ["inv_1", "nand2_1", "ha_1", "dfrtp_2"]
+    assert sample == ["inv_1", "buf_1", "nand2_1", "ha_1", "dfrtp_2"]
     assert set(sample) <= set(cell_list(CONFIG, "mapping"))
 
 

@@ -3,7 +3,6 @@
 import os
 import re
 import shutil
-import signal
 import subprocess
 from pathlib import Path
 
@@ -13,12 +12,6 @@ CASES = Path(__file__).parent / "cases"
 # (file, top): the registered design, and its logic alone for a library with no register
 SEQUENTIAL = (CASES / "accumulate.v", "accumulate")
 COMBINATIONAL = (CASES / "add_parity.v", "add_parity")
-
-# ABC's classic mapper, for a library with no buffer, where the default script's &nf aborts
-CLASSIC = "-script +strash;dretime;map"
-
-# ABC's &nf, last line before it aborts
-NF_ABORT = "Error: Cannot find buffer gate in the library."
 
 # seconds
 TIMEOUT = 600
@@ -92,41 +85,15 @@ def test_registers_found_by_their_ff_group(tmp_path):
     assert registers(lib) == ["flop"]
 
 
-# the committed mapping set holds buf_1, which the default script's &nf needs
-def test_every_committed_lib_maps_the_design_with_the_default_script(committed_libs, tmp_path):
+# every library holds buf_1, which the default script's &nf needs
+def test_every_committed_lib_maps_the_design(committed_libs, tmp_path):
     for lib in committed_libs:
         check_mapping(lib, tmp_path / lib.stem, "")
 
 
-# the sample has no buffer, so ABC's classic mapper serves
 def test_every_sample_lib_maps_the_design(built_libs, tmp_path):
     for lib in built_libs:
-        check_mapping(lib, tmp_path / lib.stem, CLASSIC)
-
-
-def test_default_abc_script_aborts_in_nf_without_a_buffer(built_libs, tmp_path):
-    abc = tool("yosys-abc")
-    stdbuf = tool("stdbuf")
-    for lib in built_libs:
-        folder = tmp_path / lib.stem
-        # -nocleanup keeps ABC's folder and the script Yosys wrote into it
-        done, log = run_map(lib, folder, "-nocleanup")
-        assert done.returncode != 0, f"{lib}: Yosys mapped the design with the default abc script"
-        # Yosys drops ABC's output when ABC dies, and gives the wait status in hex (B is SIGSEGV)
-        assert "ERROR: ABC failed with status B" in done.stderr + log, done.stderr[-3000:] + log[-3000:]
-
-        scripts = sorted(folder.glob("_tmp_yosys-abc-*/abc.script"))
-        assert len(scripts) == 1, f"{lib}: expected one kept ABC folder under {folder}, found {scripts}"
-        # ABC's output unbuffered, or its last line is lost when it dies
-        again = subprocess.run([stdbuf, "-o0", abc, "-s", "-f", str(scripts[0].relative_to(folder))],
-                               capture_output=True, text=True, cwd=folder, env=dict(os.environ, TMPDIR="/tmp"),
-                               timeout=TIMEOUT)
-        output = again.stdout + again.stderr
-        assert again.returncode == -signal.SIGSEGV, f"{lib}: ABC ended with {again.returncode}\n{output[-3000:]}"
-        lines = [line.strip() for line in again.stdout.splitlines()]
-        assert "+ &nf" in lines, f"{lib}: ABC did not reach &nf\n{output[-3000:]}"
-        following = lines[lines.index("+ &nf") + 1:lines.index("+ &nf") + 2]
-        assert following == [NF_ABORT], f"{lib}: &nf did not abort as expected\n{output[-3000:]}"
+        check_mapping(lib, tmp_path / lib.stem, "")
 
 
 def test_statistics_parse():
