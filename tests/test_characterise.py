@@ -355,3 +355,17 @@ def test_max_load_fails_when_the_slew_falls_with_load():
     cell = characteriser("inv_1", StubBench(plane_delay, lambda event, first, slew, load, levels: 1e-9 - 1e4 * load))
     with pytest.raises(ValueError, match="does not grow with load"):
         cell.max_load(cell_arcs_of(cell))
+
+
+def test_pin_capacitance_runs_a_state_shared_by_two_outputs_once():
+    # ha_1 A has B=1 as the side state of both COUT and SUM's positive_unate arc
+    seen = []
+
+    def charge(pin, k, levels):
+        seen.append(dict(levels))
+        return -FF if k == 0 else FF
+
+    cell = characteriser("ha_1", StubBench(plane_delay, proportional_slew(1.0, 1.0), charge=charge))
+    cell.capacitance("A", cell_arcs_of(cell))
+    runs = [tuple(sorted(levels.items())) for levels in seen[::2]]
+    assert len(runs) == len(set(runs)) == 2

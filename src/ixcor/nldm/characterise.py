@@ -454,7 +454,9 @@ class Characteriser:
         charges of the two edges cancel, so only the transition itself can tell them apart.
         """
         settings = self.settings
-        states = [dict(state) for arc in arcs if arc.related_pin == pin for state in arc.side_states]
+        # a state that two outputs' arcs share is run once
+        states = [dict(state) for state in dict.fromkeys(tuple(sorted(state.items())) for arc in arcs
+                                                          if arc.related_pin == pin for state in arc.side_states)]
         if not states:
             others = [name for name in self.inputs if name != pin]
             states = [{name: bool(code >> k & 1) for k, name in enumerate(others)} for code in range(2 ** len(others))]
