@@ -326,13 +326,6 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: 
                      f"| {sum(errors.others.values())} | {bound:g} | {above[corner]} of {len(cells[corner])} |")
     lines.append("")
 
-    if written is not None:
-        lines += [f"The libraries written without the cells that are above the bound are judged in "
-                  f"`{written_path}`, whose verdict is {written_verdict}. Their sign-off medians are these.", "",
-                  "| Corner | Sign-off median of the written library (%) |", "|---|---:|"]
-        lines += [f"| {corner} | {median:.2f} |" for corner, median in written_medians.items()]
-        lines.append("")
-
     differ = [corner for corner in signoff if abs(signoff[corner] - ours[corner]) > DISAGREEMENT]
     for corner in differ:
         lines.append(f"At {corner} the sign-off median of {signoff[corner]:.2f} % and ixcor's median of "
@@ -340,6 +333,12 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: 
     if not differ:
         lines.append(f"The two medians agree within {DISAGREEMENT:g} percentage point at every corner.")
     lines.append("")
+    if written is not None:
+        lines += [f"The libraries written without the cells that are above the bound are judged in "
+                  f"`{written_path}`, whose verdict is {written_verdict}. Their sign-off medians are these.", "",
+                  "| Corner | Sign-off median of the written library (%) |", "|---|---:|"]
+        lines += [f"| {corner} | {median:.2f} |" for corner, median in written_medians.items()]
+        lines.append("")
     unlisted = [corner for corner in figure_corners(report, report_path) if corner not in signoff]
     for corner in unlisted:
         lines += [f"report.json also holds a median for {corner}, but no reference CSV was given for it, "
