@@ -5,7 +5,7 @@ Each row is a fault that a reading of the plan, or a run of the landed code, cou
 The plan was read twice before any code (R1 to R10 and S1 to S4, by reading alone), and once more after the
 first landing (P1 to P5). E1 to E13 come from running, profiling and reading the first landing, and the
 figures in their failing cases are from those runs of commit 36304c9 and its parent, as the plan's review
-record gives them. K1 to K10 come from the speed work and the rest of the mapping set: the runs made while
+record gives them. K1 to K13 come from the speed work and the rest of the mapping set: the runs made while
 building them, and one reading of the proposed changes against the specification and the plan alone, with
 ngspice runs of its own (K6 to K10). A row whose part is not built yet is covered by nothing yet, and names
 its row in signoff/pending.
@@ -60,8 +60,8 @@ Plan, first reading
    * - R8. The Liberty stage is three to nine times over its CI budget.
      - medium
      - Persistent sessions, screening of side states, a row of loads in one transient.
-     - Built, and still over budget (E6): ``ixcor:ci:liberty-budget`` in signoff/pending, with the stage
-       times in reports/benchmark.md.
+     - Built. With the speed work and the fixed sample (E6, P3) the stage took 316 s on two cores at
+       e4f54fb, within its 6 minutes (reports/benchmark.md).
    * - R9. Sign-off and the planted faults do not fit in CI.
      - medium
      - Sign-off booked at its measured rate, faults scoped to one arc.
@@ -122,7 +122,9 @@ Plan, third reading
    * - P3. The whole mapping set at two corners is about 30 minutes of CI.
      - high
      - CI characterises a fixed sample, and the mapping-set libraries are committed and signed off whole.
-     - Not built. The Liberty stage time stands as ``ixcor:ci:liberty-budget``.
+     - Built. ``make lib`` commits the mapping set in lib/, CI rebuilds the fixed sample and the sign-off
+       command's rebuilt check compares it with lib/sample/. The stage took 316 s on two cores at e4f54fb
+       (reports/benchmark.md).
    * - P4. The registers named twice in the sample configuration, once plain and once extracted.
      - medium
      - Each register once, with its extracted netlist.
@@ -188,9 +190,10 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
        tests/test_characterise.py::test_pin_capacitance_is_charge_over_the_threshold_swing.
    * - E6. The CI Liberty stage took 751 s on two cores for five of fifteen cells.
      - medium
-     - Not repaired here. A trimmed model library, trapezoidal integration and benches sized to the row
-       come with the speed work.
-     - ``ixcor:ci:liberty-budget`` in signoff/pending, with the stage times in reports/benchmark.md.
+     - A trimmed model library, trapezoidal integration, benches of 1 to 8 copies, narrower
+       max_capacitance ladders and a screening margin (K1, K2) take 3.10 times less ngspice CPU on the
+       first five cells at both sample corners, measured side by side in one run.
+     - reports/benchmark.md, and the CI stage times there.
    * - E7. The default-ABC mapping test is a strict xfail that passes on any failure, and ``ixcor cpu``
        takes a named corner whose folder is empty.
      - medium
@@ -321,3 +324,31 @@ Speed work and the mapping set
      - low
      - None. The least load is the slower choice for delay, and the slew shift is a third of a percent.
      - The review's runs.
+   * - K11. The flight run of the mapping set at 91c4681 put seven cells above the 25% plain bound at
+       ss_100C_1v60 (dfxtp_1 39.91%, dfrtp_2 35.03%, fa_1 33.37%, maj3_1 30.51%, ha_1 30.21%, and2_1
+       28.04%, or2_1 27.19%), six at ss_n40C_1v60 and dfxtp_1 at tt_025C_1v80 (25.76%), each by its own
+       median against the shipped tables, while every corner's median passed (24.11% at ss_100C_1v60).
+       The written libraries still held them, and dfxtp_1 had stood in the library with a pending row since
+       the first landing.
+     - high
+     - ``ixcor corners --left-out`` writes configs/left_out.toml from the flight run's candidate libraries,
+       which hold every cell, and ``ixcor char --left-out`` leaves those cells out where they miss. Each
+       stands in signoff/pending under the sign-off command's ``liberty:CELL/CORNER/present`` key with its
+       error. The sign-off verdict of the sample and the flight is OPEN until they pass. Those at
+       ss_100C_1v60 leave a sample corner without registers, so the sample corners are to be chosen again
+       at the next review, and the multi-stage combinational cells need a study of their own.
+     - reports/flight.md (``make flight``), tests/test_report.py::test_left_out_lists_only_cells_past_the_bound,
+       tests/test_cli.py::test_left_out_cells_are_neither_run_nor_written and the tests after it.
+   * - K12. ABC's classic mapper aborts on a library of inv_1 and nand2_1 alone ("The current library is
+       not available"), which is what the sample held at ss_100C_1v60 once ha_1 and dfrtp_2 were left out.
+       Libraries with no register cannot map the registered design at all.
+     - medium
+     - The sample takes buf_1, so every written library holds a buffer and Yosys's default script maps
+       it. A library with no register maps the design's adder and parity alone (tests/cases/add_parity.v).
+     - tests/test_mapping.py::test_every_sample_lib_maps_the_design and
+       test_every_committed_lib_maps_the_design.
+   * - K13. ha_1 and fa_1 ran the same pin capacitance transient twice where the side state of a COUT arc
+       and of a SUM arc agree, which also made ``ixcor cpu`` refuse their summaries as cached.
+     - low
+     - A side state shared by two arcs of one pin runs once.
+     - tests/test_characterise.py::test_pin_capacitance_runs_a_state_shared_by_two_outputs_once.

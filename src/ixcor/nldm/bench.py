@@ -8,7 +8,6 @@ output must sit at the opposite rail, and by the end of its window at the new on
 from dataclasses import dataclass
 
 from ..spice.deck import output_node, node, pwl
-from ..spice.runner import Runner
 from ..spice.session import SpiceError
 
 # settled within 1% of a rail, because at 10% a window cut to half passed a 9% delay error

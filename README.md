@@ -10,7 +10,7 @@ ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWa
 | default_max_transition, a limit that also sets where max_capacitance is measured | the library header |
 | each input pin's max_transition, a limit of the kit and not a measurement | each input pin |
 
-What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers still come from the kit's plain netlists. Path correlation, endpoint constraints by bisection, current-source models and re-extraction are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
+What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers still come from the kit's plain netlists, and at the ss corners they and five multi-stage cells lie too far from the kit's tables to be written. Path correlation, endpoint constraints by bisection, current-source models and re-extraction are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
 
 ## What it needs
 
@@ -37,7 +37,9 @@ make test    # the fixed sample afresh into build/lib/, then every test
 
 `make lib` is the main job. It characterises the fifteen cells of the mapping set in configs/cells.toml and writes lib/ixcor_ss_100C_1v60.lib and lib/ixcor_ff_n40C_1v95.lib, which are committed. `make test` characterises only the fixed sample and then runs every test.
 
-The sample of inv_1, buf_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a cell with two outputs whose SUM comes from an OAI21 stage, and a register with a clear. Where configs/left_out.toml leaves ha_1 and dfrtp_2 out (ss_100C_1v60 today), the sample there holds inv_1, buf_1 and nand2_1 only. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache, judges it with signoff/flight.toml and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
+A cell whose own median error against the kit's tables is over the 25% plain bound at a corner is left out of the Liberty written there. configs/left_out.toml lists those cells with their errors. `make flight` writes it with `ixcor corners --left-out`, from candidate libraries that hold every cell, and `ixcor char --left-out` reads it. Today it leaves out seven cells at ss_100C_1v60 (both registers, fa_1, ha_1, maj3_1, and2_1 and or2_1), six at ss_n40C_1v60 and dfxtp_1 at tt_025C_1v80, and each of them stands in signoff/pending with its error. Because of them the sign-off verdict of the sample and of the flight run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+
+The sample of inv_1, buf_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a cell with two outputs whose SUM comes from an OAI21 stage, and a register with a clear. Where configs/left_out.toml leaves ha_1 and dfrtp_2 out (ss_100C_1v60 today), the sample there holds inv_1, buf_1 and nand2_1 only. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache, judges the written libraries with signoff/flight.toml, measures every cell's error in the candidate libraries with `signoff run signoff/candidates.toml --only reference`, and writes reports/flight.md and configs/left_out.toml. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
 
 ## How a cell is characterised
 
@@ -66,7 +68,8 @@ The cache in build/cache holds raw ngspice output only, keyed by a hash of the c
 | Figure | Checked by |
 |---|---|
 | delay and slew tables against fresh ngspice runs, on and between grid points | `signoff run signoff/sample.toml` in CI (two corners); `make flight` (five corners) |
-| median error against the kit's shipped tables, plain netlists, at most 25% | the same |
+| median error against the kit's shipped tables, plain netlists, at most 25%, for each corner's written library | the same |
+| each cell's own median error against the kit's tables, which decides configs/left_out.toml | only `make flight`; figures in reports/flight.md |
 | OpenSTA and Yosys reading each Liberty | the same |
 | pin capacitance against an AC analysis, rise_capacitance and fall_capacitance each against a deck of their own, max_capacitance against one transient, and a21oi_1 A1 cell_rise against a run from the DC operating point, all at ss_100C_1v60 | tests/test_second_simulation.py, in CI |
 | production integration settings against a tight reference run, within 0.5% or 0.2 ps | tests/test_accuracy.py, in CI |

@@ -45,20 +45,24 @@ The integration settings were not timed apart from the other changes in this run
 
 Two changes were not built. Starting a register from a stored value cannot be done from a DC operating point (doc/design_review.rst, K3), so each register transient still spends its first clock cycle storing the opposite value. A cheaper test than checking the centre of every grid cell was not tried.
 
+## ngspice CPU time per cell and corner
+
+reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md the two sample corners, both written by `ixcor cpu` from the per-job summaries of `make flight JOBS=6` at commit d007212, run on a fresh clone with an empty cache under `taskset -c 2-7`. That run characterised every cell at every corner, the left-out ones too, for the candidate libraries. It took 10091 CPU seconds over 75 jobs and 30.5 minutes from the start of `ixcor char` to the end of the report. fa_1 took 840 to 1022 s a corner and dfrtp_2 179 to 293 s.
+
 ## The mapping set at the sample corners
 
 `make lib JOBS=6` at commit 182b241 (`taskset -c 2-7`, empty cache) took 3823 ngspice CPU seconds over its thirty jobs. fa_1 took 740 s at ss_100C_1v60 and 886 s at ff_n40C_1v95 (625 and 837 transients), because nine timing groups with four cases each run on a 28-transistor cell. dfrtp_2 took 160 s and 265 s, of which its clear arc took about half (125 s of 254 s at ff_n40C_1v95, in a profile that timed each transient by the caller that asked for it, a script kept outside the repository). The other cells took 4.5 to 199 s each.
 
 ## CI stages on two cores
 
-`bash .ci/run` was run on a fresh clone of commit 91c4681 with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2), while `make flight` ran on the other six cores. The stage times are the ones `.ci/run` printed.
+`bash .ci/run` was run on fresh clones with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2), while a flight run used the other six cores. The stage times are the ones `.ci/run` printed.
 
-| Stage | Time (s) | Planned (min) |
-|---|---:|---:|
-| install (`make setup`, a fresh virtual environment) | 40 | 5, with the tests |
-| the fixed sample's Liberty afresh at ss_100C_1v60 and ff_n40C_1v95 (`make sample`) | 544 | 6 |
-| tests (`make test`, with the sample already cached), 361 passed | 412 | 5, with the install |
-| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 10 |
-| install to sign-off | 1032 | 60 |
+| Stage | 91c4681 (s) | e4f54fb (s) | Planned (min) |
+|---|---:|---:|---:|
+| install (`make setup`, a fresh virtual environment) | 40 | 41 | 5, with the tests |
+| the fixed sample's Liberty afresh at ss_100C_1v60 and ff_n40C_1v95 (`make sample`) | 544 | 316 | 6 |
+| tests (`make test`, with the sample already cached) | 412 | 247 | 5, with the install |
+| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 27 | 10 |
+| install to sign-off | 1032 | 631 | 60 |
 
-The sample's eight jobs took 898 ngspice CPU seconds by their progress lines. dfrtp_2 took 169 s at ss_100C_1v60 and 277 s at ff_n40C_1v95, ha_1 152 s and 198 s, and inv_1 and nand2_1 together 103 s. Both stages are over their plan, and stand as `ixcor:ci:liberty-budget` and `ixcor:ci:test-budget` in signoff/pending.
+At 91c4681 the sample was inv_1, nand2_1, ha_1 and dfrtp_2 at both corners, eight jobs and 898 ngspice CPU seconds, of which dfrtp_2 took 446 s and ha_1 349 s, and tests/test_accuracy.py held dfrtp_2 at four points (225 s of the 412 s). At e4f54fb buf_1 joined the sample, ha_1 and dfrtp_2 were left out at ss_100C_1v60 (configs/left_out.toml), and the accuracy test held dfxtp_1 at three points. The sample took 604 CPU seconds, and 373 tests passed in 238 s.
