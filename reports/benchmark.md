@@ -55,14 +55,14 @@ reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md th
 
 ## CI stages on two cores
 
-`bash .ci/run` was run on fresh clones with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2), while a flight run used the other six cores. The stage times are the ones `.ci/run` printed.
+`bash .ci/run` was run on fresh clones with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2). A flight run used the other six cores during the 91c4681 run and during part of the e4f54fb run. The stage times are the ones `.ci/run` printed.
 
-| Stage | 91c4681 (s) | e4f54fb (s) | Planned (min) |
-|---|---:|---:|---:|
-| install (`make setup`, a fresh virtual environment) | 40 | 41 | 5, with the tests |
-| the fixed sample's Liberty afresh at ss_100C_1v60 and ff_n40C_1v95 (`make sample`) | 544 | 316 | 6 |
-| tests (`make test`, with the sample already cached) | 412 | 247 | 5, with the install |
-| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 27 | 10 |
-| install to sign-off | 1032 | 631 | 60 |
+| Stage | 91c4681 (s) | e4f54fb (s) | 8756a2c (s) | Planned (min) |
+|---|---:|---:|---:|---:|
+| install (`make setup`, a fresh virtual environment) | 40 | 41 | 40 | 5, with the tests |
+| the fixed sample's Liberty afresh at ss_100C_1v60 and ff_n40C_1v95 (`make sample`) | 544 | 316 | 314 | 6 |
+| tests (`make test`, with the sample already cached) | 412 | 247 | 251 | 5, with the install |
+| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 27 | 27 | 10 |
+| install to sign-off | 1032 | 631 | 632 | 60 |
 
-At 91c4681 the sample was inv_1, nand2_1, ha_1 and dfrtp_2 at both corners, eight jobs and 898 ngspice CPU seconds, of which dfrtp_2 took 446 s and ha_1 349 s, and tests/test_accuracy.py held dfrtp_2 at four points (225 s of the 412 s). At e4f54fb buf_1 joined the sample, ha_1 and dfrtp_2 were left out at ss_100C_1v60 (configs/left_out.toml), and the accuracy test held dfxtp_1 at three points. The sample took 604 CPU seconds, and 373 tests passed in 238 s.
+At 91c4681 the sample was inv_1, nand2_1, ha_1 and dfrtp_2 at both corners, eight jobs and 898 ngspice CPU seconds, of which dfrtp_2 took 446 s and ha_1 349 s, and tests/test_accuracy.py held dfrtp_2 at four points (225 s in a separate `pytest --durations=10` run of the same tests on two cores). At e4f54fb buf_1 joined the sample, ha_1 and dfrtp_2 were left out at ss_100C_1v60 (configs/left_out.toml), and the accuracy test held dfxtp_1 at three points. The sample took 604 CPU seconds, and 373 tests passed in 238 s. At 8756a2c, the last commit before this report's own, the sample took 598 CPU seconds (dfrtp_2 274 s and ha_1 216 s at ff_n40C_1v95) and 374 tests passed in 243 s. Nothing else ran on the machine during the 8756a2c run.
