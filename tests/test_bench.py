@@ -38,7 +38,8 @@ def test_wrong_direction_fails():
 
 
 def test_load_count_limits():
-    bench = Bench(runners={1: None, 2: None, 4: None, 8: None}, header=None, vdd=1.8, outputs=["Y"])
+    bench = Bench(runners={1: None, 2: None, 4: None, 8: None}, header=None, vdd=1.8, outputs=["Y"],
+                  idle_load=0.5e-15, max_step=200e-12)
     with pytest.raises(ValueError):
         bench.transient({}, [], [], 1e-9)
     with pytest.raises(ValueError):
@@ -47,5 +48,6 @@ def test_load_count_limits():
 
 @pytest.mark.parametrize("count, copies", [(1, 1), (2, 2), (3, 4), (4, 4), (5, 8), (8, 8)])
 def test_smallest_bench_that_holds_the_row(count, copies):
-    bench = Bench(runners={8: None, 1: None, 4: None, 2: None}, header=None, vdd=1.8, outputs=["Y"])
+    bench = Bench(runners={8: None, 1: None, 4: None, 2: None}, header=None, vdd=1.8, outputs=["Y"],
+                  idle_load=0.5e-15, max_step=200e-12)
     assert bench.copies(count) == copies

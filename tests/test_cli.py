@@ -477,7 +477,8 @@ def test_candidates_hold_the_left_out_cells(kit_root, tmp_path, caches):
 
 
 @pytest.mark.parametrize("text", ['[ss_100C_1v60]\n"inv_1" = "high"\n', '[ss_100C_1v60]\n"inv_1" = 0\n',
-                                  'ss_100C_1v60 = 3\n', '[ss_100C_1v60\n'])
+                                  'ss_100C_1v60 = 3\n', '[ss_100C_1v60\n', '[ss_100C_1v60]\n"inv_9" = 30.0\n',
+                                  '[nokit_corner]\n"inv_1" = 30.0\n'])
 def test_garbled_left_out_list_stops_before_any_job(kit_root, tmp_path, caches, capsys, text):
     listed = left_out_file(tmp_path, text)
     line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "b"),

@@ -4,11 +4,15 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from conftest import ROOT
+
 CASES = Path(__file__).parent / "cases"
+REGISTERS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_2"]
 # (file, top): the registered design, and its logic alone for a library with no register
 SEQUENTIAL = (CASES / "accumulate.v", "accumulate")
 COMBINATIONAL = (CASES / "add_parity.v", "add_parity")
@@ -87,7 +91,12 @@ def test_registers_found_by_their_ff_group(tmp_path):
 
 # every library holds buf_1, which the default script's &nf needs
 def test_every_committed_lib_maps_the_design(committed_libs, tmp_path):
+    left_out = tomllib.loads((ROOT / "configs" / "left_out.toml").read_text())
     for lib in committed_libs:
+        # the register finder must see each register the library holds, or the design would shrink unseen
+        corner = lib.stem.removeprefix("ixcor_")
+        expected = [name for name in REGISTERS if name not in left_out.get(corner, {})]
+        assert registers(lib) == expected, f"{lib}: registers found {registers(lib)}, expected {expected}"
         check_mapping(lib, tmp_path / lib.stem, "")
 
 

@@ -166,3 +166,9 @@ X1 VPWR A Y VPB
     assert devices(two) == {NFET, PFET}
     none = ".subckt probe A Y\nXsky130_fd_sc_hd__inv_2_0 A VGND VNB VPB VPWR Y sky130_fd_sc_hd__inv_2\n.ends\n"
     assert devices(none) == set()
+
+
+def test_relative_folder_gives_an_absolute_library(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path = trimmed_library(kit.models_lib(), [NFET, PFET], "models")
+    assert path.is_absolute() and path.is_file() and path.parent == tmp_path / "models"

@@ -4,7 +4,6 @@ import argparse
 import json
 import re
 import shlex
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -15,13 +14,12 @@ from .kit import Kit, KitError
 from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_liberty
 from .nldm.characterise import Characteriser, Settings
-from .report import ReportError, cpu_report, git_commit, left_out_text, write_report
+from .report import ReportError, checkout_commit, cpu_report, git_commit, left_out_text, write_report
 from .spice.cache import Cache
 from .spice.pool import JobEnd, JobsFailed, run_all
 from .spice.trim import TrimError, devices, trimmed_library
 
 PROJECT = Path(__file__).resolve().parents[2]
-HASH = re.compile(r"[0-9a-f]{40}|[0-9a-f]{64}")
 
 
 class ConfigError(ValueError):
@@ -89,18 +87,7 @@ def stem(text: str) -> str:
 
 def source_commit(folder: Path) -> str:
     """HEAD of the checkout holding folder, and whether its tracked files differ from HEAD."""
-    try:
-        head = subprocess.run(["git", "-C", str(folder), "rev-parse", "HEAD"], capture_output=True, text=True)
-        status = subprocess.run(["git", "-C", str(folder), "status", "--porcelain", "--untracked-files=no"],
-                                capture_output=True, text=True)
-    except OSError:
-        return "not in a git checkout"
-    commit = head.stdout.strip()
-    if head.returncode != 0 or status.returncode != 0 or not HASH.fullmatch(commit):
-        return "not in a git checkout"
-    if status.stdout.strip():
-        return f"{commit} with uncommitted changes"
-    return commit
+    return checkout_commit(folder) or "not in a git checkout"
 
 
 def transistors(subckt_text: str) -> int:
@@ -160,7 +147,7 @@ def char(args) -> int:
 
         # one trimmed model library for each set of devices, next to the cache that its path keys
         out = Path(args.out)
-        model_folder = ((Path(args.cache).parent if args.cache else out) / "models").resolve()
+        model_folder = (Path(args.cache).parent if args.cache else out) / "models"
         libraries, models = {}, {}
         for cell in cells:
             wanted = frozenset(devices(kit.subckt(cell)[1]))
@@ -201,8 +188,10 @@ def char(args) -> int:
         for cell in cells:
             job = (kit.full_name(cell), corner)
             result = next((r for r in results if r.corner == corner and r.cell.name == job[0]), None)
-            if result is None or job in left_out:
+            if job in left_out:
                 listed.append((job[0], result))
+            elif result is None:
+                raise RuntimeError(f"no result for {job[0]} at {corner}, which is not left out")
             else:
                 (missed if result.missed else kept).append(result)
         folder = Path(args.lib_dir) if args.lib_dir else out / "lib" / corner
@@ -267,9 +256,17 @@ def left_out_list(path: Path, corners: list[str], kit) -> dict[tuple[str, str], 
     for corner, cells in data.items():
         if not isinstance(cells, dict):
             raise ConfigError(f"{path}: {corner} is not a table of cells and median errors")
+        try:
+            corner_of(corner)
+        except CornerError as error:
+            raise ConfigError(f"{path}: {error}") from None
         for cell, median in cells.items():
             if isinstance(median, bool) or not isinstance(median, (int, float)) or not median > 0:
                 raise ConfigError(f"{path}: {corner} {cell} has no positive median error: {median!r}")
+            try:
+                kit.subckt(cell)
+            except KitError as error:
+                raise ConfigError(f"{path}: {error}") from None
             if corner in corners:
                 found[(kit.full_name(cell), corner)] = float(median)
     return found

@@ -258,18 +258,25 @@ def figure_corners(report: dict, path: Path) -> list[str]:
     return sorted(match.group(1) for match in found if match)
 
 
-def git_commit() -> str | None:
+def checkout_commit(folder: Path | None = None, short: bool = False) -> str | None:
+    """HEAD of the git checkout holding folder (the working folder if None), with " with uncommitted
+    changes" when its tracked files differ from HEAD, or None when git cannot tell."""
+    where = [] if folder is None else ["-C", str(folder)]
     try:
-        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        head = subprocess.run(["git", *where, "rev-parse", *(["--short"] if short else []), "HEAD"],
+                              capture_output=True, text=True)
+        status = subprocess.run(["git", *where, "status", "--porcelain", "--untracked-files=no"],
+                                capture_output=True, text=True)
     except OSError:
         return None
-    name = result.stdout.strip()
-    if result.returncode != 0 or not name:
-        return None
-    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    if status.returncode != 0:
+    name = head.stdout.strip()
+    if head.returncode != 0 or status.returncode != 0 or not re.fullmatch(r"[0-9a-f]{4,64}", name):
         return None
     return f"{name} with uncommitted changes" if status.stdout.strip() else name
+
+
+def git_commit() -> str | None:
+    return checkout_commit(short=True)
 
 
 def run_line(commit: str | None, date: str, signoff_verdict: str) -> str:

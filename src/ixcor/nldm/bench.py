@@ -46,8 +46,7 @@ def check_clean(event: Event, slot: int, before: float, after: float, vdd: float
 class Bench:
     """Benches of 1, 2, 4 and 8 copies, one runner each, since CPU grows with the copies simulated."""
 
-    def __init__(self, runners: dict, header, vdd: float, outputs: list[str], idle_load: float = 0.5e-15,
-                 max_step: float = 200e-12):
+    def __init__(self, runners: dict, header, vdd: float, outputs: list[str], idle_load: float, max_step: float):
         self.runners = dict(sorted(runners.items()))
         self.outputs = outputs
         self.header = header

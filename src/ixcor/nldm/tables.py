@@ -61,13 +61,10 @@ def slowest_states(measured: dict, percent: float = 0.0, picoseconds: float = 0.
         raise ValueError("a margin cannot be negative")
     states = list(measured)
     places = range(lengths.pop())
-    near = {}
-    for state in states:
-        near[state] = set()
-        for k in places:
-            greatest = max(measured[other][k] for other in states)
-            if greatest - measured[state][k] <= max(abs(greatest) * percent / 100, picoseconds * 1e-12):
-                near[state].add(k)
+    greatest = [max(measured[state][k] for state in states) for k in places]
+    near = {state: {k for k in places
+                    if greatest[k] - measured[state][k] <= max(abs(greatest[k]) * percent / 100, picoseconds * 1e-12)}
+            for state in states}
 
     def rank(state):
         held = near[state] & open_places

@@ -20,8 +20,9 @@ def output_node(pin: str, slot: int) -> str:
 
 
 def cell_deck(cell: str, corner, ports: list[str], inputs: list[str], outputs: list[str],
-              models: str, netlist: str, slots: int, method: str = "trap", reltol: float = 5e-4) -> str:
-    """A bench of `slots` copies of one cell, every copy with its own output capacitors."""
+              models: str, netlist: str, slots: int, method: str, reltol: float) -> str:
+    """A bench of `slots` copies of one cell, every copy with its own output capacitors, integrated
+    by `method` at `reltol`."""
     sources = "\n".join(f"v{node(pin)} {node(pin)} 0 pwl(0 0 1 0)" for pin in inputs)
 
     instances = []

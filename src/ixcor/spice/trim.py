@@ -58,6 +58,8 @@ def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
     only if no file of that name holds that text already.
     """
     models_lib = Path(models_lib).resolve()
+    # decks are sourced from their own run folders, where a relative path would name nothing
+    folder = Path(folder).resolve()
     if not models_lib.is_file():
         raise TrimError(f"no model library at {models_lib}")
     wanted = sorted({name.strip().lower() for name in devices})

@@ -37,15 +37,15 @@ make test    # the fixed sample afresh into build/lib/, then every test
 
 `make lib` is the main job. It characterises the fifteen cells of the mapping set in configs/cells.toml and writes lib/ixcor_ss_100C_1v60.lib and lib/ixcor_ff_n40C_1v95.lib, which are committed. `make test` characterises only the fixed sample and then runs every test.
 
-A cell whose own median error against the kit's tables is over the 25% plain bound at a corner is left out of the Liberty written there. configs/left_out.toml lists those cells with their errors. `make flight` writes it with `ixcor corners --left-out`, from candidate libraries that hold every cell, and `ixcor char --left-out` reads it. Today it leaves out seven cells at ss_100C_1v60 (both registers, fa_1, ha_1, maj3_1, and2_1 and or2_1), six at ss_n40C_1v60 and dfxtp_1 at tt_025C_1v80, and each of them stands in signoff/pending with its error. Because of them the sign-off verdict of the sample and of the flight run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+A cell whose own median error against the kit's tables is over the 25% plain bound at a corner is left out of the Liberty written there. configs/left_out.toml lists those cells with their errors. `make flight` writes it with `ixcor corners --left-out`, from candidate libraries that hold every cell, and `ixcor char --left-out` reads it. As `make flight` at d007212 wrote it, it leaves out seven cells at ss_100C_1v60 (both registers, fa_1, ha_1, maj3_1, and2_1 and or2_1), six at ss_n40C_1v60 and dfxtp_1 at tt_025C_1v80, and each of them stands in signoff/pending with its error. Because of them the sign-off verdict of the sample and of the flight run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 The sample of inv_1, buf_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a cell with two outputs whose SUM comes from an OAI21 stage, and a register with a clear. Where configs/left_out.toml leaves ha_1 and dfrtp_2 out (ss_100C_1v60 today), the sample there holds inv_1, buf_1 and nand2_1 only. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache, judges the written libraries with signoff/flight.toml, measures every cell's error in the candidate libraries with `signoff run signoff/candidates.toml --only reference`, and writes reports/flight.md and configs/left_out.toml. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
 
 ## How a cell is characterised
 
-`ixcor char` runs one job per cell and corner on a pool of workers. Before the first job it writes a device model library trimmed to the devices the cells call (sky130_fd_pr__nfet_01v8, pfet_01v8_hvt and, in the registers, special_nfet_01v8) from the kit's libs.tech/combined files into build/models/. It has the kit's sections and loads in about 0.1 s of CPU instead of about 5 s, and tests/test_trim.py shows that it prints the same digits as the full library at tt, ss and ff.
+`ixcor char` runs one job per cell and corner on a pool of workers. Before the first job it writes a device model library trimmed to the devices the cells call (sky130_fd_pr__nfet_01v8, pfet_01v8_hvt and, in the registers, special_nfet_01v8) from the kit's libs.tech/combined files into build/models/. It has the kit's sections and loads in about 0.1 s of CPU instead of about 5 s (reports/benchmark.md gives the runs), and tests/test_trim.py shows that it prints the same digits as the full library at tt, ss and ff.
 
-Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 at ss_100C_1v60 (the worst at 0.84 of that bound). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 at ss_100C_1v60 (the worst at 0.84 of that bound, by `pytest -s tests/test_accuracy.py` on the code of d724831). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|
@@ -55,7 +55,7 @@ Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 cop
 | centre checks | the centre of every grid cell against a fresh run. Where bilinear interpolation misses by more than the larger of 2.5% and 1 ps, index values are inserted on the axis whose curvature explains the miss, for at most three rounds |
 | pin capacitance | charge drawn between the slew thresholds of a 100 ps input ramp, over the voltage between them, for rise and fall, output at 0.5 fF, the greatest over the pin's side states |
 
-Running each side state with either input edge first matters where an internal node floats before the edge. In a21oi_1 with A2 high and B1 low, node a_113_297 sits between two off pfets while A1 is high, and a falling A1 raises Y more slowly when that node has settled from the DC operating point than right after a rising A1. The screening margin drops a case only where another carried case comes within 0.1% or 0.05 ps of it at all five points. On a21oi_1, ha_1, xnor2_1, maj3_1, fa_1 and dfrtp_2 at ss_100C_1v60 it changed no table point by more than 0.43% (fa_1) and saved up to 35% of the transients (dfrtp_2).
+Running each side state with either input edge first matters where an internal node floats before the edge. In a21oi_1 with A2 high and B1 low, node a_113_297 sits between two off pfets while A1 is high, and a falling A1 raises Y more slowly when that node has settled from the DC operating point than right after a rising A1. The screening margin drops a case only where another carried case comes within 0.1% or 0.05 ps of it at all five points. On a21oi_1, ha_1, xnor2_1, maj3_1, fa_1 and dfrtp_2 at ss_100C_1v60 it changed no table point by more than 0.43% (fa_1) and saved up to 35% of the transients (dfrtp_2), by the comparison runs that reports/benchmark.md describes.
 
 Registers get their clock-to-output arc (rising_edge), measured one clock cycle after the opposite value was stored. dfrtp_2 also gets its RESET_B clear arc (timing_type clear, positive_unate, cell_fall and fall_transition only). A clock edge first stores a 1, CLK and D are then set to one of their four combinations, and RESET_B falls with the table's input transition. The table takes the slowest combination at each point, as for side states. A second output that a run does not measure (ha_1 and fa_1) carries 0.5 fF.
 
