@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 FLIGHT := tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95
 LEFT_OUT := configs/left_out.toml
 
-.PHONY: setup lib sample test signoff flight clean
+.PHONY: setup extract lib sample test signoff flight study clean
 
 setup: $(VENV)/installed
 
@@ -16,13 +16,17 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
+# Magic netlists of the registers, which every run below characterises in place of the kit's
+extract: setup
+	$(BIN)/ixcor extract --out build/extracted
+
 # the mapping set, then the committed counterpart of the sample from the same cache
-lib: setup
+lib: extract
 	$(BIN)/ixcor char --set mapping --corner-set sample --jobs $(JOBS) --lib-dir lib --left-out $(LEFT_OUT)
 	$(BIN)/ixcor char --set sample --corner-set sample --jobs $(JOBS) --name ixcor_sample --lib-dir lib/sample \
 	    --left-out $(LEFT_OUT)
 
-sample: setup
+sample: extract
 	$(BIN)/ixcor char --set sample --corner-set sample --jobs $(JOBS) --name ixcor_sample --left-out $(LEFT_OUT)
 
 test: sample
@@ -31,17 +35,65 @@ test: sample
 signoff: sample
 	signoff run signoff/sample.toml
 
-# the written libraries leave out the cells of $(LEFT_OUT), and the candidates hold every cell, whose
-# errors against the kit's tables write $(LEFT_OUT) again
-flight: setup
+# The candidates hold every cell, and their errors against the kit's tables write $(LEFT_OUT) again. The
+# libraries are then written without those cells into build/flight/written/, from the same cache, and judged
+# whole. The registers from
+# the kit's plain netlists go beside the extracted ones in the report.
+flight: extract
 	$(BIN)/ixcor char --set mapping --corners $(FLIGHT) --jobs $(JOBS) --out build/flight --cache build/cache \
 	    --left-out $(LEFT_OUT) --candidates build/flight/candidates
-	signoff run signoff/flight.toml > build/flight.signoff.txt; status=$$?; cat build/flight.signoff.txt; exit $$status
-	signoff run signoff/candidates.toml --only reference > build/candidates.signoff.txt; status=$$?; \
-	    cat build/candidates.signoff.txt; exit $$status
+	# the candidates hold the cells that miss, so their verdict may be FAIL; ixcor corners reads their report.json
+	signoff run signoff/candidates.toml --only reference > build/candidates.signoff.txt; \
+	    cat build/candidates.signoff.txt
+	$(BIN)/ixcor corners --report build/signoff/candidates/report.json \
+	    --reference 'build/signoff/candidates/models/reference.*.csv' --out build/flight/candidates.md \
+	    --left-out $(LEFT_OUT)
+	# every run of this pass comes from the cache, so build/flight/measure keeps the CPU figures of the first
+	$(BIN)/ixcor char --set mapping --corners $(FLIGHT) --jobs $(JOBS) --out build/flight/written \
+	    --cache build/cache --left-out $(LEFT_OUT)
+	# the verdict decides make's status once the report is written
+	signoff run signoff/flight.toml > build/flight.signoff.txt; echo $$? > build/flight.status; \
+	    cat build/flight.signoff.txt
+	$(BIN)/ixcor char --cells dfxtp_1,dfrtp_2 --extracted '' --corners $(FLIGHT) --jobs $(JOBS) --out build/flight/plain \
+	    --cache build/cache
+	signoff run signoff/registers_plain.toml --only reference > build/registers_plain.signoff.txt; \
+	    cat build/registers_plain.signoff.txt
 	$(BIN)/ixcor corners --report build/signoff/candidates/report.json \
 	    --reference 'build/signoff/candidates/models/reference.*.csv' --written build/signoff/flight/report.json \
-	    --out reports/flight.md --left-out $(LEFT_OUT)
+	    --plain build/signoff/registers_plain/report.json --out reports/flight.md
+	exit $$(cat build/flight.status)
+
+# where the extracted registers' distance from the kit's tables comes from, at the sample corners
+STUDY := plain c rc without_mode ngspice_models sf fs
+STUDY_JOBS ?= 2
+STUDY_plain := --extracted ''
+STUDY_c :=
+STUDY_rc := --netlists build/study/extracted_rc
+STUDY_without_mode := --init configs/init_without_mode.spinit
+STUDY_ngspice_models := --models $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
+STUDY_sf := --section sf
+STUDY_fs := --section fs
+# dfrtp_2 at ff_n40C_1v95 needs gmin stepping at its DC start with the older models, which a run refuses
+STUDY_CELLS := dfxtp_1,dfrtp_2
+STUDY_CELLS_ngspice_models := dfxtp_1
+
+study: $(STUDY:%=build/study/%.done)
+	for variant in $(STUDY); do signoff run signoff/study/$$variant.toml --only reference \
+	    > build/study/$$variant.signoff.txt; tail -n 1 build/study/$$variant.signoff.txt; done
+	$(BIN)/ixcor study --out reports/extraction.md $(foreach variant,$(STUDY),build/signoff/study-$(variant)/report.json)
+
+# extract is order-only, so a finished variant is not run again; Magic's resistance extraction writes some
+# capacitors with another last digit on each run, so its netlists are made once
+build/study/rc.done: build/study/extracted_rc.done
+build/study/extracted_rc.done: | extract
+	$(BIN)/ixcor extract --out build/study/extracted_rc --resistance
+	touch $@
+
+build/study/%.done: | extract
+	$(BIN)/ixcor char --cells $(or $(STUDY_CELLS_$*),$(STUDY_CELLS)) --corner-set sample --jobs $(STUDY_JOBS) \
+	    --out build/study/$* \
+	    --cache build/study/$*/cache $(STUDY_$*)
+	touch $@
 
 clean:
 	rm -rf build

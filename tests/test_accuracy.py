@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from ixcor.extract import extract
 from ixcor.kit import Kit
 from ixcor.nldm.arcs import cell_arcs
 from ixcor.nldm.characterise import Characteriser, QUANTITIES, Settings
@@ -35,11 +36,11 @@ def test_share_of_bound_just_inside_and_just_past():
     assert share_of_bound(9.81 * PS, 10 * PS) < 1 < share_of_bound(9.79 * PS, 10 * PS)
 
 
-def measured(cell: str, corner: str, settings: Settings, folder):
+def measured(cell: str, corner: str, settings: Settings, folder, netlist=None):
     """Every quantity at POINTS for each arc's first case, on benches of one copy."""
     kit = Kit()
     models = trimmed_library(kit.models_lib(), devices(kit.subckt(cell)[1]), folder / "models")
-    characteriser = Characteriser.from_kit(kit, cell, corner, folder, Cache(None), settings, models)
+    characteriser = Characteriser.from_kit(kit, cell, corner, folder, Cache(None), settings, models, netlist=netlist)
     values = {}
     try:
         for arc in cell_arcs(characteriser.view):
@@ -54,12 +55,16 @@ def measured(cell: str, corner: str, settings: Settings, folder):
     return values
 
 
-@pytest.mark.parametrize("cell, corner", [("xnor2_1", "ff_n40C_1v95"), ("dfxtp_1", "ss_100C_1v60")])
-def test_production_settings_against_the_tight_reference(cell, corner, tmp_path):
+# the register as it is characterised, from its Magic netlist
+@pytest.mark.parametrize("cell, corner, extracted", [("xnor2_1", "ff_n40C_1v95", False),
+                                                     ("dfxtp_1", "ss_100C_1v60", True)])
+def test_production_settings_against_the_tight_reference(cell, corner, extracted, tmp_path):
+    netlist = extract(Kit(), cell, tmp_path / "extracted") if extracted else None
+
     # the two runs go side by side, each in ngspice processes of its own
     with ThreadPoolExecutor(2) as pool:
-        production = pool.submit(measured, cell, corner, Settings(), tmp_path / "production")
-        reference = pool.submit(measured, cell, corner, REFERENCE, tmp_path / "reference")
+        production = pool.submit(measured, cell, corner, Settings(), tmp_path / "production", netlist)
+        reference = pool.submit(measured, cell, corner, REFERENCE, tmp_path / "reference", netlist)
         production, reference = production.result(), reference.result()
     assert production.keys() == reference.keys() and production
 

@@ -175,7 +175,7 @@ class FailingCharacteriser:
         self.cell = cell
 
     @classmethod
-    def from_kit(cls, kit, cell, *args):
+    def from_kit(cls, kit, cell, *args, **options):
         return cls(cell)
 
     def run(self):
@@ -220,7 +220,7 @@ def caches(monkeypatch):
             self.cell, self.corner = cell, corner
 
         @classmethod
-        def from_kit(cls, kit, cell, corner, folder, cache, settings, models):
+        def from_kit(cls, kit, cell, corner, folder, cache, settings, models, **options):
             folders.append(cache.folder)
             folders.models.append(models)
             folders.cells.append(cell)
@@ -268,9 +268,10 @@ def test_default_places(kit_root, tmp_path, caches, monkeypatch):
 
 
 def test_relative_out_gives_an_absolute_model_library(kit_root, tmp_path, caches, monkeypatch):
-    # decks are sourced from their run folders, where a relative path would name nothing
+    # decks are sourced from their run folders, where a relative path would name nothing; outside the
+    # project no config names the extracted cells, so the run says there are none
     monkeypatch.chdir(tmp_path)
-    main(["char", "--cells", "inv_1", "--corners", CORNER, "--out", "build", "--jobs", "1"])
+    main(["char", "--cells", "inv_1", "--corners", CORNER, "--out", "build", "--jobs", "1", "--extracted", ""])
     assert caches.models[0].is_absolute() and caches.models[0].is_file()
 
 
@@ -446,9 +447,13 @@ def test_largest_cells_start_first(kit_root, tmp_path, caches):
 
 # cells left out for their median error against the kit
 
-def left_out_file(tmp_path, text):
+BOUNDS = ('[bounds]\nplain = 25\nextracted = 10\n'
+          'extracted_cells = ["sky130_fd_sc_hd__dfrtp_2", "sky130_fd_sc_hd__dfxtp_1"]\n')
+
+
+def left_out_file(tmp_path, text, bounds=BOUNDS):
     path = tmp_path / "left_out.toml"
-    path.write_text(text)
+    path.write_text(text + "\n" + bounds)
     return path
 
 
@@ -484,6 +489,17 @@ def test_garbled_left_out_list_stops_before_any_job(kit_root, tmp_path, caches, 
     line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "b"),
                                     "--left-out", str(listed)], "left_out.toml")
     assert line and caches.cells == []
+
+
+@pytest.mark.parametrize("bounds", ["", "[bounds]\nplain = 25\nextracted = 10\n",
+                                    BOUNDS.replace('"sky130_fd_sc_hd__dfrtp_2", ', ""),
+                                    BOUNDS.replace("extracted = 10", "extracted = 0")])
+def test_left_out_list_made_for_other_groups_stops(kit_root, tmp_path, caches, capsys, bounds):
+    listed = left_out_file(tmp_path, f'[{CORNER}]\n"a21oi_1" = 27.5\n', bounds)
+    line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "b"),
+                                    "--left-out", str(listed)], "left_out.toml")
+    assert "bounds" in line or "extracts" in line
+    assert caches.cells == []
 
 
 def test_missing_left_out_list_stops(kit_root, tmp_path, caches, capsys):

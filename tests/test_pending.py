@@ -1,5 +1,7 @@
 """The pending list parses, and holds no accuracy gate."""
 
+import tomllib
+
 import pytest
 
 from ixcor.pending import PendingError, gate_rows, read_pending
@@ -15,7 +17,7 @@ def test_committed_list_has_no_gate():
 def test_unbuilt_parts_are_listed():
     keys = {key for key, _ in read_pending(ROOT / "signoff" / "pending")}
     for part in ["unbuilt:constraints:dfrtp_2", "unbuilt:paths:correlation", "unbuilt:csm:solver",
-                 "unbuilt:extract:dfxtp_1", "unbuilt:faults:swapped-bounds", "unbuilt:faults:transposed-axes",
+                 "unbuilt:paths:datapath", "unbuilt:faults:swapped-bounds", "unbuilt:faults:transposed-axes",
                  "unbuilt:faults:dropped-miller", "unbuilt:faults:time-step", "unbuilt:later:ccs"]:
         assert part in keys
 
@@ -48,3 +50,21 @@ def test_garbled_or_missing_list_fails(tmp_path):
         read_pending(path)
     with pytest.raises(PendingError):
         read_pending(tmp_path / "absent")
+
+
+def left_out_rows(config: str, corners: list[str]) -> set[str]:
+    """The pending keys that configs/left_out.toml asks for in one sign-off configuration."""
+    data = tomllib.loads((ROOT / "configs" / "left_out.toml").read_text())
+    return {f"{config}:liberty:{cell}/{corner}/present"
+            for corner, cells in data.items() if corner in corners for cell in cells}
+
+
+@pytest.mark.parametrize("config", ["sample", "flight"])
+def test_left_out_cells_and_their_rows_agree(config):
+    corners = [corner["name"] for corner in
+               tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())["corner"]]
+    keys = {key for key, _ in read_pending(ROOT / "signoff" / "pending")
+            if key.startswith(f"{config}:liberty:") and key.endswith("/present")}
+    wanted = left_out_rows(config, corners)
+    assert wanted - keys == set(), "left out with no pending row"
+    assert keys - wanted == set(), "a pending row for a cell that is not left out"

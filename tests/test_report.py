@@ -3,15 +3,31 @@
 import csv
 import json
 
+import tomllib
+
 import pytest
 
 from ixcor.cli import main
 from ixcor.report import (
-    COLUMNS, ReportError, bin_index, cpu_report, cell_medians, histogram, median_error, read_reference,
+    COLUMNS, ReportError, bin_index, cpu_report, cell_medians, histogram, left_out_text, median_error, read_reference,
     relative_error, text_histogram, write_report,
 )
 
 CORNER = "ss_100C_1v60"
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+DFRTP = "sky130_fd_sc_hd__dfrtp_2"
+DFRTP_1 = "sky130_fd_sc_hd__dfrtp_1"
+REGISTERS = f"dfxtp_1,{DFRTP},dfrtp_1"
+EXTRACTED = {DFXTP, DFRTP, DFRTP_1}
+
+
+def cell_lines(text: str) -> list[str]:
+    """The corner tables of a left-out list, without its comments and its [bounds] table."""
+    lines = [line for line in text.splitlines() if line and not line.startswith("#")]
+    assert lines[:4] == ["[bounds]", lines[1], lines[2], lines[3]] and lines[1].startswith("plain = ")
+    return lines[4:]
 
 
 def write_reference(path, rows, columns=COLUMNS):
@@ -26,15 +42,36 @@ def write_reference(path, rows, columns=COLUMNS):
     return path
 
 
-def write_signoff(path, medians, verdict="PASS", texts=None):
-    """texts, by corner, replace the sign-off sentence."""
+def counted(rows, group, extracted):
+    """The delay and transition entries of the group's cells with a kit value above zero."""
+    return sum(1 for cell, table, _, kit in rows
+               if (cell in extracted) == (group == "extracted") and table in DELAY_TABLES and float(kit) > 0)
+
+
+def write_signoff(path, medians, verdict="PASS", texts=None, rows=None):
+    """Plain figures by corner; texts, by corner, replace the sign-off sentence; rows, by corner, are those of
+    the reference CSV, whose entries the sentence counts."""
     texts = texts or {}
+    return write_groups(path, {(corner, "plain"): value for corner, value in medians.items()}, verdict,
+                        {(corner, "plain"): text for corner, text in texts.items()}, rows, extracted=set())
+
+
+def write_groups(path, medians, verdict="PASS", texts=None, rows=None, extracted=EXTRACTED):
+    """Figures by (corner, group); texts, by (corner, group), replace the sign-off sentence. Where rows, by
+    corner, give the reference CSV's rows, the sentence counts the group's entries in them as the sign-off
+    command does with the cells given as extracted, and otherwise it gives no count."""
+    texts, rows = texts or {}, rows or {}
+    sentences = {}
+    for (corner, group), value in medians.items():
+        sentences[(corner, group)] = f"{value} % (at most 25)"
+        if corner in rows:
+            sentences[(corner, group)] += f", the median of {counted(rows[corner], group, extracted)} entries"
     report = {
         "verdict": verdict,
-        "figures": {f"kit_median_error_{corner}_plain_pct": value for corner, value in medians.items()},
+        "figures": {f"kit_median_error_{corner}_{group}_pct": value for (corner, group), value in medians.items()},
         "checks": {"reference": {"items": [
-            {"name": f"{corner}/plain", "status": "pass", "text": texts.get(corner, f"{value} % (at most 25)")}
-            for corner, value in medians.items()]}},
+            {"name": f"{corner}/{group}", "status": "pass", "text": texts.get((corner, group), sentence)}
+            for (corner, group), sentence in sentences.items()]}},
     }
     path.write_text(json.dumps(report))
     return path
@@ -98,14 +135,14 @@ def test_bound_marks_only_cells_past_it(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     rows = [("cell_past", "cell_rise", 125.01, 100.0), ("cell_under", "cell_rise", 124.99, 100.0)]
     write_reference(tmp_path / f"reference.{CORNER}.csv", rows)
-    write_signoff(tmp_path / "report.json", {CORNER: 25.0})
+    write_signoff(tmp_path / "report.json", {CORNER: 25.0}, rows={CORNER: rows})
 
     write_report(tmp_path / "report.json", [str(tmp_path / "reference.*.csv")], tmp_path / "out.md", bound=25.0)
     text = (tmp_path / "out.md").read_text()
-    assert "| cell_past | 25.01 | 1 | yes |" in text
-    assert "| cell_under | 24.99 | 1 | no |" in text
+    assert "| cell_past | plain | 25.01 | 1 | yes |" in text
+    assert "| cell_under | plain | 24.99 | 1 | no |" in text
     assert text.index("cell_past") < text.index("cell_under")
-    assert "1 of 2 cells has a median error above the bound of 25 %." in text
+    assert "1 of 2 plain cells has a median error above the bound of 25 %." in text
 
 
 def test_bin_edges():
@@ -168,14 +205,13 @@ def report_with_count(tmp_path, rows, text):
 
 # three counted entries and two with no relative error
 WITH_NONPOSITIVE = THREE + [("cell_b", "cell_fall", 3.0, 0.0), ("cell_b", "cell_rise", 3.0, -10.4)]
-NONPOSITIVE_LINE = ("2 delay entries have a kit value of zero or less, where no relative error exists, "
-                    "and are left out of ixcor's figures.")
+NONPOSITIVE_LINE = ("Among the plain cells, 2 delay entries have a kit value of zero or less, where no relative "
+                    "error exists, and are left out of ixcor's figures.")
 
 
 @pytest.mark.parametrize("count, sentence", [
     (5, "The sign-off median includes them: its 5 entries are the 3 counted here plus these 2."),
     (3, "The sign-off median leaves them out: its 3 entries are the 3 counted here."),
-    (4, "The counts differ: the sign-off median is of 4 entries, where ixcor counts 3, or 5 with these 2."),
 ])
 def test_nonpositive_entries_worked_out_from_the_counts(tmp_path, count, sentence):
     text = report_with_count(tmp_path, WITH_NONPOSITIVE,
@@ -184,17 +220,34 @@ def test_nonpositive_entries_worked_out_from_the_counts(tmp_path, count, sentenc
     assert "not known here" not in text
 
 
+# 4 lies between ixcor's 3 and the 5 with the two entries of kit value zero or less, 2 and 6 just outside them
+@pytest.mark.parametrize("count", [2, 4, 6])
+def test_another_count_than_either_fails(tmp_path, count):
+    with pytest.raises(ReportError, match=f"takes the median of {count} plain entries at {CORNER}, but the reference "
+                                          r"CSV holds 3 delay and transition entries of the plain cells \(2 more "):
+        report_with_count(tmp_path, WITH_NONPOSITIVE,
+                          f"20.0 % (at most 25), the median of {count} entries; cell_c is furthest, at 30%")
+    assert not (tmp_path / "out.md").exists()
+
+
 def test_one_nonpositive_entry_included(tmp_path):
     text = report_with_count(tmp_path, THREE + [("cell_b", "cell_fall", 3.0, 0.0)],
                              "20.0 % (at most 25), the median of 4 entries; cell_c is furthest, at 30%")
-    assert ("1 delay entry has a kit value of zero or less, where no relative error exists, and is left out "
-            "of ixcor's figures. The sign-off median includes it: its 4 entries are the 3 counted here "
-            "plus this one.") in text.splitlines()
+    assert ("Among the plain cells, 1 delay entry has a kit value of zero or less, where no relative error "
+            "exists, and is left out of ixcor's figures. The sign-off median includes it: its 4 entries are the "
+            "3 counted here plus this one.") in text.splitlines()
 
 
 def test_nonpositive_entries_need_the_signoff_count(tmp_path):
     with pytest.raises(ReportError, match=f"no entry count .* for {CORNER}/plain"):
         report_with_count(tmp_path, WITH_NONPOSITIVE, "20.0 % (at most 25)")
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_every_report_needs_the_signoff_count(tmp_path):
+    # no entry here has a kit value of zero or less, and the count is still read
+    with pytest.raises(ReportError, match=f"no entry count .* for {CORNER}/plain"):
+        report_with_count(tmp_path, THREE, "20.0 % (at most 25); cell_c is furthest, at 30%")
     assert not (tmp_path / "out.md").exists()
 
 
@@ -228,7 +281,7 @@ def test_missing_figure(tmp_path):
 
 def test_corner_without_csv_is_named(tmp_path):
     write_reference(tmp_path / f"reference.{CORNER}.csv", THREE)
-    write_signoff(tmp_path / "report.json", {CORNER: 20.0, "ff_n40C_1v95": 22.0})
+    write_signoff(tmp_path / "report.json", {CORNER: 20.0, "ff_n40C_1v95": 22.0}, rows={CORNER: THREE})
     write_report(tmp_path / "report.json", [str(tmp_path / "reference.*.csv")], tmp_path / "out.md",
                  plots=tmp_path / "plots")
     text = (tmp_path / "out.md").read_text()
@@ -265,20 +318,21 @@ def test_command_writes_report_and_plots(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("GIT_DIR", str(tmp_path / "no-repository"))
     write_reference(tmp_path / f"reference.{CORNER}.csv", THREE)
     write_reference(tmp_path / "reference.ff_n40C_1v95.csv", THREE)
-    write_signoff(tmp_path / "report.json", {CORNER: 20.5, "ff_n40C_1v95": 23.0}, verdict="FAIL")
+    write_signoff(tmp_path / "report.json", {CORNER: 20.5, "ff_n40C_1v95": 23.0}, verdict="FAIL",
+                  rows={CORNER: THREE, "ff_n40C_1v95": THREE})
 
     status = main(["corners", "--report", "report.json", "--reference", "reference.*.csv",
-                   "--out", "reports/out.md"])
+                   "--out", "reports/out.md", "--extracted", ""])
     assert status == 0
     lines = (tmp_path / "reports" / "out.md").read_text().splitlines()
     assert lines[0] == "Generated by `ixcor corners` from the sign-off report `report.json`."
     assert "The commit is unknown" in lines[2] and lines[2].endswith("The sign-off verdict is FAIL.")
-    assert "| ss_100C_1v60 | 20.50 | 20.00 | 3 | 0 | 25 | 1 of 3 |" in lines
-    assert "| ff_n40C_1v95 | 23.00 | 20.00 | 3 | 0 | 25 | 1 of 3 |" in lines
+    assert "| ss_100C_1v60 | plain | 20.50 | 20.00 | 3 | 0 | 25 | 1 of 3 |" in lines
+    assert "| ff_n40C_1v95 | plain | 23.00 | 20.00 | 3 | 0 | 25 | 1 of 3 |" in lines
     # 0.5 points apart at ss_100C_1v60 is no disagreement, 3 points at ff_n40C_1v95 is
     disagreements = [line for line in lines if "differ by" in line]
-    assert disagreements == ["At ff_n40C_1v95 the sign-off median of 23.00 % and ixcor's median of 20.00 % "
-                             "differ by 3.00 percentage points."]
+    assert disagreements == ["At ff_n40C_1v95 the sign-off median of the plain cells, 23.00 %, and ixcor's, "
+                             "20.00 %, differ by 3.00 percentage points."]
     for corner in (CORNER, "ff_n40C_1v95"):
         assert (tmp_path / "build" / "reports" / f"corners.{corner}.png").read_bytes().startswith(b"\x89PNG")
 
@@ -288,7 +342,8 @@ def test_command_fails_on_bad_input(tmp_path, monkeypatch):
     write_reference(tmp_path / f"reference.{CORNER}.csv", [("cell_a", "cell_rise", 3.0, 0.0)])
     write_signoff(tmp_path / "report.json", {CORNER: 20.0})
     with pytest.raises(SystemExit) as exit:
-        main(["corners", "--report", "report.json", "--reference", "reference.*.csv", "--out", "out.md"])
+        main(["corners", "--report", "report.json", "--reference", "reference.*.csv", "--out", "out.md",
+              "--extracted", ""])
     assert "holds no delay or transition entries" in str(exit.value.code)
     assert not (tmp_path / "out.md").exists()
 
@@ -353,15 +408,17 @@ def test_left_out_lists_only_cells_past_the_bound(tmp_path, monkeypatch):
     rows = [("cell_past", "cell_rise", 125.01, 100.0), ("cell_under", "cell_rise", 124.99, 100.0),
             ("cell_far", "cell_fall", 140.0, 100.0)]
     write_reference(tmp_path / f"reference.{CORNER}.csv", rows)
-    write_reference(tmp_path / "reference.ff_n40C_1v95.csv", [("cell_past", "cell_rise", 110.0, 100.0)])
-    write_signoff(tmp_path / "report.json", {CORNER: 25.0, "ff_n40C_1v95": 10.0})
+    past = [("cell_past", "cell_rise", 110.0, 100.0)]
+    write_reference(tmp_path / "reference.ff_n40C_1v95.csv", past)
+    write_signoff(tmp_path / "report.json", {CORNER: 25.0, "ff_n40C_1v95": 10.0},
+                  rows={CORNER: rows, "ff_n40C_1v95": past})
 
     main(["corners", "--report", "report.json", "--reference", "reference.*.csv", "--out", "out.md",
-          "--left-out", "left_out.toml"])
+          "--left-out", "left_out.toml", "--extracted", ""])
     text = (tmp_path / "left_out.toml").read_text()
     assert text.startswith("# Generated by `ixcor corners --report report.json")
     assert "of the run at commit unknown" in text.splitlines()[0]
-    body = [line for line in text.splitlines() if line and not line.startswith("#")]
+    body = cell_lines(text)
     # names in order, whatever their errors; no table for a corner with no cell past the bound
     assert body == ["[ss_100C_1v60]", '"cell_far" = 40.00', '"cell_past" = 25.01']
 
@@ -369,10 +426,10 @@ def test_left_out_lists_only_cells_past_the_bound(tmp_path, monkeypatch):
 def test_written_libraries_are_reported_beside_the_candidates(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     write_reference(tmp_path / f"reference.{CORNER}.csv", THREE)
-    write_signoff(tmp_path / "candidates.json", {CORNER: 20.5}, verdict="PARTIAL")
+    write_signoff(tmp_path / "candidates.json", {CORNER: 20.5}, verdict="PARTIAL", rows={CORNER: THREE})
     write_signoff(tmp_path / "written.json", {CORNER: 17.25}, verdict="OPEN")
     main(["corners", "--report", "candidates.json", "--reference", "reference.*.csv", "--out", "out.md",
-          "--written", "written.json"])
+          "--written", "written.json", "--extracted", ""])
     lines = (tmp_path / "out.md").read_text().splitlines()
     assert lines[2].endswith("The sign-off verdict is PARTIAL.")
     assert any("`written.json`, whose verdict is OPEN" in line for line in lines)
@@ -382,9 +439,301 @@ def test_written_libraries_are_reported_beside_the_candidates(tmp_path, monkeypa
 def test_written_report_without_the_corner_fails(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     write_reference(tmp_path / f"reference.{CORNER}.csv", THREE)
-    write_signoff(tmp_path / "candidates.json", {CORNER: 20.5})
+    write_signoff(tmp_path / "candidates.json", {CORNER: 20.5}, rows={CORNER: THREE})
     write_signoff(tmp_path / "written.json", {"ff_n40C_1v95": 17.25})
-    with pytest.raises(SystemExit):
+    with pytest.raises(SystemExit) as exit:
         main(["corners", "--report", "candidates.json", "--reference", "reference.*.csv", "--out", "out.md",
-              "--written", "written.json"])
+              "--written", "written.json", "--extracted", ""])
+    assert f"no figure kit_median_error_{CORNER}_plain_pct, although 2 plain cells are within the bound" in \
+        str(exit.value.code)
     assert not (tmp_path / "out.md").exists()
+
+
+# the plain and the extracted cells, each group against its own bound
+
+# plain errors of 25.01, 25 and 20 % (median 25), extracted ones of 10.01, 10 and 5 % (median 10)
+BOTH = [("plain_past", "cell_rise", 125.01, 100.0), ("plain_at", "cell_rise", 125.0, 100.0),
+        ("plain_low", "cell_fall", 120.0, 100.0),
+        (DFXTP, "cell_rise", 110.01, 100.0), (DFRTP, "cell_fall", 110.0, 100.0), (DFRTP_1, "cell_rise", 105.0, 100.0)]
+
+
+def both_groups(tmp_path, rows=BOTH, medians=None, texts=None, verdict="FAIL"):
+    write_reference(tmp_path / f"reference.{CORNER}.csv", rows)
+    medians = medians or {(CORNER, "plain"): 25.5, (CORNER, "extracted"): 12.0}
+    return write_groups(tmp_path / "report.json", medians, verdict, texts, {CORNER: rows})
+
+
+def corners(tmp_path, *words):
+    return main(["corners", "--report", "report.json", "--reference", "reference.*.csv", "--out", "out.md",
+                 "--extracted", REGISTERS, *words])
+
+
+def test_each_group_against_its_own_bound(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    both_groups(tmp_path)
+    corners(tmp_path, "--left-out", "left_out.toml")
+    lines = (tmp_path / "out.md").read_text().splitlines()
+    assert "| ss_100C_1v60 | plain | 25.50 | 25.00 | 3 | 0 | 25 | 1 of 3 |" in lines
+    assert "| ss_100C_1v60 | extracted | 12.00 | 10.00 | 3 | 0 | 10 | 1 of 3 |" in lines
+    for row in ["| plain_past | plain | 25.01 | 1 | yes |", "| plain_at | plain | 25.00 | 1 | no |",
+                "| plain_low | plain | 20.00 | 1 | no |", f"| {DFXTP} | extracted | 10.01 | 1 | yes |",
+                f"| {DFRTP} | extracted | 10.00 | 1 | no |", f"| {DFRTP_1} | extracted | 5.00 | 1 | no |"]:
+        assert row in lines
+    assert "1 of 3 plain cells has a median error above the bound of 25 %." in lines
+    assert "1 of 3 extracted cells has a median error above the bound of 10 %." in lines
+    # 0.5 points apart for the plain cells is no disagreement, 2 points for the extracted ones is
+    assert [line for line in lines if "differ by" in line] == [
+        "At ss_100C_1v60 the sign-off median of the extracted cells, 12.00 %, and ixcor's, 10.00 %, "
+        "differ by 2.00 percentage points."]
+
+    text = (tmp_path / "left_out.toml").read_text()
+    comments = [line for line in text.splitlines() if line.startswith("#")]
+    assert any("10% for the cells characterised from Magic-extracted netlists" in line for line in comments)
+    assert any("25% for the others" in line for line in comments)
+    body = cell_lines(text)
+    assert body == ["[ss_100C_1v60]", '"plain_past" = 25.01', f'"{DFXTP}" = 10.01']
+    bounds = tomllib.loads(text)["bounds"]
+    assert bounds["plain"] == 25 and bounds["extracted"] == 10
+    assert DFXTP in bounds["extracted_cells"] and "plain_past" not in bounds["extracted_cells"]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_left_out_names_in_order_whatever_the_medians(tmp_path, swap):
+    # plain 40 and 26 %, extracted 30 and 15 %, then each pair the other way round; 20 % is above the
+    # extracted bound only
+    plain, extracted = (140.0, 126.0), (130.0, 115.0)
+    if swap:
+        plain, extracted = plain[::-1], extracted[::-1]
+    rows = [("cell_a", "cell_rise", plain[0], 100.0), ("cell_b", "cell_rise", plain[1], 100.0),
+            ("cell_c", "cell_rise", 120.0, 100.0), (DFRTP, "cell_rise", extracted[0], 100.0),
+            (DFXTP, "cell_rise", extracted[1], 100.0), (DFRTP_1, "cell_rise", 120.0, 100.0)]
+    errors = read_reference(write_reference(tmp_path / f"reference.{CORNER}.csv", rows))
+    text = left_out_text([errors], 25.0, "ixcor corners", "report.json", ["dfxtp_1", DFRTP, "dfrtp_1"], 10.0)
+    body = cell_lines(text)
+    assert body == ["[ss_100C_1v60]", f'"cell_a" = {plain[0] - 100:.2f}', f'"cell_b" = {plain[1] - 100:.2f}',
+                    f'"{DFRTP_1}" = 20.00', f'"{DFRTP}" = {extracted[0] - 100:.2f}',
+                    f'"{DFXTP}" = {extracted[1] - 100:.2f}']
+
+
+def test_extracted_cells_without_an_extracted_figure_fail(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    both_groups(tmp_path, medians={(CORNER, "plain"): 25.0})
+    with pytest.raises(SystemExit) as exit:
+        corners(tmp_path)
+    assert (f"no figure kit_median_error_{CORNER}_extracted_pct, but reference.{CORNER}.csv holds 3 extracted cells"
+            in str(exit.value.code))
+    assert not (tmp_path / "out.md").exists()
+
+
+@pytest.mark.parametrize("group, rows", [
+    ("extracted", THREE),
+    ("plain", [row for row in BOTH if row[0].startswith("sky130")]),
+])
+def test_a_figure_without_cells_fails(tmp_path, monkeypatch, group, rows):
+    monkeypatch.chdir(tmp_path)
+    both_groups(tmp_path, rows=rows)
+    with pytest.raises(SystemExit) as exit:
+        corners(tmp_path)
+    assert f"has figure kit_median_error_{CORNER}_{group}_pct, but reference.{CORNER}.csv holds no {group} cell" in \
+        str(exit.value.code)
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_a_furthest_cell_of_the_other_group_fails(tmp_path, monkeypatch):
+    # the sign-off command counts plain_past among its extracted cells, so its groups are not these
+    monkeypatch.chdir(tmp_path)
+    both_groups(tmp_path, texts={(CORNER, "extracted"): "12 % (at most 10), the median of 3 entries; "
+                                                          "plain_past is furthest, at 25%"})
+    with pytest.raises(SystemExit) as exit:
+        corners(tmp_path)
+    assert "names plain_past as the furthest of the extracted cells" in str(exit.value.code)
+
+
+def test_extracted_group_needs_the_signoff_count(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    both_groups(tmp_path, texts={(CORNER, "extracted"): "12 % (at most 10)"})
+    with pytest.raises(SystemExit) as exit:
+        corners(tmp_path)
+    assert f"gives no entry count (\"the median of N entries\") for {CORNER}/extracted" in str(exit.value.code)
+    assert not (tmp_path / "out.md").exists()
+
+
+# plain errors of 10 and 20 %, extracted ones of 5 and 6 %
+PLAIN_AND_TWO_REGISTERS = [("cell_a", "cell_rise", 110.0, 100.0), ("cell_b", "cell_fall", 120.0, 100.0),
+                           (DFXTP, "cell_rise", 105.0, 100.0), (DFRTP, "cell_fall", 106.0, 100.0)]
+
+
+def two_registers(tmp_path, signoff_extracted):
+    """The sign-off report counts its entries with signoff_extracted as the extracted cells, and ixcor is told
+    that dfxtp_1 and dfrtp_2 are."""
+    write_reference(tmp_path / f"reference.{CORNER}.csv", PLAIN_AND_TWO_REGISTERS)
+    write_groups(tmp_path / "report.json", {(CORNER, "plain"): 15.0, (CORNER, "extracted"): 5.5},
+                 rows={CORNER: PLAIN_AND_TWO_REGISTERS}, extracted=signoff_extracted)
+    return main(["corners", "--report", "report.json", "--reference", "reference.*.csv", "--out", "out.md",
+                 "--extracted", "dfxtp_1,dfrtp_2"])
+
+
+@pytest.mark.parametrize("signoff_extracted, count, ours", [
+    # dfrtp_2 among the sign-off command's plain cells, then cell_b among its extracted ones
+    ({DFXTP}, 3, 2),
+    ({DFXTP, DFRTP, "cell_b"}, 1, 2),
+])
+def test_a_cell_in_the_other_group_than_the_signoffs_fails(tmp_path, monkeypatch, signoff_extracted, count, ours):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as exit:
+        two_registers(tmp_path, signoff_extracted)
+    assert isinstance(exit.value.__context__, ReportError)
+    assert (f"report.json takes the median of {count} plain entries at {CORNER}, but the reference CSV holds "
+            f"{ours} delay and transition entries of the plain cells"
+            in str(exit.value.code))
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_the_cells_in_the_signoffs_groups_pass(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert two_registers(tmp_path, {DFXTP, DFRTP}) == 0
+    lines = (tmp_path / "out.md").read_text().splitlines()
+    assert "| ss_100C_1v60 | plain | 15.00 | 15.00 | 2 | 0 | 25 | 0 of 2 |" in lines
+    assert "| ss_100C_1v60 | extracted | 5.50 | 5.50 | 2 | 0 | 10 | 0 of 2 |" in lines
+
+
+def test_extracted_cells_from_the_config(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    both_groups(tmp_path)
+    with pytest.raises(SystemExit) as exit:
+        main(["corners", "--report", "report.json", "--reference", "reference.*.csv", "--out", "out.md"])
+    assert "cannot read configs/cells.toml" in str(exit.value.code)
+
+    (tmp_path / "cells.toml").write_text(f'extracted = ["dfxtp_1", "dfrtp_2", "{DFRTP_1}"]\n')
+    main(["corners", "--report", "report.json", "--reference", "reference.*.csv", "--out", "out.md",
+          "--config", "cells.toml"])
+    assert f"| {DFXTP} | extracted | 10.01 | 1 | yes |" in (tmp_path / "out.md").read_text().splitlines()
+
+
+def test_nonpositive_entries_counted_by_group(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    rows = BOTH + [(DFXTP, "cell_fall", 3.0, -1.0)]
+    both_groups(tmp_path, rows=rows, texts={(CORNER, "extracted"): "12 % (at most 10), the median of 4 entries"})
+    corners(tmp_path)
+    lines = (tmp_path / "out.md").read_text().splitlines()
+    assert ("Among the extracted cells, 1 delay entry has a kit value of zero or less, where no relative error "
+            "exists, and is left out of ixcor's figures. The sign-off median includes it: its 4 entries are the "
+            "3 counted here plus this one.") in lines
+    assert not any(line.startswith("Among the plain cells") for line in lines)
+
+
+# the written libraries' medians by group
+
+FF = "ff_n40C_1v95"
+
+
+def written_case(tmp_path, written):
+    tables = {CORNER: BOTH, FF: THREE + [(DFXTP, "cell_rise", 130.0, 100.0)]}
+    for corner, rows in tables.items():
+        write_reference(tmp_path / f"reference.{corner}.csv", rows)
+    write_groups(tmp_path / "report.json", {(CORNER, "plain"): 25.0, (CORNER, "extracted"): 10.0,
+                                            (FF, "plain"): 20.0, (FF, "extracted"): 30.0}, rows=tables)
+    write_groups(tmp_path / "written.json", written, verdict="OPEN")
+    return corners(tmp_path, "--written", "written.json")
+
+
+def test_written_medians_by_group(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    # the only extracted cell at ff_n40C_1v95 is above its bound, so the written library holds none there
+    written_case(tmp_path, {(CORNER, "plain"): 22.5, (CORNER, "extracted"): 7.5, (FF, "plain"): 18.25})
+    lines = (tmp_path / "out.md").read_text().splitlines()
+    assert "| Corner | Plain (%) | Extracted (%) |" in lines
+    assert f"| {CORNER} | 22.50 | 7.50 |" in lines
+    assert f"| {FF} | 18.25 | all left out |" in lines
+
+
+def test_written_report_without_a_group_that_was_written_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as exit:
+        written_case(tmp_path, {(CORNER, "plain"): 22.5, (FF, "plain"): 18.25})
+    assert f"no figure kit_median_error_{CORNER}_extracted_pct, although 2 extracted cells are within the bound" in \
+        str(exit.value.code)
+    assert not (tmp_path / "out.md").exists()
+
+
+# the registers from the kit's plain netlists beside the extracted ones
+
+def plain_run(tmp_path, tables):
+    """A sign-off folder of plain registers: rows by corner, or text in place of a CSV."""
+    folder = tmp_path / "plain"
+    (folder / "models").mkdir(parents=True)
+    for corner, rows in tables.items():
+        path = folder / "models" / f"reference.{corner}.csv"
+        if isinstance(rows, str):
+            path.write_text(rows)
+        else:
+            write_reference(path, rows)
+    write_signoff(folder / "report.json", {corner: 30.0 for corner in tables}, verdict="FAIL",
+                  rows={corner: rows for corner, rows in tables.items() if not isinstance(rows, str)})
+    return folder / "report.json"
+
+
+def two_corners(tmp_path):
+    tables = {CORNER: BOTH, FF: THREE + [(DFXTP, "cell_rise", 108.0, 100.0)]}
+    for corner, rows in tables.items():
+        write_reference(tmp_path / f"reference.{corner}.csv", rows)
+    write_groups(tmp_path / "report.json", {(CORNER, "plain"): 25.0, (CORNER, "extracted"): 10.0,
+                                            (FF, "plain"): 20.0, (FF, "extracted"): 8.0}, rows=tables)
+
+
+def test_registers_plain_beside_extracted(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    two_corners(tmp_path)
+    # the plain run holds no dfrtp_2 at ff_n40C_1v95, and the candidates hold none there either
+    plain_run(tmp_path, {CORNER: [(DFXTP, "cell_rise", 140.0, 100.0), (DFRTP, "cell_rise", 131.0, 100.0),
+                                  (DFRTP_1, "cell_rise", 112.5, 100.0)],
+                         FF: [(DFXTP, "cell_fall", 115.0, 100.0), (DFRTP_1, "cell_rise", 90.0, 100.0)]})
+    corners(tmp_path, "--plain", "plain/report.json")
+    lines = (tmp_path / "out.md").read_text().splitlines()
+    table = lines[lines.index("## Registers, plain and extracted"):]
+    assert "| Register | Corner | Plain (%) | Extracted (%) |" in table
+    assert f"| {DFRTP_1} | {CORNER} | 12.50 | 5.00 |" in table
+    assert f"| {DFRTP_1} | {FF} | 10.00 | not in the library |" in table
+    assert f"| {DFRTP} | {FF} | not in the library | not in the library |" in table
+    assert f"| {DFXTP} | {CORNER} | 40.00 | 10.01 |" in table
+    assert f"| {DFXTP} | {FF} | 15.00 | 8.00 |" in table
+    assert "| Bound | every corner | 25 | 10 |" in table
+
+
+@pytest.mark.parametrize("tables, message", [
+    ({CORNER: [(DFXTP, "cell_rise", "1O0.0", 100.0)], FF: [(DFXTP, "cell_rise", 100.0, 100.0)]},
+     "line 2 has own_ps '1O0.0'"),
+    ({CORNER: "cell,arc\n", FF: [(DFXTP, "cell_rise", 100.0, 100.0)]}, "has no column"),
+    ({CORNER: [(DFXTP, "cell_rise", 100.0, 100.0)]}, f"has no reference CSV for {FF}"),
+    ({CORNER: [(DFXTP, "cell_rise", 100.0, 100.0)], FF: [(DFXTP, "cell_rise", 100.0, 100.0),
+                                                        (DFRTP, "cell_rise", 3.0, 0.0)]},
+     f"holds entries of {DFRTP}, but no delay or transition entry with a relative error"),
+])
+def test_garbled_or_missing_plain_csv_fails(tmp_path, monkeypatch, tables, message):
+    monkeypatch.chdir(tmp_path)
+    two_corners(tmp_path)
+    plain_run(tmp_path, tables)
+    with pytest.raises(SystemExit) as exit:
+        corners(tmp_path, "--plain", "plain/report.json")
+    assert message in str(exit.value.code)
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_plain_report_with_extracted_cells_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    two_corners(tmp_path)
+    folder = tmp_path / "plain" / "models"
+    folder.mkdir(parents=True)
+    for corner in (CORNER, FF):
+        write_reference(folder / f"reference.{corner}.csv", [(DFXTP, "cell_rise", 100.0, 100.0)])
+    write_groups(tmp_path / "plain" / "report.json", {(CORNER, "extracted"): 5.0, (FF, "plain"): 5.0})
+    with pytest.raises(SystemExit) as exit:
+        corners(tmp_path, "--plain", "plain/report.json")
+    assert f"has figure kit_median_error_{CORNER}_extracted_pct, so its cells at {CORNER}" in str(exit.value.code)
+
+
+@pytest.mark.parametrize("bound, extracted_bound", [(0.0, 10.0), (25.0, 0.0), (25.0, -10.0)])
+def test_bounds_must_be_positive(tmp_path, bound, extracted_bound):
+    errors = errors_of(tmp_path, THREE)
+    with pytest.raises(ReportError, match="must be a positive percentage"):
+        left_out_text([errors], bound, "ixcor corners", "report.json", [DFXTP], extracted_bound)

@@ -10,12 +10,14 @@ from pathlib import Path
 from typing import NoReturn
 
 from .corners import CornerError, corner as corner_of
+from .extract import ExtractError, checked_netlist, extract as extract_cell
 from .kit import Kit, KitError
 from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_liberty
 from .nldm.characterise import Characteriser, Settings
 from .report import ReportError, checkout_commit, cpu_report, git_commit, left_out_text, write_report
 from .spice.cache import Cache
+from .study import study_report
 from .spice.pool import JobEnd, JobsFailed, run_all
 from .spice.trim import TrimError, devices, trimmed_library
 
@@ -67,6 +69,10 @@ def name_list(text: str) -> list[str]:
     if not all(names):
         raise argparse.ArgumentTypeError(f"an empty name in {text!r}")
     return names
+
+
+def optional_names(text: str) -> list[str]:
+    return name_list(text) if text.strip() else []
 
 
 def job_count(text: str) -> int:
@@ -143,7 +149,15 @@ def char(args) -> int:
             headers[corner] = read_header(kit.liberty_path(corner))
 
         views = {(kit.full_name(cell), corner): kit.cell_view(cell, corner) for corner in corners for cell in cells}
-        left_out = left_out_list(Path(args.left_out), corners, kit) if args.left_out else {}
+
+        # the cells whose benches include a Magic netlist, each checked against the kit's again
+        extracted = args.extracted if args.extracted is not None else optional_list(args.config, "extracted")
+        for name in extracted:
+            kit.subckt(name)
+        left_out = left_out_list(Path(args.left_out), corners, kit, extracted) if args.left_out else {}
+        netlists = {kit.full_name(cell): extracted_netlist(kit, cell, Path(args.netlists))
+                    for cell in cells if kit.full_name(cell) in {kit.full_name(name) for name in extracted}}
+        init = init_commands(Path(args.init)) if args.init else None
 
         # one trimmed model library for each set of devices, next to the cache that its path keys
         out = Path(args.out)
@@ -152,15 +166,24 @@ def char(args) -> int:
         for cell in cells:
             wanted = frozenset(devices(kit.subckt(cell)[1]))
             if wanted not in libraries:
-                libraries[wanted] = trimmed_library(kit.models_lib(), wanted, model_folder)
+                libraries[wanted] = trimmed_library(Path(args.models) if args.models else kit.models_lib(), wanted,
+                                                    model_folder)
             models[kit.full_name(cell)] = libraries[wanted]
-    except (ConfigError, KitError, CornerError, HeaderError, TrimError) as error:
+    except (ConfigError, KitError, CornerError, HeaderError, TrimError, ExtractError) as error:
         stop(error)
 
     cache = Cache(None if args.no_cache else Path(args.cache) if args.cache else out / "cache")
     settings = Settings()
     # the header names what was built, not how many workers built it, so rebuilt files compare equal
     command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)} --name {args.name}"
+    if netlists:
+        command += f" --extracted {','.join(short_name(kit, name) for name in netlists)} --netlists {args.netlists}"
+    if args.section:
+        command += f" --section {args.section}"
+    if args.init:
+        command += f" --init {args.init}"
+    if args.models:
+        command += f" --models {args.models}"
     commit = source_commit(PROJECT)
 
     # the cells with most transistors take longest, so they start first and the pool does not end on one of them
@@ -173,7 +196,8 @@ def char(args) -> int:
 
     def work(job, folder):
         cell, corner = job
-        return Characteriser.from_kit(kit, cell, corner, folder, cache, settings, models[cell]).run()
+        return Characteriser.from_kit(kit, cell, corner, folder, cache, settings, models[cell], netlist=netlists.get(cell),
+                                      section=args.section, init=init).run()
 
     try:
         results = run_all(jobs, work, out / "runs", workers=args.jobs, progress=print_progress)
@@ -238,20 +262,80 @@ def corners(args) -> int:
     # the commit is read before the report changes the checkout
     source = f"{args.report} of the run at commit {git_commit() or 'unknown'}"
     try:
+        extracted = args.extracted if args.extracted is not None else optional_list(Path(args.config), "extracted")
         written = write_report(Path(args.report), args.reference, Path(args.out), args.bound,
-                               written_path=args.written)
+                               written_path=args.written, extracted=extracted,
+                               extracted_bound=args.extracted_bound, plain_path=args.plain)
         if args.left_out:
             command = "ixcor " + " ".join(shlex.quote(word) for word in args.words)
-            Path(args.left_out).write_text(left_out_text(written, args.bound, command, source))
-    except ReportError as error:
-        raise SystemExit(f"ixcor corners: {error}") from None
+            Path(args.left_out).write_text(left_out_text(written, args.bound, command, source, extracted,
+                                                         args.extracted_bound))
+    except (ReportError, ConfigError) as error:
+        raise SystemExit(f"ixcor corners: {one_line(error)}") from None
     print(f"{args.out}: {', '.join(errors.corner for errors in written)} against the kit's tables")
     return 0
 
 
-def left_out_list(path: Path, corners: list[str], kit) -> dict[tuple[str, str], float]:
-    """(cell, corner) to its median error, for the named corners, from a list that ixcor corners wrote."""
+def optional_list(config: Path, name: str) -> list[str]:
+    data = read_config(config)
+    return listed_names(data[name], config, f"cell list {name!r}") if name in data else []
+
+
+def short_name(kit, name: str) -> str:
+    return name.removeprefix(f"{kit.library}__")
+
+
+def extracted_netlist(kit, cell: str, folder: Path) -> Path:
+    """FOLDER/<cell>.spice as `ixcor extract` wrote it, its devices and ports checked against the kit's."""
+    name = kit.full_name(cell)
+    path = folder / f"{name}.spice"
+    if not path.is_file():
+        raise ConfigError(f"{name} is characterised from its extracted netlist, but {path} is missing "
+                          f"(run ixcor extract --out {folder})")
+    checked_netlist(kit, name, path)
+    return path.resolve()
+
+
+def init_commands(path: Path) -> list[str]:
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines()]
+    except OSError as error:
+        raise ConfigError(f"cannot read {path}: {error.strerror or error}") from None
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+def extract(args) -> int:
+    kit = Kit()
+    try:
+        cells = args.cells or optional_list(args.config, "extracted")
+        if not cells:
+            raise ConfigError(f"{args.config} names no extracted cell and --cells is not given")
+        for cell in cells:
+            path = extract_cell(kit, cell, Path(args.out), resistance=args.resistance)
+            print(f"{path}: {path.read_text().splitlines()[3].lstrip('* ')}", flush=True)
+    except (ConfigError, KitError, ExtractError) as error:
+        raise SystemExit(f"ixcor extract: {one_line(error)}") from None
+    return 0
+
+
+def left_out_list(path: Path, corners: list[str], kit, extracted: list[str]) -> dict[tuple[str, str], float]:
+    """(cell, corner) to its median error, for the named corners, from a list that ixcor corners wrote
+    for the same extracted cells as this run's."""
     data = read_config(path)
+    bounds = data.pop("bounds", None)
+    if not isinstance(bounds, dict):
+        raise ConfigError(f"{path} has no [bounds] table naming the groups it was made for")
+    for group in ("plain", "extracted"):
+        value = bounds.get(group)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise ConfigError(f"{path}: [bounds] {group} is not a positive percentage: {value!r}")
+    listed = bounds.get("extracted_cells")
+    if not isinstance(listed, list) or not all(isinstance(name, str) for name in listed):
+        raise ConfigError(f"{path}: [bounds] extracted_cells is not a list of cell names")
+    ours = sorted({kit.full_name(name) for name in extracted})
+    if sorted({kit.full_name(name) for name in listed}) != ours:
+        raise ConfigError(f"{path} was made with {', '.join(sorted(listed)) or 'no cell'} extracted, but this run "
+                          f"extracts {', '.join(ours) or 'no cell'} (run make flight again)")
     found = {}
     for corner, cells in data.items():
         if not isinstance(cells, dict):
@@ -270,6 +354,18 @@ def left_out_list(path: Path, corners: list[str], kit) -> dict[tuple[str, str], 
             if corner in corners:
                 found[(kit.full_name(cell), corner)] = float(median)
     return found
+
+
+def study(args) -> int:
+    command = "ixcor " + " ".join(shlex.quote(word) for word in args.words)
+    try:
+        text = study_report([Path(path) for path in args.reports], command)
+    except ReportError as error:
+        raise SystemExit(f"ixcor study: {error}") from None
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"{args.out}: {len(args.reports)} variants")
+    return 0
 
 
 def cpu(args) -> int:
@@ -302,16 +398,46 @@ def main(argv=None) -> int:
     command.add_argument("--left-out", help="cells to leave out at each corner, as `ixcor corners --left-out` wrote them")
     command.add_argument("--candidates", help="characterise the left-out cells too, and write every cell to "
                                               "CANDIDATES/CORNER/")
+    command.add_argument("--extracted", type=optional_names, help="cells characterised from their extracted "
+                                                                 "netlists, in place of the config's list ('' for none)")
+    command.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
+    command.add_argument("--section", choices=("tt", "ss", "ff", "sf", "fs"),
+                         help="model section in place of each corner's own, for the neighbouring-sections study")
+    command.add_argument("--init", help="ngspice init commands in place of the kit's, for studies")
+    command.add_argument("--models", help="device model library in place of the kit's libs.tech/combined one, "
+                                          "for studies")
     command.set_defaults(function=char)
+
+    command = commands.add_parser("extract", help="Magic netlists of kit cells, checked against the kit's")
+    command.add_argument("--config", default="configs/cells.toml")
+    command.add_argument("--cells", type=name_list, help="comma-separated cells, in place of the config's extracted list")
+    command.add_argument("--out", default="build/extracted")
+    command.add_argument("--resistance", action="store_true", help="resistance as well as capacitance")
+    command.set_defaults(function=extract)
 
     command = commands.add_parser("corners", help="per-corner error against the kit's shipped tables, as Markdown")
     command.add_argument("--report", required=True, help="the sign-off report.json")
     command.add_argument("--reference", required=True, nargs="+", help="reference CSVs, or a quoted glob")
     command.add_argument("--out", required=True, help="the Markdown file to write")
-    command.add_argument("--bound", type=float, default=25.0, help="median error bound in percent")
-    command.add_argument("--left-out", help="write the cells whose own median error exceeds the bound here, as TOML")
+    command.add_argument("--bound", type=float, default=25.0, help="median error bound of the plain cells in percent")
+    command.add_argument("--extracted-bound", type=float, default=10.0,
+                         help="median error bound of the extracted cells in percent")
+    command.add_argument("--config", default="configs/cells.toml")
+    command.add_argument("--extracted", type=optional_names, help="comma-separated cells characterised from Magic-"
+                                                                 "extracted netlists, in place of the config's "
+                                                                 "extracted list ('' for none)")
+    command.add_argument("--left-out", help="write the cells whose own median error exceeds their group's bound here, "
+                                            "as TOML")
     command.add_argument("--written", help="the sign-off report.json of the libraries written without those cells")
+    command.add_argument("--plain", help="the sign-off report.json of the extracted registers characterised from the "
+                                         "kit's plain netlists, with its reference CSVs under models/ beside it")
     command.set_defaults(function=corners)
+
+    command = commands.add_parser("study", help="the registers' error against the kit's tables in each variant of "
+                                                "the extraction study, as Markdown")
+    command.add_argument("reports", nargs="+", help="the sign-off report.json of each variant")
+    command.add_argument("--out", required=True)
+    command.set_defaults(function=study)
 
     command = commands.add_parser("cpu", help="ngspice CPU time per cell and corner, as Markdown")
     command.add_argument("--measure", default="build/measure")

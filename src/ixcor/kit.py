@@ -72,6 +72,18 @@ class Kit:
             raise KitError(f"kit {self.name} has no device model library: {path} is missing")
         return path
 
+    def mag_path(self, cell: str) -> Path:
+        path = self.library_path / "mag" / f"{self.full_name(cell)}.mag"
+        if not path.is_file():
+            raise KitError(f"kit {self.name} has no layout for {self.full_name(cell)}: {path} is missing")
+        return path
+
+    def magic_rc(self) -> Path:
+        path = self.path / "libs.tech" / "magic" / f"{self.name}.magicrc"
+        if not path.is_file():
+            raise KitError(f"kit {self.name} has no Magic rcfile: {path} is missing")
+        return path
+
     def spice_init_path(self) -> Path:
         path = self.path / "libs.tech" / "combined" / "spinit"
         if not path.is_file():

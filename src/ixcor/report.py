@@ -1,10 +1,12 @@
 """The per-corner error of a library against the kit's shipped tables, written as Markdown.
 
 The sign-off command leaves a report.json, whose median figure for each corner
-is the authority, and one reference CSV a corner holding the library's value
-and the kit's at every table point. This module recomputes the median from the
-CSV so that a disagreement with the sign-off figure shows, and breaks the error
-down by cell and into histograms.
+and group of cells is the authority, and one reference CSV a corner holding the
+library's value and the kit's at every table point. The cells characterised from
+Magic-extracted netlists form one group and the others the plain group, each held
+to its own bound. This module recomputes each group's median from the CSV so that
+a disagreement with the sign-off figure shows, and breaks the error down by cell
+and into histograms.
 """
 
 import csv
@@ -15,7 +17,7 @@ import re
 import statistics
 import subprocess
 from collections import Counter
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -24,8 +26,11 @@ from matplotlib.figure import Figure
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 PLAIN_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-PLAIN_FIGURE = re.compile(r"kit_median_error_(.+)_plain_pct")
+LIBRARY = "sky130_fd_sc_hd"
+GROUPS = ("plain", "extracted")
+GROUP_FIGURE = re.compile(r"kit_median_error_(.+)_(plain|extracted)_pct")
 SIGNOFF_COUNT = re.compile(r"\bthe median of (\d+) entries\b")
+SIGNOFF_FURTHEST = re.compile(r"\b(\S+) is furthest\b")
 
 BIN_WIDTH = 5.0
 LAST_EDGE = 100.0
@@ -42,15 +47,56 @@ class ReportError(ValueError):
 
 @dataclass
 class CornerErrors:
+    """The entries of one reference CSV, or of one group of its cells when group is set."""
     corner: str
     path: Path
     by_cell: dict[str, list[float]]
-    others: Counter
-    nonpositive: int = 0
+    # entries of other tables by (cell, table), and entries with a kit value of zero or less by cell
+    other_entries: Counter = field(default_factory=Counter)
+    nonpositive_entries: Counter = field(default_factory=Counter)
+    group: str | None = None
 
     @property
     def errors(self) -> list[float]:
         return [error for errors in self.by_cell.values() for error in errors]
+
+    @property
+    def others(self) -> Counter:
+        tables: Counter = Counter()
+        for (_, table), count in self.other_entries.items():
+            tables[table] += count
+        return tables
+
+    @property
+    def nonpositive(self) -> int:
+        return sum(self.nonpositive_entries.values())
+
+    @property
+    def cells(self) -> set[str]:
+        return set(self.by_cell) | {cell for cell, _ in self.other_entries} | set(self.nonpositive_entries)
+
+    def part(self, group: str, cells: set[str]) -> "CornerErrors":
+        return CornerErrors(self.corner, self.path,
+                            {cell: errors for cell, errors in self.by_cell.items() if cell in cells},
+                            Counter({key: count for key, count in self.other_entries.items() if key[0] in cells}),
+                            Counter({cell: count for cell, count in self.nonpositive_entries.items() if cell in cells}),
+                            group)
+
+
+def full_name(cell: str) -> str:
+    prefix = f"{LIBRARY}__"
+    return cell if cell.startswith(prefix) else prefix + cell
+
+
+def split(errors: CornerErrors, extracted: set[str]) -> dict[str, CornerErrors]:
+    """The corner's plain and extracted cells, leaving out a group with no cell in the file."""
+    cells = {"plain": errors.cells - extracted, "extracted": errors.cells & extracted}
+    parts = {group: errors.part(group, cells[group]) for group in GROUPS if cells[group]}
+    for group, part in parts.items():
+        if not part.by_cell:
+            raise ReportError(f"{errors.path} holds no delay or transition entry with a relative error for its "
+                              f"{group} cells ({', '.join(sorted(part.cells))})")
+    return parts
 
 
 def relative_error(own: float, kit: float) -> float:
@@ -76,12 +122,12 @@ def number(text: str, path: Path, line: int, column: str) -> float:
 
 
 def read_reference(path: Path) -> CornerErrors:
-    """Per-entry errors of the delay and transition tables, by cell, and a count of the other tables."""
+    """Per-entry errors of the delay and transition tables, by cell, and counts of the other entries."""
     path = Path(path)
     corner = corner_name(path)
     by_cell: dict[str, list[float]] = {}
     others: Counter = Counter()
-    nonpositive = 0
+    nonpositive: Counter = Counter()
 
     try:
         handle = open(path, newline="", encoding="utf-8")
@@ -105,15 +151,16 @@ def read_reference(path: Path) -> CornerErrors:
             own = number(row["own_ps"], path, line, "own_ps")
             kit = number(row["kit_ps"], path, line, "kit_ps")
 
+            cell = row["cell"].strip()
             table = row["table"].strip()
             if table not in PLAIN_TABLES:
-                others[table] += 1
+                others[(cell, table)] += 1
                 continue
             # the kit's tables hold negative delays at slow inputs and light loads, where no relative error exists
             if kit <= 0:
-                nonpositive += 1
+                nonpositive[cell] += 1
                 continue
-            by_cell.setdefault(row["cell"].strip(), []).append(relative_error(own, kit))
+            by_cell.setdefault(cell, []).append(relative_error(own, kit))
 
     if not by_cell and not others and not nonpositive:
         raise ReportError(f"{path} holds no entries")
@@ -130,6 +177,16 @@ def cell_medians(errors: CornerErrors) -> list[tuple[str, float, int]]:
     """(cell, median error, entries), greatest error first, ties by name."""
     rows = [(cell, statistics.median(values), len(values)) for cell, values in errors.by_cell.items()]
     return sorted(rows, key=lambda row: (-row[1], row[0]))
+
+
+def own_median(errors: CornerErrors, cell: str) -> float | None:
+    """The cell's median error, or None when the file holds no entry of it."""
+    if cell not in errors.cells:
+        return None
+    if cell not in errors.by_cell:
+        raise ReportError(f"{errors.path} holds entries of {cell}, but no delay or transition entry with a "
+                          "relative error")
+    return statistics.median(errors.by_cell[cell])
 
 
 def bin_index(error: float) -> int:
@@ -185,27 +242,31 @@ def figures(report: dict, path: Path) -> dict:
     return found
 
 
-def plain_figure_name(corner: str) -> str:
-    return f"kit_median_error_{corner}_plain_pct"
+def figure_name(corner: str, group: str = "plain") -> str:
+    return f"kit_median_error_{corner}_{group}_pct"
 
 
-def signoff_median(report: dict, path: Path, corner: str) -> float:
-    name = plain_figure_name(corner)
+def has_figure(report: dict, path: Path, corner: str, group: str) -> bool:
+    return figure_name(corner, group) in figures(report, path)
+
+
+def signoff_median(report: dict, path: Path, corner: str, group: str = "plain") -> float:
+    name = figure_name(corner, group)
     value = figures(report, path).get(name)
     if value is None:
-        raise ReportError(f"{path} has no figure {name}, so corner {corner} cannot be compared")
+        raise ReportError(f"{path} has no figure {name}, so the {group} cells at {corner} cannot be compared")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ReportError(f"{path} has figure {name} = {value!r}, which is not a number")
     return float(value)
 
 
-def signoff_text(report: dict, path: Path, corner: str) -> str:
-    """The sign-off command's own sentence on the corner's plain-netlist error."""
+def signoff_text(report: dict, path: Path, corner: str, group: str = "plain") -> str:
+    """The sign-off command's own sentence on the group's error at the corner."""
     try:
         items = report["checks"]["reference"]["items"]
     except (KeyError, TypeError):
         raise ReportError(f"{path} has no checks.reference.items") from None
-    name = f"{corner}/plain"
+    name = f"{corner}/{group}"
     for item in items:
         if isinstance(item, dict) and item.get("name") == name:
             text = item.get("text")
@@ -215,34 +276,58 @@ def signoff_text(report: dict, path: Path, corner: str) -> str:
     raise ReportError(f"{path} has no reference item {name}")
 
 
-def signoff_count(text: str, path: Path, corner: str) -> int:
+def signoff_count(text: str, path: Path, corner: str, group: str = "plain") -> int:
     """The entry count in the sign-off command's sentence ("the median of N entries")."""
     counts = {int(count) for count in SIGNOFF_COUNT.findall(text)}
     if not counts:
-        raise ReportError(f"{path} gives no entry count (\"the median of N entries\") for {corner}/plain, "
-                          "so how it counts the entries with a kit value of zero or less cannot be worked out")
+        raise ReportError(f"{path} gives no entry count (\"the median of N entries\") for {corner}/{group}, "
+                          "so its entries cannot be matched with the reference CSV")
     if len(counts) > 1:
-        raise ReportError(f"{path} gives more than one entry count for {corner}/plain: "
+        raise ReportError(f"{path} gives more than one entry count for {corner}/{group}: "
                           f"{', '.join(str(count) for count in sorted(counts))}")
     return counts.pop()
 
 
+def check_furthest(text: str, path: Path, errors: CornerErrors) -> None:
+    """The cell that the sign-off sentence names as furthest is one of the group's cells in the CSV."""
+    found = SIGNOFF_FURTHEST.search(text)
+    if found and found.group(1) not in errors.cells:
+        raise ReportError(f"{path} names {found.group(1)} as the furthest of the {errors.group} cells at "
+                          f"{errors.corner}, but {errors.path} holds no {errors.group} cell of that name, "
+                          "so the sign-off command groups the cells otherwise (see --extracted)")
+
+
+def check_groups(report: dict, path: Path, errors: CornerErrors, parts: dict[str, CornerErrors],
+                 extracted: set[str]) -> None:
+    """A group has a figure in report.json exactly when the corner's CSV holds cells of it."""
+    for group in GROUPS:
+        name = figure_name(errors.corner, group)
+        held = has_figure(report, path, errors.corner, group)
+        if group in parts and not held:
+            cells = sorted(parts[group].cells)
+            raise ReportError(f"{path} has no figure {name}, but {errors.path} holds "
+                              f"{plural(len(cells), f'{group} cell', f'{group} cells')} ({', '.join(cells)})")
+        if held and group not in parts:
+            given = ", ".join(sorted(extracted)) or "none"
+            raise ReportError(f"{path} has figure {name}, but {errors.path} holds no {group} cell "
+                              f"(the cells given as extracted are {given})")
+
+
 def nonpositive_line(errors: CornerErrors, count: int) -> str:
-    """How the sign-off median treats the entries whose kit value is zero or less, worked out from the counts."""
+    """How the sign-off median treats the entries whose kit value is zero or less, worked out from the counts.
+    render has already refused a count other than ixcor's, with or without those entries."""
     counted = len(errors.errors)
     nonpositive = errors.nonpositive
     one = nonpositive == 1
-    line = (f"{plural(nonpositive, 'delay entry has', 'delay entries have')} a kit value of zero or less, "
-            f"where no relative error exists, and {'is' if one else 'are'} left out of ixcor's figures.")
-    these = "this one" if one else f"these {nonpositive}"
+    line = (f"Among the {errors.group} cells, {plural(nonpositive, 'delay entry has', 'delay entries have')} "
+            f"a kit value of zero or less, where no relative error exists, and {'is' if one else 'are'} left out "
+            "of ixcor's figures.")
     if count == counted + nonpositive:
+        these = "this one" if one else f"these {nonpositive}"
         return (f"{line} The sign-off median includes {'it' if one else 'them'}: its {count} entries are "
                 f"the {counted} counted here plus {these}.")
-    if count == counted:
-        return (f"{line} The sign-off median leaves {'it' if one else 'them'} out: its {count} entries are "
-                f"the {counted} counted here.")
-    return (f"{line} The counts differ: the sign-off median is of {count} entries, where ixcor counts "
-            f"{counted}, or {counted + nonpositive} with {these}.")
+    return (f"{line} The sign-off median leaves {'it' if one else 'them'} out: its {count} entries are "
+            f"the {counted} counted here.")
 
 
 def verdict(report: dict, path: Path) -> str:
@@ -253,9 +338,9 @@ def verdict(report: dict, path: Path) -> str:
 
 
 def figure_corners(report: dict, path: Path) -> list[str]:
-    """Corners with a plain median figure in report.json."""
-    found = (PLAIN_FIGURE.fullmatch(name) for name in figures(report, path))
-    return sorted(match.group(1) for match in found if match)
+    """Corners with a median figure of either group in report.json."""
+    found = (GROUP_FIGURE.fullmatch(name) for name in figures(report, path))
+    return sorted({match.group(1) for match in found if match})
 
 
 def checkout_commit(folder: Path | None = None, short: bool = False) -> str | None:
@@ -291,25 +376,97 @@ def plural(count: int, one: str, many: str) -> str:
     return f"{count} {one}" if count == 1 else f"{count} {many}"
 
 
-def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: float,
-           commit: str | None, date: str, plots: dict[str, Path], written: tuple[Path, dict] | None = None) -> str:
-    """The Markdown text. Every value it needs from report.json is read before any line is made.
+def percent(value: float | None) -> str:
+    return "not in the library" if value is None else f"{value:.2f}"
 
-    written, where given, is the sign-off report of the libraries written without the left-out cells.
+
+def written_medians(path: Path, report: dict, parts: dict[str, dict[str, CornerErrors]],
+                    above: dict[tuple[str, str], int]) -> dict[tuple[str, str], str]:
+    """The written libraries' sign-off medians by corner and group, as table entries. A group may lack a
+    figure only where the candidates hold none of its cells or every one of them is above its bound."""
+    entries = {}
+    for corner, groups in parts.items():
+        for group in GROUPS:
+            name = figure_name(corner, group)
+            if has_figure(report, path, corner, group):
+                if group not in groups:
+                    raise ReportError(f"{path} has figure {name}, but the candidates hold no {group} cell at {corner}")
+                entries[(corner, group)] = f"{signoff_median(report, path, corner, group):.2f}"
+            elif group not in groups:
+                entries[(corner, group)] = "no cell"
+            else:
+                within = len(groups[group].by_cell) - above[(corner, group)]
+                if within:
+                    raise ReportError(f"{path} has no figure {name}, although "
+                                      f"{plural(within, f'{group} cell is', f'{group} cells are')} within the bound "
+                                      f"at {corner} and so belong in the written library")
+                entries[(corner, group)] = "all left out"
+    return entries
+
+
+def plain_registers(path: Path, corners: list[str], registers: list[str]) -> tuple[str, dict]:
+    """The verdict of the report of the registers from the kit's plain netlists, and each register's median
+    error by corner from the reference CSVs beside it, or None where a CSV holds no entry of the register."""
+    if not registers:
+        raise ReportError(f"{path} is to be compared with the extracted registers, but no cell is given as extracted")
+    report = read_signoff(path)
+    folder = Path(path).parent / "models"
+    medians = {}
+    for corner in corners:
+        csv_path = folder / f"reference.{corner}.csv"
+        if not csv_path.is_file():
+            raise ReportError(f"{path} has no reference CSV for {corner}: {csv_path} is missing")
+        errors = read_reference(csv_path)
+        if has_figure(report, path, corner, "extracted"):
+            raise ReportError(f"{path} has figure {figure_name(corner, 'extracted')}, so its cells at {corner} "
+                              "are not all from the kit's plain netlists")
+        signoff_median(report, path, corner, "plain")
+        for register in registers:
+            medians[(register, corner)] = own_median(errors, register)
+    return verdict(report, path), medians
+
+
+def render(report_path: Path, report: dict, corners: list[CornerErrors], bounds: dict[str, float],
+           extracted: set[str], commit: str | None, date: str, plots: dict[str, Path],
+           written: tuple[Path, dict] | None = None, plain: Path | None = None) -> str:
+    """The Markdown text. Every value it needs from the reports and CSVs is read before any line is made.
+
+    written, where given, is the sign-off report of the libraries written without the left-out cells, and
+    plain that of the extracted registers characterised from the kit's plain netlists.
     """
+    parts = {errors.corner: split(errors, extracted) for errors in corners}
+    for errors in corners:
+        check_groups(report, report_path, errors, parts[errors.corner], extracted)
+    pairs = [(corner, group) for corner, groups in parts.items() for group in groups]
+    signoff = {(corner, group): signoff_median(report, report_path, corner, group) for corner, group in pairs}
+    texts = {(corner, group): signoff_text(report, report_path, corner, group) for corner, group in pairs}
+    for corner, group in pairs:
+        check_furthest(texts[(corner, group)], report_path, parts[corner][group])
+    counts = {(corner, group): signoff_count(texts[(corner, group)], report_path, corner, group)
+              for corner, group in pairs}
+    # a cell put in the other group than the sign-off command's shows as a count that differs
+    for (corner, group), count in counts.items():
+        part = parts[corner][group]
+        if count not in (len(part.errors), len(part.errors) + part.nonpositive):
+            raise ReportError(f"{report_path} takes the median of {count} {group} entries at {corner}, but the "
+                              f"reference CSV holds {len(part.errors)} delay and transition entries of the "
+                              f"{group} cells" + (f" ({part.nonpositive} more with a kit value of zero or less)"
+                                                  if part.nonpositive else "")
+                              + "; the cells given as extracted may not be the sign-off configuration's")
+    signoff_verdict = verdict(report, report_path)
+    ours = {(corner, group): median_error(parts[corner][group]) for corner, group in pairs}
+    cells = {(corner, group): cell_medians(parts[corner][group]) for corner, group in pairs}
+    above = {pair: sum(1 for _, median, _ in rows if median > bounds[pair[1]]) for pair, rows in cells.items()}
+    present = [group for group in GROUPS if any(group in groups for groups in parts.values())]
     if written is not None:
         written_path, written_report = written
-        written_medians = {errors.corner: signoff_median(written_report, written_path, errors.corner)
-                           for errors in corners}
+        written_values = written_medians(written_path, written_report, parts, above)
         written_verdict = verdict(written_report, written_path)
-    signoff = {errors.corner: signoff_median(report, report_path, errors.corner) for errors in corners}
-    texts = {errors.corner: signoff_text(report, report_path, errors.corner) for errors in corners}
-    counts = {errors.corner: signoff_count(texts[errors.corner], report_path, errors.corner)
-              for errors in corners if errors.nonpositive}
-    signoff_verdict = verdict(report, report_path)
-    cells = {errors.corner: cell_medians(errors) for errors in corners}
-    ours = {errors.corner: median_error(errors) for errors in corners}
-    above = {corner: sum(1 for _, median, _ in rows if median > bound) for corner, rows in cells.items()}
+    registers = sorted(extracted)
+    if plain is not None:
+        plain_verdict, plain_values = plain_registers(plain, list(parts), registers)
+        extracted_values = {(register, errors.corner): own_median(errors, register)
+                            for register in registers for errors in corners}
 
     lines = [
         f"Generated by `ixcor corners` from the sign-off report `{report_path}`.",
@@ -322,37 +479,55 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: 
         "and kit is the shipped table at the same point. ixcor's median covers the delay and "
         f"transition tables ({', '.join(PLAIN_TABLES)}). Entries of any other table are counted "
         "apart and left out of every figure. The sign-off median is the figure in report.json "
-        f"and is the authority. A cell is above the bound when its median error exceeds {bound:g} %.",
+        "and is the authority.",
         "",
-        "| Corner | Sign-off median (%) | ixcor median (%) | Entries | Other entries | Bound (%) | Cells above bound |",
-        "|---|---:|---:|---:|---:|---:|---:|",
     ]
-    for errors in corners:
-        corner = errors.corner
-        lines.append(f"| {corner} | {signoff[corner]:.2f} | {ours[corner]:.2f} | {len(errors.errors)} "
-                     f"| {sum(errors.others.values())} | {bound:g} | {above[corner]} of {len(cells[corner])} |")
+    if "extracted" in present:
+        lines += [f"The cells are judged in two groups. The extracted cells are those given to `ixcor corners` "
+                  f"as characterised from netlists that Magic extracted ({', '.join(registers)}), and each is held "
+                  f"to a median error of {bounds['extracted']:g} %. The plain cells are characterised from the "
+                  f"kit's netlists and are held to {bounds['plain']:g} %. Each group has its own sign-off median, "
+                  "and a cell is above the bound when its median error exceeds its group's bound.", ""]
+    else:
+        lines += ["Every cell here is a plain cell, characterised from the kit's netlist, and is above the bound "
+                  f"when its median error exceeds {bounds['plain']:g} %.", ""]
+    lines += [
+        "| Corner | Group | Sign-off median (%) | ixcor median (%) | Entries | Other entries | Bound (%) "
+        "| Cells above bound |",
+        "|---|---|---:|---:|---:|---:|---:|---:|",
+    ]
+    for corner, group in pairs:
+        errors = parts[corner][group]
+        lines.append(f"| {corner} | {group} | {signoff[(corner, group)]:.2f} | {ours[(corner, group)]:.2f} "
+                     f"| {len(errors.errors)} | {sum(errors.others.values())} | {bounds[group]:g} "
+                     f"| {above[(corner, group)]} of {len(cells[(corner, group)])} |")
     lines.append("")
 
-    differ = [corner for corner in signoff if abs(signoff[corner] - ours[corner]) > DISAGREEMENT]
-    for corner in differ:
-        lines.append(f"At {corner} the sign-off median of {signoff[corner]:.2f} % and ixcor's median of "
-                     f"{ours[corner]:.2f} % differ by {abs(signoff[corner] - ours[corner]):.2f} percentage points.")
+    differ = [pair for pair in pairs if abs(signoff[pair] - ours[pair]) > DISAGREEMENT]
+    for corner, group in differ:
+        lines.append(f"At {corner} the sign-off median of the {group} cells, {signoff[(corner, group)]:.2f} %, "
+                     f"and ixcor's, {ours[(corner, group)]:.2f} %, differ by "
+                     f"{abs(signoff[(corner, group)] - ours[(corner, group)]):.2f} percentage points.")
     if not differ:
-        lines.append(f"The two medians agree within {DISAGREEMENT:g} percentage point at every corner.")
+        lines.append(f"The two medians agree within {DISAGREEMENT:g} percentage point for every corner and group.")
     lines.append("")
+
     if written is not None:
-        lines += [f"The libraries written without the cells that are above the bound are judged in "
+        lines += [f"The libraries written without the cells that are above their bound are judged in "
                   f"`{written_path}`, whose verdict is {written_verdict}. Their sign-off medians are these.", "",
-                  "| Corner | Sign-off median of the written library (%) |", "|---|---:|"]
-        lines += [f"| {corner} | {median:.2f} |" for corner, median in written_medians.items()]
+                  "| Corner | " + " | ".join(f"{group.capitalize()} (%)" for group in present) + " |",
+                  "|---|" + "---:|" * len(present)]
+        lines += [f"| {corner} | " + " | ".join(written_values[(corner, group)] for group in present) + " |"
+                  for corner in parts]
         lines.append("")
-    unlisted = [corner for corner in figure_corners(report, report_path) if corner not in signoff]
+    unlisted = [corner for corner in figure_corners(report, report_path) if corner not in parts]
     for corner in unlisted:
         lines += [f"report.json also holds a median for {corner}, but no reference CSV was given for it, "
                   "so it is not in this report.", ""]
 
+    together = "Each corner has one histogram, over the entries of both groups together. " if len(present) > 1 else ""
     lines += [
-        "In each histogram a bin holds the errors from its lower edge up to but not including its upper "
+        f"{together}In each histogram a bin holds the errors from its lower edge up to but not including its upper "
         f"edge, except that the last {BIN_WIDTH:g} % bin also holds exactly {LAST_EDGE:g} %. "
         f"The largest bin is drawn {BAR_WIDTH} characters wide and any other non-empty bin at least one.",
         "",
@@ -360,32 +535,34 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: 
 
     for errors in corners:
         corner = errors.corner
-        rows = cells[corner]
-        lines += [
-            f"## {corner}",
-            "",
-            f"The sign-off command says \"{texts[corner]}\".",
-            "",
-            f"`{errors.path}` holds {plural(len(errors.errors), 'delay or transition entry', 'delay and transition entries')} "
-            f"over {plural(len(rows), 'cell', 'cells')}.",
-        ]
+        groups = parts[corner]
+        lines += [f"## {corner}", ""]
+        lines += [f"For the {group} cells the sign-off command says \"{texts[(corner, group)]}\"." for group in groups]
+        entries = plural(len(errors.errors), "delay or transition entry", "delay and transition entries")
+        lines += ["", f"`{errors.path}` holds {entries} over {plural(len(errors.by_cell), 'cell', 'cells')}."]
         if errors.others:
             listed = ", ".join(f"{table} {count}" for table, count in sorted(errors.others.items()))
             lines.append(f"It also holds {sum(errors.others.values())} entries of other tables ({listed}), "
                          "which are left out of these figures.")
         else:
             lines.append("It holds no entries of other tables.")
-        if errors.nonpositive:
-            lines.append(nonpositive_line(errors, counts[corner]))
+        for group, part in groups.items():
+            if part.nonpositive:
+                lines.append(nonpositive_line(part, counts[(corner, group)]))
+        for group in groups:
+            count = above[(corner, group)]
+            lines.append(f"{count} of {plural(len(cells[(corner, group)]), f'{group} cell', f'{group} cells')} "
+                         f"{'has' if count == 1 else 'have'} a median error above the bound of {bounds[group]:g} %.")
+        rows = sorted(((cell, group, median, entries) for group in groups
+                       for cell, median, entries in cells[(corner, group)]), key=lambda row: (-row[2], row[0]))
         lines += [
-            f"{above[corner]} of {plural(len(rows), 'cell', 'cells')} {'has' if above[corner] == 1 else 'have'} "
-            f"a median error above the bound of {bound:g} %.",
             "",
-            "| Cell | Median error (%) | Entries | Above bound |",
-            "|---|---:|---:|---|",
+            "| Cell | Group | Median error (%) | Entries | Above bound |",
+            "|---|---|---:|---:|---|",
         ]
-        for cell, median, count in rows:
-            lines.append(f"| {cell} | {median:.2f} | {count} | {'yes' if median > bound else 'no'} |")
+        for cell, group, median, entries in rows:
+            mark = "yes" if median > bounds[group] else "no"
+            lines.append(f"| {cell} | {group} | {median:.2f} | {entries} | {mark} |")
         lines += [
             "",
             f"The histogram below counts the per-entry errors, and `{plots[corner]}` draws the same counts.",
@@ -395,6 +572,24 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bound: 
             "```",
             "",
         ]
+
+    if plain is not None:
+        lines += [
+            "## Registers, plain and extracted",
+            "",
+            "Each register's own median error is given once from the kit's plain netlist, as judged in "
+            f"`{plain}`, whose verdict is {plain_verdict}, and once from its extracted netlist, as judged above. "
+            f"The plain medians are read from `{Path(plain).parent / 'models'}`. A register that a corner's "
+            "CSV does not hold is marked as not in the library.",
+            "",
+            "| Register | Corner | Plain (%) | Extracted (%) |",
+            "|---|---|---:|---:|",
+        ]
+        for register in registers:
+            for corner in parts:
+                lines.append(f"| {register} | {corner} | {percent(plain_values[(register, corner)])} "
+                             f"| {percent(extracted_values[(register, corner)])} |")
+        lines += [f"| Bound | every corner | {bounds['plain']:g} | {bounds['extracted']:g} |", ""]
     return "\n".join(lines)
 
 
@@ -422,11 +617,19 @@ def reference_paths(patterns: list[str]) -> list[Path]:
     return paths
 
 
+def check_bounds(bound: float, extracted_bound: float) -> dict[str, float]:
+    for name, value in (("bound", bound), ("extracted bound", extracted_bound)):
+        if not value > 0:
+            raise ReportError(f"the {name} must be a positive percentage, not {value}")
+    return {"plain": bound, "extracted": extracted_bound}
+
+
 def write_report(report_path: Path, patterns: list[str], out: Path, bound: float = 25.0,
-                 plots: Path = Path("build/reports"), written_path: Path | None = None) -> list[CornerErrors]:
-    """Read everything, then write the Markdown to out and one PNG a corner under plots."""
-    if not bound > 0:
-        raise ReportError(f"the bound must be a positive percentage, not {bound}")
+                 plots: Path = Path("build/reports"), written_path: Path | None = None, extracted=(),
+                 extracted_bound: float = 10.0, plain_path: Path | None = None) -> list[CornerErrors]:
+    """Read everything, then write the Markdown to out and one PNG a corner under plots. extracted names the
+    cells characterised from Magic-extracted netlists, by short or full name."""
+    bounds = check_bounds(bound, extracted_bound)
     report_path = Path(report_path)
     report = read_signoff(report_path)
     written = None if written_path is None else (Path(written_path), read_signoff(Path(written_path)))
@@ -441,7 +644,8 @@ def write_report(report_path: Path, patterns: list[str], out: Path, bound: float
 
     plot_paths = {errors.corner: Path(plots) / f"corners.{errors.corner}.png" for errors in corners}
     date = datetime.now(timezone.utc).date().isoformat()
-    text = render(report_path, report, corners, bound, git_commit(), date, plot_paths, written)
+    text = render(report_path, report, corners, bounds, {full_name(cell) for cell in extracted}, git_commit(), date,
+                  plot_paths, written, None if plain_path is None else Path(plain_path))
 
     Path(plots).mkdir(parents=True, exist_ok=True)
     for errors in corners:
@@ -452,15 +656,25 @@ def write_report(report_path: Path, patterns: list[str], out: Path, bound: float
     return corners
 
 
-def left_out_text(corners: list[CornerErrors], bound: float, command: str, source: str) -> str:
-    """TOML of the cells whose own median error exceeds the bound, a table a corner."""
-    if not bound > 0:
-        raise ReportError(f"the bound must be a positive percentage, not {bound}")
+def left_out_text(corners: list[CornerErrors], bound: float, command: str, source: str, extracted=(),
+                  extracted_bound: float = 10.0) -> str:
+    """TOML of the cells whose own median error exceeds their group's bound, a table a corner."""
+    bounds = check_bounds(bound, extracted_bound)
+    extracted = {full_name(cell) for cell in extracted}
+    names = ", ".join(sorted(extracted)) or "none given"
     lines = [f"# Generated by `{command}` from {source}.",
-             f"# Each cell below has a median error over {bound:g}% against the kit's tables at that corner,",
-             "# and `ixcor char --left-out` leaves it out of the Liberty written there."]
+             "# Each cell below has a median error against the kit's tables at that corner over its group's bound,",
+             f"# {bounds['extracted']:g}% for the cells characterised from Magic-extracted netlists ({names})",
+             f"# and {bounds['plain']:g}% for the others, and `ixcor char --left-out` leaves it out of the Liberty "
+             "written there. [bounds] records the groups, which `ixcor char` holds its own run to.",
+             "",
+             "[bounds]",
+             f"plain = {bounds['plain']:g}",
+             f"extracted = {bounds['extracted']:g}",
+             "extracted_cells = [" + ", ".join(f'"{cell}"' for cell in sorted(extracted)) + "]"]
     for errors in sorted(corners, key=lambda errors: errors.corner):
-        above = [(cell, median) for cell, median, _ in cell_medians(errors) if median > bound]
+        above = [(cell, median) for cell, median, _ in cell_medians(errors)
+                 if median > bounds["extracted" if cell in extracted else "plain"]]
         if above:
             lines += ["", f"[{errors.corner}]"] + [f'"{cell}" = {median:.2f}' for cell, median in sorted(above)]
     return "\n".join(lines) + "\n"

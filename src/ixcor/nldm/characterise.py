@@ -9,7 +9,7 @@ within a small margin, are carried into the whole grid.
 
 import math
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable, NamedTuple
 
@@ -198,19 +198,25 @@ class Characteriser:
 
     @classmethod
     def from_kit(cls, kit, cell: str, corner_name: str, folder: Path, cache: Cache, settings: Settings,
-                 models: Path | None = None):
-        """models is a device library with the kit's sections, by default the kit's whole one."""
+                 models: Path | None = None, netlist: Path | None = None, section: str | None = None,
+                 init: list[str] | None = None):
+        """models is a device library with the kit's sections, by default the kit's whole one. netlist
+        is a file holding the cell's subcircuit with the kit's ports, by default the kit's netlist.
+        section and init replace the corner's model section and the kit's ngspice init, for studies."""
         name = kit.full_name(cell)
         where = corner_of(corner_name)
+        if section is not None:
+            where = replace(where, process=section)
         header = read_header(kit.liberty_path(corner_name))
         view = kit.cell_view(name, corner_name)
         inputs, outputs = pin_names(view, "input"), pin_names(view, "output")
         ports, _ = kit.subckt(name)
         runners = {}
         for copies in settings.benches:
-            deck = cell_deck(name, where, ports, inputs, outputs, str(models or kit.models_lib()), str(kit.netlist_path()),
-                             copies, settings.method, settings.reltol)
-            runners[copies] = Runner(deck, folder, f"{name}.{corner_name}.{copies}", cache, kit.spice_init())
+            deck = cell_deck(name, where, ports, inputs, outputs, str(models or kit.models_lib()),
+                             str(netlist or kit.netlist_path()), copies, settings.method, settings.reltol)
+            runners[copies] = Runner(deck, folder, f"{name}.{corner_name}.{copies}", cache,
+                                     kit.spice_init() if init is None else init)
         bench = Bench(runners, header, where.vdd, outputs, settings.load_first, settings.max_step)
         return cls(view, where, header, bench, settings)
 

@@ -1,0 +1,110 @@
+"""`ixcor char` on registers from their Magic netlists, and `ixcor extract`."""
+
+import pytest
+
+from ixcor.cli import main
+from ixcor.extract import extract
+from ixcor.kit import Kit
+from ixcor.nldm.characterise import Characteriser, Settings
+from ixcor.spice.cache import Cache
+
+CORNER = "ss_100C_1v60"
+REGISTER = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    out = tmp_path_factory.mktemp("extracted")
+    extract(Kit(), REGISTER, out)
+    return out
+
+
+def one_line(capsys, argv) -> str:
+    with pytest.raises(SystemExit) as exit:
+        main(argv)
+    assert exit.value.code == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("ixcor char: "), lines
+    return lines[0]
+
+
+def test_missing_netlist_stops_before_any_job(tmp_path, capsys):
+    out = tmp_path / "build"
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(out),
+                             "--netlists", str(tmp_path / "none")])
+    assert REGISTER in line and "is missing" in line and "ixcor extract" in line
+    assert not out.exists()
+
+
+def test_netlist_whose_devices_differ_stops(netlists, tmp_path, capsys):
+    changed = tmp_path / "changed"
+    changed.mkdir()
+    text = (netlists / f"{REGISTER}.spice").read_text()
+    (changed / f"{REGISTER}.spice").write_text(text.replace("w=0.65 l=0.15", "w=0.75 l=0.15", 1))
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+                             "--netlists", str(changed)])
+    assert "differ from the plain netlist" in line
+
+
+def test_garbled_netlist_stops(netlists, tmp_path, capsys):
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    text = (netlists / f"{REGISTER}.spice").read_text()
+    (garbled / f"{REGISTER}.spice").write_text(text.replace(".ends", "L0 Q D 1n\n.ends"))
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+                             "--netlists", str(garbled)])
+    assert "unparsed line" in line
+
+
+class Started(Exception):
+    pass
+
+
+def test_plain_run_needs_no_netlist(tmp_path, monkeypatch):
+    # --extracted '' takes the kit's netlist, so the missing folder is never read and the jobs start
+    def jobs_start(jobs, *args, **kwargs):
+        raise Started(jobs)
+
+    monkeypatch.setattr("ixcor.cli.run_all", jobs_start)
+    with pytest.raises(Started) as started:
+        main(["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+              "--extracted", "", "--netlists", str(tmp_path / "none")])
+    assert started.value.args[0] == [(REGISTER, CORNER)]
+
+
+def test_bench_includes_the_extracted_netlist(netlists, tmp_path):
+    kit = Kit()
+    netlist = netlists / f"{REGISTER}.spice"
+    characteriser = Characteriser.from_kit(kit, REGISTER, CORNER, tmp_path, Cache(None), Settings(),
+                                           netlist=netlist)
+    for runner in characteriser.bench.runners.values():
+        text = runner.deck.read_text()
+        assert f'.include "{netlist}"' in text
+        assert str(kit.netlist_path()) not in text
+
+
+def test_plain_bench_includes_the_kit_netlist(tmp_path):
+    kit = Kit()
+    characteriser = Characteriser.from_kit(kit, REGISTER, CORNER, tmp_path, Cache(None), Settings())
+    text = characteriser.bench.runners[1].deck.read_text()
+    assert f'.include "{kit.netlist_path()}"' in text
+
+
+def test_extract_command_writes_the_configured_cells(tmp_path, capsys):
+    assert main(["extract", "--out", str(tmp_path)]) == 0
+    written = sorted(path.name for path in tmp_path.glob("*.spice"))
+    assert written == ["sky130_fd_sc_hd__dfrtp_2.spice", "sky130_fd_sc_hd__dfxtp_1.spice"]
+    assert "24 devices" in capsys.readouterr().out
+
+
+def test_extract_command_refuses_a_made_up_cell(tmp_path):
+    with pytest.raises(SystemExit) as exit:
+        main(["extract", "--cells", "nokit_1", "--out", str(tmp_path)])
+    assert "nokit_1" in str(exit.value.code)
+
+
+def test_missing_config_stops_rather_than_taking_every_netlist_as_plain(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", "build"])
+    assert "configs/cells.toml" in line
+    assert not (tmp_path / "build").exists()
