@@ -96,9 +96,12 @@ Plan, second reading
      - Not built (``unbuilt:paths:launch-only-clocking``).
    * - S4. Plain-netlist dfxtp_1 lies 40.0% from the shipped tables at ss_100C_1v60.
      - medium
-     - dfxtp_1 and dfrtp_2 are re-extracted with Magic.
-     - The per-cell figures of reports/flight.md. Each corner where dfxtp_1 misses stands in signoff/pending
-       (E11). The extraction is ``unbuilt:extract:dfxtp_1`` and ``unbuilt:extract:dfrtp_2``.
+     - dfxtp_1 and dfrtp_2 are re-extracted with Magic and characterised from those netlists everywhere.
+     - tests/test_extract.py (devices and ports against the kit's, two extractions byte for byte) and
+       tests/test_cli_extracted.py (the benches include the extracted file, the sign-off configurations
+       name it). The registers' medians, plain and extracted side by side at the five flight corners, are in
+       reports/flight.md (``make flight``), and at the two sample corners in reports/extraction.md
+       (``make study``). Where an extracted register still misses 10% it is left out and listed (X1).
 
 Plan, third reading
 -------------------
@@ -114,7 +117,11 @@ Plan, third reading
    * - P1. Extracted registers miss 10% at ff_n40C_1v95, leave that library, and the datapath cannot link.
      - high
      - The extraction study runs at both sample corners first, and a missing register moves the sample corners.
-     - Not built (``unbuilt:extract:*``, ``unbuilt:corners:neighbour-sections``).
+     - ``make study`` and reports/extraction.md: C only, R and C, the kit's ngspice mode, its older model
+       library and the neighbouring sections at both sample corners. Both extracted registers miss 10% at
+       both sample corners, so the sample corners are to be chosen again at the next review
+       (``ixcor:review:sample-corners`` in signoff/pending). The other flight corners' sections are
+       ``unbuilt:corners:neighbour-sections``.
    * - P2. Five setup and five hold paths at every corner, while CI runs one kind a corner.
      - medium
      - Five paths of each kind that runs at a corner.
@@ -128,7 +135,9 @@ Plan, third reading
    * - P4. The registers named twice in the sample configuration, once plain and once extracted.
      - medium
      - Each register once, with its extracted netlist.
-     - Not built (``unbuilt:extract:*``).
+     - tests/test_cli_extracted.py::test_signoff_configurations_name_the_extracted_cells and
+       test_committed_libraries_name_their_extracted_cells, and the sign-off command's own check of each
+       ``extracted`` netlist against the kit's layout in every CI run.
    * - P5. Integration settings held to 0.5% on delays are coarser than the 2 ps constraint check.
      - medium
      - One point of each constraint case bisected with production and reference settings in CI.
@@ -204,7 +213,7 @@ at 528 random off-grid points (seed 20261220, none outside 5% or 2 ps, worst 4.4
        14% to 18% slow at one ff_n40C_1v95 point.
      - high
      - A study of C against R and C and of the neighbouring model sections fixes the extraction first.
-     - Not built (``unbuilt:extract:*``, ``unbuilt:corners:neighbour-sections``).
+     - ``make study`` and reports/extraction.md, as for P1.
    * - E9. The pickers (least load over cases, greatest slew over edges, greatest charge over side states,
        the greater of rise and fall, the worst centre) and the header and writer limits had no test. A change
        deep in a model file's include tree left the cache key unchanged within one process.

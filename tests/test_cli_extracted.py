@@ -1,5 +1,7 @@
 """`ixcor char` on registers from their Magic netlists, and `ixcor extract`."""
 
+import tomllib
+
 import pytest
 
 from ixcor.cli import main
@@ -7,6 +9,7 @@ from ixcor.extract import extract
 from ixcor.kit import Kit
 from ixcor.nldm.characterise import Characteriser, Settings
 from ixcor.spice.cache import Cache
+from conftest import ROOT
 
 CORNER = "ss_100C_1v60"
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
@@ -107,4 +110,74 @@ def test_missing_config_stops_rather_than_taking_every_netlist_as_plain(tmp_path
     monkeypatch.chdir(tmp_path)
     line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", "build"])
     assert "configs/cells.toml" in line
+    assert not (tmp_path / "build").exists()
+
+
+# the sign-off command must simulate the netlists that the libraries were characterised from
+
+def configured_extracted() -> set[str]:
+    data = tomllib.loads((ROOT / "configs" / "cells.toml").read_text())
+    return {f"sky130_fd_sc_hd__{name}" for name in data["extracted"]}
+
+
+@pytest.mark.parametrize("config", ["sample", "flight", "candidates"])
+def test_signoff_configurations_name_the_extracted_cells(config):
+    data = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    named = {cell["name"]: cell["extracted"] for cell in data.get("cell", []) if "extracted" in cell}
+    assert set(named) == configured_extracted()
+    for name, path in named.items():
+        assert path == f"build/extracted/{name}.spice"
+
+
+def test_committed_libraries_name_their_extracted_cells():
+    libs = sorted((ROOT / "lib").glob("**/*.lib"))
+    assert libs
+    for lib in libs:
+        text = lib.read_text()
+        command = text.split("\n", 2)[1]
+        held = {name for name in configured_extracted() if f'cell ("{name}")' in text}
+        named = set()
+        if " --extracted " in command:
+            named = {f"sky130_fd_sc_hd__{name}" for name in command.split(" --extracted ")[1].split()[0].split(",")}
+        assert held <= named, f"{lib} holds {sorted(held - named)} from the kit's plain netlist"
+
+
+# netlists that only look extracted
+
+def netlist_folder(tmp_path, name, text):
+    folder = tmp_path / name
+    folder.mkdir()
+    (folder / f"{REGISTER}.spice").write_text(text)
+    return folder
+
+
+def test_plain_netlist_saved_as_extracted_stops(tmp_path, capsys):
+    folder = netlist_folder(tmp_path, "plain", Kit().subckt(REGISTER)[1])
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+                             "--netlists", str(folder)])
+    assert "not written by ixcor extract" in line
+
+
+def test_netlist_of_another_layout_stops(netlists, tmp_path, capsys):
+    lines = (netlists / f"{REGISTER}.spice").read_text().splitlines()
+    lines[1] = lines[1].replace("sha256 ", "sha256 0", 1)
+    folder = netlist_folder(tmp_path, "stale", "\n".join(lines) + "\n")
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+                             "--netlists", str(folder)])
+    assert "another layout or script" in line
+
+
+def test_netlist_without_capacitance_stops(netlists, tmp_path, capsys):
+    text = "\n".join(line for line in (netlists / f"{REGISTER}.spice").read_text().splitlines()
+                     if not line.startswith("C")) + "\n"
+    folder = netlist_folder(tmp_path, "bare", text)
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+                             "--netlists", str(folder)])
+    assert "holds no capacitance" in line
+
+
+def test_misspelt_extracted_name_stops(tmp_path, capsys):
+    line = one_line(capsys, ["char", "--cells", "dfxtp_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+                             "--extracted", "dfxtp1"])
+    assert "dfxtp1" in line
     assert not (tmp_path / "build").exists()

@@ -169,3 +169,9 @@ def test_spice_numbers():
         spice_number("0.2x")
     with pytest.raises(ExtractError):
         spice_number("f")
+
+
+def test_a_multiplied_device_is_found():
+    doubled = EXTRACTED.replace("w=1 l=0.15", "w=1 l=0.15 m=2")
+    with pytest.raises(ExtractError, match="differ from the plain netlist"):
+        compare(Subckt(doubled, "cell"), Subckt(PLAIN, "cell"))

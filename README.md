@@ -10,7 +10,7 @@ ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWa
 | default_max_transition, a limit that also sets where max_capacitance is measured | the library header |
 | each input pin's max_transition, a limit of the kit and not a measurement | each input pin |
 
-What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers still come from the kit's plain netlists, and at the ss corners they and five multi-stage cells lie too far from the kit's tables to be written. Path correlation, endpoint constraints by bisection, current-source models and re-extraction are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
+What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers, dfxtp_1 and dfrtp_2, are characterised from netlists that Magic extracts from the kit's layouts with their capacitance. Cells that lie too far from the kit's tables at a corner are left out of the Liberty written there and listed. Path correlation, endpoint constraints by bisection and current-source models are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
 
 ## What it needs
 
@@ -19,7 +19,7 @@ What is built so far is the characterisation engine and the fifteen cells of the
 | ngspice 45 | every simulation, in pipe mode (`ngspice -p`) |
 | OpenSTA (`sta`) | reading the written Liberty, in the tests and in sign-off |
 | Yosys | mapping a small design with every written Liberty |
-| Magic | re-extraction of kit cells (not used yet) |
+| Magic 8.3 | `ixcor extract`, the registers' netlists with capacitance, from the kit's layouts |
 | the sky130A kit in `$PDK_ROOT` | transistor netlists, device models (`libs.tech/combined`), shipped Liberty headers |
 | `signoff` | the project's sign-off command |
 | Python 3.11 or newer | ixcor itself, with numpy, scipy, liberty-parser, matplotlib and pytest, installed into `.venv` by `make setup` |
@@ -37,9 +37,9 @@ make test    # the fixed sample afresh into build/lib/, then every test
 
 `make lib` is the main job. It characterises the fifteen cells of the mapping set in configs/cells.toml and writes lib/ixcor_ss_100C_1v60.lib and lib/ixcor_ff_n40C_1v95.lib, which are committed. `make test` characterises only the fixed sample and then runs every test.
 
-A cell whose own median error against the kit's tables is over the 25% plain bound at a corner is left out of the Liberty written there. configs/left_out.toml lists those cells with their errors. `make flight` writes it with `ixcor corners --left-out`, from candidate libraries that hold every cell, and `ixcor char --left-out` reads it. As `make flight` at d007212 wrote it, it leaves out seven cells at ss_100C_1v60 (both registers, fa_1, ha_1, maj3_1, and2_1 and or2_1), six at ss_n40C_1v60 and dfxtp_1 at tt_025C_1v80, and each of them stands in signoff/pending with its error. Because of them the sign-off verdict of the sample and of the flight run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+A cell whose own median error against the kit's tables is over its group's bound at a corner (25% for a plain netlist, 10% for an extracted register) is left out of the Liberty written there. configs/left_out.toml lists those cells with their errors, and its `[bounds]` table records the bounds and the extracted cells it was made for. `ixcor char` refuses a list made for other extracted cells. `make flight` writes the file with `ixcor corners --left-out`, from candidate libraries that hold every cell, and `ixcor char --left-out` reads it. Each left-out cell stands in signoff/pending with its error, and tests/test_pending.py holds the list and those rows to each other. Because of them the sign-off verdict of the sample and of the flight run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-The sample of inv_1, buf_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a cell with two outputs whose SUM comes from an OAI21 stage, and a register with a clear. Where configs/left_out.toml leaves ha_1 and dfrtp_2 out (ss_100C_1v60 today), the sample there holds inv_1, buf_1 and nand2_1 only. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache, judges the written libraries with signoff/flight.toml, measures every cell's error in the candidate libraries with `signoff run signoff/candidates.toml --only reference`, and writes reports/flight.md and configs/left_out.toml. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
+The sample of inv_1, buf_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a cell with two outputs whose SUM comes from an OAI21 stage, and a register with a clear. configs/left_out.toml now leaves dfrtp_2 out at both sample corners and ha_1 at ss_100C_1v60, so the sample holds inv_1, buf_1 and nand2_1 at ss_100C_1v60 and adds ha_1 at ff_n40C_1v95, and no register's arcs are rebuilt in CI. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache. It measures every cell's error in candidate libraries that hold every cell, with `signoff run signoff/candidates.toml --only reference`, and writes configs/left_out.toml from them. It then writes the libraries without the cells that miss into build/flight/written/, from the same cache, and judges them with signoff/flight.toml. It also characterises the registers from the kit's plain netlists, for their errors beside the extracted ones, and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
 
 ## How a cell is characterised
 
@@ -63,13 +63,25 @@ An output counts as settled within 1% of its rail, and a run whose output is not
 
 The cache in build/cache holds raw ngspice output only, keyed by a hash of the commands sent, the deck, every model file it includes, ngspice's version and the init commands. Every measurement and table is recomputed from that output on each run.
 
+## Registers from extracted netlists
+
+The kit's plain netlists carry no parasitics, not even junction areas, while the kit's register tables were made from netlists that had them, so the plain-netlist registers lie 35% to 40% from the kit's tables at ss_100C_1v60. `ixcor extract` (`make extract`) runs Magic 8.3 in batch mode with the kit's rcfile and tcl/extract.tcl on a copy of each register's .mag file and writes build/extracted/CELL.spice. It extracts capacitance only, coupling included, with `ext2spice scale off` (scale on would write `.option scale=5m`, which overrides the models' own scale), `cthresh 0`, `merge none` and `subcircuit top on`. dfxtp_1 gains 80 capacitors (11.54 fF) and dfrtp_2 96 (15.28 fF).
+
+Magic writes the capacitor lines in a new order on every run, and the netlist's hash keys the ngspice cache. The lines are therefore sorted, zero capacitors dropped and every element renumbered before the file is written, and two extractions give the same bytes (tests/test_extract.py). The extracted devices must equal the plain netlist's in model, W, L, multipliers, gate, body and the unordered drain and source nets, and the ports must keep the kit's order. The file's second line holds the SHA-256 of the .mag file and of the Tcl script. `ixcor char` refuses a netlist that `ixcor extract` did not write, one extracted from another layout or script, one without capacitance and one whose devices differ.
+
+configs/cells.toml names the extracted cells, and every run (`make sample`, `make lib`, `make flight`) includes their extracted netlists in the benches in place of the kit's. The sign-off configurations name the same files with `[[cell]] extracted`, so the sign-off command simulates what ixcor simulated and judges the registers as a separate group against the 10% extracted bound, while the other cells stay in the plain group against 25%.
+
+`make study` characterises both registers at the two sample corners in seven variants and writes reports/extraction.md. The variants are the plain netlist, C only, R and C (`extresist tolerance 10`), C without the kit's `ngbehavior=hsa`, C with the kit's older libs.tech/ngspice models (dfxtp_1 only, because dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping with them, which a run refuses), and C at the neighbouring sections sf and fs. C only lies closest to the kit's tables on the worse of the two corners, and it is kept. The extracted registers are fast at ss_100C_1v60, where their tables' signed medians lie 2% to 19% below the kit's, and slow at ff_n40C_1v95, 3% to 35% above (rise transitions most). So the kit's tables spread further between the two corners than the models do. Resistance only slows a register, which helps at ss and hurts at ff. Without `hsa` the tables move by under a point, and the neighbouring sections lie 22% to 47% away. Only the netlist can be chosen, because the sign-off command simulates with the corner's own section and the kit's init. Both registers miss 10% at both sample corners and are left out there, so neither sample library holds a register, and the sample corners are to be chosen again at the next review (`ixcor:review:sample-corners`).
+
 ## Which figures are checked where
 
 | Figure | Checked by |
 |---|---|
 | delay and slew tables against fresh ngspice runs, on and between grid points | `signoff run signoff/sample.toml` in CI (two corners); `make flight` (five corners) |
-| median error against the kit's shipped tables, plain netlists, at most 25%, for each corner's written library | the same |
-| each cell's own median error against the kit's tables, which decides configs/left_out.toml | only `make flight`; figures in reports/flight.md |
+| median error against the kit's shipped tables, at most 25% for the plain netlists and 10% for the extracted registers, for each corner's written library | the same |
+| each cell's own median error against the kit's tables, which decides configs/left_out.toml, and the registers' plain and extracted errors side by side | only `make flight`; figures in reports/flight.md |
+| the extraction study at the two sample corners | only `make study`; figures in reports/extraction.md |
+| the extracted netlists' devices and ports against the kit's, and their fixed order | tests/test_extract.py, in CI |
 | OpenSTA and Yosys reading each Liberty | the same |
 | pin capacitance against an AC analysis, rise_capacitance and fall_capacitance each against a deck of their own, max_capacitance against one transient, and a21oi_1 A1 cell_rise against a run from the DC operating point, all at ss_100C_1v60 | tests/test_second_simulation.py, in CI |
 | production integration settings against a tight reference run, within 0.5% or 0.2 ps | tests/test_accuracy.py, in CI |
@@ -82,11 +94,13 @@ The cache in build/cache holds raw ngspice output only, keyed by a hash of the c
 | Path | Contents |
 |---|---|
 | src/ixcor/kit.py, corners.py | kit paths, cell netlists and views, corner names |
+| src/ixcor/extract/, tcl/extract.tcl | Magic re-extraction of the registers |
+| src/ixcor/report.py, study.py | the corner report, the left-out list and the extraction study's report |
 | src/ixcor/spice/ | deck templates, ngspice sessions, cache, worker pool |
 | src/ixcor/nldm/ | arcs and side states, the bench, tables and characterisation |
 | src/ixcor/liberty/ | header reading and the Liberty writer |
 | configs/cells.toml | cell and corner lists |
-| signoff/ | sign-off configurations, their locked limits and the pending list |
+| signoff/ | sign-off configurations, their locked limits and the pending list; signoff/study/ holds one configuration for each study variant |
 | lib/ | the committed mapping-set Liberty at the two sample corners, judged whole in CI, and in lib/sample/ the fixed sample that CI builds afresh and compares |
 | reports/ | short committed reports, each naming its run |
 | doc/ | design notes, and doc/design_review.rst, the table of review findings and the test or run that covers each |
