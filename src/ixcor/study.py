@@ -30,8 +30,9 @@ VARIANTS = {
     "c": "Magic netlists with capacitance only, the production choice.",
     "rc": "Magic netlists with resistance and capacitance.",
     "without_mode": "The netlists of c, with the kit's ngspice init without its `ngbehavior=hsa` compatibility mode.",
-    "ngspice_models": "The netlists of c, with the kit's older libs.tech/ngspice model library in place of "
-                      "libs.tech/combined.",
+    "ngspice_models": "The netlist of c for dfxtp_1, with the kit's older libs.tech/ngspice model library in "
+                      "place of libs.tech/combined. dfrtp_2 is not run, because its DC start at ff_n40C_1v95 "
+                      "needs gmin stepping with these models, which a run refuses.",
     "sf": "The netlists of c, with the model section sf in place of the corner's own.",
     "fs": "The netlists of c, with the model section fs in place of the corner's own.",
 }
@@ -172,7 +173,11 @@ def lib_commands(report: dict, path: Path) -> list[tuple[str, str]]:
         command = lines[lines.index(COMMAND_MARK) + 1].strip()
         if not command:
             raise ReportError(f"{lib} has an empty command line")
-        commands.append((lib, command))
+        sources = [line.strip()[len("Source:"):].replace("*/", "").strip() for line in lines
+                   if line.strip().startswith("Source:")]
+        if len(sources) != 1 or not sources[0]:
+            raise ReportError(f"{lib} does not name the source commit it was built from")
+        commands.append((lib, f"`{command}` | {sources[0]}"))
     return commands
 
 
@@ -204,15 +209,28 @@ def names(items: list[str]) -> str:
     return f"{', '.join(items[:-1])} and {items[-1]}"
 
 
+def held(variant: Variant) -> set[str]:
+    return {cell for corner in variant.corners.values() for cell in corner.errors.by_cell}
+
+
+def labels(variants: list[Variant]) -> dict[str, str]:
+    """Variant names, with the registers they hold where they hold fewer than the others."""
+    every = set().union(*(held(variant) for variant in variants))
+    return {variant.name: variant.name if held(variant) == every
+            else f"{variant.name} ({names([short(cell) for cell in sorted(held(variant))])} only)"
+            for variant in variants}
+
+
 def closest_lines(variants: list[Variant]) -> list[str]:
     worst = {variant.name: variant.worst[0] for variant in variants}
     corner = {variant.name: variant.worst[1] for variant in variants}
+    label = labels(variants)
 
     def sentence(chosen: list[str]) -> str:
         value = worst[chosen[0]]
         if len(chosen) == 1:
-            return f"{chosen[0]} lies closest to the kit's tables, with {value:.2f} % at {corner[chosen[0]]}."
-        return f"{names(chosen)} lie equally close to the kit's tables, with {value:.2f} %."
+            return f"{label[chosen[0]]} lies closest to the kit's tables, with {value:.2f} % at {corner[chosen[0]]}."
+        return f"{names([label[name] for name in chosen])} lie equally close to the kit's tables, with {value:.2f} %."
 
     lines = ["Taking each variant at the worse of its two corners' sign-off medians, "
              + sentence(closest(worst))]
@@ -230,13 +248,30 @@ def closest_lines(variants: list[Variant]) -> list[str]:
     return lines
 
 
+def model_lines(variants: list[Variant]) -> list[str]:
+    """Each register's own median with the kit's two model libraries, where both variants hold it."""
+    found = {variant.name: variant for variant in variants}
+    if "c" not in found or "ngspice_models" not in found:
+        return []
+    lines = []
+    for cell in sorted(held(found["c"]) & held(found["ngspice_models"])):
+        medians = {name: [dict((row[0], row[1]) for row in cell_medians(found[name].corners[corner].errors))[cell]
+                          for corner in CORNERS] for name in ("c", "ngspice_models")}
+        lines.append(f"{short(cell)} from the same netlist lies {medians['c'][0]:.2f} % and {medians['c'][1]:.2f} % "
+                     f"from the kit's tables at {names(list(CORNERS))} with libs.tech/combined (c), and "
+                     f"{medians['ngspice_models'][0]:.2f} % and {medians['ngspice_models'][1]:.2f} % with "
+                     "libs.tech/ngspice (ngspice_models).")
+    return lines
+
+
 def bound_lines(variants: list[Variant]) -> list[str]:
     extracted = [variant for variant in variants if variant.group == "extracted"]
     if not extracted:
         return ["No extracted variant was given."]
+    label = labels(variants)
     lines = []
     for corner in CORNERS:
-        passing = [variant.name for variant in extracted if variant.corners[corner].passes]
+        passing = [label[variant.name] for variant in extracted if variant.corners[corner].passes]
         bounds = sorted({variant.corners[corner].bound for variant in extracted})
         bound = " or ".join(f"{value:g} %" for value in bounds)
         if passing:
@@ -244,7 +279,7 @@ def bound_lines(variants: list[Variant]) -> list[str]:
             lines.append(f"At {corner}, {names(passing)} {verb} the bound of {bound}.")
         else:
             lines.append(f"At {corner}, no extracted variant meets the bound of {bound}.")
-    both = [variant.name for variant in extracted if all(corner.passes for corner in variant.corners.values())]
+    both = [label[variant.name] for variant in extracted if all(corner.passes for corner in variant.corners.values())]
     if both:
         lines.append(f"{names(both)} {'meets' if len(both) == 1 else 'meet'} the bound at both corners.")
     else:
@@ -313,6 +348,8 @@ def render(variants: list[Variant], command: str, commit: str | None, date: str)
                       "and corner.")
     notes = differ + counts
     lines += [" ".join(notes), "", " ".join(closest_lines(variants)), "", " ".join(bound_lines(variants)), ""]
+    if model_lines(variants):
+        lines += [" ".join(model_lines(variants)), ""]
 
     lines += [
         "## Signed error by arc and table",
@@ -340,18 +377,18 @@ def render(variants: list[Variant], command: str, commit: str | None, date: str)
     lines += [
         "## Commands",
         "",
-        "Each variant's Liberty files name the `ixcor char` command that wrote them. They are the files "
-        "the sign-off report lists as its inputs, unchanged since the sign-off run.",
+        "Each variant's Liberty files name the `ixcor char` command that wrote them and the commit it ran "
+        "at. They are the files the sign-off report lists as its inputs, unchanged since the sign-off run.",
         "",
-        "| Variant | Command |",
-        "|---|---|",
+        "| Variant | Command | Source |",
+        "|---|---|---|",
     ]
     for variant in variants:
         commands = sorted({command for _, command in variant.commands})
         if len(commands) == 1:
-            lines.append(f"| {variant.name} | `{commands[0]}` |")
+            lines.append(f"| {variant.name} | {commands[0]} |")
         else:
-            lines += [f"| {variant.name} | `{command}` (in `{lib}`) |" for lib, command in variant.commands]
+            lines += [f"| {variant.name} ({lib}) | {command} |" for lib, command in variant.commands]
     lines.append("")
     return "\n".join(lines)
 
