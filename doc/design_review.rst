@@ -7,8 +7,9 @@ first landing (P1 to P5). E1 to E13 come from running, profiling and reading the
 figures in their failing cases are from those runs of commit 36304c9 and its parent, as the plan's review
 record gives them. K1 to K13 come from the speed work and the rest of the mapping set: the runs made while
 building them, and one reading of the proposed changes against the specification and the plan alone, with
-ngspice runs of its own (K6 to K10). A row whose part is not built yet is covered by nothing yet, and names
-its row in signoff/pending.
+ngspice runs of its own (K6 to K10). X1 to X12 come from the registers' extraction: the runs made while
+building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). A
+row whose part is not built yet is covered by nothing yet, and names its row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -361,3 +362,101 @@ Speed work and the mapping set
      - low
      - A side state shared by two arcs of one pin runs once.
      - tests/test_characterise.py::test_pin_capacitance_runs_a_state_shared_by_two_outputs_once.
+
+Registers from extracted netlists
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - X1. configs/left_out.toml held the plain-netlist decision at 25%, and every run applied it to the
+       extracted registers, so ``make lib`` would have written both registers at ff_n40C_1v95, where the
+       extracted dfxtp_1 lies 16.77% and dfrtp_2 10.27% from the kit's tables.
+     - high
+     - ``ixcor corners`` judges each cell against its group's bound (25% plain, 10% extracted) and writes a
+       ``[bounds]`` table naming the bounds and the extracted cells. ``ixcor char`` refuses a list made for
+       other extracted cells. ``make flight`` writes the list before it writes the libraries.
+     - tests/test_report.py::test_each_group_against_its_own_bound,
+       tests/test_cli.py::test_left_out_list_made_for_other_groups_stops,
+       tests/test_pending.py::test_left_out_cells_and_their_rows_agree, and ``make flight`` at 532201d.
+   * - X2. The committed libraries held registers from the kit's plain netlists, while signoff/sample.toml now
+       names the extracted netlists, so the sign-off command would re-simulate other netlists than the
+       tables came from.
+     - high
+     - ``make lib`` at 6ba95ca, whose headers name ``--extracted`` and ``--netlists``.
+     - tests/test_cli_extracted.py::test_committed_libraries_name_their_extracted_cells and
+       test_signoff_configurations_name_the_extracted_cells.
+   * - X3. ``ixcor corners`` took its groups from configs/cells.toml, and a cell in the other group than the
+       sign-off command's showed only as a disagreement sentence.
+     - medium
+     - The sign-off entry count of every group at every corner must equal ixcor's, with or without the
+       entries whose kit value is zero or less.
+     - tests/test_report.py::test_a_cell_in_the_other_group_than_the_signoffs_fails and
+       test_another_count_than_either_fails.
+   * - X4. ``ixcor char`` took the kit's plain subcircuit saved as build/extracted/CELL.spice, and the device
+       comparison took an ``m=2`` device for one.
+     - medium
+     - The netlist must open with the lines ``ixcor extract`` writes, name the SHA-256 of the kit's .mag and
+       of tcl/extract.tcl as they are now, and hold capacitance. Multipliers (``m``, ``mult``, ``nf``) are
+       compared.
+     - tests/test_cli_extracted.py::test_plain_netlist_saved_as_extracted_stops,
+       test_netlist_of_another_layout_stops, test_netlist_without_capacitance_stops and
+       tests/test_extract.py::test_a_multiplied_device_is_found.
+   * - X5. ``--extracted dfxtp1`` ran the kit's plain netlist without a word, and the Liberty header did not
+       name the netlist folder, so the study's C and RC libraries named one command.
+     - medium
+     - Extracted names must be kit cells. The header names ``--extracted`` and ``--netlists``.
+     - tests/test_cli_extracted.py::test_misspelt_extracted_name_stops, and the commands in
+       reports/extraction.md.
+   * - X6. The second ``ixcor char`` pass of ``make flight`` would have written cached summaries over the
+       first pass's CPU figures.
+     - low
+     - The second pass writes to build/flight/written/. Its run of 6ba95ca came after a full run in the same
+       clone, so reports/cpu.flight.md was not written again and still gives the plain registers of
+       d007212.
+     - ``make flight`` at 532201d and 6ba95ca.
+   * - X7. Magic ends some capacitor lines with ``$ **FLOATING``, which the netlist reader refused as a
+       five-word element.
+     - low
+     - The inline comment is dropped with the line's other comments.
+     - tests/test_extract.py::test_drain_and_source_may_be_exchanged (its netlist holds such a line) and
+       every extraction.
+   * - X8. With extracted registers the candidates' reference check fails where a register misses, and
+       ``make flight`` stopped there before any report, and again at the written libraries' verdict when the
+       left-out list had changed.
+     - medium
+     - The candidates are judged for their figures only. The written libraries' verdict sets make's status
+       after reports/flight.md is written.
+     - ``make flight`` at 532201d (FAIL, with dfxtp_1 at ff_100C_1v95 not yet listed) and at 6ba95ca
+       (OPEN).
+   * - X9. Magic's resistance extraction writes some capacitors with another last digit on each run
+       (0.03958f against 0.03959f), so an RC netlist misses the cache each time.
+     - low
+     - None, since RC is a study variant only. ``make study`` extracts it once.
+     - Two runs of ``ixcor extract --resistance`` compared by hand; no test.
+   * - X10. With the kit's libs.tech/ngspice models, dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping,
+       which a run refuses.
+     - low
+     - The study's libs.tech/ngspice variant holds dfxtp_1 only, and says so.
+     - reports/extraction.md.
+   * - X11. The extracted registers still miss 10% at ss_100C_1v60 (11.95%) and ff_n40C_1v95 (13.16%), and
+       dfxtp_1 at ff_100C_1v95 (15.08%). The same dfxtp_1 netlist with the kit's older libs.tech/ngspice
+       models lies 4.07% and 5.81% from the kit's tables at the sample corners.
+     - high
+     - The cells are left out and listed, and the sample corners are to be chosen again at the next review.
+       The model library is not changed, because the plan and the sign-off command both use
+       libs.tech/combined. Whether the kit's tables should be met with the models they appear to come from is
+       a question for the plan.
+     - reports/extraction.md (``make study``), reports/flight.md (``make flight``), and
+       ``ixcor:review:sample-corners`` in signoff/pending.
+   * - X12. ``make study`` re-ran every finished variant, because its targets depended on the phony
+       ``extract`` target.
+     - low
+     - ``extract`` is an order-only prerequisite.
+     - ``make -n study`` after a finished study lists no ``ixcor char``.
+

@@ -45,7 +45,7 @@ The sample of inv_1, buf_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inver
 
 `ixcor char` runs one job per cell and corner on a pool of workers. Before the first job it writes a device model library trimmed to the devices the cells call (sky130_fd_pr__nfet_01v8, pfet_01v8_hvt and, in the registers, special_nfet_01v8) from the kit's libs.tech/combined files into build/models/. It has the kit's sections and loads in about 0.1 s of CPU instead of about 5 s (reports/benchmark.md gives the runs), and tests/test_trim.py shows that it prints the same digits as the full library at tt, ss and ff.
 
-Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 at ss_100C_1v60 (the worst at 0.84 of that bound, by `pytest -s tests/test_accuracy.py` on the code of d724831). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 from its extracted netlist at ss_100C_1v60 (the worst at 0.84 of that bound on xnor2_1, by `pytest -s tests/test_accuracy.py` on the code of d724831, and 0.38 on the extracted dfxtp_1 on the code of 532201d). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps wherever dfrtp_2 is written, which is now only in `make flight`. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|
@@ -71,7 +71,21 @@ Magic writes the capacitor lines in a new order on every run, and the netlist's 
 
 configs/cells.toml names the extracted cells, and every run (`make sample`, `make lib`, `make flight`) includes their extracted netlists in the benches in place of the kit's. The sign-off configurations name the same files with `[[cell]] extracted`, so the sign-off command simulates what ixcor simulated and judges the registers as a separate group against the 10% extracted bound, while the other cells stay in the plain group against 25%.
 
-`make study` characterises both registers at the two sample corners in seven variants and writes reports/extraction.md. The variants are the plain netlist, C only, R and C (`extresist tolerance 10`), C without the kit's `ngbehavior=hsa`, C with the kit's older libs.tech/ngspice models (dfxtp_1 only, because dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping with them, which a run refuses), and C at the neighbouring sections sf and fs. C only lies closest to the kit's tables on the worse of the two corners, and it is kept. The extracted registers are fast at ss_100C_1v60, where their tables' signed medians lie 2% to 19% below the kit's, and slow at ff_n40C_1v95, 3% to 35% above (rise transitions most). So the kit's tables spread further between the two corners than the models do. Resistance only slows a register, which helps at ss and hurts at ff. Without `hsa` the tables move by under a point, and the neighbouring sections lie 22% to 47% away. Only the netlist can be chosen, because the sign-off command simulates with the corner's own section and the kit's init. Both registers miss 10% at both sample corners and are left out there, so neither sample library holds a register, and the sample corners are to be chosen again at the next review (`ixcor:review:sample-corners`).
+`make study` characterises both registers at the two sample corners in seven variants and writes reports/extraction.md (`make study` at 532201d, 4524 CPU s). The variants are the plain netlist, C only, R and C (`extresist tolerance 10`), C without the kit's `ngbehavior=hsa`, C with the kit's older libs.tech/ngspice models, and C at the neighbouring sections sf and fs. The libs.tech/ngspice variant holds dfxtp_1 only, because dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping with those models, which a run refuses.
+
+| Variant | ss_100C_1v60 (%) | ff_n40C_1v95 (%) |
+|---|---:|---:|
+| plain netlist (25% bound) | 35.89 | 14.76 |
+| C only | 11.95 | 13.16 |
+| R and C | 11.78 | 16.76 |
+| C, without `hsa` | 11.96 | 13.27 |
+| C, libs.tech/ngspice models (dfxtp_1 only) | 4.07 | 5.81 |
+| C, section sf | 31.87 | 47.22 |
+| C, section fs | 30.00 | 22.06 |
+
+The figures are the sign-off command's medians over both registers. The extracted registers are fast at ss_100C_1v60, where their tables' signed medians lie 2% to 19% below the kit's, and slow at ff_n40C_1v95, 3% to 35% above (rise transitions most). Resistance only slows a register, so it helps a little at ss and hurts at ff, and C only is kept because it lies closest on the worse corner. Without `hsa` the medians move by a tenth of a point, and the neighbouring sections lie much further away. The same dfxtp_1 netlist with the kit's older libs.tech/ngspice models lies 4.07% and 5.81% from the kit's tables, against 11.30% and 16.77% with libs.tech/combined. So most of what remains comes from the model library, not from the extraction. ixcor keeps libs.tech/combined, because the sign-off command simulates with it and its arcs check would then judge tables made from other models.
+
+`make flight` at 532201d put the extracted registers within 10% at tt_025C_1v80 (4.71%) and ss_n40C_1v60 (8.06%), and dfrtp_2 at ff_100C_1v95 (9.50%). Both miss at ss_100C_1v60 and ff_n40C_1v95, and dfxtp_1 at ff_100C_1v95 (15.08%), and those are left out and listed. So neither sample library holds a register, and the sample corners are to be chosen again at the next review (`ixcor:review:sample-corners`). reports/flight.md gives every register's median at every corner, plain and extracted side by side.
 
 ## Which figures are checked where
 
