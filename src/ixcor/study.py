@@ -17,7 +17,7 @@ from pathlib import Path
 
 from .report import (
     COLUMNS, DISAGREEMENT, PLAIN_TABLES, SIGNOFF_COUNT, CornerErrors, ReportError, cell_medians, figures,
-    git_commit, median_error, number, read_reference, read_signoff, verdict,
+    git_commit, median_error, number, read_reference, read_signoff, signoff_median, signoff_text, verdict,
 )
 
 CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
@@ -90,30 +90,6 @@ def variant_name(report: dict, path: Path) -> str:
     if variant not in VARIANTS:
         raise ReportError(f"{path} is of variant {variant!r}, which is not one of {', '.join(VARIANTS)}")
     return variant
-
-
-def group_median(report: dict, path: Path, corner: str, group: str) -> float:
-    name = f"kit_median_error_{corner}_{group}_pct"
-    value = figures(report, path).get(name)
-    if value is None:
-        raise ReportError(f"{path} has no figure {name}")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise ReportError(f"{path} has figure {name} = {value!r}, which is not a number")
-    return float(value)
-
-
-def item_text(report: dict, path: Path, name: str) -> str:
-    try:
-        items = report["checks"]["reference"]["items"]
-    except (KeyError, TypeError):
-        raise ReportError(f"{path} has no checks.reference.items") from None
-    for item in items:
-        if isinstance(item, dict) and item.get("name") == name:
-            text = item.get("text")
-            if not isinstance(text, str) or not text.strip():
-                raise ReportError(f"{path} has no text for reference item {name}")
-            return text.strip()
-    raise ReportError(f"{path} has no reference item {name}")
 
 
 def only_match(pattern: re.Pattern, text: str, path: Path, name: str, what: str) -> str:
@@ -189,9 +165,9 @@ def read_variant(path: Path) -> Variant:
 
     corners = {}
     for corner in CORNERS:
-        signoff = group_median(report, path, corner, group)
+        signoff = signoff_median(report, path, corner, group)
         item = f"{corner}/{group}"
-        text = item_text(report, path, item)
+        text = signoff_text(report, path, corner, group)
         bound = float(only_match(BOUND, text, path, item, "bounds (\"at most N\")"))
         count = int(only_match(SIGNOFF_COUNT, text, path, item, "entry counts (\"the median of N entries\")"))
         reference = path.parent / "models" / f"reference.{corner}.csv"
