@@ -37,8 +37,7 @@ signoff: sample
 
 # The candidates hold every cell, and their errors against the kit's tables write $(LEFT_OUT) again. The
 # libraries are then written without those cells into build/flight/written/, from the same cache, and judged
-# whole. The registers from
-# the kit's plain netlists go beside the extracted ones in the report.
+# whole. The registers from the kit's plain netlists go beside the extracted ones in the report.
 flight: extract
 	$(BIN)/ixcor char --set mapping --corners $(FLIGHT) --jobs $(JOBS) --out build/flight --cache build/cache \
 	    --left-out $(LEFT_OUT) --candidates build/flight/candidates

@@ -438,7 +438,7 @@ Registers from extracted netlists
        (0.03958f against 0.03959f), so an RC netlist misses the cache each time.
      - low
      - None, since RC is a study variant only. ``make study`` extracts it once.
-     - Two runs of ``ixcor extract --resistance`` compared by hand; no test.
+     - Two runs of ``ixcor extract --resistance`` whose dfxtp_1 netlists ``diff`` compared; no test.
    * - X10. With the kit's libs.tech/ngspice models, dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping,
        which a run refuses.
      - low

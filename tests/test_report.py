@@ -66,6 +66,10 @@ def write_groups(path, medians, verdict="PASS", texts=None, rows=None, extracted
         sentences[(corner, group)] = f"{value} % (at most 25)"
         if corner in rows:
             sentences[(corner, group)] += f", the median of {counted(rows[corner], group, extracted)} entries"
+            # the furthest check asks only that the cell named is one of the group's
+            cells = [cell for cell, *_ in rows[corner] if (cell in extracted) == (group == "extracted")]
+            if cells:
+                sentences[(corner, group)] += f"; {cells[0]} is furthest, at 30%"
     report = {
         "verdict": verdict,
         "figures": {f"kit_median_error_{corner}_{group}_pct": value for (corner, group), value in medians.items()},
@@ -549,12 +553,16 @@ def test_a_furthest_cell_of_the_other_group_fails(tmp_path, monkeypatch):
     assert "names plain_past as the furthest of the extracted cells" in str(exit.value.code)
 
 
-def test_extracted_group_needs_the_signoff_count(tmp_path, monkeypatch):
+@pytest.mark.parametrize("text, message", [
+    ("12 % (at most 10)", f"gives no entry count (\"the median of N entries\") for {CORNER}/extracted"),
+    ("12 % (at most 10), the median of 3 entries", f"names no furthest cell (\"CELL is furthest\") for {CORNER}/extracted"),
+])
+def test_extracted_group_needs_the_signoff_count_and_furthest_cell(tmp_path, monkeypatch, text, message):
     monkeypatch.chdir(tmp_path)
-    both_groups(tmp_path, texts={(CORNER, "extracted"): "12 % (at most 10)"})
+    both_groups(tmp_path, texts={(CORNER, "extracted"): text})
     with pytest.raises(SystemExit) as exit:
         corners(tmp_path)
-    assert f"gives no entry count (\"the median of N entries\") for {CORNER}/extracted" in str(exit.value.code)
+    assert message in str(exit.value.code)
     assert not (tmp_path / "out.md").exists()
 
 
@@ -613,7 +621,8 @@ def test_extracted_cells_from_the_config(tmp_path, monkeypatch):
 def test_nonpositive_entries_counted_by_group(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     rows = BOTH + [(DFXTP, "cell_fall", 3.0, -1.0)]
-    both_groups(tmp_path, rows=rows, texts={(CORNER, "extracted"): "12 % (at most 10), the median of 4 entries"})
+    both_groups(tmp_path, rows=rows, texts={(CORNER, "extracted"): "12 % (at most 10), the median of 4 entries; "
+                                                                    f"{DFXTP} is furthest, at 15%"})
     corners(tmp_path)
     lines = (tmp_path / "out.md").read_text().splitlines()
     assert ("Among the extracted cells, 1 delay entry has a kit value of zero or less, where no relative error "

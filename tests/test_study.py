@@ -6,7 +6,7 @@ import json
 
 import pytest
 
-from ixcor.report import COLUMNS, ReportError
+from ixcor.report import COLUMNS, ReportError, read_reference
 from ixcor.study import CORNERS, closest, meets, signed_medians, study_report
 
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
@@ -114,7 +114,7 @@ def test_signed_median_of_three(tmp_path):
     # +10 %, -5 % and (204 - 200) / 200 = +2 %, whose middle is +2 %
     rows = [("cell_rise", 110.0, 100.0), ("cell_rise", 95.0, 100.0), ("cell_rise", 204.0, 200.0)]
     write_variant(tmp_path, rows=rows)
-    signed = signed_medians(tmp_path / "models" / f"reference.{CORNERS[0]}.csv")
+    signed = signed_medians(read_reference(tmp_path / "models" / f"reference.{CORNERS[0]}.csv"))
     assert signed == {(REGISTER, "CLK-Q", "rising_edge", "cell_rise"): pytest.approx(2.0, rel=1e-12, abs=0)}
 
 

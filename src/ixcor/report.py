@@ -55,6 +55,8 @@ class CornerErrors:
     other_entries: Counter = field(default_factory=Counter)
     nonpositive_entries: Counter = field(default_factory=Counter)
     group: str | None = None
+    # (own - kit) / kit in percent, by cell, arc, timing type and table
+    signed: dict[tuple[str, str, str, str], list[float]] = field(default_factory=dict)
 
     @property
     def errors(self) -> list[float]:
@@ -80,7 +82,7 @@ class CornerErrors:
                             {cell: errors for cell, errors in self.by_cell.items() if cell in cells},
                             Counter({key: count for key, count in self.other_entries.items() if key[0] in cells}),
                             Counter({cell: count for cell, count in self.nonpositive_entries.items() if cell in cells}),
-                            group)
+                            group, {key: values for key, values in self.signed.items() if key[0] in cells})
 
 
 def full_name(cell: str) -> str:
@@ -128,6 +130,7 @@ def read_reference(path: Path) -> CornerErrors:
     by_cell: dict[str, list[float]] = {}
     others: Counter = Counter()
     nonpositive: Counter = Counter()
+    signed: dict[tuple[str, str, str, str], list[float]] = {}
 
     try:
         handle = open(path, newline="", encoding="utf-8")
@@ -161,12 +164,14 @@ def read_reference(path: Path) -> CornerErrors:
                 nonpositive[cell] += 1
                 continue
             by_cell.setdefault(cell, []).append(relative_error(own, kit))
+            key = (cell, row["arc"].strip(), row["timing_type"].strip(), table)
+            signed.setdefault(key, []).append((own - kit) * 100.0 / kit)
 
     if not by_cell and not others and not nonpositive:
         raise ReportError(f"{path} holds no entries")
     if not by_cell:
         raise ReportError(f"{path} holds no delay or transition entries")
-    return CornerErrors(corner, path, by_cell, others, nonpositive)
+    return CornerErrors(corner, path, by_cell, others, nonpositive, signed=signed)
 
 
 def median_error(errors: CornerErrors) -> float:
@@ -291,7 +296,10 @@ def signoff_count(text: str, path: Path, corner: str, group: str = "plain") -> i
 def check_furthest(text: str, path: Path, errors: CornerErrors) -> None:
     """The cell that the sign-off sentence names as furthest is one of the group's cells in the CSV."""
     found = SIGNOFF_FURTHEST.search(text)
-    if found and found.group(1) not in errors.cells:
+    if not found:
+        raise ReportError(f"{path} names no furthest cell (\"CELL is furthest\") for {errors.corner}/{errors.group}, "
+                          "so its grouping of the cells cannot be checked")
+    if found.group(1) not in errors.cells:
         raise ReportError(f"{path} names {found.group(1)} as the furthest of the {errors.group} cells at "
                           f"{errors.corner}, but {errors.path} holds no {errors.group} cell of that name, "
                           "so the sign-off command groups the cells otherwise (see --extracted)")
@@ -440,8 +448,6 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bounds:
     pairs = [(corner, group) for corner, groups in parts.items() for group in groups]
     signoff = {(corner, group): signoff_median(report, report_path, corner, group) for corner, group in pairs}
     texts = {(corner, group): signoff_text(report, report_path, corner, group) for corner, group in pairs}
-    for corner, group in pairs:
-        check_furthest(texts[(corner, group)], report_path, parts[corner][group])
     counts = {(corner, group): signoff_count(texts[(corner, group)], report_path, corner, group)
               for corner, group in pairs}
     # a cell put in the other group than the sign-off command's shows as a count that differs
@@ -453,6 +459,8 @@ def render(report_path: Path, report: dict, corners: list[CornerErrors], bounds:
                               f"{group} cells" + (f" ({part.nonpositive} more with a kit value of zero or less)"
                                                   if part.nonpositive else "")
                               + "; the cells given as extracted may not be the sign-off configuration's")
+    for corner, group in pairs:
+        check_furthest(texts[(corner, group)], report_path, parts[corner][group])
     signoff_verdict = verdict(report, report_path)
     ours = {(corner, group): median_error(parts[corner][group]) for corner, group in pairs}
     cells = {(corner, group): cell_medians(parts[corner][group]) for corner, group in pairs}

@@ -6,9 +6,7 @@ module reads both, recomputes the median from the CSVs, breaks the signed error 
 and table, and names the variant closest to the kit's tables.
 """
 
-import csv
 import hashlib
-import math
 import re
 import statistics
 from dataclasses import dataclass
@@ -16,8 +14,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from .report import (
-    COLUMNS, DISAGREEMENT, PLAIN_TABLES, SIGNOFF_COUNT, CornerErrors, ReportError, cell_medians, figures,
-    git_commit, median_error, number, read_reference, read_signoff, signoff_median, signoff_text, verdict,
+    DISAGREEMENT, PLAIN_TABLES, SIGNOFF_COUNT, CornerErrors, ReportError, cell_medians, git_commit,
+    median_error, read_reference, read_signoff, signoff_median, signoff_text, verdict,
 )
 
 CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
@@ -99,30 +97,9 @@ def only_match(pattern: re.Pattern, text: str, path: Path, name: str, what: str)
     return found.pop()
 
 
-def signed_medians(path: Path) -> dict[tuple[str, str, str, str], float]:
+def signed_medians(errors: CornerErrors) -> dict[tuple[str, str, str, str], float]:
     """Median of (own - kit) / kit in percent by cell, arc, timing type and delay or transition table."""
-    signed: dict[tuple[str, str, str, str], list[float]] = {}
-    try:
-        handle = open(path, newline="", encoding="utf-8")
-    except OSError as error:
-        raise ReportError(f"cannot read {path}: {error.strerror}") from None
-    with handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or any(column not in reader.fieldnames for column in COLUMNS):
-            raise ReportError(f"{path} does not have the columns {', '.join(COLUMNS)}")
-        for row in reader:
-            line = reader.line_num
-            if None in row or any(row[column] is None for column in COLUMNS):
-                raise ReportError(f"{path} line {line} does not have the header's fields")
-            own = number(row["own_ps"], path, line, "own_ps")
-            kit = number(row["kit_ps"], path, line, "kit_ps")
-            table = row["table"].strip()
-            # read_reference leaves out the same entries
-            if table not in PLAIN_TABLES or kit <= 0:
-                continue
-            key = (row["cell"].strip(), row["arc"].strip(), row["timing_type"].strip(), table)
-            signed.setdefault(key, []).append((own - kit) * 100.0 / kit)
-    return {key: statistics.median(values) for key, values in signed.items()}
+    return {key: statistics.median(values) for key, values in errors.signed.items()}
 
 
 def lib_commands(report: dict, path: Path) -> list[tuple[str, str]]:
@@ -171,7 +148,8 @@ def read_variant(path: Path) -> Variant:
         bound = float(only_match(BOUND, text, path, item, "bounds (\"at most N\")"))
         count = int(only_match(SIGNOFF_COUNT, text, path, item, "entry counts (\"the median of N entries\")"))
         reference = path.parent / "models" / f"reference.{corner}.csv"
-        corners[corner] = Corner(signoff, bound, count, read_reference(reference), signed_medians(reference))
+        errors = read_reference(reference)
+        corners[corner] = Corner(signoff, bound, count, errors, signed_medians(errors))
     return Variant(name, path, group, verdict(report, path), corners, lib_commands(report, path))
 
 

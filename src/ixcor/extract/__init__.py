@@ -243,10 +243,6 @@ def extract(kit, cell: str, out: Path, resistance: bool = False) -> Path:
     out = Path(out)
     raw = run_magic(kit, name, out / "work" / name, resistance)
     extracted = Subckt(raw.read_text(), name)
-    plain = Subckt(kit.subckt(name)[1], name)
-    compare(extracted, plain)
-    if not extracted.capacitors:
-        raise ExtractError(f"{name}: Magic extracted no capacitance")
     if resistance and not extracted.resistors:
         raise ExtractError(f"{name}: Magic extracted no resistance")
 
@@ -258,4 +254,11 @@ def extract(kit, cell: str, out: Path, resistance: bool = False) -> Path:
               f"capacitors of {total_capacitance(extracted) * 1e15:.2f} fF, {len(extracted.resistors)} resistors"]
     path = out / f"{name}.spice"
     path.write_text(ordered_text(extracted, header))
+
+    # the same check that every run makes before it includes the file
+    try:
+        checked_netlist(kit, name, path)
+    except ExtractError:
+        path.unlink()
+        raise
     return path
