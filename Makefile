@@ -4,6 +4,7 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 FLIGHT := tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95
+SAMPLE := tt_025C_1v80,ss_n40C_1v60
 LEFT_OUT := configs/left_out.toml
 
 .PHONY: setup extract lib sample test signoff flight study clean
@@ -20,7 +21,7 @@ $(VENV)/installed: pyproject.toml
 extract: setup
 	$(BIN)/ixcor extract --out build/extracted
 
-# the mapping set, then the committed counterpart of the sample from the same cache
+# the mapping set at the sample corners, then the committed counterpart of the sample from the same cache
 lib: extract
 	$(BIN)/ixcor char --set mapping --corner-set sample --jobs $(JOBS) --lib-dir lib --left-out $(LEFT_OUT)
 	$(BIN)/ixcor char --set sample --corner-set sample --jobs $(JOBS) --name ixcor_sample --lib-dir lib/sample \
@@ -29,8 +30,10 @@ lib: extract
 sample: extract
 	$(BIN)/ixcor char --set sample --corner-set sample --jobs $(JOBS) --name ixcor_sample --left-out $(LEFT_OUT)
 
+# the tests run on every core, each worker taking the next test as it frees, so the two long reference runs
+# of tests/test_accuracy.py overlap with the rest
 test: sample
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -n $(JOBS) --dist worksteal
 
 signoff: sample
 	signoff run signoff/sample.toml
@@ -44,7 +47,7 @@ flight: extract
 	# the candidates hold the cells that miss, so their verdict may be FAIL; ixcor corners reads their report.json
 	signoff run signoff/candidates.toml --only reference > build/candidates.signoff.txt; \
 	    cat build/candidates.signoff.txt
-	$(BIN)/ixcor corners --report build/signoff/candidates/report.json \
+	$(BIN)/ixcor corners --report build/signoff/candidates/report.json --signoff signoff/candidates.toml \
 	    --reference 'build/signoff/candidates/models/reference.*.csv' --out build/flight/candidates.md \
 	    --left-out $(LEFT_OUT)
 	# every run of this pass comes from the cache, so build/flight/measure keeps the CPU figures of the first
@@ -57,12 +60,15 @@ flight: extract
 	    --cache build/cache
 	signoff run signoff/registers_plain.toml --only reference > build/registers_plain.signoff.txt; \
 	    cat build/registers_plain.signoff.txt
-	$(BIN)/ixcor corners --report build/signoff/candidates/report.json \
+	$(BIN)/ixcor corners --report build/signoff/candidates/report.json --signoff signoff/candidates.toml \
 	    --reference 'build/signoff/candidates/models/reference.*.csv' --written build/signoff/flight/report.json \
 	    --plain build/signoff/registers_plain/report.json --out reports/flight.md
+	$(BIN)/ixcor cpu --measure build/flight/measure --out reports/cpu.flight.md
+	$(BIN)/ixcor cpu --measure build/flight/measure --corners $(SAMPLE) --out reports/cpu.sample.md
 	exit $$(cat build/flight.status)
 
-# where the extracted registers' distance from the kit's tables comes from, at the sample corners
+# where the extracted registers' distance from the kit's tables comes from, at the hot-slow and cold-fast corners
+STUDY_CORNERS := ss_100C_1v60,ff_n40C_1v95
 STUDY := plain c rc without_mode ngspice_models sf fs
 STUDY_JOBS ?= 2
 STUDY_plain := --extracted ''
@@ -89,7 +95,7 @@ build/study/extracted_rc.done: | extract
 	touch $@
 
 build/study/%.done: | extract
-	$(BIN)/ixcor char --cells $(or $(STUDY_CELLS_$*),$(STUDY_CELLS)) --corner-set sample --jobs $(STUDY_JOBS) \
+	$(BIN)/ixcor char --cells $(or $(STUDY_CELLS_$*),$(STUDY_CELLS)) --corners $(STUDY_CORNERS) --jobs $(STUDY_JOBS) \
 	    --out build/study/$* \
 	    --cache build/study/$*/cache $(STUDY_$*)
 	touch $@

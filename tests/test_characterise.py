@@ -12,7 +12,7 @@ from ixcor.nldm.characterise import (QUANTITIES, Case, Characteriser, Settings, 
                                      refine)
 from ixcor.nldm.tables import bilinear, geometric, midpoints, miss
 
-CORNER = "ss_100C_1v60"
+CORNER = "ss_n40C_1v60"
 PS = 1e-12
 FF = 1e-15
 
@@ -109,6 +109,7 @@ class StubBench:
 
     simulated = 0
     cached = 0
+    slots = 8
 
     def __init__(self, delay, slew_of, charge=None, levels_at_event=False):
         self.delay = delay

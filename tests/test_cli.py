@@ -1,11 +1,10 @@
 """The ixcor command's checks, file places, progress lines and failures, without ngspice."""
 
 import os
+import pickle
 import re
 import shutil
 import subprocess
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -13,12 +12,13 @@ import pytest
 
 from conftest import ROOT
 from ixcor import cli
-from ixcor.cli import cell_list, main, progress_line, source_commit
+from ixcor.cli import cell_list, corner_list, main, progress_line, source_commit
+from ixcor.corners import SAMPLE
 from ixcor.model import Cell
-from ixcor.spice.pool import JobEnd, JobsFailed, run_all
+from ixcor.spice.pool import JobEnd, run_all
 from ixcor.spice.session import SpiceError
 
-CORNER = "ss_100C_1v60"
+CORNER = "tt_025C_1v80"
 CONFIG = ROOT / "configs" / "cells.toml"
 
 
@@ -97,15 +97,20 @@ def test_unknown_cell_list(tmp_path, capsys):
 
 def test_mapping_is_the_default_cell_list(tmp_path, capsys):
     config = tmp_path / "cells.toml"
-    config.write_text('sample = ["inv_1"]\n[corners]\nsample = ["ss_100C_1v60"]\n')
+    config.write_text(f'sample = ["inv_1"]\n[corners]\nsample = ["{CORNER}"]\n')
     one_line_naming(capsys, ["char", "--config", str(config), "--out", str(tmp_path / "build")],
                     "no cell list 'mapping'")
 
 
 def test_sample_lies_in_the_mapping_set():
     sample = cell_list(CONFIG, "sample")
-    assert sample == ["inv_1", "buf_1", "nand2_1", "ha_1", "dfrtp_2"]
+    assert sample == ["inv_1", "buf_1", "nand2_1", "xor2_1", "ha_1", "dfrtp_2"]
     assert set(sample) <= set(cell_list(CONFIG, "mapping"))
+
+
+def test_sample_corners_are_flight_corners():
+    assert corner_list(CONFIG, "sample") == SAMPLE == ["tt_025C_1v80", "ss_n40C_1v60"]
+    assert set(SAMPLE) <= set(corner_list(CONFIG, "flight"))
 
 
 def test_unknown_corner_list(tmp_path, capsys):
@@ -205,7 +210,8 @@ def test_failed_jobs_end_in_lines_not_a_traceback(kit_root, tmp_path, capsys, mo
         "no convergence in sky130_fd_sc_hd__nand2_1 at the second step",
     ]
     assert errors[2:] == ["ixcor char: 2 of 2 jobs failed, so no Liberty was written"]
-    assert not (out / "lib").exists()
+    # the folders are made before the jobs, and stay empty
+    assert [path.relative_to(out) for path in (out / "lib").rglob("*")] == [Path("lib", CORNER)]
 
 
 # file places
@@ -241,7 +247,7 @@ class Folders(list):
         self.cells = []
 
 
-TWO_CORNERS = f"{CORNER},ff_n40C_1v95"
+TWO_CORNERS = ",".join(SAMPLE)
 
 
 def test_default_places(kit_root, tmp_path, caches, monkeypatch):
@@ -281,7 +287,7 @@ def test_lib_dir_and_name(kit_root, tmp_path, caches):
           "--lib-dir", str(lib_dir), "--name", "ixcor_sample"])
 
     assert sorted(path.name for path in lib_dir.iterdir()) == [
-        "ixcor_sample_ff_n40C_1v95.lib", f"ixcor_sample_{CORNER}.lib"]
+        "ixcor_sample_ss_n40C_1v60.lib", "ixcor_sample_tt_025C_1v80.lib"]
     for corner in TWO_CORNERS.split(","):
         lines = (lib_dir / f"ixcor_sample_{corner}.lib").read_text().splitlines()
         assert lines[1].endswith(" --name ixcor_sample")
@@ -305,6 +311,85 @@ def test_no_cache(kit_root, tmp_path, caches):
     main(["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(out), "--no-cache"])
     assert caches == [None]
     assert not (out / "cache").exists()
+
+
+def test_work_pickles_for_a_process_pool(kit_root, tmp_path, caches, monkeypatch):
+    # the jobs run from a pickled copy of the work, as a process pool would run them
+    def run_copy(jobs, function, *args, **kwargs):
+        return run_all(jobs, pickle.loads(pickle.dumps(function)), *args, **kwargs)
+
+    monkeypatch.setattr(cli, "run_all", run_copy)
+    out = tmp_path / "build"
+    main(["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(out), "--jobs", "1"])
+    assert caches.cells == ["sky130_fd_sc_hd__inv_1"] and caches == [out / "cache"]
+    assert (out / "lib" / CORNER / f"ixcor_{CORNER}.lib").is_file()
+
+
+# places that cannot be written
+
+@pytest.mark.parametrize("option", ["--out", "--lib-dir", "--candidates", "--cache"])
+def test_place_under_a_regular_file_stops_before_any_job(kit_root, tmp_path, caches, capsys, option):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    words = ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "build")]
+    if option == "--out":
+        words[-1] = str(blocker / "build")
+    else:
+        words += [option, str(blocker / "place")]
+    line = one_line_naming(capsys, words, str(blocker))
+    assert re.fullmatch(rf"ixcor char: {re.escape(str(blocker))}/[\w/]+: Not a directory", line)
+    assert caches.cells == []
+
+
+def test_lib_dir_that_is_a_regular_file(kit_root, tmp_path, caches, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder\n")
+    line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+                                    "--lib-dir", str(blocker)], str(blocker))
+    assert line == f"ixcor char: {blocker}: File exists"
+    assert caches.cells == []
+
+
+def test_liberty_that_cannot_be_written(kit_root, tmp_path, caches, capsys):
+    # a folder where the Liberty file goes is found only when it is written, after the jobs
+    out = tmp_path / "build"
+    liberty = out / "lib" / CORNER / f"ixcor_{CORNER}.lib"
+    liberty.mkdir(parents=True)
+    line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(out)],
+                           str(liberty))
+    assert line.endswith(": Is a directory")
+    assert caches.cells == ["sky130_fd_sc_hd__inv_1"]
+
+
+# model sections
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
+
+@pytest.fixture
+def models(tmp_path):
+    """A made-up model library whose section tt defines no pfet_01v8_hvt."""
+    path = tmp_path / "small.lib.spice"
+    path.write_text(f".lib tt\n.model {NFET} nmos level=54\n.endl tt\n\n"
+                    f".lib ss\n.model {NFET} nmos level=54\n.model {PFET} pmos level=54\n.endl ss\n")
+    return path
+
+
+def test_corner_section_without_a_device_stops_before_any_job(kit_root, tmp_path, caches, capsys, models):
+    line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", TWO_CORNERS, "--out",
+                                    str(tmp_path / "build"), "--models", str(models)], str(models))
+    assert line == f"ixcor char: section tt of {models} defines no {PFET}"
+    assert caches.cells == []
+
+
+def test_section_option_names_the_section_used(kit_root, tmp_path, caches, capsys, models):
+    main(["char", "--cells", "inv_1", "--corners", CORNER, "--out", str(tmp_path / "build"),
+          "--models", str(models), "--section", "ss"])
+    assert caches.cells == ["sky130_fd_sc_hd__inv_1"]
+    line = one_line_naming(capsys, ["char", "--cells", "inv_1", "--corners", "ss_n40C_1v60", "--out",
+                                    str(tmp_path / "build"), "--models", str(models), "--section", "tt"], PFET)
+    assert "section tt" in line
 
 
 # source commit
@@ -382,41 +467,7 @@ def test_commit_line_in_the_liberty(kit_root, checkout, tmp_path, caches, monkey
     assert lines[2] == f"   Source: {git(checkout, 'rev-parse', 'HEAD')} with uncommitted changes"
 
 
-# progress callback
-
-def double_but_three(job, folder):
-    if job == 3:
-        raise ValueError("three refused")
-    return job * 2
-
-
-@pytest.mark.parametrize("own_executor", [True, False])
-def test_run_all_reports_every_job_as_it_ends(tmp_path, own_executor):
-    ends, threads = [], set()
-
-    def progress(end):
-        ends.append(end)
-        threads.add(threading.get_ident())
-
-    jobs = [1, 2, 3, 4]
-    executor = None if own_executor else ThreadPoolExecutor(max_workers=2)
-    with pytest.raises(JobsFailed) as failed:
-        run_all(jobs, double_but_three, tmp_path, workers=2, executor=executor, progress=progress)
-    if executor is not None:
-        executor.shutdown()
-
-    assert [end.finished for end in ends] == [1, 2, 3, 4]
-    assert all(end.total == 4 for end in ends)
-    assert threads == {threading.get_ident()}
-    outcomes = {end.job: (end.result, None if end.error is None else str(end.error)) for end in ends}
-    assert outcomes == {1: (2, None), 2: (4, None), 3: (None, "three refused"), 4: (8, None)}
-    assert [(job, str(error)) for job, error in failed.value.failures] == [(3, "three refused")]
-    assert "3: three refused" in str(failed.value)
-
-
-def test_run_all_without_progress(tmp_path):
-    assert run_all([1, 2, 4], double_but_three, tmp_path, workers=2) == [2, 4, 8]
-
+# progress lines
 
 def test_progress_line():
     result = SimpleNamespace(cell=SimpleNamespace(name="sky130_fd_sc_hd__inv_1"), corner=CORNER,
@@ -459,13 +510,13 @@ def left_out_file(tmp_path, text, bounds=BOUNDS):
 
 def test_left_out_cells_are_neither_run_nor_written(kit_root, tmp_path, caches, capsys):
     listed = left_out_file(tmp_path, f'[{CORNER}]\n"sky130_fd_sc_hd__a21oi_1" = 27.5\n'
-                                     '[tt_025C_1v80]\n"sky130_fd_sc_hd__inv_1" = 26.0\n')
+                                     '[ff_n40C_1v95]\n"sky130_fd_sc_hd__inv_1" = 26.0\n')
     out = tmp_path / "build"
     main(["char", "--cells", "inv_1,a21oi_1", "--corners", TWO_CORNERS, "--out", str(out), "--jobs", "1",
           "--left-out", str(listed)])
-    # a21oi_1 runs only at ff_n40C_1v95, and inv_1 at both, since tt_025C_1v80 is not built here
+    # a21oi_1 runs only at ss_n40C_1v60, and inv_1 at both, since ff_n40C_1v95 is not built here
     assert sorted(caches.cells) == ["sky130_fd_sc_hd__a21oi_1"] + ["sky130_fd_sc_hd__inv_1"] * 2
-    assert "left out: sky130_fd_sc_hd__a21oi_1 at ss_100C_1v60, its median error is 27.50%" in capsys.readouterr().err
+    assert f"left out: sky130_fd_sc_hd__a21oi_1 at {CORNER}, its median error is 27.50%" in capsys.readouterr().err
     assert not (out / "candidates").exists()
 
 
@@ -481,8 +532,8 @@ def test_candidates_hold_the_left_out_cells(kit_root, tmp_path, caches):
     assert 'cell ("sky130_fd_sc_hd__inv_1")' in candidates and 'cell ("sky130_fd_sc_hd__a21oi_1")' in candidates
 
 
-@pytest.mark.parametrize("text", ['[ss_100C_1v60]\n"inv_1" = "high"\n', '[ss_100C_1v60]\n"inv_1" = 0\n',
-                                  'ss_100C_1v60 = 3\n', '[ss_100C_1v60\n', '[ss_100C_1v60]\n"inv_9" = 30.0\n',
+@pytest.mark.parametrize("text", [f'[{CORNER}]\n"inv_1" = "high"\n', f'[{CORNER}]\n"inv_1" = 0\n',
+                                  f'{CORNER} = 3\n', f'[{CORNER}\n', f'[{CORNER}]\n"inv_9" = 30.0\n',
                                   '[nokit_corner]\n"inv_1" = 30.0\n'])
 def test_garbled_left_out_list_stops_before_any_job(kit_root, tmp_path, caches, capsys, text):
     listed = left_out_file(tmp_path, text)

@@ -11,7 +11,7 @@ from ixcor.nldm.characterise import Characteriser, Settings
 from ixcor.spice.cache import Cache
 from conftest import ROOT
 
-CORNER = "ss_100C_1v60"
+CORNER = "ss_n40C_1v60"
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
 
 

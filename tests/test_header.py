@@ -187,3 +187,54 @@ def test_missing_unit_or_threshold(tmp_path, name):
 def test_missing_capacitive_load_unit(tmp_path):
     with pytest.raises(HeaderError, match="no capacitive_load_unit"):
         read_header(replaced(tmp_path, CAPACITIVE_LOAD_UNIT, ""))
+
+
+# Liberty writes unit prefixes in lower case, so upper case is refused rather than read as another unit
+@pytest.mark.parametrize("text", ["1Ms", "1NS", "1Ps", "100PS"])
+def test_time_unit_prefix_in_upper_case(tmp_path, text):
+    with pytest.raises(HeaderError, match=rf"time_unit in .* {re.escape(repr(text))}") as error:
+        read_header(edited(tmp_path, time_unit=f'"{text}"'))
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("unit", ["MF", "PF", "FF", "Pf", "fF"])
+def test_capacitive_load_unit_prefix_in_upper_case(tmp_path, unit):
+    path = replaced(tmp_path, CAPACITIVE_LOAD_UNIT, f'capacitive_load_unit(1, "{unit}");')
+    with pytest.raises(HeaderError, match=rf"capacitive_load_unit in .* {re.escape(repr(unit))}") as error:
+        read_header(path)
+    assert "\n" not in str(error.value)
+
+
+# only units that the writer can write again are read, and the time unit only as one of Liberty's four texts
+@pytest.mark.parametrize("text", ["1s", "1ms", "1us", "10ns", "1fs", "5ps", "1000ns", "0.1ps", "1000ps", "0.01ns"])
+def test_time_unit_the_writer_cannot_write(tmp_path, text):
+    expected = rf"time_unit in .* is {re.escape(repr(text))}, none of 1ps, 10ps, 100ps, 1ns"
+    with pytest.raises(HeaderError, match=expected):
+        read_header(edited(tmp_path, time_unit=f'"{text}"'))
+
+
+@pytest.mark.parametrize("text, seconds", [("1ps", 1e-12), ("10ps", 1e-11), ("100ps", 1e-10), ("1ns", 1e-9)])
+def test_time_unit_the_writer_can_write(tmp_path, text, seconds):
+    assert read_header(edited(tmp_path, time_unit=f'"{text}"')).time_unit == pytest.approx(seconds, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("unit", ["f", "mf", "uf", "nf"])
+def test_capacitance_unit_the_writer_cannot_write(tmp_path, unit):
+    path = replaced(tmp_path, CAPACITIVE_LOAD_UNIT, f'capacitive_load_unit(1, "{unit}");')
+    with pytest.raises(HeaderError, match=f"capacitive_load_unit in .* has unit '{unit}', not one of pf, ff"):
+        read_header(path)
+
+
+@pytest.mark.parametrize("arguments", ['1000, "pf"', '1.5, "ff"', '0.5, "ff"', '999.5, "ff"'])
+def test_capacitive_load_unit_the_writer_cannot_write(tmp_path, arguments):
+    path = replaced(tmp_path, CAPACITIVE_LOAD_UNIT, f"capacitive_load_unit({arguments});")
+    with pytest.raises(HeaderError, match="capacitive_load_unit in .* not a whole number of ff or pf from 1 to 999") \
+            as error:
+        read_header(path)
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("arguments, farads", [('999, "pf"', 999e-12), ('999, "ff"', 999e-15), ('1000, "ff"', 1e-12)])
+def test_capacitive_load_unit_the_writer_can_write(tmp_path, arguments, farads):
+    path = replaced(tmp_path, CAPACITIVE_LOAD_UNIT, f"capacitive_load_unit({arguments});")
+    assert read_header(path).capacitive_load_unit == pytest.approx(farads, rel=1e-12, abs=0)

@@ -11,7 +11,7 @@ from ixcor.corners import corner
 from ixcor.kit import Kit
 from ixcor.liberty.header import read_header
 
-CORNER = "ss_100C_1v60"
+CORNER = "ss_n40C_1v60"
 
 
 def written_pin(libs, cell, pin):

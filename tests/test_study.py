@@ -6,11 +6,12 @@ import json
 
 import pytest
 
-from ixcor.report import COLUMNS, ReportError, read_reference
+from ixcor.cli import main
+from ixcor.reports.signoff import COLUMNS, ReportError, read_reference
 from ixcor.study import CORNERS, closest, meets, signed_medians, study_report
 
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
-COMMAND = "ixcor char --cells dfxtp_1,dfrtp_2 --corner-set sample --out build/study/c"
+COMMAND = "ixcor char --cells dfxtp_1,dfrtp_2 --corners ss_100C_1v60,ff_n40C_1v95 --out build/study/c"
 
 
 def write_variant(folder, name="c", medians=None, rows=None, cells=(REGISTER,)):
@@ -148,3 +149,16 @@ def test_liberty_without_its_source_commit_fails(tmp_path):
     path.write_text(json.dumps(report))
     with pytest.raises(ReportError, match="source commit"):
         study_report([path], "ixcor study")
+
+
+def test_command_fails_in_one_line_on_a_sentence_of_several_lines(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    path = write_variant(tmp_path / "c")
+    report = json.loads(path.read_text())
+    report["checks"]["reference"]["items"][0]["text"] = "10 %\n(at most 10)\n(at most 12), the median of 3 entries"
+    path.write_text(json.dumps(report))
+    with pytest.raises(SystemExit) as exit:
+        main(["study", "--out", "study.md", str(path)])
+    message = str(exit.value.code)
+    assert message.startswith("ixcor study: ") and "gives 2 bounds" in message and "\n" not in message
+    assert not (tmp_path / "study.md").exists()

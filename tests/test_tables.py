@@ -1,5 +1,7 @@
 """Interpolation, the slowest side state, centre misses and the max-load search."""
 
+import math
+
 import pytest
 
 from ixcor.nldm.characterise import load_at_limit
@@ -190,3 +192,14 @@ def test_slowest_states_margin_in_picoseconds():
 def test_slowest_states_negative_margin_fails():
     with pytest.raises(ValueError):
         slowest_states({0: [1.0]}, -0.1)
+
+
+@pytest.mark.parametrize("index, new", [
+    ([1.0, 2.0], [math.nan]),
+    ([1.0, math.nan], [2.0]),
+    ([1.0, 2.0], [math.inf]),
+    ([-math.inf, 2.0], [1.0]),
+])
+def test_insert_refuses_a_value_that_is_not_finite(index, new):
+    with pytest.raises(ValueError, match=r"index value (nan|inf|-inf) is not finite"):
+        insert(index, new)

@@ -141,6 +141,55 @@ def test_missing_included_file(tmp_path):
         trimmed_library(models, [NFET], tmp_path / "out")
 
 
+# a made-up library whose section mc defines no pfet_01v8_hvt
+SMALL = f""".lib tt
+.param mc_switch=0
+.model {NFET} nmos level=54
+.model {PFET} pmos level=54
+.endl tt
+
+.lib mc
+.param mc_switch=1
+.model {NFET} nmos level=54
+.endl mc
+"""
+
+
+@pytest.fixture
+def small(tmp_path):
+    path = tmp_path / "small.lib.spice"
+    path.write_text(SMALL)
+    return path
+
+
+def test_used_section_without_a_device(small, tmp_path):
+    with pytest.raises(TrimError, match=f"section mc of {small} defines no {PFET}$") as error:
+        trimmed_library(small, [NFET, PFET], tmp_path / "out", used=["tt", "mc"])
+    assert "\n" not in str(error.value)
+    assert not (tmp_path / "out").exists()
+
+
+def test_used_section_that_is_missing(small, tmp_path):
+    with pytest.raises(TrimError, match="has no section 'ss'"):
+        trimmed_library(small, [NFET], tmp_path / "out", used=["ss"])
+
+
+def test_used_section_left_out_of_the_named_ones(small, tmp_path):
+    with pytest.raises(TrimError, match="section mc .* is used but not among the sections named"):
+        trimmed_library(small, [NFET], tmp_path / "out", sections=["tt"], used=["mc"])
+
+
+def test_used_sections_leave_the_library_as_it_was(small, tmp_path):
+    # the library keeps every section that defines the devices, so its bytes, a cache key, do not depend on use
+    plain = trimmed_library(small, [NFET, PFET], tmp_path / "plain")
+    used = trimmed_library(small, [NFET, PFET], tmp_path / "used", used=["tt", "TT"])
+    assert used.name == plain.name and used.read_bytes() == plain.read_bytes()
+    assert "sections left out, as the kit defines no such device in them: mc (sky130_fd_pr__pfet_01v8_hvt)" \
+        in used.read_text()
+    both = trimmed_library(small, [NFET], tmp_path / "both", used=["mc", "tt"])
+    assert re.findall(r"^\.lib (\w+)$", both.read_text(), re.MULTILINE) == ["tt", "mc"]
+
+
 # 4. file names
 
 def test_names_follow_content(kit, tmp_path):

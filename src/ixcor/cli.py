@@ -6,6 +6,7 @@ import re
 import shlex
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 from typing import NoReturn
 
@@ -15,7 +16,10 @@ from .kit import Kit, KitError
 from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_liberty
 from .nldm.characterise import Characteriser, Settings
-from .report import ReportError, checkout_commit, cpu_report, git_commit, left_out_text, write_report
+from .reports.corners import check_extracted, write_report
+from .reports.cpu import cpu_report
+from .reports.left_out import left_out_text
+from .reports.signoff import ReportError, checkout_commit, git_commit
 from .spice.cache import Cache
 from .study import study_report
 from .spice.pool import JobEnd, JobsFailed, run_all
@@ -119,6 +123,13 @@ def stop(message) -> NoReturn:
     raise SystemExit(1)
 
 
+def os_problem(error: OSError) -> str:
+    """The path an OSError names and its cause, as Unix tools print them."""
+    if error.filename is None:
+        return str(error)
+    return f"{error.filename}: {error.strerror or error}"
+
+
 def progress_line(end: JobEnd) -> str:
     count = f"{end.finished} of {end.total} jobs"
     if end.error is not None:
@@ -132,6 +143,24 @@ def progress_line(end: JobEnd) -> str:
 def print_progress(end: JobEnd) -> None:
     # flushed so that a CI log shows each job as it ends
     print(progress_line(end), flush=True)
+
+
+@dataclass
+class Work:
+    """One job of char, a cell at a corner in a worker's folder, as an object that pickles for a process pool."""
+
+    kit: Kit
+    cache: Cache
+    settings: Settings
+    models: dict[str, Path]
+    netlists: dict[str, Path]
+    section: str | None
+    init: list[str] | None
+
+    def __call__(self, job, folder):
+        cell, corner = job
+        return Characteriser.from_kit(self.kit, cell, corner, folder, self.cache, self.settings, self.models[cell],
+                                      netlist=self.netlists.get(cell), section=self.section, init=self.init).run()
 
 
 def char(args) -> int:
@@ -159,20 +188,33 @@ def char(args) -> int:
                     for cell in cells if kit.full_name(cell) in {kit.full_name(name) for name in extracted}}
         init = init_commands(Path(args.init)) if args.init else None
 
-        # one trimmed model library for each set of devices, next to the cache that its path keys
+        # one trimmed model library for each set of devices, next to the cache that its path keys; each section
+        # the decks load must define the devices, where ngspice would only say that it found no such section
         out = Path(args.out)
         model_folder = (Path(args.cache).parent if args.cache else out) / "models"
+        sections = [args.section] if args.section else list(dict.fromkeys(corner_of(c).process for c in corners))
+        model_folder.mkdir(parents=True, exist_ok=True)
         libraries, models = {}, {}
         for cell in cells:
             wanted = frozenset(devices(kit.subckt(cell)[1]))
             if wanted not in libraries:
                 libraries[wanted] = trimmed_library(Path(args.models) if args.models else kit.models_lib(), wanted,
-                                                    model_folder)
+                                                    model_folder, used=sections)
             models[kit.full_name(cell)] = libraries[wanted]
+
+        # every folder, so that a place that cannot be written stops the run before its first job
+        cache = Cache(None if args.no_cache else Path(args.cache) if args.cache else out / "cache")
+        lib_folders = {corner: Path(args.lib_dir) if args.lib_dir else out / "lib" / corner for corner in corners}
+        folders = [out / "runs", *lib_folders.values(), *(out / "measure" / corner for corner in corners)]
+        if args.candidates:
+            folders += [Path(args.candidates) / corner for corner in corners]
+        for folder in folders:
+            folder.mkdir(parents=True, exist_ok=True)
     except (ConfigError, KitError, CornerError, HeaderError, TrimError, ExtractError) as error:
         stop(error)
+    except OSError as error:
+        stop(os_problem(error))
 
-    cache = Cache(None if args.no_cache else Path(args.cache) if args.cache else out / "cache")
     settings = Settings()
     # the header names what was built, not how many workers built it, so rebuilt files compare equal
     command = f"ixcor char --cells {','.join(cells)} --corners {','.join(corners)} --name {args.name}"
@@ -194,11 +236,7 @@ def char(args) -> int:
 
     order = {kit.full_name(cell): index for index, cell in enumerate(cells)}
 
-    def work(job, folder):
-        cell, corner = job
-        return Characteriser.from_kit(kit, cell, corner, folder, cache, settings, models[cell], netlist=netlists.get(cell),
-                                      section=args.section, init=init).run()
-
+    work = Work(kit, cache, settings, models, netlists, args.section, init)
     try:
         results = run_all(jobs, work, out / "runs", workers=args.jobs, progress=print_progress)
     except JobsFailed as failed:
@@ -207,54 +245,53 @@ def char(args) -> int:
                   file=sys.stderr, flush=True)
         stop(f"{len(failed.failures)} of {len(jobs)} jobs failed, so no Liberty was written")
 
-    for corner in corners:
-        kept, missed, listed = [], [], []
-        for cell in cells:
-            job = (kit.full_name(cell), corner)
-            result = next((r for r in results if r.corner == corner and r.cell.name == job[0]), None)
-            if job in left_out:
-                listed.append((job[0], result))
-            elif result is None:
-                raise RuntimeError(f"no result for {job[0]} at {corner}, which is not left out")
-            else:
-                (missed if result.missed else kept).append(result)
-        folder = Path(args.lib_dir) if args.lib_dir else out / "lib" / corner
-        path = folder / f"{args.name}_{corner}.lib"
-        folder.mkdir(parents=True, exist_ok=True)
-        write_liberty(path, f"{args.name}_{kit.library}__{corner}", headers[corner], [r.cell for r in kept],
-                      command, commit)
-        if args.candidates:
-            # every cell that characterised cleanly, for a run that measures the listed cells again
-            candidates = Path(args.candidates) / corner / f"{args.name}_{corner}.lib"
-            candidates.parent.mkdir(parents=True, exist_ok=True)
-            cells_in = kept + [result for _, result in listed if not result.missed]
-            write_liberty(candidates, f"{args.name}_{kit.library}__{corner}", headers[corner],
-                          [r.cell for r in sorted(cells_in, key=lambda r: order[r.cell.name])], command, commit)
+    try:
+        for corner in corners:
+            kept, missed, listed = [], [], []
+            for cell in cells:
+                job = (kit.full_name(cell), corner)
+                result = next((r for r in results if r.corner == corner and r.cell.name == job[0]), None)
+                if job in left_out:
+                    listed.append((job[0], result))
+                elif result is None:
+                    raise RuntimeError(f"no result for {job[0]} at {corner}, which is not left out")
+                else:
+                    (missed if result.missed else kept).append(result)
+            path = lib_folders[corner] / f"{args.name}_{corner}.lib"
+            write_liberty(path, f"{args.name}_{kit.library}__{corner}", headers[corner], [r.cell for r in kept],
+                          command, commit)
+            if args.candidates:
+                # every cell that characterised cleanly, for a run that measures the listed cells again
+                candidates = Path(args.candidates) / corner / f"{args.name}_{corner}.lib"
+                cells_in = kept + [result for _, result in listed if not result.missed]
+                write_liberty(candidates, f"{args.name}_{kit.library}__{corner}", headers[corner],
+                              [r.cell for r in sorted(cells_in, key=lambda r: order[r.cell.name])], command, commit)
 
-        measure = out / "measure" / corner
-        measure.mkdir(parents=True, exist_ok=True)
-        for result in kept + missed + [result for _, result in listed if result is not None]:
-            summary = {
-                "cell": result.cell.name, "corner": corner, "written": result in kept,
-                "transients": result.transients, "cached": result.cached,
-                "seconds": round(result.seconds, 2), "cpu_seconds": round(result.cpu_seconds, 2),
-                "arcs": [{"related_pin": a.arc.related_pin, "output": a.arc.output,
-                          "timing_sense": a.arc.timing_sense, "timing_type": a.arc.timing_type,
-                          "grid": [len(a.index_1), len(a.index_2)], "rounds": a.rounds,
-                          "side_states": [a.arc.side_states[k] for k in a.selected],
-                          "cases": [{"side_state": a.arc.side_states[case.state], "first_edge": case.first_edge}
-                                    for case in a.cases],
-                          "worst_centre_error_pct": round(a.worst_centre_pct, 2), "missed": a.missed}
-                         for a in result.arcs]}
-            (measure / f"{result.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
-        for result in missed:
-            worst = max(a.worst_centre_pct for a in result.missed)
-            print(f"left out: {result.cell.name} at {corner}, centre check misses by {worst:.1f}% "
-                  f"after {Settings.rounds} rounds", file=sys.stderr)
-        for name, _ in listed:
-            print(f"left out: {name} at {corner}, its median error is {left_out[(name, corner)]:.2f}% "
-                  f"against the kit's tables ({args.left_out})", file=sys.stderr)
-        print(f"{path}: {len(kept)} cells written, {len(missed) + len(listed)} left out")
+            measure = out / "measure" / corner
+            for result in kept + missed + [result for _, result in listed if result is not None]:
+                summary = {
+                    "cell": result.cell.name, "corner": corner, "written": result in kept,
+                    "transients": result.transients, "cached": result.cached,
+                    "seconds": round(result.seconds, 2), "cpu_seconds": round(result.cpu_seconds, 2),
+                    "arcs": [{"related_pin": a.arc.related_pin, "output": a.arc.output,
+                              "timing_sense": a.arc.timing_sense, "timing_type": a.arc.timing_type,
+                              "grid": [len(a.index_1), len(a.index_2)], "rounds": a.rounds,
+                              "side_states": [a.arc.side_states[k] for k in a.selected],
+                              "cases": [{"side_state": a.arc.side_states[case.state], "first_edge": case.first_edge}
+                                        for case in a.cases],
+                              "worst_centre_error_pct": round(a.worst_centre_pct, 2), "missed": a.missed}
+                             for a in result.arcs]}
+                (measure / f"{result.cell.name}.json").write_text(json.dumps(summary, indent=1) + "\n")
+            for result in missed:
+                worst = max(a.worst_centre_pct for a in result.missed)
+                print(f"left out: {result.cell.name} at {corner}, centre check misses by {worst:.1f}% "
+                      f"after {Settings.rounds} rounds", file=sys.stderr)
+            for name, _ in listed:
+                print(f"left out: {name} at {corner}, its median error is {left_out[(name, corner)]:.2f}% "
+                      f"against the kit's tables ({args.left_out})", file=sys.stderr)
+            print(f"{path}: {len(kept)} cells written, {len(missed) + len(listed)} left out")
+    except OSError as error:
+        stop(os_problem(error))
     return 0
 
 
@@ -262,7 +299,12 @@ def corners(args) -> int:
     # the commit is read before the report changes the checkout
     source = f"{args.report} of the run at commit {git_commit() or 'unknown'}"
     try:
-        extracted = args.extracted if args.extracted is not None else optional_list(Path(args.config), "extracted")
+        if args.extracted is not None:
+            extracted, given = args.extracted, "--extracted"
+        else:
+            extracted, given = optional_list(Path(args.config), "extracted"), f"the extracted list of {args.config}"
+        check_extracted(Path(args.signoff), extracted, given)
+
         written = write_report(Path(args.report), args.reference, Path(args.out), args.bound,
                                written_path=args.written, extracted=extracted,
                                extracted_bound=args.extracted_bound, plain_path=args.plain)
@@ -361,7 +403,7 @@ def study(args) -> int:
     try:
         text = study_report([Path(path) for path in args.reports], command)
     except ReportError as error:
-        raise SystemExit(f"ixcor study: {error}") from None
+        raise SystemExit(f"ixcor study: {one_line(error)}") from None
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     Path(args.out).write_text(text)
     print(f"{args.out}: {len(args.reports)} variants")
@@ -373,7 +415,7 @@ def cpu(args) -> int:
     try:
         text = cpu_report(Path(args.measure), command, args.corners)
     except ReportError as error:
-        raise SystemExit(f"ixcor cpu: {error}") from None
+        raise SystemExit(f"ixcor cpu: {one_line(error)}") from None
     Path(args.out).write_text(text)
     return 0
 
@@ -417,6 +459,8 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("corners", help="per-corner error against the kit's shipped tables, as Markdown")
     command.add_argument("--report", required=True, help="the sign-off report.json")
+    command.add_argument("--signoff", required=True, help="the sign-off configuration whose report is given, whose "
+                                                          "[[cell]] extracted entries must name the extracted cells")
     command.add_argument("--reference", required=True, nargs="+", help="reference CSVs, or a quoted glob")
     command.add_argument("--out", required=True, help="the Markdown file to write")
     command.add_argument("--bound", type=float, default=25.0, help="median error bound of the plain cells in percent")

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 
 FLIGHT = ["tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_100C_1v95"]
-SAMPLE = ["ss_100C_1v60", "ff_n40C_1v95"]
+SAMPLE = ["tt_025C_1v80", "ss_n40C_1v60"]
 
 NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d)v(\d+)$")
 

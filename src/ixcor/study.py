@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from .report import (
+from .reports.signoff import (
     DISAGREEMENT, PLAIN_TABLES, SIGNOFF_COUNT, CornerErrors, ReportError, cell_medians, git_commit,
     median_error, read_reference, read_signoff, signoff_median, signoff_text, verdict,
 )

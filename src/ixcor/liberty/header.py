@@ -6,6 +6,7 @@ Liberty's percentages and slew derate into the ramps and measurements that
 the ngspice runs use.
 """
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,10 +16,10 @@ from liberty.types import EscapedString
 
 FIRST_CELL = re.compile(r"^\s*cell\s*\(", re.MULTILINE)
 VIOLATION_DELAY_DEGRADE = re.compile(r"violation_delay_degrade_pct\s*:\s*([^;]+);")
-UNIT = re.compile(r"^\s*([0-9.]+)\s*([a-zA-Z]*)\s*$")
 
-TIME_PREFIXES = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
-CAPACITANCE_PREFIXES = {"f": 1.0, "mf": 1e-3, "uf": 1e-6, "nf": 1e-9, "pf": 1e-12, "ff": 1e-15}
+# the units that Liberty allows and the writer writes, read and written in lower case as Liberty has them
+TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
+CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
 EDGES = ("rise", "fall")
 
@@ -217,13 +218,10 @@ def as_string(value, name, path) -> str:
 
 
 def time_unit_seconds(text: str, path) -> float:
-    match = UNIT.match(text)
-    if not match or match.group(2).lower() not in TIME_PREFIXES:
-        raise HeaderError(f"time_unit in {path} is not a time: {text!r}")
-    scale = float_or_error(match.group(1), "time_unit", path)
-    if scale <= 0:
-        raise HeaderError(f"time_unit in {path} is not a positive time: {text!r}")
-    return scale * TIME_PREFIXES[match.group(2).lower()]
+    seconds = TIME_UNITS.get("".join(text.split()))
+    if seconds is None:
+        raise HeaderError(f"time_unit in {path} is {text!r}, none of {', '.join(TIME_UNITS)}")
+    return seconds
 
 
 def capacitive_load_unit_farads(value, path) -> float:
@@ -232,10 +230,35 @@ def capacitive_load_unit_farads(value, path) -> float:
     scale = as_number(value[0], "capacitive_load_unit", path)
     if scale <= 0:
         raise HeaderError(f"capacitive_load_unit in {path} has scale {scale}, not a positive number")
-    unit = as_string(value[1], "capacitive_load_unit", path).lower()
-    if unit not in CAPACITANCE_PREFIXES:
-        raise HeaderError(f"capacitive_load_unit in {path} has unit {unit!r}, not one of {sorted(CAPACITANCE_PREFIXES)}")
-    return scale * CAPACITANCE_PREFIXES[unit]
+    unit = as_string(value[1], "capacitive_load_unit", path)
+    if unit not in CAPACITANCE_UNITS:
+        raise HeaderError(f"capacitive_load_unit in {path} has unit {unit!r}, "
+                          f"not one of {', '.join(CAPACITANCE_UNITS)}")
+    farads = scale * CAPACITANCE_UNITS[unit]
+    try:
+        capacitive_load_unit_text(farads)
+    except ValueError:
+        raise HeaderError(f"capacitive_load_unit in {path} is ({scale:g}, {unit}), "
+                          "not a whole number of ff or pf from 1 to 999") from None
+    return farads
+
+
+def time_unit_text(seconds: float) -> str:
+    for text, scale in TIME_UNITS.items():
+        if math.isclose(seconds, scale, rel_tol=1e-9):
+            return text
+    raise ValueError(f"time_unit of {seconds} s is none of Liberty's {', '.join(TIME_UNITS)}")
+
+
+def capacitive_load_unit_text(farads: float) -> tuple[str, str]:
+    # round() raises on nan and inf
+    if math.isfinite(farads):
+        for unit, scale in CAPACITANCE_UNITS.items():
+            multiple = farads / scale
+            whole = round(multiple)
+            if 1 <= whole <= 999 and math.isclose(multiple, whole, rel_tol=1e-9):
+                return str(whole), unit
+    raise ValueError(f"capacitive_load_unit of {farads} F is not a whole number of ff or pf from 1 to 999")
 
 
 def violation_delay_degrade(text: str, path) -> float | None:

@@ -8,16 +8,13 @@ ixcor's own measurements in SI units.
 import math
 from pathlib import Path
 
-from ixcor.liberty.header import Header
+from ixcor.liberty.header import Header, capacitive_load_unit_text, time_unit_text
 from ixcor.model import Cell, FlipFlop, Pin, Table, TimingArc
 
 POWER_PIN = "VPWR"
 GROUND_PIN = "VGND"
 
 TABLE_NAMES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-
-TIME_UNITS = {"1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10, "1ns": 1e-9}
-CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
 
 INDENT = "  "
 
@@ -237,21 +234,3 @@ def quote(text: str) -> str:
 
 def indent(lines: list[str], depth: int) -> list[str]:
     return [INDENT * depth + line for line in lines]
-
-
-def time_unit_text(seconds: float) -> str:
-    for text, scale in TIME_UNITS.items():
-        if math.isclose(seconds, scale, rel_tol=1e-9):
-            return text
-    raise ValueError(f"time_unit of {seconds} s is none of Liberty's {', '.join(TIME_UNITS)}")
-
-
-def capacitive_load_unit_text(farads: float) -> tuple[str, str]:
-    # round() raises on nan and inf
-    if math.isfinite(farads):
-        for unit, scale in CAPACITANCE_UNITS.items():
-            multiple = farads / scale
-            whole = round(multiple)
-            if 1 <= whole <= 999 and math.isclose(multiple, whole, rel_tol=1e-9):
-                return str(whole), unit
-    raise ValueError(f"capacitive_load_unit of {farads} F is not a whole number of ff or pf from 1 to 999")

@@ -34,11 +34,15 @@ def other(edge: str) -> str:
     return "fall" if edge == "rise" else "rise"
 
 
+class Unsettled(SpiceError):
+    """An output that is not within SETTLED of its rail before an edge or at the end of its window."""
+
+
 def check_clean(event: Event, slot: int, before: float, after: float, vdd: float) -> None:
     """The output must start settled at one rail and end settled at the other."""
     start_level, end_level = (0.0, vdd) if event.output_edge == "rise" else (vdd, 0.0)
     if abs(before - start_level) > SETTLED * vdd or abs(after - end_level) > SETTLED * vdd:
-        raise SpiceError(
+        raise Unsettled(
             f"{event.output} of copy {slot} does not {event.output_edge} cleanly on {event.pin} "
             f"{event.pin_edge}: {before:.3g} V before, {after:.3g} V at the window's end")
 

@@ -1,7 +1,7 @@
 """NLDM delay and slew tables, output load limits and pin capacitance of one cell at one corner.
 
 Every number comes from transients of the cell's transistor netlist, on benches of
-1 to 8 copies with one ngspice session each. Each side state is run with either input
+1 to 8 copies with one ngspice session each, fewer for a larger cell. Each side state is run with either input
 edge first, so every edge is seen both from the DC operating point and right after the
 opposite edge, and the cases that are slowest at the grid's corners and centre, to
 within a small margin, are carried into the whole grid.
@@ -20,7 +20,7 @@ from ..spice.cache import Cache
 from ..spice.deck import cell_deck
 from ..spice.runner import Runner
 from .arcs import Arc, cell_arcs, control_pin
-from .bench import Bench, Event, other
+from .bench import Bench, Event, Unsettled, other
 from .tables import bilinear, blame, geometric, insert, midpoints, miss, slowest, slowest_states
 
 QUANTITIES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
@@ -50,6 +50,9 @@ class Settings:
     screen_margin_pct: float = 0.1
     screen_margin_ps: float = 0.05
     benches: tuple[int, ...] = (1, 2, 4, 8)
+    # a bench steps every copy at the pace of its fastest output, so a large cell costs least CPU per load
+    # on narrow benches, and a small one on wide benches that spread each transient's fixed cost
+    bench_transistors: int = 30
     method: str = "trap"
     reltol: float = 5e-4
     max_step: float = 200e-12
@@ -57,16 +60,19 @@ class Settings:
     capacitance_step: float = 2e-12
     data_slew: float = 50e-12
     ladder: tuple[float, float] = (0.5e-15, 50e-15)
+    ladder_points: int = 8
     # max_capacitance ladders: settling after the ramp in multiples of the slew limit, and the
     # second ladder's span either side of its guess
     ladder_window: float = 4.0
     bracket: float = 1.25
     bracket_window: float = 6.0
     bracket_tries: int = 3
+    # a ladder whose slowest copy has not settled runs again with its window doubled, this many times
+    settle_tries: int = 2
 
-    @property
-    def slots(self) -> int:
-        return max(self.benches)
+    def bench_sizes(self, transistors: int) -> tuple[int, ...]:
+        """The benches of a cell: those holding at most bench_transistors of its transistors, and one copy."""
+        return tuple(copies for copies in self.benches if copies == 1 or copies * transistors <= self.bench_transistors)
 
 
 class Case(NamedTuple):
@@ -210,9 +216,10 @@ class Characteriser:
         header = read_header(kit.liberty_path(corner_name))
         view = kit.cell_view(name, corner_name)
         inputs, outputs = pin_names(view, "input"), pin_names(view, "output")
-        ports, _ = kit.subckt(name)
+        ports, body = kit.subckt(name)
+        transistors = sum(1 for line in body.splitlines() if line[:1] in ("X", "x", "M", "m"))
         runners = {}
-        for copies in settings.benches:
+        for copies in settings.bench_sizes(transistors):
             deck = cell_deck(name, where, ports, inputs, outputs, str(models or kit.models_lib()),
                              str(netlist or kit.netlist_path()), copies, settings.method, settings.reltol)
             runners[copies] = Runner(deck, folder, f"{name}.{corner_name}.{copies}", cache,
@@ -343,8 +350,8 @@ class Characteriser:
                 rows.setdefault(slew, []).append(load)
         for slew, loads in sorted(rows.items()):
             loads = sorted(set(loads))
-            for chunk in range(0, len(loads), self.settings.slots):
-                part = loads[chunk:chunk + self.settings.slots]
+            for chunk in range(0, len(loads), self.bench.slots):
+                part = loads[chunk:chunk + self.bench.slots]
                 waveforms, events, stop = self.stimulus(arc, case, slew, window)
                 results, _ = self.bench.transient(waveforms, part, events, stop)
                 by_edge = {event.output_edge: result for event, result in zip(events, results)}
@@ -382,7 +389,7 @@ class Characteriser:
         found = []
         for arc in arcs:
             for case in self.cases(arc):
-                ladder = geometric(*settings.ladder, settings.slots)
+                ladder = geometric(*settings.ladder, settings.ladder_points)
                 worst = self.ladder_slews(arc, case, ladder, 2e-9 + settings.ladder_window * self.limit)
                 tries = 0
                 while not worst[0] < self.limit <= worst[-1]:
@@ -396,17 +403,38 @@ class Characteriser:
                     guess = ladder[end] + (self.limit - worst[end]) / slope
                     if guess <= 0:
                         raise ValueError(f"{self.cell_name} output slew is past the limit at the least load")
-                    ladder = geometric(guess / settings.bracket, guess * settings.bracket, settings.slots)
+                    ladder = geometric(guess / settings.bracket, guess * settings.bracket, settings.ladder_points)
                     worst = self.ladder_slews(arc, case, ladder, 2e-9 + settings.bracket_window * self.limit)
                     tries += 1
                 found.append(load_at_limit(ladder, worst, self.limit))
         return min(found)
 
     def ladder_slews(self, arc: Arc, case: Case, ladder: list[float], window: float) -> list[float]:
-        """The slower output edge's slew at each load of the ladder."""
-        waveforms, events, stop = self.stimulus(arc, case, self.settings.slew_last, window)
-        results, _ = self.bench.transient(waveforms, ladder, events, stop)
-        return [max(result.slew[k] for result in results) for k in range(len(ladder))]
+        """The slower output edge's slew at each load of the ladder, one transient a bench of loads."""
+        slots = self.bench.slots
+        return [slew for chunk in range(0, len(ladder), slots)
+                for slew in self.settled_slews(arc, case, ladder[chunk:chunk + slots], window)]
+
+    def settled_slews(self, arc: Arc, case: Case, loads: list[float], window: float) -> list[float]:
+        """The slower output edge's slew at each load, in a window long enough for the slowest to settle.
+
+        The first ladder's top load is fixed, so its copy can take far longer than the slew limit to settle.
+        A bench that does not settle is run again with its window doubled, so the window follows the
+        slowest copy and a bench that settles the first time is simulated as before.
+        """
+        tries = 0
+        while True:
+            waveforms, events, stop = self.stimulus(arc, case, self.settings.slew_last, window)
+            try:
+                results, _ = self.bench.transient(waveforms, loads, events, stop)
+            except Unsettled as error:
+                if tries == self.settings.settle_tries:
+                    raise Unsettled(f"{error}, in windows of up to {window * 1e9:.4g} ns after {tries + 1} runs") \
+                        from error
+                tries += 1
+                window *= 2
+            else:
+                return [max(result.slew[k] for result in results) for k in range(len(loads))]
 
     # screening and the full grid
 

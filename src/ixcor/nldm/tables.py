@@ -89,6 +89,9 @@ def midpoints(index: list[float]) -> list[float]:
 
 
 def insert(index: list[float], new: list[float]) -> list[float]:
+    for value in [*index, *new]:
+        if not math.isfinite(value):
+            raise ValueError(f"index value {value} is not finite")
     merged = sorted(set(index) | set(new))
     for a, b in zip(merged, merged[1:]):
         if math.isclose(a, b, rel_tol=1e-9):

@@ -47,15 +47,17 @@ def devices(subckt_text: str) -> set[str]:
 
 
 def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
-                    sections: Iterable[str] | None = None) -> Path:
+                    sections: Iterable[str] | None = None, used: Iterable[str] = ()) -> Path:
     """The path of a library holding, for each section, only what the named devices need.
 
     sections=None takes every section of models_lib that defines all the devices,
     and names on the file's second line those it leaves out because the kit does not
     define a device there (in sky130A, section mc for sky130_fd_pr__special_nfet_01v8).
-    Named sections must exist and define every device. The library and the blocks
-    file it calls are written to folder, each named by a hash of its text and written
-    only if no file of that name holds that text already.
+    Named sections must exist and define every device. used names the sections that
+    the decks will load, each of which must be in the library; it does not change the
+    library, whose bytes key the cache. The library and the blocks file it calls are
+    written to folder, each named by a hash of its text and written only if no file
+    of that name holds that text already.
     """
     models_lib = Path(models_lib).resolve()
     # decks are sourced from their own run folders, where a relative path would name nothing
@@ -70,13 +72,13 @@ def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
             raise TrimError(f"not a device name: {name!r}")
 
     library = _lib_sections(models_lib)
+    known = {name.lower(): name for name in library}
     if sections is None:
         chosen, strict = list(library), False
     else:
         chosen, strict = list(dict.fromkeys(sections)), True
         if not chosen:
             raise TrimError("no section named")
-        known = {name.lower(): name for name in library}
         for name in chosen:
             if name.lower() not in known:
                 raise TrimError(f"{models_lib} has no section {name!r} (it has {', '.join(library)})")
@@ -92,6 +94,17 @@ def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
             left_out[section] = missing
         else:
             bodies[section] = _section_body(models_lib, items, kept, blocks)
+
+    # sections the decks load, checked here because ngspice would only say it found no such section
+    for name in dict.fromkeys(used):
+        if name.lower() not in known:
+            raise TrimError(f"{models_lib} has no section {name!r} (it has {', '.join(library)})")
+        section = known[name.lower()]
+        if section in left_out:
+            raise TrimError(f"section {section} of {models_lib} defines no {', '.join(left_out[section])}")
+        if section not in bodies:
+            raise TrimError(f"section {section} of {models_lib} is used but not among the sections named")
+
     if not bodies:
         nowhere = sorted(set.intersection(*(set(names) for names in left_out.values())))
         if nowhere:
