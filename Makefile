@@ -4,7 +4,6 @@ VENV := .venv
 BIN := $(VENV)/bin
 JOBS ?= $(shell nproc)
 FLIGHT := tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95
-SAMPLE := tt_025C_1v80,ss_n40C_1v60
 LEFT_OUT := configs/left_out.toml
 
 .PHONY: setup extract lib sample test signoff flight study clean
@@ -64,7 +63,7 @@ flight: extract
 	    --reference 'build/signoff/candidates/models/reference.*.csv' --written build/signoff/flight/report.json \
 	    --plain build/signoff/registers_plain/report.json --out reports/flight.md
 	$(BIN)/ixcor cpu --measure build/flight/measure --out reports/cpu.flight.md
-	$(BIN)/ixcor cpu --measure build/flight/measure --corners $(SAMPLE) --out reports/cpu.sample.md
+	$(BIN)/ixcor cpu --measure build/flight/measure --corner-set sample --out reports/cpu.sample.md
 	exit $$(cat build/flight.status)
 
 # where the extracted registers' distance from the kit's tables comes from, at the hot-slow and cold-fast corners

@@ -8,8 +8,10 @@ figures in their failing cases are from those runs of commit 36304c9 and its par
 record gives them. K1 to K13 come from the speed work and the rest of the mapping set: the runs made while
 building them, and one reading of the proposed changes against the specification and the plan alone, with
 ngspice runs of its own (K6 to K10). X1 to X12 come from the registers' extraction: the runs made while
-building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). A
-row whose part is not built yet is covered by nothing yet, and names its row in signoff/pending.
+building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). Q0
+and Q3 come from the second review of the plan (../shared/design-review.md, with its failing cases), and W1
+to W9 from the closing notes of the two landings before it and from the runs of the corner move. A row
+whose part is not built yet is covered by nothing yet, and names its row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -305,15 +307,15 @@ Speed work and the mapping set
    * - K7. The first max_capacitance ladder settles for a fixed 2 ns plus 4 times the limit, but its top load
        is a fixed 50 fF. nor4_1 A fall at ss_n40C_1v60 has a 4.36 ns slew there and needs 9.53 ns to settle
        against 8 ns, so the run fails although its limit lies inside the ladder. o21ai_0 A1 settles with 5%
-       to spare at that corner.
+       to spare at that corner, and leaves 0.68% of VDD at the end of that window against the 1% rule.
      - medium
-     - Not repaired, since any change to the ladder's decks moves max_capacitance in its last digits and
-       so every table of the committed libraries. A longer window (2 ns plus 8 times the limit) or leaving
-       copies already past the limit out of the settling check would serve. No cell of the mapping set
-       meets it: o21ai_0 at ss_n40C_1v60, the slowest, leaves 0.68% of VDD at the end of that window,
-       against the 1% rule.
-     - The review's runs (nor4_1 is in no cell set), and ixcor's max_capacitance search of o21ai_0, nor2_1,
-       a21oi_1 and maj3_1 at ss_n40C_1v60 on this commit's decks.
+     - Repaired when ss_n40C_1v60 became a sample corner. A ladder bench whose output has not settled before
+       an edge or at the end of its window runs again with the window doubled, at most twice, and fails with
+       the last window named. A bench that settles the first time is simulated as before, so o21ai_0 keeps
+       its first window. nor4_1's limit is now found at 16.10 fF, against 13.74 fF in the kit's table.
+     - tests/test_ladder.py: test_nor4_fails_in_one_fixed_window (the run fails with the repair switched
+       off by ``settle_tries=0``), test_nor4_limit_lies_inside_the_ladder (inside the ladder and within a
+       factor of two of the kit's max_capacitance), and the window's doubling and last try on a stub bench.
    * - K8. The screening margin bounds the shortfall only at the five screening points. On a21oi_1, ha_1,
        xnor2_1 and dfrtp_2 at ss_100C_1v60 the tables moved by up to 0.20% at the shared grid points
        (ha_1 A to SUM negative_unate rise_transition at 25.5 ps and 2.3 fF, 51.30 against 51.40 ps), twice
@@ -460,3 +462,99 @@ Registers from extracted netlists
      - ``extract`` is an order-only prerequisite.
      - ``make -n study`` after a finished study lists no ``ixcor char``.
 
+
+Second review and the corner move
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Q0. With the kit's combined models the extracted registers lie 11.30% and 12.39% from the shipped
+       tables at ss_100C_1v60 and 16.77% and 10.27% at ff_n40C_1v95 (``make flight`` at 532201d), so neither
+       sample library held a register. The same dfxtp_1 netlist with the kit's original libs.tech/ngspice
+       models lies 4.07% and 5.81% (``make study``). A sign-off configuration that includes the original
+       models' ss section beside the command's own combined models stops ngspice with undefined parameters,
+       so a Liberty made from them could never pass the arcs check.
+     - high
+     - The Liberty stays on libs.tech/combined. The sample corners moved to tt_025C_1v80 and ss_n40C_1v60,
+       where the flight run's written libraries hold both registers. signoff/sample.limits.toml is the
+       locked copy. lib/ holds the mapping set at the new corners, and the ss_100C_1v60 and ff_n40C_1v95
+       libraries are written by ``make flight`` into build/ only. The row ``ixcor:review:sample-corners``
+       ended.
+     - ``signoff lock``, ``signoff run signoff/sample.toml`` in CI, and ``make flight`` of this landing
+       (reports/flight.md).
+   * - Q3. ha_1 is left out at ss_n40C_1v60, so a sample without xor2_1 rebuilds no pin pair with both senses
+       and no two-output cell at that corner.
+     - medium
+     - xor2_1 joined the sample. Its A and B pins carry a positive_unate and a negative_unate group at both
+       sample corners, and two-output arcs are rebuilt at tt_025C_1v80 only, as the README says.
+     - tests/test_cli.py::test_sample_lies_in_the_mapping_set, and the sign-off command's rebuilt check on
+       lib/sample/ at both corners in CI.
+   * - W1. ``insert`` merged a NaN into an index axis.
+     - medium
+     - A value that is not finite, in either argument, raises ValueError.
+     - tests/test_tables.py::test_insert_refuses_a_value_that_is_not_finite.
+   * - W2. The header reader lowercased unit prefixes, so ``1Ms`` read as milliseconds and an upper-case
+       capacitance prefix as another unit.
+     - high
+     - Prefixes are read as Liberty writes them, case and all.
+     - tests/test_header.py::test_time_unit_prefix_in_upper_case and
+       test_capacitive_load_unit_prefix_in_upper_case.
+   * - W3. The reader accepted time and capacitance units that the writer cannot write, which failed only
+       when a library was written, after every run.
+     - medium
+     - The reader and the writer share one table of units, and any other unit fails in one line when the
+       header is read.
+     - tests/test_header.py::test_time_unit_the_writer_cannot_write, test_capacitance_unit_the_writer_cannot_write,
+       test_capacitive_load_unit_the_writer_cannot_write and the two cases the writer can write.
+   * - W4. ``run_all`` could not run on a process pool. Its job closure could not be pickled, and each
+       process counted its worker folders from w0, so two processes would share one.
+     - medium
+     - The task is a module function bound with functools.partial, ``ixcor char``'s work is a picklable
+       object, and a worker claims the lowest folder whose lock file no live worker holds (an exclusive
+       flock, held for the worker's life).
+     - tests/test_pool.py::test_run_all_on_processes, test_live_workers_never_share_a_folder,
+       test_forked_process_claims_a_folder_of_its_own, and tests/test_cli.py::test_work_pickles_for_a_process_pool.
+   * - W5. An OSError while making ``ixcor char``'s output folders gave a traceback.
+     - low
+     - Every folder is made before the first job, and an OSError there, or while writing a Liberty or
+       summary, stops with one line naming the path.
+     - tests/test_cli.py::test_place_under_a_regular_file_stops_before_any_job, test_lib_dir_that_is_a_regular_file
+       and test_liberty_that_cannot_be_written.
+   * - W6. An exception in ``run_all``'s progress callback surfaced only after every job had run.
+     - low
+     - The jobs not yet started are cancelled and the exception is raised at once.
+     - tests/test_pool.py::test_failing_progress_stops_a_given_executor and
+       test_failing_progress_stops_an_executor_of_its_own (counted jobs, not wall time).
+   * - W7. ``trimmed_library`` skipped a section that lacks a device, so a corner whose section lacked one
+       failed later as ngspice's "section not found".
+     - medium
+     - ``ixcor char`` names the sections its corners use, and a named section that is missing or lacks a
+       device fails in one line. The trimmed files for the kit's tt, ss and ff sections are byte for byte
+       as before, so the cache keys did not move.
+     - tests/test_trim.py::test_used_section_without_a_device, test_used_section_that_is_missing,
+       test_used_sections_leave_the_library_as_it_was, and
+       tests/test_cli.py::test_corner_section_without_a_device_stops_before_any_job.
+   * - W8. ``ixcor corners`` took its groups from configs/cells.toml only, so a register extracted there
+       and not in the sign-off configuration (or the other way round) showed only as a count mismatch.
+     - medium
+     - ``--signoff`` names the sign-off configuration, whose ``[[cell]] extracted`` entries (through its
+       includes) must name the same cells, or the command stops before it writes anything.
+     - tests/test_report.py::test_a_register_extracted_in_one_and_not_the_other_fails,
+       test_every_cell_in_one_and_not_the_other_is_named, test_a_garbled_signoff_configuration_fails,
+       test_a_missing_include_fails and test_the_projects_signoff_configurations_agree_with_cells_toml.
+   * - W9. With dfrtp_2 written at both new sample corners, the sample stage took 742 s on two cores
+       against its 6 minutes. A bench of eight copies steps every copy at the pace of its fastest output:
+       per load it cost 1.4 to 2.1 times a bench of two in ha_1 and xor2_1, and 1.6 to 1.9 times one copy in
+       dfrtp_2.
+     - medium
+     - A bench now holds at most 30 of the cell's transistors (eight copies of inv_1, two of ha_1, one of a
+       register), which cut the stage to about 480 s (reports/benchmark.md). That is still over 6 minutes,
+       and the row ``ixcor:budget:sample-stage`` in signoff/pending holds the miss.
+     - tests/test_ladder.py::test_a_bench_holds_at_most_thirty_transistors, the runs in reports/benchmark.md
+       and the CI run's printed stage times.

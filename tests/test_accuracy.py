@@ -1,7 +1,5 @@
 """Production integration settings against a tight reference run of the same benches."""
 
-from concurrent.futures import ThreadPoolExecutor
-
 import pytest
 
 from ixcor.extract import extract
@@ -36,8 +34,8 @@ def test_share_of_bound_just_inside_and_just_past():
     assert share_of_bound(9.81 * PS, 10 * PS) < 1 < share_of_bound(9.79 * PS, 10 * PS)
 
 
-def measured(cell: str, corner: str, settings: Settings, folder, netlist=None):
-    """Every quantity at POINTS for each arc's first case, on benches of one copy."""
+def measured(cell: str, corner: str, settings: Settings, folder, points, netlist=None):
+    """Every quantity at the points for each arc's first case, on benches of one copy."""
     kit = Kit()
     models = trimmed_library(kit.models_lib(), devices(kit.subckt(cell)[1]), folder / "models")
     characteriser = Characteriser.from_kit(kit, cell, corner, folder, Cache(None), settings, models, netlist=netlist)
@@ -45,9 +43,9 @@ def measured(cell: str, corner: str, settings: Settings, folder, netlist=None):
     try:
         for arc in cell_arcs(characteriser.view):
             case = characteriser.cases(arc)[0]
-            characteriser.measure(arc, case, POINTS, characteriser.window())
+            characteriser.measure(arc, case, points, characteriser.window())
             store = characteriser.points[(id(arc), case)]
-            for point in POINTS:
+            for point in points:
                 for name, value in store[point].items():
                     values[(arc.related_pin, arc.timing_sense, arc.timing_type, point, name)] = value
     finally:
@@ -55,17 +53,14 @@ def measured(cell: str, corner: str, settings: Settings, folder, netlist=None):
     return values
 
 
-# the register as it is characterised, from its Magic netlist
+# the register as it is characterised, from its Magic netlist; one test a point, so the test workers share them
+@pytest.mark.parametrize("point", POINTS, ids=["first", "far", "slow_input"])
 @pytest.mark.parametrize("cell, corner, extracted", [("xnor2_1", "ff_n40C_1v95", False),
                                                      ("dfxtp_1", "ss_100C_1v60", True)])
-def test_production_settings_against_the_tight_reference(cell, corner, extracted, tmp_path):
+def test_production_settings_against_the_tight_reference(cell, corner, extracted, point, tmp_path):
     netlist = extract(Kit(), cell, tmp_path / "extracted") if extracted else None
-
-    # the two runs go side by side, each in ngspice processes of its own
-    with ThreadPoolExecutor(2) as pool:
-        production = pool.submit(measured, cell, corner, Settings(), tmp_path / "production", netlist)
-        reference = pool.submit(measured, cell, corner, REFERENCE, tmp_path / "reference", netlist)
-        production, reference = production.result(), reference.result()
+    production = measured(cell, corner, Settings(), tmp_path / "production", [point], netlist)
+    reference = measured(cell, corner, REFERENCE, tmp_path / "reference", [point], netlist)
     assert production.keys() == reference.keys() and production
 
     shares = {key: share_of_bound(production[key], reference[key]) for key in reference}

@@ -406,6 +406,24 @@ def test_cpu_report_picks_corners(tmp_path):
         cpu_report(tmp_path, "ixcor cpu", ["ss_100C_1v60", "tt_025C_1v8"])
 
 
+def test_cpu_report_of_a_corner_set(tmp_path, monkeypatch):
+    summary(tmp_path, "ss_n40C_1v60", "sky130_fd_sc_hd__inv_1", 20.5)
+    summary(tmp_path, "ff_100C_1v95", "sky130_fd_sc_hd__inv_1", 30.0)
+    (tmp_path / "cells.toml").write_text('[corners]\nsample = ["ss_n40C_1v60"]\n')
+    monkeypatch.chdir(tmp_path)
+    main(["cpu", "--measure", ".", "--corner-set", "sample", "--config", "cells.toml", "--out", "cpu.md"])
+    text = (tmp_path / "cpu.md").read_text()
+    assert "ff_100C_1v95" not in text and "total is 20 CPU seconds over 1" in text
+
+    with pytest.raises(SystemExit) as exit:
+        main(["cpu", "--measure", ".", "--corner-set", "flight", "--config", "cells.toml", "--out", "other.md"])
+    assert str(exit.value.code) == "ixcor cpu: cells.toml has no corner list 'flight'"
+    with pytest.raises(SystemExit) as exit:
+        main(["cpu", "--measure", ".", "--corner-set", "sample", "--config", "missing.toml", "--out", "other.md"])
+    assert str(exit.value.code).startswith("ixcor cpu: ") and "missing.toml" in str(exit.value.code)
+    assert not (tmp_path / "other.md").exists()
+
+
 def test_cpu_report_refuses_a_named_corner_with_an_empty_folder(tmp_path, monkeypatch):
     summary(tmp_path, "ss_100C_1v60", "sky130_fd_sc_hd__inv_1", 20.5)
     (tmp_path / "tt_025C_1v80").mkdir()

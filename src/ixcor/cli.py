@@ -413,8 +413,9 @@ def study(args) -> int:
 def cpu(args) -> int:
     command = "ixcor " + " ".join(shlex.quote(word) for word in args.words)
     try:
-        text = cpu_report(Path(args.measure), command, args.corners)
-    except ReportError as error:
+        corners = args.corners or (corner_list(Path(args.config), args.corner_set) if args.corner_set else None)
+        text = cpu_report(Path(args.measure), command, corners)
+    except (ReportError, ConfigError) as error:
         raise SystemExit(f"ixcor cpu: {one_line(error)}") from None
     Path(args.out).write_text(text)
     return 0
@@ -485,7 +486,10 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("cpu", help="ngspice CPU time per cell and corner, as Markdown")
     command.add_argument("--measure", default="build/measure")
-    command.add_argument("--corners", type=name_list, help="comma-separated corners, in place of all")
+    where = command.add_mutually_exclusive_group()
+    where.add_argument("--corners", type=name_list, help="comma-separated corners, in place of all")
+    where.add_argument("--corner-set", help="corner list in the config, in place of all")
+    command.add_argument("--config", default="configs/cells.toml")
     command.add_argument("--out", required=True)
     command.set_defaults(function=cpu)
 

@@ -31,25 +31,25 @@ The sign-off command `signoff` is a tool this project needs, and it is not part 
 On a fresh machine with the tools above, these do all set-up.
 
 ```
-make lib     # the mapping set at ss_100C_1v60 and ff_n40C_1v95, into lib/
+make lib     # the mapping set at tt_025C_1v80 and ss_n40C_1v60, into lib/
 make test    # the fixed sample afresh into build/lib/, then every test
 ```
 
-`make lib` is the main job. It characterises the fifteen cells of the mapping set in configs/cells.toml and writes lib/ixcor_ss_100C_1v60.lib and lib/ixcor_ff_n40C_1v95.lib, which are committed. `make test` characterises only the fixed sample and then runs every test.
+`make lib` is the main job. It characterises the fifteen cells of the mapping set in configs/cells.toml and writes lib/ixcor_tt_025C_1v80.lib and lib/ixcor_ss_n40C_1v60.lib, which are committed. These two sample corners are the flight corners whose written libraries hold both registers. The libraries of the other three flight corners are written by `make flight` into build/ only. `make test` characterises only the fixed sample and then runs every test.
 
 A cell whose own median error against the kit's tables is over its group's bound at a corner (25% for a plain netlist, 10% for an extracted register) is left out of the Liberty written there. configs/left_out.toml lists those cells with their errors, and its `[bounds]` table records the bounds and the extracted cells it was made for. `ixcor char` refuses a list made for other extracted cells. `make flight` writes the file with `ixcor corners --left-out`, from candidate libraries that hold every cell, and `ixcor char --left-out` reads it. Each left-out cell stands in signoff/pending with its error, and tests/test_pending.py holds the list and those rows to each other. Because of them the sign-off verdict of the sample and of the flight run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-The sample of inv_1, buf_1, nand2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a cell with two outputs whose SUM comes from an OAI21 stage, and a register with a clear. configs/left_out.toml now leaves dfrtp_2 out at both sample corners and ha_1 at ss_100C_1v60, so the sample holds inv_1, buf_1 and nand2_1 at ss_100C_1v60 and adds ha_1 at ff_n40C_1v95, and no register's arcs are rebuilt in CI. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache. It measures every cell's error in candidate libraries that hold every cell, with `signoff run signoff/candidates.toml --only reference`, and writes configs/left_out.toml from them. It then writes the libraries without the cells that miss into build/flight/written/, from the same cache, and judges them with signoff/flight.toml. It also characterises the registers from the kit's plain netlists, for their errors beside the extracted ones, and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
+The sample of inv_1, buf_1, nand2_1, xor2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a pin pair with both senses (xor2_1), a cell with two outputs whose SUM comes from an OAI21 stage, and a register with its clock and clear arcs. configs/left_out.toml leaves ha_1 out at ss_n40C_1v60, so two-output arcs are rebuilt at tt_025C_1v80 only, while xor2_1 carries both senses and dfrtp_2 its register arcs at both sample corners. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache. It measures every cell's error in candidate libraries that hold every cell, with `signoff run signoff/candidates.toml --only reference`, and writes configs/left_out.toml from them. It then writes the libraries without the cells that miss into build/flight/written/, from the same cache, and judges them with signoff/flight.toml. It also characterises the registers from the kit's plain netlists, for their errors beside the extracted ones, and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
 
 ## How a cell is characterised
 
 `ixcor char` runs one job per cell and corner on a pool of workers. Before the first job it writes a device model library trimmed to the devices the cells call (sky130_fd_pr__nfet_01v8, pfet_01v8_hvt and, in the registers, special_nfet_01v8) from the kit's libs.tech/combined files into build/models/. It has the kit's sections and loads in about 0.1 s of CPU instead of about 5 s (reports/benchmark.md gives the runs), and tests/test_trim.py shows that it prints the same digits as the full library at tt, ss and ff.
 
-Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load), because CPU grows with the copies simulated. A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 from its extracted netlist at ss_100C_1v60 (the worst at 0.84 of that bound on xnor2_1, by `pytest -s tests/test_accuracy.py` on the code of d724831, and 0.38 on the extracted dfxtp_1 on the code of d8db42d). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps wherever dfrtp_2 is written, which is now only in `make flight`. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load). A bench holds at most 30 of the cell's transistors, so inv_1 runs up to eight copies, xor2_1 and ha_1 two, and the registers one. One transient steps every copy at the pace of its fastest output, so a wide bench costs a large cell more CPU per load than a narrow one, while a small cell gains from spreading each transient's fixed cost (reports/benchmark.md). A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 from its extracted netlist at ss_100C_1v60 (the worst at 0.84 of that bound on xnor2_1, by `pytest -s tests/test_accuracy.py` on the code of d724831, and 0.38 on the extracted dfxtp_1 on the code of d8db42d). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps wherever dfrtp_2 is written, which is now only in `make flight`. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|
-| max_capacitance | a ladder of eight loads from 0.5 to 50 fF at the largest input transition, then a ladder from the guess divided by 1.25 to the guess times 1.25, moved for up to three tries until it brackets the header's default_max_transition. The least load over every case and edge at which the output slew reaches that limit is written |
+| max_capacitance | a ladder of eight loads from 0.5 to 50 fF at the largest input transition, then a ladder from the guess divided by 1.25 to the guess times 1.25, moved for up to three tries until it brackets the header's default_max_transition. The least load over every case and edge at which the output slew reaches that limit is written. The first ladder settles for 2 ns plus four times the limit after each edge, and a bench whose output has not settled runs again with that window doubled, at most twice, because the top load of a weak cell can be far past the limit (nor4_1 A at ss_n40C_1v60 needs 9.5 ns) |
 | screening | every case at the grid's four corners and centre, where a case is a side state run with either input edge first. Cases are taken greedily until, at each of those points, a taken case comes within the larger of 0.1% and 0.05 ps of the slowest delay and slew |
 | tables | an 8 by 8 geometric grid, 5 ps to 1.5 ns by 0.5 fF to max_capacitance, with the greatest value over the chosen cases at each point |
 | centre checks | the centre of every grid cell against a fresh run. Where bilinear interpolation misses by more than the larger of 2.5% and 1 ps, index values are inserted on the axis whose curvature explains the miss, for at most three rounds |
@@ -71,7 +71,7 @@ Magic writes the capacitor lines in a new order on every run, and the netlist's 
 
 configs/cells.toml names the extracted cells, and every run (`make sample`, `make lib`, `make flight`) includes their extracted netlists in the benches in place of the kit's. The sign-off configurations name the same files with `[[cell]] extracted`, so the sign-off command simulates what ixcor simulated and judges the registers as a separate group against the 10% extracted bound, while the other cells stay in the plain group against 25%.
 
-`make study` characterises both registers at the two sample corners in seven variants and writes reports/extraction.md (`make study` at 532201d, 4524 CPU s). The variants are the plain netlist, C only, R and C (`extresist tolerance 10`), C without the kit's `ngbehavior=hsa`, C with the kit's older libs.tech/ngspice models, and C at the neighbouring sections sf and fs. The libs.tech/ngspice variant holds dfxtp_1 only, because dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping with those models, which a run refuses.
+`make study` characterises both registers at ss_100C_1v60 and ff_n40C_1v95, the sample corners of that time, in seven variants and writes reports/extraction.md (`make study` at 532201d, 4524 CPU s). The variants are the plain netlist, C only, R and C (`extresist tolerance 10`), C without the kit's `ngbehavior=hsa`, C with the kit's older libs.tech/ngspice models, and C at the neighbouring sections sf and fs. The libs.tech/ngspice variant holds dfxtp_1 only, because dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping with those models, which a run refuses.
 
 | Variant | ss_100C_1v60 (%) | ff_n40C_1v95 (%) |
 |---|---:|---:|
@@ -85,7 +85,7 @@ configs/cells.toml names the extracted cells, and every run (`make sample`, `mak
 
 The figures are the sign-off command's medians over both registers. The extracted registers are fast at ss_100C_1v60, where their tables' signed medians lie 2% to 19% below the kit's, and slow at ff_n40C_1v95, 3% to 35% above (rise transitions most). Resistance only slows a register, so it helps a little at ss and hurts at ff, and C only is kept because it lies closest on the worse corner. Without `hsa` the medians move by a tenth of a point, and the neighbouring sections lie much further away. The same dfxtp_1 netlist with the kit's older libs.tech/ngspice models lies 4.07% and 5.81% from the kit's tables, against 11.30% and 16.77% with libs.tech/combined. So most of what remains comes from the model library, not from the extraction. ixcor keeps libs.tech/combined, because the sign-off command simulates with it and its arcs check would then judge tables made from other models.
 
-`make flight` at 532201d put the extracted registers within 10% at tt_025C_1v80 (4.71%) and ss_n40C_1v60 (8.06%), and dfrtp_2 at ff_100C_1v95 (9.50%). Both miss at ss_100C_1v60 and ff_n40C_1v95, and dfxtp_1 at ff_100C_1v95 (15.08%), and those are left out and listed. So neither sample library holds a register, and the sample corners are to be chosen again at the next review (`ixcor:review:sample-corners`). reports/flight.md gives every register's median at every corner, plain and extracted side by side.
+`make flight` at 532201d put the extracted registers within 10% at tt_025C_1v80 (4.71%) and ss_n40C_1v60 (8.06%), and dfrtp_2 at ff_100C_1v95 (9.50%). Both miss at ss_100C_1v60 and ff_n40C_1v95, and dfxtp_1 at ff_100C_1v95 (15.08%), and those are left out and listed. The sample corners therefore moved from ss_100C_1v60 and ff_n40C_1v95 to tt_025C_1v80 and ss_n40C_1v60, whose libraries hold both registers, and the extremes stay in the flight run. reports/flight.md gives every register's median at every corner, plain and extracted side by side.
 
 ## Which figures are checked where
 
@@ -94,14 +94,14 @@ The figures are the sign-off command's medians over both registers. The extracte
 | delay and slew tables against fresh ngspice runs, on and between grid points | `signoff run signoff/sample.toml` in CI (two corners); `make flight` (five corners) |
 | median error against the kit's shipped tables, at most 25% for the plain netlists and 10% for the extracted registers, for each corner's written library | the same |
 | each cell's own median error against the kit's tables, which decides configs/left_out.toml, and the registers' plain and extracted errors side by side | only `make flight`; figures in reports/flight.md |
-| the extraction study at the two sample corners | only `make study`; figures in reports/extraction.md |
+| the extraction study at ss_100C_1v60 and ff_n40C_1v95 | only `make study`; figures in reports/extraction.md |
 | the extracted netlists' devices and ports against the kit's, and their fixed order | tests/test_extract.py, in CI |
 | OpenSTA and Yosys reading each Liberty | the same |
-| pin capacitance against an AC analysis, rise_capacitance and fall_capacitance each against a deck of their own, max_capacitance against one transient, and a21oi_1 A1 cell_rise against a run from the DC operating point, all at ss_100C_1v60 | tests/test_second_simulation.py, in CI |
+| pin capacitance against an AC analysis, rise_capacitance and fall_capacitance each against a deck of their own, max_capacitance against one transient, and a21oi_1 A1 cell_rise against a run from the DC operating point, all at ss_n40C_1v60 | tests/test_second_simulation.py, in CI |
 | production integration settings against a tight reference run, within 0.5% or 0.2 ps | tests/test_accuracy.py, in CI |
 | the trimmed model library against the kit's full one, the same printed digits at tt, ss and ff | tests/test_trim.py, in CI |
 | Yosys mapping a small design with every written Liberty | tests/test_mapping.py, in CI |
-| the three other corners (tt_025C_1v80, ss_n40C_1v60, ff_100C_1v95) | only `make flight`; figures in reports/flight.md |
+| the three other corners (ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95) | only `make flight`; figures in reports/flight.md |
 
 ## Layout
 
@@ -109,7 +109,7 @@ The figures are the sign-off command's medians over both registers. The extracte
 |---|---|
 | src/ixcor/kit.py, corners.py | kit paths, cell netlists and views, corner names |
 | src/ixcor/extract/, tcl/extract.tcl | Magic re-extraction of the registers |
-| src/ixcor/report.py, study.py | the corner report, the left-out list and the extraction study's report |
+| src/ixcor/reports/, study.py | the sign-off report readers, the corner report, the left-out list, the CPU report and the extraction study's report |
 | src/ixcor/spice/ | deck templates, ngspice sessions, cache, worker pool |
 | src/ixcor/nldm/ | arcs and side states, the bench, tables and characterisation |
 | src/ixcor/liberty/ | header reading and the Liberty writer |
@@ -120,4 +120,4 @@ The figures are the sign-off command's medians over both registers. The extracte
 | doc/ | design notes, and doc/design_review.rst, the table of review findings and the test or run that covers each |
 | tests/ | unit tests, tests/cases (inputs written here), tests/fixtures (files from elsewhere) |
 
-All packages named in the specification (numpy, scipy, liberty-parser, matplotlib, pytest) are served by the package registry and used as they are.
+All packages named in the specification (numpy, scipy, liberty-parser, matplotlib, pytest) are served by the package registry and used as they are. The tests also use pytest-xdist, which runs them on every core.
