@@ -3,7 +3,8 @@
     python tools/bench_width.py CELL CORNER 8,4,2,1
 
 Each arc's first case is run at three input transitions by eight loads, with no cache, once for each width.
-The first width is the one the others are compared with.
+The first width is the one the others are compared with, also as a share of the larger of 0.5% and 0.2 ps,
+the bound that tests/test_accuracy.py holds the integration settings to.
 """
 
 import sys
@@ -26,7 +27,7 @@ def main(cell: str, corner: str, widths: list[int]) -> None:
     kit = Kit()
     folder = Path(mkdtemp(prefix="bench_width."))
     models = trimmed_library(kit.models_lib(), devices(kit.subckt(cell)[1]), folder / "models")
-    netlist = Path("build/extracted") / f"{kit.full_name(cell)}.spice"
+    netlist = (Path("build/extracted") / f"{kit.full_name(cell)}.spice").resolve()
     first = None
     for width in widths:
         # every bench up to this width, and none wider, whatever the cell's size
@@ -48,7 +49,10 @@ def main(cell: str, corner: str, widths: list[int]) -> None:
             if first:
                 reference = first[name][1]
                 worst = max(abs(store[point][key] - reference[point][key]) for point in store for key in store[point])
-                moved = f", values move by at most {worst * 1e12:.3f} ps"
+                share = max(abs(store[point][key] - reference[point][key])
+                            / max(0.005 * abs(reference[point][key]), 0.2e-12)
+                            for point in store for key in store[point])
+                moved = f", values move by at most {worst * 1e12:.3f} ps and {share:.2f} of 0.5% or 0.2 ps"
             print(f"{width} copies, {name}: {cpu:.2f} CPU s, {cpu / len(store):.3f} s per load{moved}", flush=True)
         first = first or measured
 
