@@ -9,9 +9,10 @@ record gives them. K1 to K13 come from the speed work and the rest of the mappin
 building them, and one reading of the proposed changes against the specification and the plan alone, with
 ngspice runs of its own (K6 to K10). X1 to X12 come from the registers' extraction: the runs made while
 building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). Q0
-and Q3 come from the second review of the plan (../shared/design-review.md, with its failing cases), and W1
-to W9 from the closing notes of the two landings before it and from the runs of the corner move. A row
-whose part is not built yet is covered by nothing yet, and names its row in signoff/pending.
+and Q3 come from the second review of the plan (the review record, section "Review after the extracted
+registers", with its failing cases), and W1 to W10 from the closing notes of the two landings before it and
+from the runs of the corner move. A row whose part is not built yet is covered by nothing yet, and names its
+row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -558,3 +559,10 @@ Second review and the corner move
        and the row ``ixcor:budget:sample-stage`` in signoff/pending holds the miss.
      - tests/test_ladder.py::test_a_bench_holds_at_most_thirty_transistors, the runs in reports/benchmark.md
        and the CI run's printed stage times.
+   * - W10. tests/test_accuracy.py holds the integration settings to 0.5% or 0.2 ps on benches of one
+       copy, but inv_1 runs on eight. Its values on one and two copies move by 1.26 and 1.10 of that
+       bound from its values on eight (3.4 and 1.4 ps), while xor2_1, ha_1 and dfrtp_2 move by at most 0.87.
+     - low
+     - None yet. The accuracy test does not bound the share of inv_1's error that comes from the bench
+       width, and a tight reference of a full eight-copy row is the case to add.
+     - tools/bench_width.py runs in reports/benchmark.md; no test.

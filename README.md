@@ -45,7 +45,7 @@ The sample of inv_1, buf_1, nand2_1, xor2_1, ha_1 and dfrtp_2 holds a single-sta
 
 `ixcor char` runs one job per cell and corner on a pool of workers. Before the first job it writes a device model library trimmed to the devices the cells call (sky130_fd_pr__nfet_01v8, pfet_01v8_hvt and, in the registers, special_nfet_01v8) from the kit's libs.tech/combined files into build/models/. It has the kit's sections and loads in about 0.1 s of CPU instead of about 5 s (reports/benchmark.md gives the runs), and tests/test_trim.py shows that it prints the same digits as the full library at tt, ss and ff.
 
-Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load). A bench holds at most 30 of the cell's transistors, so inv_1 runs up to eight copies, xor2_1 and ha_1 two, and the registers one. One transient steps every copy at the pace of its fastest output, so a wide bench costs a large cell more CPU per load than a narrow one, while a small cell gains from spreading each transient's fixed cost (reports/benchmark.md). A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 from its extracted netlist at ss_100C_1v60 (the worst at 0.84 of that bound on xnor2_1, by `pytest -s tests/test_accuracy.py` on the code of d724831, and 0.38 on the extracted dfxtp_1 on the code of d8db42d). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps wherever dfrtp_2 is written, which is now only in `make flight`. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
+Each job keeps one ngspice session for each bench size it uses (1, 2, 4 or 8 copies of the cell on shared input sources, each copy with its own output load). A bench holds at most 30 of the cell's transistors, so inv_1 runs up to eight copies, xor2_1 and ha_1 two, and the registers one. One transient steps every copy at the pace of its fastest output, so a wide bench costs a large cell more CPU per load than a narrow one, while a small cell gains from spreading each transient's fixed cost (reports/benchmark.md). A session first receives the commands of the kit's ngspice init (libs.tech/combined/spinit, which selects the `hsa` compatibility mode for BSIM's `nf` and `W`), and fails if ngspice still notes that no compatibility mode is selected. It then receives `alter`, `tran` and `meas` commands for every run. Integration is trapezoidal with reltol 5e-4 and a 200 ps maximum step. tests/test_accuracy.py holds these settings to within 0.5% or 0.2 ps of gear at reltol 1e-6 with a 0.2 ps step, at three points each of xnor2_1 at ff_n40C_1v95 and dfxtp_1 from its extracted netlist at ss_100C_1v60, one copy a transient (the worst at 0.79 of that bound on xnor2_1 and 0.51 on the extracted dfxtp_1, by `pytest -s -p no:xdist tests/test_accuracy.py` at f806927). The sign-off command's arcs check judges dfrtp_2's clear arc against ngspice at its own 5% or 2 ps wherever dfrtp_2 is written, which is now only in `make flight`. Thresholds, slew derate and units are read from the shipped Liberty header of the same corner, and an input transition `s` becomes a straight ramp whose full swing takes `s` times the derate over the slew thresholds' span (s/0.6 with the kit's 20/80 thresholds).
 
 | Step | What is simulated |
 |---|---|

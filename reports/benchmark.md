@@ -66,3 +66,20 @@ reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md th
 | install to sign-off | 1032 | 631 | 632 | 60 |
 
 At 91c4681 the sample was inv_1, nand2_1, ha_1 and dfrtp_2 at both corners, eight jobs and 898 ngspice CPU seconds, of which dfrtp_2 took 446 s and ha_1 349 s, and tests/test_accuracy.py held dfrtp_2 at four points (225 s in a separate `pytest --durations=10` run of the same tests on two cores). At e4f54fb buf_1 joined the sample, ha_1 and dfrtp_2 were left out at ss_100C_1v60 (configs/left_out.toml), and the accuracy test held dfxtp_1 at three points. The sample took 604 CPU seconds, and 373 tests passed in 238 s. At 8756a2c, the last commit before this report's own, the sample took 598 CPU seconds (dfrtp_2 274 s and ha_1 216 s at ff_n40C_1v95) and 374 tests passed in 243 s. Nothing else ran on the machine during the 8756a2c run.
+
+## Bench widths
+
+With dfrtp_2 written at both new sample corners (tt_025C_1v80 and ss_n40C_1v60), `ixcor char --set sample --corner-set sample --jobs 2 --no-cache` under `taskset -c 4,5` took 742 s at commit 3418fb0's engine, which ran every cell on benches of up to eight copies. dfrtp_2 alone took 326 and 374 CPU seconds. One transient steps every copy at the pace of its fastest output, so a wide bench costs a large cell more per load than a narrow one. `tools/bench_width.py CELL tt_025C_1v80 8,4,2,1` (commit f806927, one core each, no cache, while `make flight` used six other cores) runs each arc's first case at three input transitions by eight loads on benches of each width:
+
+| Cell | Transistors | 8 copies (s per load) | 4 copies | 2 copies | 1 copy | Chosen |
+|---|---:|---:|---:|---:|---:|---:|
+| inv_1 | 2 | 0.040 | 0.030 | 0.033 | 0.037 | 8 |
+| xor2_1 | 10 | 0.090 | 0.069 | 0.057 | 0.065 | 2 |
+| ha_1 | 14 | 0.157 | 0.118 | 0.095 | 0.093 | 2 |
+| dfrtp_2 | 30 | 0.832 | | 0.517 | 0.476 | 1 |
+
+A bench now holds at most 30 of the cell's transistors. That rule picks the cheapest width or one within 3% of it for xor2_1, ha_1 and dfrtp_2, and eight copies of inv_1, which cost a third more than four there but add only a few CPU seconds a corner. fa_1 (28 transistors, one copy) took 1020 and 814 CPU seconds at tt_025C_1v80 and ss_n40C_1v60 in this landing's flight run, against 996 and 871 s at d007212 on eight copies, so its many cases of few loads gain nothing.
+
+The values move between widths by numerical noise. Against eight copies, the largest movement was 0.87 of the bound that tests/test_accuracy.py holds the integration settings to (the larger of 0.5% and 0.2 ps) on xor2_1, 0.83 on ha_1 and 0.54 on dfrtp_2, but 1.10 and 1.26 of it on inv_1 at two copies and one (1.4 and 3.4 ps). inv_1 stays on eight copies, while the accuracy test runs one copy, so for inv_1 the test does not bound the width's own share of the error.
+
+The same sample run with the new rule took 506 s on two cores (938 CPU seconds, dfrtp_2 175 and 228 s), and with two copies for every cell 475 s (896 CPU seconds), both with other runs on the machine. Both are still over the sample stage's 6 minutes, which the row `ixcor:budget:sample-stage` in signoff/pending holds.
