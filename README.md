@@ -85,7 +85,7 @@ configs/cells.toml names the extracted cells, and every run (`make sample`, `mak
 
 The figures are the sign-off command's medians over both registers. The extracted registers are fast at ss_100C_1v60, where their tables' signed medians lie 2% to 19% below the kit's, and slow at ff_n40C_1v95, 3% to 35% above (rise transitions most). Resistance only slows a register, so it helps a little at ss and hurts at ff, and C only is kept because it lies closest on the worse corner. Without `hsa` the medians move by a tenth of a point, and the neighbouring sections lie much further away. The same dfxtp_1 netlist with the kit's older libs.tech/ngspice models lies 4.07% and 5.81% from the kit's tables, against 11.30% and 16.77% with libs.tech/combined. So most of what remains comes from the model library, not from the extraction. ixcor keeps libs.tech/combined, because the sign-off command simulates with it and its arcs check would then judge tables made from other models.
 
-`make flight` at 532201d put the extracted registers within 10% at tt_025C_1v80 (4.71%) and ss_n40C_1v60 (8.06%), and dfrtp_2 at ff_100C_1v95 (9.50%). Both miss at ss_100C_1v60 and ff_n40C_1v95, and dfxtp_1 at ff_100C_1v95 (15.08%), and those are left out and listed. The sample corners therefore moved from ss_100C_1v60 and ff_n40C_1v95 to tt_025C_1v80 and ss_n40C_1v60, whose libraries hold both registers, and the extremes stay in the flight run. reports/flight.md gives every register's median at every corner, plain and extracted side by side.
+`make flight` at 0d87549 (a fresh clone with an empty cache, 10689 ngspice CPU seconds over 75 jobs and 41 minutes on six cores, reports/flight.md) put both extracted registers within 10% at tt_025C_1v80 (dfxtp_1 5.17%, dfrtp_2 4.15%) and ss_n40C_1v60 (5.11% and 8.66%), and dfrtp_2 at ff_100C_1v95 (9.50%). They miss at ss_100C_1v60 (11.29% and 12.35%) and ff_n40C_1v95 (16.77% and 10.27%), and dfxtp_1 at ff_100C_1v95 (15.09%), and those are left out and listed. The sample corners therefore moved from ss_100C_1v60 and ff_n40C_1v95 to tt_025C_1v80 and ss_n40C_1v60, whose libraries hold both registers, and the extremes stay in the flight run. reports/flight.md gives every register's median at every corner, plain and extracted side by side.
 
 ## Which figures are checked where
 

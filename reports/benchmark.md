@@ -47,7 +47,7 @@ Two changes were not built. Starting a register from a stored value cannot be do
 
 ## ngspice CPU time per cell and corner
 
-reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md the two sample corners, both written by `ixcor cpu` from the per-job summaries of `make flight JOBS=6` at commit d007212, run on a fresh clone with an empty cache under `taskset -c 2-7`. That run characterised every cell at every corner, the left-out ones too, for the candidate libraries. It took 10091 CPU seconds over 75 jobs and 30.5 minutes from the start of `ixcor char` to the end of the report. fa_1 took 840 to 1022 s a corner and dfrtp_2 179 to 293 s.
+reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md the two sample corners (tt_025C_1v80 and ss_n40C_1v60), both written by `ixcor cpu` from the per-job summaries of `make flight JOBS=6` at commit 0d87549, run on a fresh clone with an empty cache under `taskset -c 2-7`. That run characterised every cell at every corner, the left-out ones too, for the candidate libraries, with the registers from their extracted netlists. It took 10689 CPU seconds over 75 jobs and 41.4 minutes for the whole target, its sign-off runs and the plain registers included. fa_1 took 814 to 1020 s a corner and dfrtp_2 175 to 250 s. The run of d007212 before it took 10091 CPU seconds and 30.5 minutes with the registers from the kit's plain netlists.
 
 ## The mapping set at the sample corners
 
@@ -78,7 +78,7 @@ With dfrtp_2 written at both new sample corners (tt_025C_1v80 and ss_n40C_1v60),
 | ha_1 | 14 | 0.157 | 0.118 | 0.095 | 0.093 | 2 |
 | dfrtp_2 | 30 | 0.832 | | 0.517 | 0.476 | 1 |
 
-A bench now holds at most 30 of the cell's transistors. That rule picks the cheapest width or one within 3% of it for xor2_1, ha_1 and dfrtp_2, and eight copies of inv_1, which cost a third more than four there but add only a few CPU seconds a corner. fa_1 (28 transistors, one copy) took 1020 and 814 CPU seconds at tt_025C_1v80 and ss_n40C_1v60 in this landing's flight run, against 996 and 871 s at d007212 on eight copies, so its many cases of few loads gain nothing.
+A bench now holds at most 30 of the cell's transistors. That rule picks the cheapest width or one within 3% of it for xor2_1, ha_1 and dfrtp_2, and eight copies of inv_1, which cost a third more than four there but add only a few CPU seconds a corner. fa_1 (28 transistors, one copy) was not run side by side. CPU seconds of runs on different days do not compare: this landing's flight run (0d87549) took 10689 CPU seconds against 10091 at d007212, and xor2_1 took 24% more there on two copies than at d007212 on eight, against 37% less in the side-by-side runs above.
 
 The values move between widths by numerical noise. Against eight copies, the largest movement was 0.87 of the bound that tests/test_accuracy.py holds the integration settings to (the larger of 0.5% and 0.2 ps) on xor2_1, 0.83 on ha_1 and 0.54 on dfrtp_2, but 1.10 and 1.26 of it on inv_1 at two copies and one (1.4 and 3.4 ps). inv_1 stays on eight copies, while the accuracy test runs one copy, so for inv_1 the test does not bound the width's own share of the error.
 
