@@ -566,3 +566,11 @@ Second review and the corner move
      - None yet. The accuracy test does not bound the share of inv_1's error that comes from the bench
        width, and a tight reference of a full eight-copy row is the case to add.
      - tools/bench_width.py runs in reports/benchmark.md; no test.
+   * - W11. The tests' own ngspice batch runs (tests/test_second_simulation.py, tests/test_trim.py) left
+       ngspice's ``num_threads`` at its default, so each loaded BSIM4 devices on OpenMP threads on every
+       core. With the tests on two workers, test_slowest_history_against_a_dc_start took 188 s and
+       test_pin_capacitance_of_each_edge 107 s on two cores, against 21 s and 8 s on one thread each.
+       ``ixcor char``'s sessions already set one thread.
+     - medium
+     - Both tests' .spiceinit ends with ``set num_threads=1``.
+     - The test stage's time on two cores in the CI run of this landing.

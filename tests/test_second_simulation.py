@@ -1,7 +1,6 @@
 """Written figures against decks written here, which share nothing with ixcor's bench."""
 
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -37,11 +36,12 @@ def written_table(libs, cell, pin, related, name):
 
 
 def ngspice(deck_text, folder, keys):
-    # the kit's init sits beside the deck, where ngspice reads it as .spiceinit
-    shutil.copy(Kit().spice_init_path(), folder / ".spiceinit")
+    # the kit's init sits beside the deck, where ngspice reads it as .spiceinit, with one thread as every
+    # ngspice run of the project, since ngspice otherwise loads BSIM4 devices on every core
+    (folder / ".spiceinit").write_text(Kit().spice_init_path().read_text() + "\nset num_threads=1\n")
     deck = folder / "check.sp"
     deck.write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=600)
     values = {}
     for key in keys:
         match = re.search(rf"^{key}\s*=\s*(\S+)", done.stdout, re.MULTILINE)

@@ -61,7 +61,8 @@ def run(kit, folder, name, deck):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(kit.spice_init()) + "\n")
+    # one thread, as every ngspice run of the project, since ngspice otherwise loads BSIM4 devices on every core
+    (folder / ".spiceinit").write_text("\n".join([*kit.spice_init(), "set num_threads=1"]) + "\n")
     (folder / f"{name}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=300, env=dict(os.environ, HOME=str(folder)))
