@@ -29,8 +29,8 @@ lib: extract
 sample: extract
 	$(BIN)/ixcor char --set sample --corner-set sample --jobs $(JOBS) --name ixcor_sample --left-out $(LEFT_OUT)
 
-# the tests run on every core, each worker taking the next test as it frees, so the two long reference runs
-# of tests/test_accuracy.py overlap with the rest
+# the tests run on every core, and the long ngspice runs are collected last (tests/conftest.py), where a
+# worker that has run out of tests takes half of those another has left
 test: sample
 	$(BIN)/python -m pytest -q -n $(JOBS) --dist worksteal
 

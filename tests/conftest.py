@@ -22,3 +22,8 @@ def committed_libs() -> list[Path]:
     if not libs:
         pytest.fail("no lib/ixcor_*.lib: run `make lib` and commit what it writes")
     return libs
+
+
+def pytest_collection_modifyitems(items):
+    # the long runs go last, where a test worker that has run out of tests takes half of those left to another
+    items.sort(key=lambda item: item.get_closest_marker("long") is not None)

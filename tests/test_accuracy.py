@@ -54,6 +54,7 @@ def measured(cell: str, corner: str, settings: Settings, folder, points, netlist
 
 
 # the register as it is characterised, from its Magic netlist; one test a point, so the test workers share them
+@pytest.mark.long
 @pytest.mark.parametrize("point", POINTS, ids=["first", "far", "slow_input"])
 @pytest.mark.parametrize("cell, corner, extracted", [("xnor2_1", "ff_n40C_1v95", False),
                                                      ("dfxtp_1", "ss_100C_1v60", True)])

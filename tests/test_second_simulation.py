@@ -57,6 +57,7 @@ def preamble(kit, where):
             f"vvpwr vpwr 0 {where.vdd:g}\n")
 
 
+@pytest.mark.long
 def test_pin_capacitance_against_ac_analysis(built_libs, tmp_path):
     kit, where = Kit(), corner(CORNER)
     pin = written_pin(built_libs, "sky130_fd_sc_hd__inv_1", "A")
@@ -80,6 +81,7 @@ def test_pin_capacitance_against_ac_analysis(built_libs, tmp_path):
     assert written == pytest.approx(average, rel=0.2, abs=0), (written, average)
 
 
+@pytest.mark.long
 def test_pin_capacitance_of_each_edge(built_libs, tmp_path):
     kit, where = Kit(), corner(CORNER)
     header = read_header(kit.liberty_path(CORNER))
@@ -113,6 +115,7 @@ def test_pin_capacitance_of_each_edge(built_libs, tmp_path):
     assert abs(simulated["rise"] - simulated["fall"]) > 0.06 * simulated["rise"], simulated
 
 
+@pytest.mark.long
 def test_max_capacitance_gives_max_transition(built_libs, tmp_path):
     kit, where = Kit(), corner(CORNER)
     pin = written_pin(built_libs, "sky130_fd_sc_hd__inv_1", "Y")
@@ -134,6 +137,7 @@ def test_max_capacitance_gives_max_transition(built_libs, tmp_path):
     assert max(slews.values()) == pytest.approx(1.5e-9, rel=0.02, abs=0), slews
 
 
+@pytest.mark.long
 def test_slowest_history_against_a_dc_start(committed_libs, tmp_path):
     """a21oi_1 A1 cell_rise with A2=1 and B1=0, where node a_113_297 floats between off pfets.
 

@@ -72,6 +72,7 @@ def run(kit, folder, name, deck):
 # 1. the same printed measures from the full library and the trimmed one
 
 @pytest.mark.spice
+@pytest.mark.long
 @pytest.mark.parametrize("section", ["tt", "ss", "ff"])
 def test_same_measures(kit, trimmed, tmp_path, section):
     netlist = kit.subckt("inv_1")[1] + kit.subckt("dfxtp_1")[1]
