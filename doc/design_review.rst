@@ -313,7 +313,8 @@ Speed work and the mapping set
      - Repaired when ss_n40C_1v60 became a sample corner. A ladder bench whose output has not settled before
        an edge or at the end of its window runs again with the window doubled, at most twice, and fails with
        the last window named. A bench that settles the first time is simulated as before, so o21ai_0 keeps
-       its first window. nor4_1's limit is now found at 16.10 fF, against 13.74 fF in the kit's table.
+       its first window. nor4_1's limit is now found at 16.10 fF, against 13.74 fF in the kit's table
+       (``pytest -s -p no:xdist tests/test_ladder.py -k limit_lies``).
      - tests/test_ladder.py: test_nor4_fails_in_one_fixed_window (the run fails with the repair switched
        off by ``settle_tries=0``), test_nor4_limit_lies_inside_the_ladder (inside the ladder and within a
        factor of two of the kit's max_capacitance), and the window's doubling and last try on a stub bench.
@@ -555,7 +556,8 @@ Second review and the corner move
        dfrtp_2.
      - medium
      - A bench now holds at most 30 of the cell's transistors (eight copies of inv_1, two of ha_1, one of a
-       register), which cut the stage to about 480 s (reports/benchmark.md). That is still over 6 minutes,
+       register), which cut the stage to 434 s and 410 s in the CI runs of 6fc71dd and 80c7fb3
+       (reports/benchmark.md). That is still over 6 minutes,
        and the row ``ixcor:budget:sample-stage`` in signoff/pending holds the miss.
      - tests/test_ladder.py::test_a_bench_holds_at_most_thirty_transistors, the runs in reports/benchmark.md
        and the CI run's printed stage times.
@@ -569,7 +571,9 @@ Second review and the corner move
    * - W11. The tests' own ngspice batch runs (tests/test_second_simulation.py, tests/test_trim.py) left
        ngspice's ``num_threads`` at its default, so each loaded BSIM4 devices on OpenMP threads on every
        core. With the tests on two workers, test_slowest_history_against_a_dc_start took 188 s and
-       test_pin_capacitance_of_each_edge 107 s on two cores, against 21 s and 8 s on one thread each.
+       test_pin_capacitance_of_each_edge 107 s on two cores, against 21 s and 8 s on one thread each
+       (``taskset -c 0,1 pytest -n 2 --durations=8 tests/test_second_simulation.py tests/test_trim.py``, before
+       and after).
        ``ixcor char``'s sessions already set one thread.
      - medium
      - Both tests' .spiceinit ends with ``set num_threads=1``.

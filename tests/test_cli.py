@@ -14,6 +14,7 @@ from conftest import ROOT
 from ixcor import cli
 from ixcor.cli import cell_list, corner_list, main, progress_line, source_commit
 from ixcor.corners import SAMPLE
+from ixcor.kit import transistors
 from ixcor.model import Cell
 from ixcor.spice.pool import JobEnd, run_all
 from ixcor.spice.session import SpiceError
@@ -485,8 +486,8 @@ def test_progress_line_of_a_failed_job():
 
 def test_transistors_counts_device_lines():
     text = ".subckt cell A Y VGND VPWR\nX0 Y A VGND VGND nfet w=1\n+ l=0.15\nX1 Y A VPWR VPWR pfet\n.ends\n"
-    assert cli.transistors(text) == 2
-    assert cli.transistors(".subckt empty A\n.ends\n") == 0
+    assert transistors(text) == 2
+    assert transistors(".subckt empty A\n.ends\n") == 0
 
 
 def test_largest_cells_start_first(kit_root, tmp_path, caches):

@@ -121,6 +121,7 @@ def test_nor4_limit_lies_inside_the_ladder(nor4):
         characteriser.bench.close()
 
     # inside the first ladder, and within a factor of two of the kit's own max_capacitance at this corner
+    print(f"nor4_1 max_capacitance at {CORNER}: {load / FF:.2f} fF, the kit's {shipped_max_capacitance('nor4_1') / FF:.2f} fF")
     assert 0.5 * FF < load < 50 * FF
     assert 0.5 < load / shipped_max_capacitance("nor4_1") < 2, load
 

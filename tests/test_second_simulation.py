@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 from ixcor.corners import corner
 from ixcor.kit import Kit
 from ixcor.liberty.header import read_header
+from ixcor.spice.session import ONE_THREAD
 
 CORNER = "ss_n40C_1v60"
 
@@ -36,9 +37,8 @@ def written_table(libs, cell, pin, related, name):
 
 
 def ngspice(deck_text, folder, keys):
-    # the kit's init sits beside the deck, where ngspice reads it as .spiceinit, with one thread as every
-    # ngspice run of the project, since ngspice otherwise loads BSIM4 devices on every core
-    (folder / ".spiceinit").write_text(Kit().spice_init_path().read_text() + "\nset num_threads=1\n")
+    # the kit's init sits beside the deck, where ngspice reads it as .spiceinit, with one thread as in ixcor's runs
+    (folder / ".spiceinit").write_text(Kit().spice_init_path().read_text() + f"\n{ONE_THREAD}\n")
     deck = folder / "check.sp"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=600)

@@ -15,6 +15,7 @@ import subprocess
 import pytest
 
 from ixcor.kit import Kit
+from ixcor.spice.session import ONE_THREAD
 from ixcor.spice.trim import TrimError, devices, trimmed_library
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -61,8 +62,7 @@ def run(kit, folder, name, deck):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    # one thread, as every ngspice run of the project, since ngspice otherwise loads BSIM4 devices on every core
-    (folder / ".spiceinit").write_text("\n".join([*kit.spice_init(), "set num_threads=1"]) + "\n")
+    (folder / ".spiceinit").write_text("\n".join([*kit.spice_init(), ONE_THREAD]) + "\n")
     (folder / f"{name}.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                           timeout=300, env=dict(os.environ, HOME=str(folder)))

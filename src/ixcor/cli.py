@@ -12,7 +12,7 @@ from typing import NoReturn
 
 from .corners import CornerError, corner as corner_of
 from .extract import ExtractError, checked_netlist, extract as extract_cell
-from .kit import Kit, KitError
+from .kit import Kit, KitError, transistors
 from .liberty.header import HeaderError, read_header
 from .liberty.writer import write_liberty
 from .nldm.characterise import Characteriser, Settings
@@ -98,11 +98,6 @@ def stem(text: str) -> str:
 def source_commit(folder: Path) -> str:
     """HEAD of the checkout holding folder, and whether its tracked files differ from HEAD."""
     return checkout_commit(folder) or "not in a git checkout"
-
-
-def transistors(subckt_text: str) -> int:
-    """Device instances of a cell's netlist, a measure of how long its job takes."""
-    return sum(1 for line in subckt_text.splitlines() if line[:1] in ("X", "x", "M", "m"))
 
 
 def repeated(names: list[str], what: str) -> None:

@@ -180,6 +180,11 @@ class Kit:
         return Cell(name=name, area=required_number(area, "area", where), pg_pins=pg_pins, pins=pins, ff=ff)
 
 
+def transistors(subckt_text: str) -> int:
+    """Device instances of a cell's netlist, a measure of how long its job takes and how wide its bench."""
+    return sum(1 for line in subckt_text.splitlines() if line[:1] in ("X", "x", "M", "m"))
+
+
 def pin_view(pin, time_unit: float, where: str) -> Pin:
     name = text_value(pin.args[0], f"pin name of {where}")
     where = f"pin {name} of {where}"

@@ -1,10 +1,10 @@
 """NLDM delay and slew tables, output load limits and pin capacitance of one cell at one corner.
 
 Every number comes from transients of the cell's transistor netlist, on benches of
-1 to 8 copies with one ngspice session each, fewer for a larger cell. Each side state is run with either input
-edge first, so every edge is seen both from the DC operating point and right after the
-opposite edge, and the cases that are slowest at the grid's corners and centre, to
-within a small margin, are carried into the whole grid.
+1 to 8 copies with one ngspice session each, fewer for a larger cell. Each side state is
+run with either input edge first, so every edge is seen both from the DC operating point
+and right after the opposite edge, and the cases that are slowest at the grid's corners
+and centre, to within a small margin, are carried into the whole grid.
 """
 
 import math
@@ -15,6 +15,7 @@ from typing import Callable, NamedTuple
 
 from .. import model
 from ..corners import corner as corner_of
+from ..kit import transistors
 from ..liberty.header import read_header
 from ..spice.cache import Cache
 from ..spice.deck import cell_deck
@@ -217,9 +218,8 @@ class Characteriser:
         view = kit.cell_view(name, corner_name)
         inputs, outputs = pin_names(view, "input"), pin_names(view, "output")
         ports, body = kit.subckt(name)
-        transistors = sum(1 for line in body.splitlines() if line[:1] in ("X", "x", "M", "m"))
         runners = {}
-        for copies in settings.bench_sizes(transistors):
+        for copies in settings.bench_sizes(transistors(body)):
             deck = cell_deck(name, where, ports, inputs, outputs, str(models or kit.models_lib()),
                              str(netlist or kit.netlist_path()), copies, settings.method, settings.reltol)
             runners[copies] = Runner(deck, folder, f"{name}.{corner_name}.{copies}", cache,

@@ -19,6 +19,9 @@ TROUBLE = re.compile(
     re.IGNORECASE)
 
 
+# ngspice otherwise loads BSIM4 devices on OpenMP threads on every core, whatever OMP_NUM_THREADS says
+ONE_THREAD = "set num_threads=1"
+
 class SpiceError(RuntimeError):
     """An ngspice run that did not give every expected value."""
 
@@ -71,7 +74,7 @@ class Session:
             ["stdbuf", "-oL", "ngspice", "-p"], cwd=self.folder, env=env, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
         self.init = list(init)
-        self.startup = self.batch(["set noaskquit", "set num_threads=1", *self.init, f"source {self.deck.resolve()}"])
+        self.startup = self.batch(["set noaskquit", ONE_THREAD, *self.init, f"source {self.deck.resolve()}"])
         for line in self.startup.splitlines():
             if PROMPT.match(line):
                 continue
