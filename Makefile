@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 FLIGHT := tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95
 LEFT_OUT := configs/left_out.toml
 
-.PHONY: setup extract lib sample test signoff flight study clean
+.PHONY: setup extract lib sample test paths signoff flight study clean
 
 setup: $(VENV)/installed
 
@@ -33,6 +33,11 @@ sample: extract
 # worker that has run out of tests takes half of those another has left
 test: sample
 	$(BIN)/python -m pytest -q -n $(JOBS) --dist worksteal
+
+# the datapath's worst setup paths at the sample corners, timed with the committed libraries and rebuilt as
+# reduced decks; the gate decides make's status
+paths: extract
+	$(BIN)/ixcor path --jobs $(JOBS) --out build/paths
 
 signoff: sample
 	signoff run signoff/sample.toml

@@ -112,9 +112,9 @@ def one_line(text) -> str:
     return " ".join(str(text).split())
 
 
-def stop(message) -> NoReturn:
+def stop(message, command: str = "char") -> NoReturn:
     """One line on stderr, then exit with status 1."""
-    print(f"ixcor char: {one_line(message)}", file=sys.stderr, flush=True)
+    print(f"ixcor {command}: {one_line(message)}", file=sys.stderr, flush=True)
     raise SystemExit(1)
 
 
@@ -416,6 +416,90 @@ def cpu(args) -> int:
     return 0
 
 
+def path(args) -> int:
+    """Path correlation; the one-line stops come before Yosys runs."""
+    from .path import correlate as correlation
+    from .path.mapping import path_set
+    from .path.model import PathError
+    from .path.run import Setup, correlate
+    from .reports.paths import histogram_png, render, stage_errors
+
+    try:
+        kit = Kit()
+        corners = args.corners or corner_list(args.config, args.corner_set)
+        mapping = [kit.full_name(cell) for cell in cell_list(args.config, "mapping")]
+        extracted = optional_list(args.config, "extracted")
+        registers = [cell for cell in mapping if kit.cell_view(cell, corners[0]).ff is not None]
+        left_out = left_out_list(Path(args.left_out), corners, kit, extracted)
+        cells = path_set(mapping, registers, corners, left_out)
+        print(f"path set at {', '.join(corners)}: {', '.join(short_name(kit, cell) for cell in cells)}")
+        libs = {corner: Path(args.lib_dir) / f"ixcor_{corner}.lib" for corner in corners}
+        for corner, lib in libs.items():
+            if not lib.is_file():
+                raise ConfigError(f"ixcor's library for {corner} is missing: {lib}")
+        netlists = {kit.full_name(cell): extracted_netlist(kit, cell, Path(args.netlists))
+                    for cell in extracted if kit.full_name(cell) in cells}
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        cache = Cache(Path(args.cache) if args.cache else out / "cache")
+        setup = Setup(kit, Path(args.design), args.top, Path(args.sdc), corners, cells, libs, netlists, out,
+                      args.count, args.considered, args.per_endpoint, args.jobs or 0, cache)
+        results, used = correlate(setup, progress=path_progress)
+    except (ConfigError, KitError, CornerError, HeaderError, PathError, TrimError, ExtractError) as error:
+        stop(error, "path")
+    except JobsFailed as error:
+        stop(f"{len(error.failures)} path decks failed; first: {error.failures[0][0]}: {one_line(error.failures[0][1])}",
+             "path")
+    except OSError as error:
+        stop(os_problem(error), "path")
+
+    try:
+        verdict = correlation.gate(results, corners)
+    except PathError as error:
+        stop(error, "path")
+    for line in verdict.lines:
+        print(line, flush=True)
+    counts = {}
+    for instance in used["netlist"].instances.values():
+        counts[instance.cell] = counts.get(instance.cell, 0) + 1
+    command = "ixcor " + " ".join(shlex.quote(word) for word in args.words)
+    context = {"command": command, "commit": source_commit(PROJECT), "date": args.date or today(),
+               "corners": corners, "path_set": cells, "cells": counts, "design": args.design, "sdc": args.sdc,
+               "cpu_seconds": sum(result.deck.cpu_seconds for result in results if result.correlated),
+               "paths_asked": args.count, "considered": args.considered, "per_endpoint": args.per_endpoint,
+               "choice": used["choice"]}
+    try:
+        report = Path(args.report) if args.report else out / "paths.md"
+        report.parent.mkdir(parents=True, exist_ok=True)
+        plots = {corner: out / f"histogram.{corner}.png" for corner in corners}
+        report.write_text(render(results, verdict, context | {"plots": plots}))
+        for corner in corners:
+            here = [result for result in results if result.corner == corner and result.correlated]
+            if here:
+                errors = {library: [error for result in here for error in stage_errors(result, library)]
+                          for library in ("ixcor", "shipped")}
+                histogram_png(errors, f"per-stage delay error at {corner}", plots[corner])
+    except PathError as error:
+        stop(error, "path")
+    except OSError as error:
+        stop(os_problem(error), "path")
+    print(f"{report}: {len(results)} paths, gate {'passed' if verdict.passed else 'FAILED'}")
+    return 0 if verdict.passed else 1
+
+
+def path_progress(end: JobEnd) -> None:
+    count = f"{end.finished} of {end.total} decks"
+    if end.error is not None:
+        print(f"{end.job}: failed, {count}", flush=True)
+    else:
+        print(f"{end.job}: {end.result.devices} devices, {end.result.cpu_seconds:.1f} CPU s, {count}", flush=True)
+
+
+def today() -> str:
+    import datetime
+    return datetime.date.today().isoformat()
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="ixcor")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -487,6 +571,29 @@ def main(argv=None) -> int:
     command.add_argument("--config", default="configs/cells.toml")
     command.add_argument("--out", required=True)
     command.set_defaults(function=cpu)
+
+    command = commands.add_parser("path", help="maps the datapath, times its worst setup paths, rebuilds them as "
+                                               "reduced ngspice decks and reports")
+    command.add_argument("--config", default="configs/cells.toml")
+    command.add_argument("--corner-set", default="sample", help="corner list in the config")
+    command.add_argument("--corners", type=name_list, help="comma-separated corners, in place of --corner-set")
+    command.add_argument("--left-out", default="configs/left_out.toml", help="cells left out at each corner")
+    command.add_argument("--design", default="designs/mac.v")
+    command.add_argument("--top", default="mac")
+    command.add_argument("--sdc", default="designs/mac.sdc")
+    command.add_argument("--lib-dir", default="lib", help="folder of ixcor's libraries, ixcor_CORNER.lib")
+    command.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
+    command.add_argument("--count", type=job_count, default=8, help="correlated setup paths at each corner, the "
+                                                                     "worst that can be sensitised, one an endpoint")
+    command.add_argument("--considered", type=job_count, default=60, help="worst setup paths that OpenSTA lists at "
+                                                                          "each corner for the choice")
+    command.add_argument("--per-endpoint", type=job_count, default=3, help="of those, at most this many an endpoint")
+    command.add_argument("--jobs", type=job_count, help="workers, one or more; all cores if not given")
+    command.add_argument("--cache", help="folder of raw ngspice output; OUT/cache if not given")
+    command.add_argument("--out", default="build/paths")
+    command.add_argument("--report", help="the Markdown report; OUT/paths.md if not given")
+    command.add_argument("--date", help="the run's date in the report, today if not given")
+    command.set_defaults(function=path)
 
     words = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(words)

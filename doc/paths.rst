@@ -1,0 +1,86 @@
+Timed path correlation
+======================
+
+``ixcor path`` maps the datapath once, lets OpenSTA choose its worst register-to-register setup paths with
+the kit's shipped Liberty at each sample corner, times the same paths again pin for pin with ixcor's
+committed Liberty, and rebuilds each as a reduced ngspice deck. The gate holds ixcor's whole-path arrival
+within 10% of ngspice's on every correlated path, with at least five correlated paths at each of
+tt_025C_1v80 and ss_n40C_1v60. ``make paths`` runs it in CI, and reports/paths.md holds a run's figures.
+
+Datapath and mapping
+--------------------
+
+designs/mac.v is a 6 by 6 multiply-accumulate. The operands and the 12-bit product sit in dfxtp_1
+registers, and the 16-bit accumulator in dfrtp_2 registers on an active-low reset. The product register is
+there because of sensitisation. In the same design without it, the multiplier array reconverges on every
+adder bit, and of the 300 worst setup paths at tt_025C_1v80 (20 an endpoint) only those into acc[0] to
+acc[3] could be sensitised with side inputs held over both frames. With it, the worst paths run through the
+multiplier into the product register and cannot be sensitised, and the next ones run through the
+accumulator's adder and can. designs/mac.sdc sets a 6.7 ns clock, which leaves the worst path 0.07 ns
+of slack at ss_n40C_1v60 with the shipped Liberty. Its clock and input transitions (0.1 ns) and output load
+(5 fF) are the ramps and load of the decks.
+
+The path set is the mapping set less every cell left out at either sample corner in configs/left_out.toml,
+and the run prints it. A register left out at a sample corner stops ``ixcor path`` with one line before
+Yosys runs. tcl/map.tcl maps the design with the shipped tt_025C_1v80 Liberty and every other cell of it
+``-dont_use``, renames the cells, and writes Verilog for OpenSTA and JSON for ixcor. ABC aborts when the
+path set has no buffer, so buf_1 stays in the set though the netlist holds none.
+
+Choosing the paths
+------------------
+
+tcl/paths.tcl runs ``report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers
+-data_pins]`` with ``-format json`` and again as a text report with six decimals. OpenSTA 3.1.0's JSON has
+no rise or fall marks and prints four significant digits, so ixcor takes every number from the text and
+checks each against the JSON to the digits each prints. OpenSTA lists the 60 worst paths, at most three an
+endpoint. ixcor takes them in order of slack and sensitises each. An unsensitisable path is kept for the
+report with its reason. The first sensitisable path of an endpoint is chosen, and later paths to a chosen
+endpoint are passed over and counted, until eight paths are chosen at the corner. The chosen paths are then
+timed with ixcor's Liberty through every pin and edge (``-rise_through`` and ``-fall_through``,
+``-unconstrained``), and a path that comes back through other pins or edges fails the run.
+
+Sensitisation
+-------------
+
+Two copies of the combinational netlist, before and after the launch edge, differ only in the launch
+register's Q. Every other register holds one state in both frames, primary inputs hold their values, and the
+reset input is held inactive. The launch register's D is driven by an ideal source in the deck, so its value
+is free. Each path net must take its reported edge, and every side input of a path stage must hold one value
+in both frames, taken from the side states of the stage's reported sense. Each cell is encoded by its truth
+table and pycosat solves the clauses. Side states run slowest first, and the order is measured: for an arc
+with more than one side state of its sense (a21oi_1 and o21ai_0 at B1), the characterisation engine
+simulates each at the stage's input slew and load from ixcor's timing, with either input edge first. Round r
+lets every stage take any of its first r + 1 side states, and the first round with an assignment is taken.
+The assignment is then simulated at logic level over both frames, and any side input that moves fails it.
+
+The reduced deck
+----------------
+
+The deck (src/ixcor/spice/templates/path.sp) keeps the launch register, every path cell, every cell with an
+input on a path net, and the cells between the launch register's Q and each side input that it reaches. A net
+that no cell in the deck drives is tied to the rail of its value before the launch. Each net a cell in the
+deck drives carries a capacitor for the input pins outside the deck, from ixcor's Liberty of the corner, and
+the SDC's load where the net is an output port. Cells use the netlists their Liberty came from, the kit's
+for the combinational cells and the Magic netlists for the registers.
+
+Every register starts at its state by ``.ic`` on both nodes of its slave latch (named in STORAGE of
+src/ixcor/path/deck.py, from the kit's layouts), the launch register at the value before the launch. The
+launch register alone is clocked: a first edge at 0.2 ns stores that value again, D moves to the new value
+after the clock falls, and the second edge at 4.2 ns launches the path. Before the first run the held
+registers sat unset, and at ss_n40C_1v60 a path that the first edge had moved was still settling at the
+launch edge. The held registers' CLK pins are tied low.
+
+The run fails when a held register is more than 10% of the supply from its state at the launch edge, when a
+path net does not move rail to rail between the launch edge and the end, and when a net crosses before the net
+that drives it. Arrivals run from the launch clock's input threshold crossing at the register's CLK pin to
+each net's output threshold crossing, with the thresholds of the shipped Liberty's header. The largest move of
+a side input driven by a cell in the deck is recorded, not gated.
+
+Known limits
+------------
+
+- The decks of a corner share one launch register: the worst sensitisable paths all start at acc[0] and run up the adder's carry chain.
+- A register's D pin in the deck loads less than its Liberty capacitance: in tests/test_path_deck.py the
+  inverter driving two register D pins is 6 to 12% faster than with a capacitor of their Liberty capacitance.
+- The reduced deck is not yet compared with the full netlist (``unbuilt:paths:full-netlist``), and hold paths
+  are not built (``unbuilt:paths:hold``).

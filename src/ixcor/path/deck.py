@@ -1,0 +1,234 @@
+"""Reduced ngspice decks of timed paths, after the path-oriented reduction.
+
+A deck keeps the launch register, every path cell, every cell that loads a path net, and the
+fan-in cone of each side input that the launch register reaches. Cells outside the deck become
+capacitors on the nets they load, and nets the deck does not drive are tied to the rail of their
+held value. Only the launch register is clocked: a first edge stores the value before the launch,
+and a second edge launches the path. Every register starts at its assigned state by .ic on its
+storage nodes, the launch register at the value before the launch, so the first edge moves no path net.
+"""
+
+import re
+from dataclasses import dataclass, field
+
+from ..spice.deck import pwl, render
+from .model import Netlist, PathError, TimedPath
+
+# Storage nodes of the extracted registers (Magic names from the kit's layouts), and whether each
+# equals Q or its inverse while the clock is low. Both latches' slave nodes are set, so the state
+# cannot settle the other way during the operating point.
+STORAGE = {
+    "sky130_fd_sc_hd__dfxtp_1": {"a_891_413#": True, "a_1059_315#": False},
+    "sky130_fd_sc_hd__dfrtp_2": {"a_1108_47#": True, "a_1283_21#": False},
+}
+
+CLOCK_PIN = "CLK"
+DATA_PIN = "D"
+OUTPUT_PIN = "Q"
+SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
+
+# launch clock: the first edge stores the value before the launch, the second launches
+FIRST_EDGE = 0.2e-9
+GAP = 4e-9
+# a held register or a path net is in its state when within this fraction of the supply of its rail
+HELD = 0.1
+
+
+@dataclass
+class Timing:
+    """Ramps and loads that the SDC gives, in seconds and farads."""
+    clock_slew: float
+    input_slew: float
+    output_load: float
+
+
+@dataclass
+class Deck:
+    text: str
+    path: TimedPath
+    kept: list[str]  # instances at transistor level, launch register first
+    nodes: dict[str, str]  # net -> deck node
+    launch_time: float  # start of the launch clock's second ramp
+    stop: float
+    measured: list[tuple[str, str]]  # (net, edge) from the launch register's Q to the capture pin
+    held: dict[str, bool]  # held register instance -> state
+    held_nodes: dict[str, str]  # held register instance -> node of its Q
+    side_nets: list[tuple[str, bool]]  # side inputs that cells in the deck drive, with their held values
+    devices: int
+    tied: dict[str, bool] = field(default_factory=dict)  # nets tied to a rail -> value
+
+
+def node_name(net: str) -> str:
+    return "n_" + re.sub(r"[^A-Za-z0-9_]", "_", net).lower()
+
+
+def is_register(cell: str) -> bool:
+    return cell in STORAGE
+
+
+def fanout_nets(netlist: Netlist, start: str) -> set[str]:
+    """Nets that start reaches through combinational cells, start included."""
+    reached, frontier = {start}, [start]
+    while frontier:
+        net = frontier.pop()
+        for instance, _ in netlist.loads(net):
+            if is_register(netlist.instances[instance].cell):
+                continue
+            for pin in netlist.output_pins(instance):
+                out = netlist.instances[instance].pins[pin]
+                if out not in reached:
+                    reached.add(out)
+                    frontier.append(out)
+    return reached
+
+
+def cone(netlist: Netlist, net: str, reached: set[str], stop: str) -> set[str]:
+    """Combinational instances that drive net through nets the launch reaches, back to the launch net."""
+    found, frontier = set(), [net]
+    while frontier:
+        current = frontier.pop()
+        if current == stop or current not in reached:
+            continue
+        driver = netlist.driver(current)
+        if driver is None or driver[0] in found or is_register(netlist.instances[driver[0]].cell):
+            continue
+        found.add(driver[0])
+        frontier += [netlist.instances[driver[0]].pins[pin] for pin in netlist.input_pins(driver[0])]
+    return found
+
+
+def kept_instances(netlist: Netlist, path: TimedPath) -> tuple[list[str], list[tuple[str, str]]]:
+    """The deck's instances in a fixed order, and the side inputs (instance, pin) of the path stages."""
+    launch = path.launch
+    launch_net = netlist.instances[launch].pins[OUTPUT_PIN]
+    path_nets = [launch_net] + [netlist.instances[stage.instance].pins[stage.output_pin] for stage in path.stages[1:]]
+    path_cells = [stage.instance for stage in path.stages[1:]]
+
+    loads = {instance for net in path_nets for instance, _ in netlist.loads(net)}
+    reached = fanout_nets(netlist, launch_net)
+    sides, cones = [], set()
+    for stage in path.stages[1:]:
+        for pin in netlist.input_pins(stage.instance):
+            if pin == stage.input_pin:
+                continue
+            sides.append((stage.instance, pin))
+            cones |= cone(netlist, netlist.instances[stage.instance].pins[pin], reached, launch_net)
+
+    others = sorted((loads | cones) - set(path_cells) - {launch})
+    return [launch] + path_cells + others, sides
+
+
+def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, header, timing: Timing,
+                 models: str, include: str, subckts: dict[str, tuple[list[str], str]],
+                 pin_caps: dict[str, dict[str, float]], method: str, reltol: float) -> Deck:
+    """subckts maps each cell to its ports and text; pin_caps each cell's input pins to their capacitance."""
+    if path.stages[0].instance != path.launch or path.stages[0].input_pin != CLOCK_PIN:
+        raise PathError(f"{path.name}: the first stage is not the launch register's {CLOCK_PIN} to {OUTPUT_PIN}")
+    if sensitisation.unsensitisable:
+        raise PathError(f"{path.name} is unsensitisable, so it has no deck")
+    vdd = corner.vdd
+    before, after = sensitisation.frames
+    kept, sides = kept_instances(netlist, path)
+    inside = set(kept)
+
+    # deck nodes of every net that a kept instance touches
+    driven = {netlist.instances[name].pins[pin] for name in kept for pin in netlist.output_pins(name)}
+    nodes, tied = {}, {}
+    for name in kept:
+        for pin in netlist.input_pins(name):
+            net = netlist.instances[name].pins[pin]
+            if pin == CLOCK_PIN and is_register(netlist.instances[name].cell):
+                continue
+            if net not in driven and not (name == path.launch and pin == DATA_PIN):
+                if net not in before:
+                    raise PathError(f"{path.name}: net {net} has no value in the assignment")
+                tied[net] = before[net]
+    for net in sorted(driven):
+        nodes[net] = node_name(net)
+    if len(set(nodes.values())) != len(nodes):
+        raise PathError(f"{path.name}: two nets share a deck node name")
+
+    def connection(name: str, pin: str) -> str:
+        if pin in SUPPLY:
+            return SUPPLY[pin]
+        instance = netlist.instances[name]
+        net = instance.pins[pin]
+        if is_register(instance.cell) and pin == CLOCK_PIN:
+            return "clk_launch" if name == path.launch else "vgnd"
+        if name == path.launch and pin == DATA_PIN:
+            return "d_launch"
+        if net in nodes:
+            return nodes[net]
+        return "vpwr" if tied[net] else "vgnd"
+
+    # instances
+    lines, devices = [], 0
+    for name in kept:
+        instance = netlist.instances[name]
+        if instance.cell not in subckts:
+            raise PathError(f"{path.name}: no netlist for {instance.cell}")
+        ports, text = subckts[instance.cell]
+        missing = [port for port in ports if port not in instance.pins and port not in SUPPLY]
+        if missing:
+            raise PathError(f"{name} ({instance.cell}) leaves ports {missing} unconnected")
+        lines.append(f"x{name} {' '.join(connection(name, port) for port in ports)} {instance.cell}")
+        devices += sum(1 for line in text.splitlines() if line[:1] in ("X", "x", "M", "m"))
+
+    # capacitors for loads outside the deck, and the SDC load on output ports
+    capacitors = []
+    for net in sorted(driven):
+        load = sum(pin_capacitance(pin_caps, netlist.instances[name].cell, pin)
+                   for name, pin in netlist.loads(net) if name not in inside)
+        if net in netlist.outputs:
+            load += timing.output_load
+        if load > 0:
+            capacitors.append(f"c{nodes[net]} {nodes[net]} 0 {load:.6g}")
+
+    # sources
+    launch_before, launch_after = sensitisation.launch_before, sensitisation.launch_after
+    clock_ramp = header.ramp_time(timing.clock_slew, "rise"), header.ramp_time(timing.clock_slew, "fall")
+    data_ramp = header.ramp_time(timing.input_slew, "rise"), header.ramp_time(timing.input_slew, "fall")
+    launch_time = FIRST_EDGE + GAP
+    clock = pwl(0, [(FIRST_EDGE, vdd), (FIRST_EDGE + GAP / 2, 0), (launch_time, vdd)], clock_ramp)
+    data = pwl(vdd if launch_before else 0,
+               [(FIRST_EDGE + GAP / 2 + max(clock_ramp), vdd if launch_after else 0)], data_ramp)
+    sources = [f"vclk_launch clk_launch 0 pwl({clock[1:-1].strip()})", f"vd_launch d_launch 0 pwl({data[1:-1].strip()})"]
+
+    # every register at its state, the launch register at the value its first edge stores again
+    held, held_nodes, initial = {}, {}, []
+    launch_cell = netlist.instances[path.launch].cell
+    for storage, follows in STORAGE[launch_cell].items():
+        initial.append(f".ic v(x{path.launch}.{storage})={vdd if launch_before == follows else 0.0:g}")
+    for name in kept[1:]:
+        cell = netlist.instances[name].cell
+        if not is_register(cell):
+            continue
+        if name not in sensitisation.states:
+            raise PathError(f"{path.name}: the assignment gives no state for register {name}")
+        state = sensitisation.states[name]
+        held[name] = state
+        held_nodes[name] = nodes[netlist.instances[name].pins[OUTPUT_PIN]]
+        for storage, follows in STORAGE[cell].items():
+            level = vdd if state == follows else 0.0
+            initial.append(f".ic v(x{name}.{storage})={level:g}")
+
+    measured = [(netlist.instances[path.launch].pins[OUTPUT_PIN], path.stages[0].output_edge)]
+    measured += [(netlist.instances[stage.instance].pins[stage.output_pin], stage.output_edge)
+                 for stage in path.stages[1:]]
+    if measured[-1][1] != path.end_edge:
+        raise PathError(f"{path.name}: the last stage ends {measured[-1][1]}, the capture pin {path.end_edge}")
+    side_nets = sorted({(netlist.instances[name].pins[pin], after[netlist.instances[name].pins[pin]])
+                        for name, pin in sides if netlist.instances[name].pins[pin] in nodes})
+
+    stop = launch_time + 1.6 * path.arrival + 1e-9
+    text = render("path.sp", path=path.name, corner=corner.name, models=models, process=corner.process,
+                  netlist=include, temp=f"{corner.temp:g}", method=method, reltol=f"{reltol:g}", vdd=f"{vdd:g}",
+                  sources="\n".join(sources), instances="\n".join(lines),
+                  capacitors="\n".join(capacitors) or "* none", initial="\n".join(initial) or "* none")
+    return Deck(text, path, kept, nodes, launch_time, stop, measured, held, held_nodes, side_nets, devices, tied)
+
+
+def pin_capacitance(pin_caps: dict[str, dict[str, float]], cell: str, pin: str) -> float:
+    if cell not in pin_caps or pin not in pin_caps[cell]:
+        raise PathError(f"no capacitance for pin {pin} of {cell}")
+    return pin_caps[cell][pin]

@@ -1,0 +1,104 @@
+"""One reduced deck in ngspice: threshold crossings of every path net after the launch edge."""
+
+from dataclasses import dataclass
+
+from ..spice.session import SpiceError
+from .deck import HELD, Deck
+from .model import PathError
+
+
+@dataclass
+class Crossing:
+    net: str
+    edge: str
+    arrival: float  # from the launch clock's threshold crossing at the register's CLK pin
+    slew: float
+
+
+@dataclass
+class DeckResult:
+    path: str
+    crossings: list[Crossing]  # the launch register's Q first, the capture pin last
+    side_move: float  # largest excursion of a side input from its held value, as a fraction of the supply
+    side_net: str | None
+    devices: int
+    cpu_seconds: float
+
+
+class DeckError(PathError):
+    """A deck that ran but whose circuit did not do what the assignment says."""
+
+
+def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str], list[str]]:
+    """The control commands of one transient and its measurements, and the keys they print."""
+    launch = deck.launch_time
+    ramp = header.ramp_time(50e-12, "rise")
+    step = max(0.5e-12, min(ramp / 20, 5e-12))
+    lines = ["delete all", f"tran {step:.6g} {deck.stop * 1.001 + 1e-12:.9g} 0 {max_step:.6g}"]
+    keys = ["tclk"]
+    lines.append(f"meas tran tclk when v(clk_launch)={header.input_threshold('rise') * vdd:.6g} rise=2")
+
+    for index, (net, edge) in enumerate(deck.measured):
+        node = deck.nodes[net]
+        lower, upper = (fraction * vdd for fraction in header.slew_thresholds(edge))
+        first, second = (lower, upper) if edge == "rise" else (upper, lower)
+        lines += [
+            f"meas tran t{index} when v({node})={header.output_threshold(edge) * vdd:.6g} {edge}=1 td={launch:.9g}",
+            f"meas tran s{index} trig v({node}) val={first:.6g} td={launch:.9g} {edge}=1 "
+            f"targ v({node}) val={second:.6g} td={launch:.9g} {edge}=1",
+            f"meas tran b{index} find v({node}) at={launch:.9g}",
+            f"meas tran e{index} find v({node}) at={deck.stop:.9g}",
+        ]
+        keys += [f"t{index}", f"s{index}", f"b{index}", f"e{index}"]
+    for index, name in enumerate(sorted(deck.held)):
+        lines.append(f"meas tran h{index} find v({deck.held_nodes[name]}) at={launch:.9g}")
+        keys.append(f"h{index}")
+    for index, (net, _) in enumerate(deck.side_nets):
+        node = deck.nodes[net]
+        lines += [f"meas tran u{index} max v({node}) from={launch:.9g} to={deck.stop:.9g}",
+                  f"meas tran l{index} min v({node}) from={launch:.9g} to={deck.stop:.9g}"]
+        keys += [f"u{index}", f"l{index}"]
+    lines += [f"echo ixcor {key} = $&{key}" for key in keys]
+    lines.append("destroy all")
+    return lines, keys
+
+
+def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_seconds: float) -> DeckResult:
+    """Crossings from printed values, after every held register and path net is checked."""
+    for index, name in enumerate(sorted(deck.held)):
+        level = vdd if deck.held[name] else 0.0
+        if abs(values[f"h{index}"] - level) > HELD * vdd:
+            raise DeckError(f"{deck.path.name}: held register {name} is at {values[f'h{index}']:.3g} V at the launch "
+                            f"edge, not at its state {int(deck.held[name])}")
+
+    crossings = []
+    for index, (net, edge) in enumerate(deck.measured):
+        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        if abs(values[f"b{index}"] - start) > HELD * vdd or abs(values[f"e{index}"] - end) > HELD * vdd:
+            raise DeckError(f"{deck.path.name}: net {net} does not {edge} from rail to rail: "
+                            f"{values[f'b{index}']:.3g} V at the launch edge, {values[f'e{index}']:.3g} V at the end")
+        arrival = values[f"t{index}"] - values["tclk"]
+        if not index and arrival <= 0:
+            raise DeckError(f"{deck.path.name}: net {net} crosses before the launch clock")
+        if index and arrival <= crossings[-1].arrival:
+            raise DeckError(f"{deck.path.name}: net {net} crosses before the net that drives it")
+        crossings.append(Crossing(net, edge, arrival, values[f"s{index}"] / header.slew_derate_from_library))
+
+    side_move, side_net = 0.0, None
+    for index, (net, value) in enumerate(deck.side_nets):
+        level = vdd if value else 0.0
+        move = max(abs(values[f"u{index}"] - level), abs(values[f"l{index}"] - level)) / vdd
+        if move > side_move:
+            side_move, side_net = move, net
+    return DeckResult(deck.path.name, crossings, side_move, side_net, deck.devices, cpu_seconds)
+
+
+def run_deck(deck: Deck, runner, header, vdd: float, max_step: float) -> DeckResult:
+    lines, keys = commands(deck, header, vdd, max_step)
+    before = runner.session.cpu_seconds() if runner.session else 0.0
+    try:
+        values = runner.run(lines, keys)
+    except SpiceError as error:
+        raise DeckError(f"{deck.path.name}: {error}") from None
+    after = runner.session.cpu_seconds() if runner.session else 0.0
+    return evaluate(deck, values, header, vdd, after - before)

@@ -1,0 +1,22 @@
+* ixcor reduced deck for ${path} at ${corner}
+.lib "${models}" ${process}
+.include "${netlist}"
+.temp ${temp}
+.option method=${method} reltol=${reltol} trtol=0.15 abstol=1e-13 chgtol=1e-16
+
+* supplies
+vvpwr vpwr 0 ${vdd}
+vvgnd vgnd 0 0
+
+* launch clock, the launch register's data, and the held inputs
+${sources}
+
+* launch register, path cells, their loads and the side-input cones
+${instances}
+
+* loads of the cells kept here by cells that are not
+${capacitors}
+
+* registers at their assigned states
+${initial}
+.end

@@ -1,0 +1,65 @@
+# OpenSTA reports of register-to-register setup paths, chosen (select) or given pin for pin (retime).
+# Environment: IXCOR_LIBERTY, IXCOR_NETLIST, IXCOR_TOP, IXCOR_SDC, IXCOR_MODE, IXCOR_COUNT, IXCOR_PER_ENDPOINT,
+# IXCOR_THROUGH, IXCOR_OUT
+set out $::env(IXCOR_OUT)
+set mode $::env(IXCOR_MODE)
+if {$mode ne "select" && $mode ne "retime"} {
+    error "IXCOR_MODE is '$mode', not select or retime"
+}
+
+read_liberty $::env(IXCOR_LIBERTY)
+read_verilog $::env(IXCOR_NETLIST)
+link_design $::env(IXCOR_TOP)
+read_sdc $::env(IXCOR_SDC)
+
+# report_units takes no redirection of its own
+sta::redirect_file_begin $out/units.txt
+report_units
+sta::redirect_file_end
+
+# OpenSTA 3.1.0's JSON has no rise or fall marks and prints 4 significant digits, so every report is also
+# written as text with 6 decimals. The launch clock slew is taken from the text, which prints the clock
+# transition that CLK to Q was timed with, where the JSON prints 0.
+proc report {options name} {
+    global out
+    set fields {slew cap input_pins fanout}
+    report_checks -path_delay max {*}$options -format json -fields $fields > $out/$name.json
+    report_checks -path_delay max {*}$options -format full -fields $fields -digits 6 > $out/$name.txt
+}
+
+if {$mode eq "select"} {
+    report [list -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+        -group_path_count $::env(IXCOR_COUNT) -endpoint_path_count $::env(IXCOR_PER_ENDPOINT)] select
+} else {
+    # one path a line: pin edge pairs from the launch CLK to the capture pin
+    set handle [open $::env(IXCOR_THROUGH)]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set index 0
+    foreach line $lines {
+        incr index
+        set points [string trim $line]
+        if {[llength $points] < 4 || [llength $points] % 2} {
+            error "line $index of $::env(IXCOR_THROUGH) is not pin and edge pairs from a launch to a capture pin"
+        }
+        set options {}
+        set last [expr {[llength $points] / 2 - 1}]
+        set position 0
+        foreach {pin edge} $points {
+            if {$edge ne "rise" && $edge ne "fall"} {
+                error "line $index of $::env(IXCOR_THROUGH) gives $pin the edge '$edge'"
+            }
+            if {$position == 0} {
+                lappend options -${edge}_from $pin
+            } elseif {$position == $last} {
+                lappend options -${edge}_to $pin
+            } else {
+                lappend options -${edge}_through $pin
+            }
+            incr position
+        }
+        # ixcor's registers have no setup time yet, so OpenSTA calls these paths unconstrained
+        report [concat $options -unconstrained] path$index
+    }
+}
+exit

@@ -1,0 +1,177 @@
+"""Reduced decks: the one-stage deck against ixcor's own table, and held registers that must keep their state."""
+
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from conftest import BUILD, ROOT
+from ixcor.corners import corner as corner_of
+from ixcor.kit import Kit
+from ixcor.liberty.header import read_header
+from ixcor.nldm.tables import bilinear
+from ixcor.path.correlate import pin_capacitances
+from ixcor.path.deck import STORAGE, Timing, reduced_deck
+from ixcor.path.model import Stage, TimedPath
+from ixcor.path.netlist import read_netlist
+from ixcor.path.run import subckt_of
+from ixcor.path.simulate import DeckError, commands, evaluate, run_deck
+from ixcor.spice.cache import Cache
+from ixcor.spice.runner import Runner
+from ixcor.spice.trim import devices, trimmed_library
+from liberty.parser import parse_liberty
+
+CASE = ROOT / "tests" / "cases" / "paths" / "one_stage.json"
+CORNER = "tt_025C_1v80"
+LAUNCH, INV, CAPTURE = "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_2"
+CELLS = [LAUNCH, INV, CAPTURE]
+
+
+def one_stage_path(launch_edge: str) -> TimedPath:
+    """launch/CLK -> launch/Q -> stage/Y -> capture/D; the times only set the deck's length."""
+    inverted = "fall" if launch_edge == "rise" else "rise"
+    stages = (Stage("launch", LAUNCH, "CLK", "Q", "rise", launch_edge, 0.0, 100e-12, 300e-12, 50e-12, 3e-15),
+              Stage("stage", INV, "A", "Y", launch_edge, inverted, 300e-12, 50e-12, 350e-12, 30e-12, 4e-15))
+    return TimedPath("launch", "capture", "D", inverted, stages, 350e-12)
+
+
+def assignment(launch_edge: str, held_state: bool, capture_state: bool):
+    after = launch_edge == "rise"
+    before_values = {"clk": False, "rst_n": True, "d": after, "launch_q": not after, "stage_y": after,
+                     "q": capture_state, "h": held_state}
+    after_values = dict(before_values, launch_q=after, stage_y=not after)
+    return SimpleNamespace(unsensitisable=False, frames=(before_values, after_values),
+                           states={"capture": capture_state, "held": held_state},
+                           launch_before=not after, launch_after=after)
+
+
+@pytest.fixture(scope="module")
+def parts(tmp_path_factory):
+    kit = Kit()
+    netlists = {cell: BUILD / "extracted" / f"{cell}.spice" for cell in (LAUNCH, CAPTURE)}
+    for path in netlists.values():
+        if not path.is_file():
+            pytest.fail(f"{path} is missing: run `make extract` first")
+    views = {cell: kit.cell_view(cell, CORNER) for cell in CELLS}
+    netlist = read_netlist(CASE, {cell: {pin.name: pin.direction for pin in view.pins} for cell, view in views.items()})
+    subckts = {cell: subckt_of(netlists[cell]) if cell in netlists else kit.subckt(cell) for cell in CELLS}
+    folder = tmp_path_factory.mktemp("deck")
+    include = folder / "cells.spice"
+    include.write_text("".join(text for _, text in subckts.values()))
+    models = trimmed_library(kit.models_lib(), set().union(*(devices(text) for _, text in subckts.values())),
+                             folder, used=[corner_of(CORNER).process])
+    lib = ROOT / "lib" / f"ixcor_{CORNER}.lib"
+    return SimpleNamespace(kit=kit, netlist=netlist, subckts=subckts, include=include, models=models, lib=lib,
+                           caps=pin_capacitances(lib), header=read_header(kit.liberty_path(CORNER)),
+                           corner=corner_of(CORNER), folder=folder)
+
+
+def build(parts, launch_edge="rise", held_state=True, capture_state=False):
+    return reduced_deck(parts.netlist, one_stage_path(launch_edge), assignment(launch_edge, held_state, capture_state),
+                        parts.corner, parts.header, Timing(100e-12, 100e-12, 5e-15), str(parts.models),
+                        str(parts.include), parts.subckts, parts.caps, "trap", 5e-4)
+
+
+def simulate(parts, deck, name):
+    runner = Runner(deck.text, parts.folder, name, Cache(None), parts.kit.spice_init())
+    try:
+        return run_deck(deck, runner, parts.header, parts.corner.vdd, 200e-12)
+    finally:
+        runner.close()
+
+
+def table(lib: Path, cell: str, pin: str, related: str, name: str):
+    library = parse_liberty(lib.read_text())
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') != cell:
+            continue
+        for pin_group in group.get_groups("pin"):
+            if str(pin_group.args[0]).strip('"') != pin:
+                continue
+            for timing in pin_group.get_groups("timing"):
+                if str(timing["related_pin"]).strip('"') == related:
+                    found = timing.get_groups(name)[0]
+                    return (found.get_array("index_1")[0].tolist(), found.get_array("index_2")[0].tolist(),
+                            found.get_array("values").tolist())
+    raise AssertionError(f"{lib} has no {name} of {cell} {related} to {pin}")
+
+
+def test_deck_holds_the_cone_and_the_loads(parts):
+    deck = build(parts)
+    assert deck.kept == ["launch", "stage", "capture", "held"]
+    assert deck.held == {"capture": False, "held": True}
+    # both storage nodes of each held register are set
+    assert deck.text.count(".ic v(") == sum(len(STORAGE[cell]) for cell in (LAUNCH, CAPTURE, LAUNCH))
+    assert "xlaunch clk_launch d_launch" in deck.text
+    # the held registers are not clocked
+    assert "xheld vgnd" in deck.text and "xcapture vgnd" in deck.text
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("launch_edge", ["rise", "fall"])
+def test_one_stage_deck_against_ixcor_table(parts, launch_edge):
+    """The inverter's delay in the deck is ixcor's table value within 10% at the slew the deck gave it, and
+    the other edge's table value is not, so a swapped edge would show.
+
+    The table's load axis is a capacitor, so in a copy of the deck the two register D pins that the
+    inverter drives are moved off its output and replaced by a capacitor of their Liberty capacitance."""
+    deck = build(parts, launch_edge)
+    load = parts.caps[CAPTURE]["D"] + parts.caps[LAUNCH]["D"]
+    output = deck.nodes["stage_y"]
+    text = deck.text
+    for name in ("capture", "held"):
+        text = text.replace(f"x{name} vgnd {output} ", f"x{name} vgnd {name}_d ")
+    deck.text = text.replace("* registers", f"cload {output} 0 {load:.6g}\nrcapture_d capture_d 0 1e9\n"
+                                                  f"rheld_d held_d 0 1e9\n* registers")
+    result = simulate(parts, deck, f"one_stage_{launch_edge}")
+    q, y = result.crossings
+    delay = y.arrival - q.arrival
+
+    units = read_header(parts.lib)
+    slew, farads = q.slew / units.time_unit, load / units.capacitive_load_unit
+    wrong_edge = "fall" if y.edge == "rise" else "rise"
+    expected = bilinear(*table(parts.lib, INV, "Y", "A", f"cell_{y.edge}"), slew, farads) * units.time_unit
+    swapped = bilinear(*table(parts.lib, INV, "Y", "A", f"cell_{wrong_edge}"), slew, farads) * units.time_unit
+    print(f"inv_1 {y.edge} in the deck {delay * 1e12:.2f} ps, ixcor's table {expected * 1e12:.2f} ps "
+          f"at {q.slew * 1e12:.1f} ps and {load * 1e15:.2f} fF")
+    assert abs(delay - expected) <= 0.10 * expected
+    assert abs(swapped - delay) > 0.10 * delay
+
+
+@pytest.mark.spice
+def test_held_register_that_flips_fails(parts):
+    """The held register's .ic is exchanged in a copy of the deck, so it starts at the other state and
+    is found there at the launch edge."""
+    deck = build(parts, held_state=True)
+    lines = []
+    for line in deck.text.splitlines():
+        if line.startswith(".ic v(xheld."):
+            node, level = line.split("=")
+            line = f"{node}={0 if float(level) > 0 else parts.corner.vdd:g}"
+        lines.append(line)
+    deck.text = "\n".join(lines) + "\n"
+    with pytest.raises(DeckError, match="held register held"):
+        simulate(parts, deck, "flipped")
+
+
+def printed_values(deck, vdd):
+    """Values a clean run of the one-stage deck would print: Q rises, Y falls, every held register in place."""
+    return {"tclk": 4.25e-9, "t0": 4.55e-9, "s0": 50e-12, "b0": 0.0, "e0": vdd, "t1": 4.60e-9, "s1": 30e-12,
+            "b1": vdd, "e1": 0.0, "h0": 0.0, "h1": vdd}
+
+
+def test_evaluate_takes_arrivals_from_the_launch_clock(parts):
+    deck = build(parts)
+    vdd = parts.corner.vdd
+    result = evaluate(deck, printed_values(deck, vdd), parts.header, vdd, 1.0)
+    assert [round(crossing.arrival * 1e12, 6) for crossing in result.crossings] == [300.0, 350.0]
+
+
+@pytest.mark.parametrize("key, value, words", [("e1", 1.8, "does not fall"), ("b0", 0.5, "does not rise"),
+                                               ("h1", 0.0, "held register held"), ("t1", 4.5e-9, "before the net")])
+def test_evaluate_refuses_a_run_that_is_not_the_assignment(parts, key, value, words):
+    deck = build(parts)
+    vdd = parts.corner.vdd
+    values = printed_values(deck, vdd) | {key: value}
+    with pytest.raises(DeckError, match=words):
+        evaluate(deck, values, parts.header, vdd, 1.0)
