@@ -8,11 +8,11 @@ figures in their failing cases are from those runs of commit 36304c9 and its par
 record gives them. K1 to K13 come from the speed work and the rest of the mapping set: the runs made while
 building them, and one reading of the proposed changes against the specification and the plan alone, with
 ngspice runs of its own (K6 to K10). X1 to X12 come from the registers' extraction: the runs made while
-building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). Q0
-and Q3 come from the second review of the plan (the review record, section "Review after the extracted
-registers", with its failing cases), and W1 to W10 from the closing notes of the two landings before it and
-from the runs of the corner move. A row whose part is not built yet is covered by nothing yet, and names its
-row in signoff/pending.
+building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). Q0 to
+Q5 come from the second review of the plan (the review record, section "Review after the extracted registers",
+with its failing cases), and W1 to W11 from the closing notes of the two landings before it and from the runs
+of the corner move. V1 to V9 come from the timed path correlation, its review and its runs. A row whose part
+is not built yet is covered by nothing yet, and names its row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -33,17 +33,23 @@ Plan, first reading
      - high
      - A pin pair whose side states give both senses is written as a positive_unate and a
        negative_unate group, each from its own side states.
-     - tests/test_arcs.py::test_xnor2, and the sign-off command's liberty check of xnor2_1 in CI. Sensitising
-       a path stage with the reported sense is not built (``unbuilt:paths:correlation``).
+     - tests/test_arcs.py::test_xnor2, and the sign-off command's liberty check of xnor2_1 in CI. A path stage
+       takes a side state of the sense OpenSTA reports (tests/test_sensitise.py::test_xnor2_side_value, each
+       sense and launch edge), and ixcor's timing runs through the same edges (``-rise_through`` and
+       ``-fall_through``, tests/test_sta.py::test_compare_pins and test_select_and_retime).
    * - R2. A CI library of the current-source cells and two registers cannot map the datapath.
      - high
      - A fixed mapping set in configs/cells.toml.
-     - tests/test_mapping.py::test_every_lib_maps_the_design on the first five cells. The rest of the set is
-       ``unbuilt:cells:*``.
+     - tests/test_mapping.py::test_every_lib_maps_the_design on every committed library, and
+       tests/test_path_mapping.py::test_datapath_maps_to_the_path_set_alone on the datapath. ``make paths`` in
+       CI times the one netlist with both libraries.
    * - R3. A side input that the launch register also reaches is held on an ideal source.
      - high
      - Two-frame sensitisation, fan-in cones kept, side inputs checked in the full deck.
-     - Not built (``unbuilt:paths:correlation``, ``unbuilt:paths:full-netlist``).
+     - tests/test_sensitise.py::test_reconvergent_side_input_held, test_side_input_that_follows_the_launch and
+       test_check_refuses_a_moving_side_input. The reduced deck keeps the cone of every side input that the
+       launch register reaches (doc/paths.rst). The full deck's side-input check is not built
+       (``unbuilt:paths:full-netlist``).
    * - R4. xnor2_1, mux2i_2 and fa_1 stages with two inputs that move on one edge.
      - high
      - Stage tables span every moving input.
@@ -97,7 +103,9 @@ Plan, second reading
    * - S3. Falling-launch multiplier paths are called unsensitisable when every register is clocked.
      - medium
      - Only the launch register is clocked.
-     - Not built (``unbuilt:paths:launch-only-clocking``).
+     - tests/test_sensitise.py::test_product_bit_into_accumulator (a falling product bit into an accumulator
+       register, sensitised with the accumulator held while its D moves), and
+       tests/test_path_deck.py::test_deck_holds_the_cone_and_the_loads (held registers' CLK tied low).
    * - S4. Plain-netlist dfxtp_1 lies 40.0% from the shipped tables at ss_100C_1v60.
      - medium
      - dfxtp_1 and dfrtp_2 are re-extracted with Magic and characterised from those netlists everywhere.
@@ -129,7 +137,9 @@ Plan, third reading
    * - P2. Five setup and five hold paths at every corner, while CI runs one kind a corner.
      - medium
      - Five paths of each kind that runs at a corner.
-     - Not built (``unbuilt:paths:correlation``).
+     - tests/test_paths_report.py::test_gate_a_corner_with_four_correlated_paths_fails and
+       test_gate_a_path_just_past_the_bound_fails_and_just_inside_passes, and ``make paths`` in CI with setup
+       paths at both sample corners. Hold paths are not built (``unbuilt:paths:hold``).
    * - P3. The whole mapping set at two corners is about 30 minutes of CI.
      - high
      - CI characterises a fixed sample, and the mapping-set libraries are committed and signed off whole.
@@ -497,6 +507,30 @@ Second review and the corner move
        sample corners, and two-output arcs are rebuilt at tt_025C_1v80 only, as the README says.
      - tests/test_cli.py::test_sample_lies_in_the_mapping_set, and the sign-off command's rebuilt check on
        lib/sample/ at both corners in CI.
+   * - Q1. ixcor's dfrtp_2 has no setup or hold yet, so OpenSTA calls every register-to-register path
+       unconstrained with ixcor's Liberty, and the worst endpoints with the shipped Liberty are reset removal
+       checks, port-fed inputs and output ports.
+     - high
+     - Paths are chosen with the shipped Liberty by ``-from [all_registers -clock_pins] -to [all_registers
+       -data_pins]``, timed pin for pin with ixcor's, and the gate compares whole-path arrival.
+     - tests/test_sta.py::test_select_and_retime (the retimed paths are unconstrained and run through the same
+       pins) and ``make paths`` in CI. Slack with ixcor's own setup is ``unbuilt:paths:own-slack``.
+   * - Q2. The flight run correlated paths only where the written library holds every netlist cell, so no hot
+       or fast corner had path evidence.
+     - high
+     - The shipped Liberty's path evidence runs at all five flight corners, with ngspice's own stepping
+       logged.
+     - Not built (``unbuilt:paths:shipped-extracted``).
+   * - Q4. 41 dfrtp_2 registers in one transient cost 0.47 s a register against 0.07 s alone.
+     - high
+     - One register a transient, a 3 by 3 table in CI.
+     - Not built (``unbuilt:constraints:dfrtp_2``).
+   * - Q5. dfrtp_2 lies 8.67% from the shipped tables at ss_n40C_1v60, and over 10% it would leave the path set
+       and Yosys would stop with "dffs with async set or reset are not supported".
+     - medium
+     - ``ixcor path`` stops with one line naming the register, corner and error before Yosys runs.
+     - tests/test_path_mapping.py::test_left_out_register_stops_in_one_line and
+       test_command_stops_before_yosys.
    * - W1. ``insert`` merged a NaN into an index axis.
      - medium
      - A value that is not finite, in either argument, raises ValueError.
@@ -578,3 +612,94 @@ Second review and the corner move
      - medium
      - Both tests' .spiceinit ends with ``set num_threads=1``.
      - The test stage's time on two cores in the CI run of this landing.
+
+Timed path correlation
+----------------------
+
+V1 to V4 come from one reading of the built path correlation by a fresh reviewer, given the specification,
+the plan and doc/paths.rst, with runs of its own on commit 2f5e958. V5 to V9 come from the runs made while
+building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - V1. The report's shipped-Liberty errors and ngspice slack come from decks of the kit's plain netlists,
+       while the shipped tables were made from extracted ones. On ``_508_/CLK -> _525_/D`` the report gave
+       the shipped Liberty +21.59% at tt_025C_1v80 and +39.81% at ss_n40C_1v60. The same decks with the six
+       combinational cells extracted by ``ixcor extract`` gave -6.44% and +5.10%, and an ngspice slack of
+       3.826 ns against OpenSTA's 4.004 ns at tt_025C_1v80, where the report gave 4.465 ns.
+     - high
+     - The report, the README and doc/paths.rst say which netlists the decks use and that the shipped
+       errors and the slack hold the netlist difference. Decks of extracted cells are not built.
+     - tests/test_paths_report.py::test_render_holds_every_section checks the report's statement. The
+       comparison itself is ``unbuilt:paths:shipped-extracted``.
+   * - V2. A side input that two-frame sensitisation holds can still glitch. In a review netlist with a
+       NAND-NAND mux on a side input, the side input moved 50% to 107% of the supply, every deck check
+       passed, and the last stage was timed from the glitch (35 ps with ixcor's Liberty against 57 ps to
+       118 ps in ngspice). The whole path still passed the gate at -3.73% and -8.31%.
+     - high
+     - A side input driven in the deck that moves more than 10% of the supply after the launch edge, or a
+       path net that crosses its threshold a second time, marks the deck as glitched. The path is listed
+       with the glitch and another path is chosen in a further round. ``make paths`` meets one at
+       tt_025C_1v80 (``_519_/CLK -> _494_/D``, net ``_215_``).
+     - tests/test_path_deck.py::test_side_input_that_glitches_fails (the mux case, in ngspice),
+       test_side_input_move_just_inside_and_past_ten_percent, the two second-crossing cases of
+       test_evaluate_refuses_a_run_that_is_not_the_assignment and
+       test_evaluate_passes_a_net_just_short_of_its_threshold_again, and
+       tests/test_paths_report.py::test_a_glitched_deck_is_listed_and_not_gated.
+   * - V3. Every correlated path at both corners started at acc[0] and climbed one carry chain, and no path
+       crossed dfxtp_1, inv_1 or or2_1. A copy of both libraries with every delay of those three cells
+       doubled passed the gate with the same lines as the clean run.
+     - medium
+     - The choice takes new launch registers first, each histogram counts a shared stage once, and the report
+       names every path-set cell that no correlated path crosses. With the same doubled libraries the gate
+       now fails on six paths launched by dfxtp_1 (+16.02% to +47.03%, ``ixcor path --lib-dir`` on the
+       review's copies). inv_1 and or2_1 still lie on no correlated path, and the gate does not fail on a cell
+       it does not cross.
+     - tests/test_path_choice.py::test_new_launch_registers_first_then_the_rest,
+       tests/test_paths_report.py::test_a_stage_that_two_paths_share_is_counted_once and the coverage line of
+       test_render_holds_every_section. inv_1 and or2_1 are covered by no path.
+   * - V4. doc/paths.rst and the README named reports/paths.md, which did not exist.
+     - low
+     - reports/paths.md is committed from a named ``make paths`` run.
+     - reports/paths.md.
+   * - V5. Without a product register, the multiplier reconverges on every adder bit. Of the 300 worst
+       setup paths at tt_025C_1v80 (20 an endpoint) only those into acc[0] to acc[3] could be sensitised,
+       so no correlated path could be longer than nine stages.
+     - high
+     - designs/mac.v registers the product. The worst paths run through the multiplier and are listed as
+       unsensitisable, and the adder's paths are correlated.
+     - tests/test_sensitise.py::test_side_input_that_follows_the_launch, and the unsensitisable paths in
+       reports/paths.md.
+   * - V6. With only the held registers set by ``.ic``, the launch register's first clock edge could move the
+       path, and at ss_n40C_1v60 three decks were still settling at the launch edge (net ``_6_`` at 1.41 V).
+     - medium
+     - The launch register also starts at its value before the launch by ``.ic``, so the first edge stores
+       that value again and moves no path net.
+     - tests/test_path_deck.py::test_deck_holds_the_cone_and_the_loads, and the rail check on every path net
+       at the launch edge (test_evaluate_refuses_a_run_that_is_not_the_assignment).
+   * - V7. OpenSTA 3.1.0's JSON report marks no rise or fall and prints four significant digits, and prints
+       a slew of 0 at the launch register's CLK where the text report prints the clock transition.
+     - medium
+     - Every figure is taken from the text report with six decimals, and each is checked against the JSON
+       to the digits each prints.
+     - tests/test_sta.py::test_arrival_agrees_to_the_printed_digits, test_slack_agrees_to_the_printed_digits,
+       test_pin_mismatch_fails and test_load_mismatch_fails.
+   * - V8. The whole-path error and the ngspice slack took OpenSTA's absolute times, which equal the deck's
+       times from the launch clock's crossing at CLK only while the clock reaches CLK at 0 s.
+     - medium
+     - OpenSTA's arrivals are taken from the launch clock's arrival at CLK.
+     - tests/test_paths_report.py::test_render_fails_on_missing_or_garbled_input (a path with the clock at
+       30 ps has the error of the same path at 0 ps).
+   * - V9. A register's D pin in a deck loads less than its Liberty capacitance. In the one-stage deck the
+       inverter driving two register D pins was 12% (falling output) and 14% (rising output) faster than
+       with a capacitor of their Liberty capacitance, with which it lies within 7.3% of ixcor's table.
+     - low
+     - None. The one-stage test compares the table with a capacitor of the Liberty capacitance, and the
+       effect stays in the whole-path figures.
+     - tests/test_path_deck.py::test_one_stage_deck_against_ixcor_table.

@@ -32,12 +32,16 @@ Choosing the paths
 tcl/paths.tcl runs ``report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers
 -data_pins]`` with ``-format json`` and again as a text report with six decimals. OpenSTA 3.1.0's JSON has
 no rise or fall marks and prints four significant digits, so ixcor takes every number from the text and
-checks each against the JSON to the digits each prints. OpenSTA lists the 60 worst paths, at most three an
-endpoint. ixcor takes them in order of slack and sensitises each. An unsensitisable path is kept for the
-report with its reason. The first sensitisable path of an endpoint is chosen, and later paths to a chosen
-endpoint are passed over and counted, until eight paths are chosen at the corner. The chosen paths are then
-timed with ixcor's Liberty through every pin and edge (``-rise_through`` and ``-fall_through``,
-``-unconstrained``), and a path that comes back through other pins or edges fails the run.
+checks each against the JSON to the digits each prints. OpenSTA lists the 120 worst paths, at most five an
+endpoint, and ixcor takes them in order of slack. A path is chosen when it can be sensitised and its endpoint
+is not yet taken. A first pass also asks for a launch register that no chosen path has, and a second pass
+fills the count of eight from the paths left. Without the first pass every chosen path at a corner started at
+acc[0] and shared its first nine stages, and a copy of ixcor's libraries with the delays of dfxtp_1, inv_1
+and or2_1 doubled passed the gate unchanged. An unsensitisable path is kept for the report with its reason.
+The chosen paths are then timed with ixcor's Liberty through every pin and edge (``-rise_through`` and
+``-fall_through``, ``-unconstrained``), and a path that comes back through other pins or edges fails the run.
+The report names each path-set cell that no correlated path runs through, because the gate does not judge
+its tables at that corner.
 
 Sensitisation
 -------------
@@ -73,14 +77,31 @@ launch edge. The held registers' CLK pins are tied low.
 The run fails when a held register is more than 10% of the supply from its state at the launch edge, when a
 path net does not move rail to rail between the launch edge and the end, and when a net crosses before the net
 that drives it. Arrivals run from the launch clock's input threshold crossing at the register's CLK pin to
-each net's output threshold crossing, with the thresholds of the shipped Liberty's header. The largest move of
-a side input driven by a cell in the deck is recorded, not gated.
+each net's output threshold crossing, with the thresholds of the shipped Liberty's header.
+
+Two-frame sensitisation holds every side input at one logic value before and after the launch, but a side
+input in the launch register's cone can still glitch, and the path's last stage is then timed from the
+glitch. A side input driven by a cell in the deck that moves more than 10% of the supply after the launch
+edge, or a path net that crosses its threshold a second time, marks the deck as glitched. Its path is listed
+in the report with the glitch, and another path is chosen in its place in a further round. At
+tt_025C_1v80 the deck of ``_519_/CLK -> _494_/D`` glitches this way (its path net ``_215_`` falls and comes
+back to 0.9 V).
+
+The shipped Liberty is timed on the same paths, and its errors against these decks are reported. They are
+not the kit tables' own error. The combinational cells in the decks are the kit's plain netlists, while
+the shipped tables were made from extracted ones, so the shipped errors and the ngspice slack hold that
+difference as well. On ``_508_/CLK -> _525_/D`` the report's shipped errors of +21.59% (tt_025C_1v80) and
++39.81% (ss_n40C_1v60) became -6.44% and +5.10% against the same deck with the six combinational cells
+extracted by ``ixcor extract``, in a review run of 2f5e958. Decks of extracted cells are
+``unbuilt:paths:shipped-extracted``.
 
 Known limits
 ------------
 
-- The decks of a corner share one launch register: the worst sensitisable paths all start at acc[0] and run up the adder's carry chain.
-- A register's D pin in the deck loads less than its Liberty capacitance: in tests/test_path_deck.py the
-  inverter driving two register D pins is 6 to 12% faster than with a capacitor of their Liberty capacitance.
+- inv_1 and or2_1 lie on no correlated path at either corner (the netlist holds no buf_1), so the gate does
+  not judge their tables. The gate does not fail on a cell it does not cross.
+- A register's D pin in the deck loads less than its Liberty capacitance. In a probe of the deck of
+  tests/test_path_deck.py, the inverter driving two register D pins was 12% (falling output) and 14%
+  (rising output) faster than with a capacitor of their Liberty capacitance in their place.
 - The reduced deck is not yet compared with the full netlist (``unbuilt:paths:full-netlist``), and hold paths
   are not built (``unbuilt:paths:hold``).

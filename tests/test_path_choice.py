@@ -26,10 +26,32 @@ def names(paths):
 def test_worst_sensitisable_path_of_each_endpoint():
     listed = [path("a", "x", 0.1), path("b", "x", 0.2), path("c", "x", 0.3), path("d", "y", 0.4),
               path("e", "z", 0.5)]
-    chosen, unsensitisable, passed_over = choose(listed, sensitised_unless({"a"}), 3)
+    chosen, unsensitisable, not_chosen = choose(listed, sensitised_unless({"a"}), 3)
     assert names(chosen) == ["b>x", "d>y", "e>z"]
     assert names(path for path, _ in unsensitisable) == ["a>x"]
-    assert names(passed_over) == ["c>x"]
+    assert names(not_chosen) == ["c>x"]
+
+
+def test_new_launch_registers_first_then_the_rest():
+    listed = [path("a", "x", 0.1), path("a", "y", 0.2), path("b", "z", 0.3), path("a", "w", 0.4)]
+    assert names(choose(listed, sensitised_unless(set()), 2)[0]) == ["a>x", "b>z"]
+    chosen, _, not_chosen = choose(listed, sensitised_unless(set()), 3)
+    assert names(chosen) == ["a>x", "a>y", "b>z"]
+    assert names(not_chosen) == ["a>w"]
+
+
+def test_each_path_is_sensitised_once():
+    listed = [path("a", "x", 0.1), path("a", "y", 0.2), path("b", "z", 0.3)]
+    seen = []
+
+    def sensitised(timed):
+        seen.append(names([timed])[0])
+        return SimpleNamespace(unsensitisable=timed.capture == "y", reason="no side state")
+
+    chosen, unsensitisable, _ = choose(listed, sensitised, 3)
+    assert names(chosen) == ["a>x", "b>z"]
+    assert names(path for path, _ in unsensitisable) == ["a>y"]
+    assert sorted(seen) == ["a>x", "a>y", "b>z"]
 
 
 @pytest.mark.parametrize("blocked, expected", [({"a"}, ["b>x"]), ({"b"}, ["a>x"])])
@@ -48,9 +70,9 @@ def test_choice_ends_at_the_count_and_lists_nothing_after_it():
         seen.append(timed.launch)
         return SimpleNamespace(unsensitisable=False, reason="")
 
-    chosen, unsensitisable, passed_over = choose(listed, sensitised, 2)
+    chosen, unsensitisable, not_chosen = choose(listed, sensitised, 2)
     assert names(chosen) == ["a>x", "b>y"] and seen == ["a", "b"]
-    assert not unsensitisable and not passed_over
+    assert not unsensitisable and names(not_chosen) == ["c>z"]
 
 
 def test_no_sensitisable_path_chooses_none():

@@ -156,8 +156,8 @@ def test_held_register_that_flips_fails(parts):
 
 def printed_values(deck, vdd):
     """Values a clean run of the one-stage deck would print: Q rises, Y falls, every held register in place."""
-    return {"tclk": 4.25e-9, "t0": 4.55e-9, "s0": 50e-12, "b0": 0.0, "e0": vdd, "t1": 4.60e-9, "s1": 30e-12,
-            "b1": vdd, "e1": 0.0, "h0": 0.0, "h1": vdd}
+    return {"tclk": 4.25e-9, "t0": 4.55e-9, "s0": 50e-12, "b0": 0.0, "e0": vdd, "r0": vdd, "t1": 4.60e-9,
+            "s1": 30e-12, "b1": vdd, "e1": 0.0, "r1": 0.0, "h0": 0.0, "h1": vdd}
 
 
 def test_evaluate_takes_arrivals_from_the_launch_clock(parts):
@@ -168,10 +168,79 @@ def test_evaluate_takes_arrivals_from_the_launch_clock(parts):
 
 
 @pytest.mark.parametrize("key, value, words", [("e1", 1.8, "does not fall"), ("b0", 0.5, "does not rise"),
-                                               ("h1", 0.0, "held register held"), ("t1", 4.5e-9, "before the net")])
+                                               ("h1", 0.0, "held register held"), ("t1", 4.5e-9, "before the net"),
+                                               ("t0", 4.2e-9, "before the launch clock"),
+                                               ("r0", 0.899, "crosses its threshold again"),
+                                               ("r1", 0.901, "crosses its threshold again")])
 def test_evaluate_refuses_a_run_that_is_not_the_assignment(parts, key, value, words):
     deck = build(parts)
     vdd = parts.corner.vdd
     values = printed_values(deck, vdd) | {key: value}
     with pytest.raises(DeckError, match=words):
         evaluate(deck, values, parts.header, vdd, 1.0)
+
+
+@pytest.mark.parametrize("key, value", [("r0", 0.901), ("r1", 0.899)])
+def test_evaluate_passes_a_net_just_short_of_its_threshold_again(parts, key, value):
+    deck = build(parts)
+    vdd = parts.corner.vdd
+    evaluate(deck, printed_values(deck, vdd) | {key: value}, parts.header, vdd, 1.0)
+
+
+# a side input that the launch register reaches: s of a NAND-NAND mux, held at 1 in both frames
+
+GLITCH = ROOT / "tests" / "cases" / "paths" / "glitch.json"
+NAND = "sky130_fd_sc_hd__nand2_1"
+
+
+@pytest.fixture(scope="module")
+def glitch(parts):
+    from ixcor.path.sensitise import cell_functions, sensitise
+
+    cells = [LAUNCH, INV, NAND]
+    views = {cell: parts.kit.cell_view(cell, CORNER) for cell in cells}
+    netlist = read_netlist(GLITCH, {cell: {pin.name: pin.direction for pin in view.pins}
+                                    for cell, view in views.items()})
+    stages = (Stage("r_q", LAUNCH, "CLK", "Q", "rise", "fall", 0.0, 100e-12, 300e-12, 50e-12, 5e-15),
+              Stage("u1", INV, "A", "Y", "fall", "rise", 300e-12, 50e-12, 350e-12, 40e-12, 5e-15),
+              Stage("u7", NAND, "A", "Y", "rise", "fall", 350e-12, 40e-12, 400e-12, 30e-12, 2e-15))
+    path = TimedPath("r_q", "r_o", "D", "fall", stages, 400e-12)
+    found = sensitise(netlist, cell_functions(views), path)
+    assert not found.unsensitisable, found.reason
+    subckts = dict(parts.subckts) | {NAND: parts.kit.subckt(NAND)}
+    include = parts.folder / "glitch.spice"
+    include.write_text("".join(text for _, text in subckts.values()))
+    deck = reduced_deck(netlist, path, found, parts.corner, parts.header, Timing(100e-12, 100e-12, 5e-15),
+                        str(parts.models), str(include), subckts, parts.caps, "trap", 5e-4)
+    return SimpleNamespace(deck=deck, found=found)
+
+
+def test_glitch_case_keeps_the_cone_of_its_side_input(glitch):
+    assert glitch.deck.side_nets == [("s", True)]
+    assert {"u4", "u5", "u6"} <= set(glitch.deck.kept)
+    assert glitch.found.inputs["dx"] is True or glitch.found.states["r_x"] is True
+
+
+@pytest.mark.spice
+def test_side_input_that_glitches_fails(parts, glitch):
+    """s dips when q falls, because q & y turns off before qn & x turns on, and the deck must refuse it."""
+    with pytest.raises(DeckError, match=r"side input s moves \d+\.\d% of the supply"):
+        simulate(parts, glitch.deck, "glitch")
+
+
+@pytest.mark.parametrize("move, fails", [(0.099, False), (0.101, True)])
+def test_side_input_move_just_inside_and_past_ten_percent(parts, glitch, move, fails):
+    deck, vdd = glitch.deck, parts.corner.vdd
+    values = {"tclk": 4.25e-9, "h0": 0.0}
+    for index, (net, edge) in enumerate(deck.measured):
+        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+        values |= {f"t{index}": 4.5e-9 + index * 1e-10, f"s{index}": 50e-12, f"b{index}": start, f"e{index}": end,
+                   f"r{index}": end}
+    values |= {"u0": vdd, "l0": vdd * (1 - move)}
+    keys = commands(deck, parts.header, vdd, 200e-12)[1]
+    assert sorted(values) == sorted(keys)
+    if fails:
+        with pytest.raises(DeckError, match="side input s moves 10.1%"):
+            evaluate(deck, values, parts.header, vdd, 1.0)
+    else:
+        assert evaluate(deck, values, parts.header, vdd, 1.0).side_move == pytest.approx(move)

@@ -6,6 +6,7 @@ import sys
 import pytest
 
 from conftest import ROOT
+from ixcor.kit import Kit
 from ixcor.path.mapping import map_datapath, mapped_cells, path_set
 from ixcor.path.model import PathError
 
@@ -59,7 +60,7 @@ def test_stat_without_cells_fails():
 
 
 def test_datapath_maps_to_the_path_set_alone(tmp_path):
-    kit_lib = f"/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/{P}tt_025C_1v80.lib"
+    kit_lib = Kit().liberty_path("tt_025C_1v80")
     # the path set at the sample corners
     cells = [P + name for name in ("inv_1", "buf_1", "nand2_1", "nor2_1", "or2_1", "xor2_1", "xnor2_1", "a21oi_1",
                                    "o21ai_0", "dfxtp_1", "dfrtp_2")]

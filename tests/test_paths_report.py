@@ -9,7 +9,7 @@ import pytest
 from ixcor.path.correlate import Correlated, Gate, gate
 from ixcor.path.model import PathError, Stage, TimedPath
 from ixcor.path.simulate import Crossing, DeckResult
-from ixcor.reports.paths import histogram, histogram_png, render, stage_errors
+from ixcor.reports.paths import distinct_stage_errors, histogram, histogram_png, render, stage_errors
 
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
@@ -63,8 +63,8 @@ def context(**changes) -> dict:
               "cells": {"sky130_fd_sc_hd__inv_1": 12, "sky130_fd_sc_hd__dfxtp_1": 24},
               "design": "designs/mac.v", "sdc": "designs/mac.sdc", "cpu_seconds": 25.0, "paths_asked": 6,
               "considered": 40, "per_endpoint": 3,
-              "choice": {TT: {"listed": 40, "passed_over": 2, "chosen": 6}, SS: {"listed": 40, "passed_over": 0,
-                                                                                 "chosen": 6}}}
+              "choice": {TT: {"listed": 40, "not_chosen": 2, "chosen": 6}, SS: {"listed": 40, "not_chosen": 0,
+                                                                                "chosen": 6}}}
     values.update(changes)
     return values
 
@@ -193,6 +193,7 @@ def test_render_holds_every_section():
     assert "10 decks took 25.0 CPU seconds" in text
     assert "`unbuilt:paths:own-slack`" in text
     assert "reported and not gated" in text
+    assert "whose combinational cells lack the parasitics of the netlists the shipped tables were made from" in text
 
     assert "# Path set and netlist" in text
     assert "| sky130_fd_sc_hd__inv_1 | 12 |" in text
@@ -201,16 +202,17 @@ def test_render_holds_every_section():
 
     for corner, short in ((TT, "tt"), (SS, "ss")):
         assert f"## {corner}" in text
-        passed_over = 2 if corner == TT else 0
-        assert (f"OpenSTA listed 40 paths. Of those taken before the choice ended, 1 path is unsensitisable, "
-                f"{passed_over} paths were passed over for an endpoint already correlated, and 5 paths were "
-                f"correlated, fewer than the 6 asked for.") in text
+        not_chosen = 2 if corner == TT else 0
+        assert (f"OpenSTA listed 40 paths. 1 path was found unsensitisable, 0 decks glitched, 5 paths were "
+                f"correlated (fewer than the 6 asked for), and {not_chosen} paths were not chosen (") in text
+        assert (f"No correlated path at {corner} runs through sky130_fd_sc_hd__xor2_1, so the gate does not judge "
+                "its tables there.") in text
         assert f"| `{short}x_reg/CLK -> capture_reg/D` | rise | 3 | 0.900 | {REASON} |" in text
         for index in range(5):
             assert f"### {corner}, `{short}{index}_reg/CLK -> capture_reg/D`" in text
     assert text.count("| Path | Stages | ngspice (ns) |") == 2
-    assert text.count("With ixcor's Liberty, over 15 stages:") == 2
-    assert text.count("With the shipped Liberty, over 15 stages:") == 2
+    assert text.count("With ixcor's Liberty, over 15 distinct stages:") == 2
+    assert text.count("With the shipped Liberty, over 15 distinct stages:") == 2
     assert text.count("| Pin | Edge | ngspice (ps) |") == 10
     assert "`build/reports/paths.tt_025C_1v80.png` draws both." in text
 
@@ -220,7 +222,7 @@ def test_render_holds_every_section():
     # its last stage: ngspice 400 ps, ixcor 422 ps (+22 ps, +5.5 %), shipped 380 ps (-20 ps, -5 %)
     assert "| `tt0_u2/Y` | rise | 400.0 | 422.0 | +22.00 | +5.50 | 380.0 | -20.00 | -5.00 |" in text
     # ixcor's stage errors of +11 %, -13.33 % and 20.67 % to 23.33 % in the five paths of tt
-    block = text.split("With ixcor's Liberty, over 15 stages:")[1].split("```text")[1].split("```")[0]
+    block = text.split("With ixcor's Liberty, over 15 distinct stages:")[1].split("```text")[1].split("```")[0]
     found = counts(block.strip().splitlines())
     assert (found["10 to 12 %"], found["-14 to -12 %"], found["above 20 %"]) == (5, 5, 5)
 
@@ -231,7 +233,7 @@ def test_render_shows_a_failed_gate_and_a_corner_with_fewer_paths():
     text = render(results, verdict, context(corners=[TT]))
     assert "The gate failed." in text
     assert "FAIL tt_025C_1v80: 4 correlated setup paths, fewer than 5" in text
-    assert "and 4 paths were correlated, fewer than the 6 asked for." in text
+    assert "4 paths were correlated (fewer than the 6 asked for)" in text
 
 
 def test_render_fails_on_missing_or_garbled_input():
@@ -320,3 +322,29 @@ def test_gate_names_the_worst_path_in_both_orders(first, second, worst):
         assert verdict.passed
         assert verdict.lines == [f"PASS tt_025C_1v80: 5 correlated setup paths, worst {error:+.2f}% "
                                  f"({worst}_reg/CLK -> capture_reg/D)"]
+
+
+def test_a_stage_that_two_paths_share_is_counted_once():
+    first = result("p", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    second = result("p", [100, 250, 420], [110, 240, 400], [90, 260, 380])
+    # the two paths share every stage, so only the first path's errors are counted
+    assert distinct_stage_errors([first, second], "ixcor") == stage_errors(first, "ixcor")
+    assert distinct_stage_errors([second, first], "ixcor") == stage_errors(second, "ixcor")
+    other = result("q", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    assert len(distinct_stage_errors([first, other], "shipped")) == 6
+
+
+def test_a_glitched_deck_is_listed_and_not_gated():
+    glitched = result("g", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    glitched.deck = None
+    glitched.glitch = "g_reg/CLK -> capture_reg/D: side input s moves 52.0% of the supply"
+    results = corner_results(TT) + [glitched]
+    verdict = gate(results, [TT])
+    assert verdict.lines[0].startswith("PASS tt_025C_1v80: 5 correlated setup paths")
+    text = render(results, verdict, context(corners=[TT]))
+    assert "1 path was found unsensitisable, 1 deck glitched, 5 paths were correlated" in text
+    assert f"| `g_reg/CLK -> capture_reg/D` | rise | 3 | {glitched.glitch} |" in text
+    both = result("h", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    both.glitch = "a reason"
+    with pytest.raises(PathError, match="both a deck and a glitch"):
+        render(corner_results(TT) + [both], verdict, context(corners=[TT]))

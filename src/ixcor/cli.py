@@ -422,7 +422,7 @@ def path(args) -> int:
     from .path.mapping import path_set
     from .path.model import PathError
     from .path.run import Setup, correlate
-    from .reports.paths import histogram_png, render, stage_errors
+    from .reports.paths import distinct_stage_errors, histogram_png, render
 
     try:
         kit = Kit()
@@ -476,8 +476,7 @@ def path(args) -> int:
         for corner in corners:
             here = [result for result in results if result.corner == corner and result.correlated]
             if here:
-                errors = {library: [error for result in here for error in stage_errors(result, library)]
-                          for library in ("ixcor", "shipped")}
+                errors = {library: distinct_stage_errors(here, library) for library in ("ixcor", "shipped")}
                 histogram_png(errors, f"per-stage delay error at {corner}", plots[corner])
     except PathError as error:
         stop(error, "path")
@@ -491,6 +490,8 @@ def path_progress(end: JobEnd) -> None:
     count = f"{end.finished} of {end.total} decks"
     if end.error is not None:
         print(f"{end.job}: failed, {count}", flush=True)
+    elif not hasattr(end.result, "devices"):
+        print(f"{end.job}: glitched, another path takes its place, {count}", flush=True)
     else:
         print(f"{end.job}: {end.result.devices} devices, {end.result.cpu_seconds:.1f} CPU s, {count}", flush=True)
 
@@ -585,9 +586,9 @@ def main(argv=None) -> int:
     command.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     command.add_argument("--count", type=job_count, default=8, help="correlated setup paths at each corner, the "
                                                                      "worst that can be sensitised, one an endpoint")
-    command.add_argument("--considered", type=job_count, default=60, help="worst setup paths that OpenSTA lists at "
+    command.add_argument("--considered", type=job_count, default=120, help="worst setup paths that OpenSTA lists at "
                                                                           "each corner for the choice")
-    command.add_argument("--per-endpoint", type=job_count, default=3, help="of those, at most this many an endpoint")
+    command.add_argument("--per-endpoint", type=job_count, default=5, help="of those, at most this many an endpoint")
     command.add_argument("--jobs", type=job_count, help="workers, one or more; all cores if not given")
     command.add_argument("--cache", help="folder of raw ngspice output; OUT/cache if not given")
     command.add_argument("--out", default="build/paths")

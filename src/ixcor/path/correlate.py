@@ -73,12 +73,14 @@ def error_pct(timer: float, spice: float) -> float:
 
 @dataclass
 class Correlated:
-    """One path at one corner. An unsensitisable path has no timing with ixcor's Liberty and no deck."""
+    """One path at one corner. An unsensitisable path has no timing with ixcor's Liberty and no deck, and a
+    path whose deck glitched has the glitch in place of a deck."""
     corner: str
     shipped: TimedPath
     ours: TimedPath | None
     sensitisation: object
     deck: object | None = None
+    glitch: str | None = None
 
     @property
     def correlated(self) -> bool:

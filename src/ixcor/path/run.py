@@ -19,7 +19,7 @@ from .model import PathError
 from .netlist import read_netlist
 from .order import slowest_first
 from .sensitise import cell_functions, sensitise
-from .simulate import run_deck
+from .simulate import DeckGlitch, run_deck
 
 
 @dataclass
@@ -55,10 +55,18 @@ class DeckJob:
         return f"{self.corner} path {self.index + 1} ({self.deck.path.name})"
 
 
+@dataclass
+class Glitch:
+    """A deck that ran and showed a side input or path net that glitches, with the reason."""
+    reason: str
+
+
 def run_job(job: DeckJob, folder: Path):
     runner = Runner(job.deck.text, folder, f"path.{job.corner}.{job.index + 1}", job.cache, job.init)
     try:
         return run_deck(job.deck, runner, job.header, job.vdd, job.max_step)
+    except DeckGlitch as error:
+        return Glitch(str(error))
     finally:
         runner.close()
 
@@ -71,25 +79,41 @@ def subckt_of(path: Path) -> tuple[list[str], str]:
     return match.group(2).split(), text
 
 
-def choose(listed: list, sensitised, count: int) -> tuple[list, list, list]:
-    """The paths to correlate, the unsensitisable paths met on the way with their results, and the paths passed
-    over. listed is in slack order, worst first, and sensitised gives a path's sensitisation. Each endpoint gets
-    one correlated path, the worst that can be sensitised, until count are chosen."""
-    chosen, unsensitisable, passed_over, covered = [], [], [], set()
-    for path in listed:
-        if len(chosen) == count:
-            break
+def choose(listed: list, sensitised, count: int, taken: list = (), excluded: list = ()) -> tuple[list, list, list]:
+    """The paths to correlate, the unsensitisable paths found with their results, and the paths not chosen.
+
+    listed is in slack order, worst first, and sensitised gives a path's sensitisation. A chosen path
+    needs an endpoint that no chosen or taken path has. A first pass also needs a launch register that no
+    chosen or taken path has, so that the chosen paths do not all share one register's first stages, and a
+    second pass fills the count from the paths that are left. Taken and excluded paths are not chosen again."""
+    results, chosen = {}, []
+    endpoints = {f"{path.capture}/{path.capture_pin}" for path in taken}
+    launches = {path.launch for path in taken}
+    skipped = [id(path) for path in (*taken, *excluded)]
+
+    def take(path, new_launch: bool) -> None:
         endpoint = f"{path.capture}/{path.capture_pin}"
-        if endpoint in covered:
-            passed_over.append(path)
-            continue
-        found = sensitised(path)
-        if found.unsensitisable:
-            unsensitisable.append((path, found))
-            continue
-        covered.add(endpoint)
+        if len(chosen) == count or endpoint in endpoints or (new_launch and path.launch in launches):
+            return
+        if id(path) not in results:
+            results[id(path)] = sensitised(path)
+        if results[id(path)].unsensitisable:
+            return
         chosen.append(path)
-    return chosen, unsensitisable, passed_over
+        endpoints.add(endpoint)
+        launches.add(path.launch)
+
+    for new_launch in (True, False):
+        for path in listed:
+            if id(path) not in skipped and all(path is not other for other in chosen):
+                take(path, new_launch)
+    order = {id(path): index for index, path in enumerate(listed)}
+    chosen.sort(key=lambda path: order[id(path)])
+    unsensitisable = [(path, results[id(path)]) for path in listed
+                      if id(path) in results and results[id(path)].unsensitisable]
+    left = [path for path in listed if id(path) not in skipped and all(path is not other for other in chosen)
+            and not (id(path) in results and results[id(path)].unsensitisable)]
+    return chosen, unsensitisable, left
 
 
 def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
@@ -118,48 +142,76 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
     clock_slew, input_slew, output_load = sdc_timing(setup.sdc)
     timing = Timing(clock_slew, input_slew, output_load)
 
-    results, jobs, choice = [], [], {}
+    results, choice = [], {}
     for corner_name in setup.corners:
         corner = corner_of(corner_name)
         header = read_header(kit.liberty_path(corner_name))
         listed = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
                             out / corner_name / "select", setup.considered, setup.per_endpoint)
-
-        chosen, unsensitisable, passed_over = choose(listed, lambda path: sensitise(netlist, functions, path),
-                                                      setup.count)
-        results += [Correlated(corner_name, path, None, found) for path, found in unsensitisable]
-        choice[corner_name] = {"listed": len(listed), "passed_over": len(passed_over), "chosen": len(chosen)}
-        if not chosen:
-            continue
-
-        ours = sta.retime(verilog, setup.top, setup.libs[corner_name], setup.sdc, out / corner_name / "retime", chosen)
         caps = pin_capacitances(setup.libs[corner_name])
-        characterisers = {}
+        found_once = {}
 
-        def characteriser(cell):
-            if cell not in characterisers:
-                characterisers[cell] = Characteriser.from_kit(kit, cell, corner_name, out / "order", setup.cache,
-                                                              settings, models=models)
-            return characterisers[cell]
+        def sensitised(path):
+            if id(path) not in found_once:
+                found_once[id(path)] = sensitise(netlist, functions, path)
+            return found_once[id(path)]
 
-        try:
-            for index, (shipped, timed) in enumerate(zip(chosen, ours)):
-                candidates = [[]] + [slowest_first(characteriser(stage.cell), stage) for stage in timed.stages[1:]]
-                found = sensitise(netlist, functions, timed, candidates)
-                if found.unsensitisable:
-                    raise PathError(f"{timed.name} at {corner_name} was sensitised with every side state allowed, "
-                                    f"but not with them in order of delay: {found.reason}")
-                result = Correlated(corner_name, shipped, timed, found)
-                results.append(result)
-                deck = reduced_deck(netlist, timed, found, corner, header, timing, str(models), str(include),
-                                    subckts, caps, settings.method, settings.reltol)
-                jobs.append((result, DeckJob(corner_name, index, deck, header, corner.vdd, kit.spice_init(),
-                                             setup.cache, settings.max_step)))
-        finally:
-            for used in characterisers.values():
-                used.bench.close()
+        # rounds: a deck whose side input or path net glitches does not time the path's own event, so its
+        # path is reported with the glitch and another path is chosen in its place
+        accepted, glitched, rounds = [], [], 0
+        while len(accepted) < setup.count:
+            chosen, _, _ = choose(listed, sensitised, setup.count - len(accepted),
+                                  taken=[result.shipped for result in accepted],
+                                  excluded=[result.shipped for result in glitched])
+            if not chosen:
+                break
+            rounds += 1
+            batch = build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models,
+                                include, subckts, timing, settings, verilog, out / corner_name / f"retime.{rounds}",
+                                len(accepted) + len(glitched))
+            outcomes = run_all([job for _, job in batch], run_job, out / "runs", setup.jobs, progress=progress)
+            for (result, _), outcome in zip(batch, outcomes):
+                if isinstance(outcome, Glitch):
+                    result.glitch = outcome.reason
+                    glitched.append(result)
+                else:
+                    result.deck = outcome
+                    accepted.append(result)
 
-    decks = run_all([job for _, job in jobs], run_job, out / "runs", setup.jobs, progress=progress)
-    for (result, _), deck in zip(jobs, decks):
-        result.deck = deck
+        unsensitisable = [Correlated(corner_name, path, None, found_once[id(path)]) for path in listed
+                          if id(path) in found_once and found_once[id(path)].unsensitisable]
+        results += unsensitisable + glitched + sorted(accepted, key=lambda result: listed.index(result.shipped))
+        choice[corner_name] = {"listed": len(listed), "chosen": len(accepted), "rounds": rounds,
+                               "not_chosen": len(listed) - len(unsensitisable) - len(glitched) - len(accepted)}
     return results, {"netlist": netlist, "verilog": verilog, "choice": choice}
+
+
+def build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models, include, subckts,
+                timing, settings, verilog, folder, first: int) -> list:
+    """Each chosen path timed with ixcor's Liberty, sensitised with its side states slowest first, and its deck."""
+    kit, out = setup.kit, Path(setup.out)
+    ours = sta.retime(verilog, setup.top, setup.libs[corner_name], setup.sdc, folder, chosen)
+    characterisers, batch = {}, []
+
+    def characteriser(cell):
+        if cell not in characterisers:
+            characterisers[cell] = Characteriser.from_kit(kit, cell, corner_name, out / "order", setup.cache,
+                                                          settings, models=models)
+        return characterisers[cell]
+
+    try:
+        for shipped, timed in zip(chosen, ours):
+            candidates = [[]] + [slowest_first(characteriser(stage.cell), stage) for stage in timed.stages[1:]]
+            found = sensitise(netlist, functions, timed, candidates)
+            if found.unsensitisable:
+                raise PathError(f"{timed.name} at {corner_name} was sensitised with every side state allowed, "
+                                f"but not with them in order of delay: {found.reason}")
+            result = Correlated(corner_name, shipped, timed, found)
+            deck = reduced_deck(netlist, timed, found, corner, header, timing, str(models), str(include),
+                                subckts, caps, settings.method, settings.reltol)
+            batch.append((result, DeckJob(corner_name, first + len(batch), deck, header, corner.vdd, kit.spice_init(),
+                                          setup.cache, settings.max_step)))
+    finally:
+        for used in characterisers.values():
+            used.bench.close()
+    return batch

@@ -29,6 +29,10 @@ class DeckError(PathError):
     """A deck that ran but whose circuit did not do what the assignment says."""
 
 
+class DeckGlitch(DeckError):
+    """A deck whose side input or path net glitches, so that it does not time the path's own event."""
+
+
 def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str], list[str]]:
     """The control commands of one transient and its measurements, and the keys they print."""
     launch = deck.launch_time
@@ -48,8 +52,10 @@ def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str]
             f"targ v({node}) val={second:.6g} td={launch:.9g} {edge}=1",
             f"meas tran b{index} find v({node}) at={launch:.9g}",
             f"meas tran e{index} find v({node}) at={deck.stop:.9g}",
+            # the far side of the threshold after the first crossing, where a net that crosses back would go
+            f"meas tran r{index} {'min' if edge == 'rise' else 'max'} v({node}) from=$&t{index} to={deck.stop:.9g}",
         ]
-        keys += [f"t{index}", f"s{index}", f"b{index}", f"e{index}"]
+        keys += [f"t{index}", f"s{index}", f"b{index}", f"e{index}", f"r{index}"]
     for index, name in enumerate(sorted(deck.held)):
         lines.append(f"meas tran h{index} find v({deck.held_nodes[name]}) at={launch:.9g}")
         keys.append(f"h{index}")
@@ -77,6 +83,11 @@ def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_secon
         if abs(values[f"b{index}"] - start) > HELD * vdd or abs(values[f"e{index}"] - end) > HELD * vdd:
             raise DeckError(f"{deck.path.name}: net {net} does not {edge} from rail to rail: "
                             f"{values[f'b{index}']:.3g} V at the launch edge, {values[f'e{index}']:.3g} V at the end")
+        threshold = header.output_threshold(edge) * vdd
+        after = values[f"r{index}"]
+        if (after < threshold) if edge == "rise" else (after > threshold):
+            raise DeckGlitch(f"{deck.path.name}: net {net} crosses its threshold again after its first {edge} "
+                            f"(to {after:.3g} V), so its arrival would time a glitch")
         arrival = values[f"t{index}"] - values["tclk"]
         if not index and arrival <= 0:
             raise DeckError(f"{deck.path.name}: net {net} crosses before the launch clock")
@@ -88,6 +99,9 @@ def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_secon
     for index, (net, value) in enumerate(deck.side_nets):
         level = vdd if value else 0.0
         move = max(abs(values[f"u{index}"] - level), abs(values[f"l{index}"] - level)) / vdd
+        if move > HELD:
+            raise DeckGlitch(f"{deck.path.name}: side input {net} moves {move * 100:.1f}% of the supply from its "
+                            f"held value after the launch edge, more than {HELD * 100:g}%")
         if move > side_move:
             side_move, side_net = move, net
     return DeckResult(deck.path.name, crossings, side_move, side_net, deck.devices, cpu_seconds)

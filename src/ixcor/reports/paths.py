@@ -182,10 +182,15 @@ def check_results(results: list, corners: list[str], asked: int) -> None:
     for result in results:
         if result.corner not in corners:
             raise PathError(f"{result.shipped.name} is at corner {result.corner}, which the run does not name")
-        if result.sensitisation.unsensitisable != (not result.correlated):
+        glitch = getattr(result, "glitch", None)
+        if result.sensitisation.unsensitisable != (not result.correlated and not glitch):
             raise PathError(f"{result.corner} {result.shipped.name} is "
                             f"{'unsensitisable' if result.sensitisation.unsensitisable else 'sensitised'} "
                             f"but {'has' if result.correlated else 'lacks'} a deck")
+        if glitch:
+            if result.correlated:
+                raise PathError(f"{result.corner} {result.shipped.name} has both a deck and a glitch")
+            continue
         if not result.correlated:
             if not result.sensitisation.reason.strip():
                 raise PathError(f"{result.corner} {result.shipped.name} is unsensitisable with no reason given")
@@ -223,12 +228,14 @@ def opening_lines(results: list, gate, context: dict) -> list[str]:
         f"{code(context['sdc'])}.",
         "",
         f"{made} {where}, OpenSTA listed the {context['considered']} worst register-to-register setup paths "
-        f"with the kit's shipped Liberty, at most {context['per_endpoint']} an endpoint. They were taken in order "
-        "of slack, and each endpoint's worst path that could be sensitised was correlated, until "
-        f"{context['paths_asked']} were. Every unsensitisable path met on the way is listed below, and a further "
-        "path to an endpoint that already had a correlated one was passed over. Each correlated path was timed "
-        "again pin for pin with ixcor's Liberty and run as a reduced deck in ngspice. The "
-        f"{plural(decks, 'deck', 'decks')} took {context['cpu_seconds']:.1f} CPU seconds of ngspice in all.",
+        f"with the kit's shipped Liberty, at most {context['per_endpoint']} an endpoint. ixcor took them in order "
+        f"of slack and correlated up to {context['paths_asked']}, each the worst sensitisable path to an endpoint "
+        "that no chosen path had, first only from launch registers that no chosen path had and then from any. "
+        "Every path found unsensitisable is listed below. Each correlated path was timed again pin for pin with "
+        "ixcor's Liberty and run as a reduced deck in ngspice, from the kit's plain netlists for the "
+        "combinational cells and the Magic netlists for the registers, the netlists ixcor's Liberty was made "
+        f"from. The {plural(decks, 'deck', 'decks')} took {context['cpu_seconds']:.1f} CPU seconds of ngspice "
+        "in all.",
         "",
         f"The gate {'passed' if gate.passed else 'failed'}. It holds the whole-path arrival of every correlated "
         f"path with ixcor's Liberty within {BOUND_PCT:g} % of ngspice's, and needs at least {LEAST_PATHS} "
@@ -243,7 +250,10 @@ def opening_lines(results: list, gate, context: dict) -> list[str]:
         "columns below take the required time that OpenSTA computes with the shipped Liberty.",
         "",
         "The errors with the shipped Liberty are reported and not gated, because they measure the kit's tables "
-        "rather than ixcor's.",
+        "rather than ixcor's. They are taken against the same decks, whose combinational cells lack the "
+        "parasitics of the netlists the shipped tables were made from, so they hold that difference as well as "
+        "the tables' own error, and so does the ngspice slack. The shipped Liberty against decks of extracted "
+        "cells is not built (`unbuilt:paths:shipped-extracted`).",
         "",
     ]
     return lines
@@ -297,8 +307,17 @@ def summary_lines(corner: str, here: list) -> list[str]:
 def unsensitisable_lines(corner: str, here: list) -> list[str]:
     if not here:
         return []
-    dropped = [result for result in here if not result.correlated]
+    dropped = [result for result in here if result.sensitisation.unsensitisable]
+    glitched = [result for result in here if getattr(result, "glitch", None)]
     lines = []
+    if glitched:
+        lines += [f"The decks of these paths at {corner} showed a glitch, so they do not time the path's own event. "
+                  "Each was reported and another path chosen in its place:", "",
+                  "| Path | Launch Q | Stages | Glitch |", "|---|---|---:|---|"]
+        for result in glitched:
+            lines.append(f"| {code(result.shipped.name)} | {result.shipped.stages[0].output_edge} "
+                         f"| {len(result.shipped.stages)} | {cell_text(result.glitch)} |")
+        lines.append("")
     if dropped:
         lines += [f"The unsensitisable paths at {corner}, in order of slack:", "",
                   "| Path | Launch Q | Stages | Shipped slack (ns) | Reason |", "|---|---|---:|---:|---|"]
@@ -310,6 +329,27 @@ def unsensitisable_lines(corner: str, here: list) -> list[str]:
     return lines
 
 
+def coverage_lines(corner: str, here: list, path_set: list[str]) -> list[str]:
+    crossed = {stage.cell for result in here if result.correlated for stage in result.ours.stages}
+    missed = [cell for cell in path_set if cell not in crossed]
+    if not missed:
+        return [f"Every cell of the path set lies on a correlated path at {corner}.", ""]
+    return [f"No correlated path at {corner} runs through {', '.join(missed)}, so the gate does not judge "
+            f"{'its' if len(missed) == 1 else 'their'} tables there.", ""]
+
+
+def distinct_stage_errors(results: list, library: str) -> list[float]:
+    """Stage delay errors, each stage (instance, pins and edges) counted once, from the first path through it."""
+    seen, errors = set(), []
+    for result in results:
+        for stage, error in zip(timing(result, library).stages, stage_errors(result, library)):
+            key = (stage.instance, stage.input_pin, stage.output_pin, stage.input_edge, stage.output_edge)
+            if key not in seen:
+                seen.add(key)
+                errors.append(error)
+    return errors
+
+
 def histogram_lines(corner: str, here: list, plot: Path | None) -> list[str]:
     correlated = [result for result in here if result.correlated]
     if not correlated:
@@ -317,8 +357,8 @@ def histogram_lines(corner: str, here: list, plot: Path | None) -> list[str]:
     drawn = f" `{plot}` draws both." if plot is not None else ""
     lines = [f"The per-stage delay errors at {corner} are counted below.{drawn}", ""]
     for library, title in (("ixcor", "ixcor's Liberty"), ("shipped", "the shipped Liberty")):
-        errors = [error for result in correlated for error in stage_errors(result, library)]
-        lines += [f"With {title}, over {plural(len(errors), 'stage', 'stages')}:", "", "```text",
+        errors = distinct_stage_errors(correlated, library)
+        lines += [f"With {title}, over {plural(len(errors), 'distinct stage', 'distinct stages')}:", "", "```text",
                   *histogram(errors), "```", ""]
     return lines
 
@@ -360,7 +400,8 @@ def render(results: list, gate, context: dict) -> str:
         "and its errors are those of the arrival at that pin.",
         "",
         "Each histogram counts the stage delay errors, where a stage's delay runs from the output of the stage "
-        "before (the launch stage's from the clock). A bin holds the errors from its lower edge up to but not "
+        "before (the launch stage's from the clock). A stage that several paths share, with the same pins and "
+        "edges, is counted once, from the first of them. A bin holds the errors from its lower edge up to but not "
         "including its upper edge, except that the last bin inside the range also holds its upper edge.",
         "",
     ]
@@ -371,13 +412,18 @@ def render(results: list, gate, context: dict) -> str:
         if choice is None:
             raise PathError(f"the report's context has no choice of paths at {corner}")
         correlated = sum(1 for result in here if result.correlated)
-        unsensitisable = len(here) - correlated
-        lines += [f"OpenSTA listed {plural(choice['listed'], 'path', 'paths')}. Of those taken before the choice "
-                  f"ended, {plural(unsensitisable, 'path is', 'paths are')} unsensitisable, "
-                  f"{plural(choice['passed_over'], 'path was', 'paths were')} passed over for an endpoint already "
-                  f"correlated, and {plural(correlated, 'path was', 'paths were')} correlated"
-                  + (f", fewer than the {context['paths_asked']} asked for." if correlated < context["paths_asked"]
-                     else "."), ""]
+        unsensitisable = sum(1 for result in here if result.sensitisation.unsensitisable)
+        glitched = len(here) - correlated - unsensitisable
+        lines += [f"OpenSTA listed {plural(choice['listed'], 'path', 'paths')}. "
+                  f"{plural(unsensitisable, 'path was', 'paths were')} found unsensitisable, "
+                  f"{plural(glitched, 'deck', 'decks')} glitched, "
+                  f"{plural(correlated, 'path was', 'paths were')} correlated"
+                  + (f" (fewer than the {context['paths_asked']} asked for)" if correlated < context["paths_asked"]
+                     else "")
+                  + f", and {plural(choice['not_chosen'], 'path was', 'paths were')} not chosen (an endpoint "
+                  "already taken, a launch register already taken in the first pass, or the count reached).",
+                  ""]
+        lines += coverage_lines(corner, here, context["path_set"])
         lines += summary_lines(corner, here) + unsensitisable_lines(corner, here)
         lines += histogram_lines(corner, here, plots.get(corner))
         for result in here:

@@ -10,19 +10,19 @@ ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWa
 | default_max_transition, a limit that also sets where max_capacitance is measured | the library header |
 | each input pin's max_transition, a limit of the kit and not a measurement | each input pin |
 
-What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers, dfxtp_1 and dfrtp_2, are characterised from netlists that Magic extracts from the kit's layouts with their capacitance. Cells that lie too far from the kit's tables at a corner are left out of the Liberty written there and listed. Path correlation, endpoint constraints by bisection and current-source models are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
+What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers, dfxtp_1 and dfrtp_2, are characterised from netlists that Magic extracts from the kit's layouts with their capacitance. Cells that lie too far from the kit's tables at a corner are left out of the Liberty written there and listed. Timed path correlation is built for setup paths at the two sample corners: OpenSTA's worst register-to-register paths through a multiply-accumulate of our own are rebuilt as reduced ngspice decks and compared with OpenSTA's arrivals from ixcor's Liberty and from the shipped one. Hold paths, the full-netlist deck, the shipped Liberty against extracted decks, endpoint constraints by bisection and current-source models are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
 
 ## What it needs
 
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every simulation, in pipe mode (`ngspice -p`) |
-| OpenSTA (`sta`) | reading the written Liberty, in the tests and in sign-off |
-| Yosys | mapping a small design with every written Liberty |
+| OpenSTA (`sta`) | reading the written Liberty, in the tests and in sign-off, and timing the datapath's paths |
+| Yosys | mapping a small design with every written Liberty, and the datapath to the path set |
 | Magic 8.3 | `ixcor extract`, the registers' netlists with capacitance, from the kit's layouts |
 | the sky130A kit in `$PDK_ROOT` | transistor netlists, device models (`libs.tech/combined`), shipped Liberty headers |
 | `signoff` | the project's sign-off command |
-| Python 3.11 or newer | ixcor itself, with numpy, scipy, liberty-parser, matplotlib and pytest, installed into `.venv` by `make setup` |
+| Python 3.11 or newer | ixcor itself, with numpy, scipy, liberty-parser, matplotlib, pycosat and pytest, installed into `.venv` by `make setup` |
 
 The sign-off command `signoff` is a tool this project needs, and it is not part of ixcor. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failing item stands on signoff/pending.
 
@@ -39,7 +39,7 @@ make test    # the fixed sample afresh into build/lib/, then every test
 
 A cell whose own median error against the kit's tables is over its group's bound at a corner (25% for a plain netlist, 10% for an extracted register) is left out of the Liberty written there. configs/left_out.toml lists those cells with their errors, and its `[bounds]` table records the bounds and the extracted cells it was made for. `ixcor char` refuses a list made for other extracted cells. `make flight` writes the file with `ixcor corners --left-out`, from candidate libraries that hold every cell, and `ixcor char --left-out` reads it. Each left-out cell stands in signoff/pending with its error, and tests/test_pending.py holds the list and those rows to each other. Because of them the sign-off verdict of the sample and of the flight run is `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-The sample of inv_1, buf_1, nand2_1, xor2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a pin pair with both senses (xor2_1), a cell with two outputs whose SUM comes from an OAI21 stage, and a register with its clock and clear arcs. configs/left_out.toml leaves ha_1 out at ss_n40C_1v60, so two-output arcs are rebuilt at tt_025C_1v80 only, while xor2_1 carries both senses and dfrtp_2 its register arcs at both sample corners. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache. It measures every cell's error in candidate libraries that hold every cell, with `signoff run signoff/candidates.toml --only reference`, and writes configs/left_out.toml from them. It then writes the libraries without the cells that miss into build/flight/written/, from the same cache, and judges them with signoff/flight.toml. It also characterises the registers from the kit's plain netlists, for their errors beside the extracted ones, and writes reports/flight.md. CI runs `bash .ci/run`, which calls `make sample` and `make test`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
+The sample of inv_1, buf_1, nand2_1, xor2_1, ha_1 and dfrtp_2 holds a single-stage inverting cell, a buffer, the two-input NAND that ABC needs beside them to map a design with the sample alone, a pin pair with both senses (xor2_1), a cell with two outputs whose SUM comes from an OAI21 stage, and a register with its clock and clear arcs. configs/left_out.toml leaves ha_1 out at ss_n40C_1v60, so two-output arcs are rebuilt at tt_025C_1v80 only, while xor2_1 carries both senses and dfrtp_2 its register arcs at both sample corners. `make sample` writes it to build/lib/CORNER/ixcor_sample_CORNER.lib, and `make lib` writes its committed counterpart to lib/sample/ from the same cache as the mapping set. `ixcor char` prints a line as each cell and corner job ends, with its transients and ngspice CPU seconds. A wrong cell, corner or config name stops it with one line before anything is simulated. The first lines of each Liberty give the command and the source commit it was built from. `make signoff` builds the sample and runs `signoff run signoff/sample.toml`, which judges the committed mapping-set Liberty and compares the fresh sample with lib/sample/. `make flight` characterises the mapping set at all five flight corners into build/flight/, with the cache in build/cache. It measures every cell's error in candidate libraries that hold every cell, with `signoff run signoff/candidates.toml --only reference`, and writes configs/left_out.toml from them. It then writes the libraries without the cells that miss into build/flight/written/, from the same cache, and judges them with signoff/flight.toml. It also characterises the registers from the kit's plain netlists, for their errors beside the extracted ones, and writes reports/flight.md. `make paths` runs the timed path correlation below with the committed libraries. CI runs `bash .ci/run`, which calls `make sample`, `make test` and `make paths`, then runs `signoff run signoff/sample.toml` whole and prints signoff/pending.
 
 ## How a cell is characterised
 
@@ -87,6 +87,10 @@ The figures are the sign-off command's medians over both registers. The extracte
 
 `make flight` at 0d87549 (a fresh clone with an empty cache, 10689 ngspice CPU seconds over 75 jobs and 41 minutes on six cores, reports/flight.md) put both extracted registers within 10% at tt_025C_1v80 (dfxtp_1 5.17%, dfrtp_2 4.15%) and ss_n40C_1v60 (5.11% and 8.66%), and dfrtp_2 at ff_100C_1v95 (9.50%). They miss at ss_100C_1v60 (11.29% and 12.35%) and ff_n40C_1v95 (16.77% and 10.27%), and dfxtp_1 at ff_100C_1v95 (15.09%), and those are left out and listed. The sample corners therefore moved from ss_100C_1v60 and ff_n40C_1v95 to tt_025C_1v80 and ss_n40C_1v60, whose libraries hold both registers, and the extremes stay in the flight run. reports/flight.md gives every register's median at every corner, plain and extracted side by side.
 
+## Timed path correlation
+
+`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths with the shipped Liberty, at most five an endpoint. ixcor sensitises them in order of slack over two frames, with only the launch register clocked, and chooses eight, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's, with at least five correlated paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits, and reports/paths.md gives the figures of a run.
+
 ## Which figures are checked where
 
 | Figure | Checked by |
@@ -102,6 +106,9 @@ The figures are the sign-off command's medians over both registers. The extracte
 | the trimmed model library against the kit's full one, the same printed digits at tt, ss and ff | tests/test_trim.py, in CI |
 | Yosys mapping a small design with every written Liberty | tests/test_mapping.py, in CI |
 | the three other corners (ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95) | only `make flight`; figures in reports/flight.md |
+| whole-path arrival of every correlated setup path within 10% of ngspice with ixcor's Liberty, and at least five such paths at each sample corner | `make paths`, in CI; figures in reports/paths.md |
+| the shipped Liberty's whole-path and per-stage errors on the same paths, against the plain-netlist decks | reported by `make paths`, not gated |
+| a one-stage deck against ixcor's delay table, a held register that flips, the path set and the one-line stop, sensitisation, OpenSTA's reports and the report's figures against hand calculations | tests/test_path_*.py, test_sensitise.py, test_sta.py and test_paths_report.py, in CI |
 
 ## Layout
 
@@ -113,6 +120,8 @@ The figures are the sign-off command's medians over both registers. The extracte
 | src/ixcor/spice/ | deck templates, ngspice sessions, cache, worker pool |
 | src/ixcor/nldm/ | arcs and side states, the bench, tables and characterisation |
 | src/ixcor/liberty/ | header reading and the Liberty writer |
+| src/ixcor/path/, tcl/map.tcl, tcl/paths.tcl | the path set and mapping, OpenSTA's path reports, sensitisation, reduced decks and the gate |
+| designs/ | the multiply-accumulate datapath and its SDC |
 | configs/cells.toml | cell and corner lists |
 | signoff/ | sign-off configurations, their locked limits and the pending list; signoff/study/ holds one configuration for each study variant |
 | lib/ | the committed mapping-set Liberty at the two sample corners, judged whole in CI, and in lib/sample/ the fixed sample that CI builds afresh and compares |
@@ -120,4 +129,4 @@ The figures are the sign-off command's medians over both registers. The extracte
 | doc/ | design notes, and doc/design_review.rst, the table of review findings and the test or run that covers each |
 | tests/ | unit tests, tests/cases (inputs written here), tests/fixtures (files from elsewhere) |
 
-All packages named in the specification (numpy, scipy, liberty-parser, matplotlib, pytest) are served by the package registry and used as they are. The tests also use pytest-xdist, which runs them on every core.
+All packages named in the specification (numpy, scipy, liberty-parser, matplotlib, pytest) are served by the package registry and used as they are. The tests also use pytest-xdist, which runs them on every core, and path sensitisation uses the SAT solver pycosat.
