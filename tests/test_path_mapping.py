@@ -2,6 +2,7 @@
 
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -57,6 +58,15 @@ def test_stat_with_an_unmapped_cell_fails():
 def test_stat_without_cells_fails():
     with pytest.raises(PathError, match="no cell counts"):
         mapped_cells("Chip area for module '\\\\mac': 0\n")
+
+
+def test_datapath_maps_into_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cells = [P + name for name in ("inv_1", "buf_1", "nand2_1", "nor2_1", "or2_1", "xor2_1", "xnor2_1", "a21oi_1",
+                                   "o21ai_0", "dfxtp_1", "dfrtp_2")]
+    verilog, netlist = map_datapath(ROOT / "designs" / "mac.v", "mac", Kit().liberty_path("tt_025C_1v80"), cells,
+                                    Path("build") / "map")
+    assert verilog == tmp_path / "build" / "map" / "netlist.v" and netlist.is_file()
 
 
 def test_datapath_maps_to_the_path_set_alone(tmp_path):

@@ -38,7 +38,8 @@ def map_datapath(design: Path, top: str, liberty: Path, cells: list[str], folder
     yosys = shutil.which("yosys")
     if yosys is None:
         raise PathError("yosys is not on PATH")
-    folder = Path(folder)
+    # Yosys runs in the folder, so every path it is given is absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / "map.log"
     env = dict(os.environ, IXCOR_DESIGN=str(Path(design).resolve()), IXCOR_TOP=top,

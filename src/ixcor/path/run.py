@@ -117,8 +117,9 @@ def choose(listed: list, sensitised, count: int, taken: list = (), excluded: lis
 
 
 def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
-    """Every chosen path at every corner, and what the run used (netlist cell counts, deck sizes)."""
-    kit, out = setup.kit, Path(setup.out)
+    """Every path reported at every corner, and what the run used: the netlist, its Verilog and the choice."""
+    # ngspice, Yosys and OpenSTA each run in a folder of their own, so every path they read is absolute
+    kit, out = setup.kit, Path(setup.out).resolve()
     settings = Settings()
 
     # one netlist, mapped with the first corner's shipped Liberty
@@ -189,7 +190,7 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
 def build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models, include, subckts,
                 timing, settings, verilog, folder, first: int) -> list:
     """Each chosen path timed with ixcor's Liberty, sensitised with its side states slowest first, and its deck."""
-    kit, out = setup.kit, Path(setup.out)
+    kit, out = setup.kit, Path(setup.out).resolve()
     ours = sta.retime(verilog, setup.top, setup.libs[corner_name], setup.sdc, folder, chosen)
     characterisers, batch = {}, []
 
