@@ -656,14 +656,17 @@ building it.
        crossed dfxtp_1, inv_1 or or2_1. A copy of both libraries with every delay of those three cells
        doubled passed the gate with the same lines as the clean run.
      - medium
-     - The choice takes new launch registers first, each histogram counts a shared stage once, and the report
-       names every path-set cell that no correlated path crosses. With the same doubled libraries the gate
-       now fails on six paths launched by dfxtp_1 (+16.02% to +47.03%, ``ixcor path --lib-dir`` on the
-       review's copies). inv_1 and or2_1 still lie on no correlated path, and the gate does not fail on a cell
-       it does not cross.
-     - tests/test_path_choice.py::test_new_launch_registers_first_then_the_rest,
-       tests/test_paths_report.py::test_a_stage_that_two_paths_share_is_counted_once and the coverage line of
-       test_render_holds_every_section. inv_1 and or2_1 are covered by no path.
+     - The choice takes new launch registers first, each histogram counts a shared stage once, and for each
+       cell of the netlist that no chosen path crosses, the worst sensitisable path through one of its
+       instances is correlated too (inv_1 and or2_1 at both corners). The report names every cell of the
+       netlist that still lies on no correlated path. With the same doubled libraries and the new launch
+       registers alone, the gate failed on six paths launched by dfxtp_1 (+16.02% to +47.03%, ``ixcor path
+       --lib-dir`` on the review's copies, on the tree committed as 2d0c849). The gate does not fail on a cell it does not cross.
+     - tests/test_path_choice.py::test_new_launch_registers_first_then_the_rest and
+       test_first_sensitisable_path_through_a_cell, tests/test_sta.py::test_select_through_one_cell,
+       tests/test_paths_report.py::test_a_stage_that_two_paths_share_is_counted_once,
+       test_a_path_chosen_for_a_cell_is_named_and_counted_apart and
+       test_a_cell_of_the_netlist_that_no_path_crosses_is_named.
    * - V4. doc/paths.rst and the README named reports/paths.md, which did not exist.
      - low
      - reports/paths.md is committed from a named ``make paths`` run.

@@ -40,8 +40,11 @@ acc[0] and shared its first nine stages, and a copy of ixcor's libraries with th
 and or2_1 doubled passed the gate unchanged. An unsensitisable path is kept for the report with its reason.
 The chosen paths are then timed with ixcor's Liberty through every pin and edge (``-rise_through`` and
 ``-fall_through``, ``-unconstrained``), and a path that comes back through other pins or edges fails the run.
-The report names each path-set cell that no correlated path runs through, because the gate does not judge
-its tables at that corner.
+Even so, the first choice at each corner ran through no inv_1 or or2_1, because their instances lie off the
+worst sensitisable paths. So for each cell of the netlist that no chosen path runs through, OpenSTA lists up to
+120 paths through an output of its instances (``-through``), and the worst sensitisable one whose deck does
+not glitch is correlated as well, at most three tried a cell. The report names these paths, and any cell of
+the netlist that still lies on no correlated path, because the gate would not judge its tables there.
 
 Sensitisation
 -------------
@@ -98,8 +101,8 @@ extracted by ``ixcor extract``, in a review run of 2f5e958. Decks of extracted c
 Known limits
 ------------
 
-- inv_1 and or2_1 lie on no correlated path at either corner (the netlist holds no buf_1), so the gate does
-  not judge their tables. The gate does not fail on a cell it does not cross.
+- The netlist holds no buf_1, so no path judges its tables. The gate does not fail on a cell it does not
+  cross, and a cell is judged by one path alone where only its cover path crosses it.
 - A register's D pin in the deck loads less than its Liberty capacitance. In a probe of the deck of
   tests/test_path_deck.py, the inverter driving two register D pins was 12% (falling output) and 14%
   (rising output) faster than with a capacitor of their Liberty capacitance in their place.

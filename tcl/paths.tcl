@@ -1,6 +1,6 @@
 # OpenSTA reports of register-to-register setup paths, chosen (select) or given pin for pin (retime).
 # Environment: IXCOR_LIBERTY, IXCOR_NETLIST, IXCOR_TOP, IXCOR_SDC, IXCOR_MODE, IXCOR_COUNT, IXCOR_PER_ENDPOINT,
-# IXCOR_THROUGH, IXCOR_OUT
+# IXCOR_THROUGH_CELL (optional), IXCOR_THROUGH, IXCOR_OUT
 set out $::env(IXCOR_OUT)
 set mode $::env(IXCOR_MODE)
 if {$mode ne "select" && $mode ne "retime"} {
@@ -28,8 +28,17 @@ proc report {options name} {
 }
 
 if {$mode eq "select"} {
-    report [list -from [all_registers -clock_pins] -to [all_registers -data_pins] \
-        -group_path_count $::env(IXCOR_COUNT) -endpoint_path_count $::env(IXCOR_PER_ENDPOINT)] select
+    set options [list -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+        -group_path_count $::env(IXCOR_COUNT) -endpoint_path_count $::env(IXCOR_PER_ENDPOINT)]
+    # only paths through an output pin of some instance of one cell
+    if {[info exists ::env(IXCOR_THROUGH_CELL)] && $::env(IXCOR_THROUGH_CELL) ne ""} {
+        set cells [get_cells -filter "ref_name == $::env(IXCOR_THROUGH_CELL)" *]
+        if {[llength $cells] == 0} {
+            error "the netlist holds no instance of $::env(IXCOR_THROUGH_CELL)"
+        }
+        lappend options -through [get_pins -of_objects $cells -filter "direction == output"]
+    }
+    report $options select
 } else {
     # one path a line: pin edge pairs from the launch CLK to the capture pin
     set handle [open $::env(IXCOR_THROUGH)]

@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from ixcor.path.model import Stage, TimedPath
-from ixcor.path.run import choose
+from ixcor.path.run import choose, first_sensitisable
 
 
 def path(launch: str, capture: str, slack: float) -> TimedPath:
@@ -79,3 +79,22 @@ def test_no_sensitisable_path_chooses_none():
     listed = [path("a", "x", 0.1), path("b", "y", 0.2)]
     chosen, unsensitisable, _ = choose(listed, sensitised_unless({"a", "b"}), 5)
     assert chosen == [] and len(unsensitisable) == 2
+
+
+def stage_path(launch: str, capture: str, slack: float, cell: str) -> TimedPath:
+    first = path(launch, capture, slack).stages[0]
+    stage = Stage(f"{launch}_u", cell, "A", "Y", "rise", "fall", 3e-10, 5e-11, 4e-10, 5e-11, 2e-15)
+    return TimedPath(launch, capture, "D", "fall", (first, stage), 4e-10, 1e-9, slack)
+
+
+@pytest.mark.parametrize("blocked, expected", [({"a"}, "b>y"), ({"b"}, "a>x"), ({"a", "b"}, None)])
+def test_first_sensitisable_path_through_a_cell(blocked, expected):
+    listed = [stage_path("a", "x", 0.1, "inv_1"), stage_path("b", "y", 0.2, "inv_1")]
+    found = first_sensitisable(listed, sensitised_unless(blocked), [])
+    assert (names([found])[0] if found else None) == expected
+
+
+def test_first_sensitisable_path_skips_one_already_run():
+    listed = [stage_path("a", "x", 0.1, "inv_1"), stage_path("b", "y", 0.2, "inv_1")]
+    done = [stage_path("a", "x", 0.1, "inv_1")]
+    assert names([first_sensitisable(listed, sensitised_unless(set()), done)]) == ["b>y"]

@@ -205,8 +205,7 @@ def test_render_holds_every_section():
         not_chosen = 2 if corner == TT else 0
         assert (f"OpenSTA listed 40 paths. 1 path was found unsensitisable, 0 decks glitched, 5 paths were "
                 f"correlated (fewer than the 6 asked for), and {not_chosen} paths were not chosen (") in text
-        assert (f"No correlated path at {corner} runs through sky130_fd_sc_hd__xor2_1, so the gate does not judge "
-                "its tables there.") in text
+        assert f"Every cell of the netlist lies on a correlated path at {corner}." in text
         assert f"| `{short}x_reg/CLK -> capture_reg/D` | rise | 3 | 0.900 | {REASON} |" in text
         for index in range(5):
             assert f"### {corner}, `{short}{index}_reg/CLK -> capture_reg/D`" in text
@@ -348,3 +347,27 @@ def test_a_glitched_deck_is_listed_and_not_gated():
     both.glitch = "a reason"
     with pytest.raises(PathError, match="both a deck and a glitch"):
         render(corner_results(TT) + [both], verdict, context(corners=[TT]))
+
+
+def test_a_path_chosen_for_a_cell_is_named_and_counted_apart():
+    results = corner_results(TT)
+    extra = result("c", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    extra.cover = "sky130_fd_sc_hd__inv_1"
+    choice = {TT: {"listed": 40, "not_chosen": 2, "chosen": 6,
+                   "covers": {"sky130_fd_sc_hd__inv_1": extra.shipped.name, "sky130_fd_sc_hd__or2_1": None}}}
+    text = render(results + [extra], gate(results + [extra], [TT]), context(corners=[TT], paths_asked=5,
+                                                                             choice=choice))
+    assert ("was correlated too: sky130_fd_sc_hd__inv_1 (`c_reg/CLK -> capture_reg/D`), sky130_fd_sc_hd__or2_1 "
+            "(no path found).") in text
+    # the path chosen for a cell does not count against the paths asked for, and another one does
+    with pytest.raises(PathError, match="6 paths correlated at"):
+        extra.cover = None
+        render(results + [extra], gate(results + [extra], [TT]), context(corners=[TT], paths_asked=5, choice=choice))
+
+
+def test_a_cell_of_the_netlist_that_no_path_crosses_is_named():
+    results = corner_results(TT)
+    cells = {"sky130_fd_sc_hd__inv_1": 12, "sky130_fd_sc_hd__dfxtp_1": 24, "sky130_fd_sc_hd__xor2_1": 3}
+    text = render(results, gate(results, [TT]), context(corners=[TT], cells=cells))
+    assert ("No correlated path at tt_025C_1v80 runs through sky130_fd_sc_hd__xor2_1, so the gate does not judge "
+            "its tables there.") in text

@@ -331,6 +331,15 @@ def test_select_and_retime(mapped, tmp_path):
     assert all(path.arrival > 0 for path in again)
 
 
+def test_select_through_one_cell(mapped, tmp_path):
+    liberty, sdc = Kit().liberty_path(CORNER), CASES / "add3.sdc"
+    paths = sta.select(mapped, "add3", liberty, sdc, tmp_path / "inv", 4, 2, through_cell="sky130_fd_sc_hd__inv_1")
+    assert paths
+    assert all(any(stage.cell == "sky130_fd_sc_hd__inv_1" for stage in path.stages[1:]) for path in paths)
+    with pytest.raises(PathError, match="no instance of sky130_fd_sc_hd__or2_1"):
+        sta.select(mapped, "add3", liberty, sdc, tmp_path / "or2", 4, through_cell="sky130_fd_sc_hd__or2_1")
+
+
 def test_retime_through_impossible_edges_fails(mapped, tmp_path):
     (path,) = sta.select(mapped, "add3", Kit().liberty_path(CORNER), CASES / "add3.sdc", tmp_path / "select", 1)
     launch = path.stages[0]

@@ -81,6 +81,7 @@ class Correlated:
     sensitisation: object
     deck: object | None = None
     glitch: str | None = None
+    cover: str | None = None  # the cell it was chosen to run through, where no other chosen path did
 
     @property
     def correlated(self) -> bool:

@@ -22,6 +22,10 @@ from .sensitise import cell_functions, sensitise
 from .simulate import DeckGlitch, run_deck
 
 
+# paths tried, one after another, for a cell that no chosen path crosses, where a deck glitches
+COVER_TRIES = 3
+
+
 @dataclass
 class Setup:
     kit: object
@@ -116,6 +120,15 @@ def choose(listed: list, sensitised, count: int, taken: list = (), excluded: lis
     return chosen, unsensitisable, left
 
 
+def first_sensitisable(listed: list, sensitised, done: list):
+    """The first path of listed, in its order, that is not done and can be sensitised, or None."""
+    finished = {tuple(path.pins) for path in done}
+    for path in listed:
+        if tuple(path.pins) not in finished and not sensitised(path).unsensitisable:
+            return path
+    return None
+
+
 def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
     """Every path reported at every corner, and what the run used: the netlist, its Verilog and the choice."""
     # ngspice, Yosys and OpenSTA each run in a folder of their own, so every path they read is absolute
@@ -150,28 +163,26 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
         listed = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
                             out / corner_name / "select", setup.considered, setup.per_endpoint)
         caps = pin_capacitances(setup.libs[corner_name])
-        found_once = {}
+        found_once, met = {}, []
 
         def sensitised(path):
-            if id(path) not in found_once:
-                found_once[id(path)] = sensitise(netlist, functions, path)
-            return found_once[id(path)]
+            key = tuple(path.pins)
+            if key not in found_once:
+                found_once[key] = sensitise(netlist, functions, path)
+                met.append(path)
+            return found_once[key]
 
-        # rounds: a deck whose side input or path net glitches does not time the path's own event, so its
-        # path is reported with the glitch and another path is chosen in its place
         accepted, glitched, rounds = [], [], 0
-        while len(accepted) < setup.count:
-            chosen, _, _ = choose(listed, sensitised, setup.count - len(accepted),
-                                  taken=[result.shipped for result in accepted],
-                                  excluded=[result.shipped for result in glitched])
-            if not chosen:
-                break
+
+        def run_round(chosen: list, cover: str | None = None) -> None:
+            nonlocal rounds
             rounds += 1
             batch = build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models,
                                 include, subckts, timing, settings, verilog, out / corner_name / f"retime.{rounds}",
                                 len(accepted) + len(glitched))
             outcomes = run_all([job for _, job in batch], run_job, out / "runs", setup.jobs, progress=progress)
             for (result, _), outcome in zip(batch, outcomes):
+                result.cover = cover
                 if isinstance(outcome, Glitch):
                     result.glitch = outcome.reason
                     glitched.append(result)
@@ -179,11 +190,46 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
                     result.deck = outcome
                     accepted.append(result)
 
-        unsensitisable = [Correlated(corner_name, path, None, found_once[id(path)]) for path in listed
-                          if id(path) in found_once and found_once[id(path)].unsensitisable]
-        results += unsensitisable + glitched + sorted(accepted, key=lambda result: listed.index(result.shipped))
+        # rounds: a deck whose side input or path net glitches does not time the path's own event, so its
+        # path is reported with the glitch and another path is chosen in its place
+        while len(accepted) < setup.count:
+            chosen, _, _ = choose(listed, sensitised, setup.count - len(accepted),
+                                  taken=[result.shipped for result in accepted],
+                                  excluded=[result.shipped for result in glitched])
+            if not chosen:
+                break
+            run_round(chosen)
+        not_chosen = len([path for path in listed if not (tuple(path.pins) in found_once and
+                                                          found_once[tuple(path.pins)].unsensitisable)]) \
+            - len(accepted) - len(glitched)
+
+        # each cell of the netlist that no correlated path runs through gets the worst sensitisable path
+        # through one of its instances, so that the gate judges its tables too
+        present = {instance.cell for instance in netlist.instances.values()}
+        covers = {}
+        for cell in setup.cells:
+            crossed = {stage.cell for result in accepted for stage in result.ours.stages}
+            if cell not in present or cell in crossed:
+                continue
+            through = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
+                                 out / corner_name / f"select.{cell}", setup.considered, setup.per_endpoint,
+                                 through_cell=cell)
+            covers[cell] = None
+            for _ in range(COVER_TRIES):
+                path = first_sensitisable(through, sensitised, [result.shipped for result in accepted + glitched])
+                if path is None:
+                    break
+                run_round([path], cell)
+                if accepted and accepted[-1].shipped is path:
+                    covers[cell] = path.name
+                    break
+
+        unsensitisable = [Correlated(corner_name, path, None, found_once[tuple(path.pins)]) for path in met
+                          if found_once[tuple(path.pins)].unsensitisable]
+        order = {tuple(path.pins): index for index, path in enumerate(met)}
+        results += unsensitisable + glitched + sorted(accepted, key=lambda result: order[tuple(result.shipped.pins)])
         choice[corner_name] = {"listed": len(listed), "chosen": len(accepted), "rounds": rounds,
-                               "not_chosen": len(listed) - len(unsensitisable) - len(glitched) - len(accepted)}
+                               "not_chosen": not_chosen, "covers": covers}
     return results, {"netlist": netlist, "verilog": verilog, "choice": choice}
 
 

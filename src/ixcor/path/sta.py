@@ -454,17 +454,25 @@ def design(netlist_v: Path, top: str, liberty: Path, sdc: Path) -> dict[str, str
 
 
 def select(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path, count: int,
-           per_endpoint: int = 1) -> list[TimedPath]:
+           per_endpoint: int = 1, through_cell: str | None = None) -> list[TimedPath]:
     """The count worst register-to-register setup paths that OpenSTA finds with liberty, at most per_endpoint
-    an endpoint."""
+    an endpoint, and where through_cell is given only those through an output of one of its instances."""
     check_count(count)
     check_count(per_endpoint)
+    if through_cell is not None and UNSAFE.search(through_cell):
+        raise PathError(f"the cell name {through_cell!r} cannot be passed to OpenSTA")
     environment = design(netlist_v, top, liberty, sdc) | {"IXCOR_MODE": "select", "IXCOR_COUNT": str(count),
-                                                          "IXCOR_PER_ENDPOINT": str(per_endpoint)}
+                                                          "IXCOR_PER_ENDPOINT": str(per_endpoint),
+                                                          "IXCOR_THROUGH_CELL": through_cell or ""}
     run_sta(environment, folder, ["units.txt", "select.json", "select.txt"])
     paths = read_reports(folder, "select")
     if not paths:
-        raise PathError(f"OpenSTA found no register-to-register path in {netlist_v}")
+        raise PathError(f"OpenSTA found no register-to-register path in {netlist_v}"
+                        + (f" through {through_cell}" if through_cell else ""))
+    if through_cell is not None:
+        for path in paths:
+            if not any(stage.cell == through_cell for stage in path.stages[1:]):
+                raise PathError(f"OpenSTA gave {path.name}, which runs through no {through_cell}")
     return worst_paths(paths, count, per_endpoint)
 
 

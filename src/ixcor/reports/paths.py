@@ -197,7 +197,8 @@ def check_results(results: list, corners: list[str], asked: int) -> None:
             continue
         crossings(result)
     for corner in corners:
-        count = sum(1 for result in results if result.corner == corner and result.correlated)
+        count = sum(1 for result in results if result.corner == corner and result.correlated
+                    and not getattr(result, "cover", None))
         if count > asked:
             raise PathError(f"{count} paths correlated at {corner}, where {asked} were asked for")
 
@@ -329,11 +330,26 @@ def unsensitisable_lines(corner: str, here: list) -> list[str]:
     return lines
 
 
-def coverage_lines(corner: str, here: list, path_set: list[str]) -> list[str]:
+def cover_lines(corner: str, here: list, covers: dict, considered: int) -> list[str]:
+    """The paths chosen to run through a cell that no path of the main choice crossed."""
+    if not covers:
+        return []
+    found = []
+    for cell, name in covers.items():
+        found.append(f"{cell} ({code(name)})" if name else f"{cell} (no path found)")
+    return [f"For each cell of the netlist that no path of that choice ran through, OpenSTA listed up to "
+            f"{considered} paths through its instances, and the worst sensitisable one whose deck did not glitch "
+            f"was correlated too: {', '.join(found)}. Unsensitisable paths of those lists are counted and listed "
+            "with the others.", ""]
+
+
+def coverage_lines(corner: str, here: list, path_set: list[str], cells: dict) -> list[str]:
+    """The path-set cells of the netlist that no correlated path runs through; a cell with no instance is
+    named with the netlist's counts instead."""
     crossed = {stage.cell for result in here if result.correlated for stage in result.ours.stages}
-    missed = [cell for cell in path_set if cell not in crossed]
+    missed = [cell for cell in path_set if cell not in crossed and cells.get(cell, 0)]
     if not missed:
-        return [f"Every cell of the path set lies on a correlated path at {corner}.", ""]
+        return [f"Every cell of the netlist lies on a correlated path at {corner}.", ""]
     return [f"No correlated path at {corner} runs through {', '.join(missed)}, so the gate does not judge "
             f"{'its' if len(missed) == 1 else 'their'} tables there.", ""]
 
@@ -423,7 +439,8 @@ def render(results: list, gate, context: dict) -> str:
                   + f", and {plural(choice['not_chosen'], 'path was', 'paths were')} not chosen (an endpoint "
                   "already taken, a launch register already taken in the first pass, or the count reached).",
                   ""]
-        lines += coverage_lines(corner, here, context["path_set"])
+        lines += cover_lines(corner, here, choice.get("covers", {}), context["considered"])
+        lines += coverage_lines(corner, here, context["path_set"], context["cells"])
         lines += summary_lines(corner, here) + unsensitisable_lines(corner, here)
         lines += histogram_lines(corner, here, plots.get(corner))
         for result in here:

@@ -85,11 +85,11 @@ configs/cells.toml names the extracted cells, and every run (`make sample`, `mak
 
 The figures are the sign-off command's medians over both registers. The extracted registers are fast at ss_100C_1v60, where their tables' signed medians lie 2% to 19% below the kit's, and slow at ff_n40C_1v95, 3% to 35% above (rise transitions most). Resistance only slows a register, so it helps a little at ss and hurts at ff, and C only is kept because it lies closest on the worse corner. Without `hsa` the medians move by a tenth of a point, and the neighbouring sections lie much further away. The same dfxtp_1 netlist with the kit's older libs.tech/ngspice models lies 4.07% and 5.81% from the kit's tables, against 11.30% and 16.77% with libs.tech/combined. So most of what remains comes from the model library, not from the extraction. ixcor keeps libs.tech/combined, because the sign-off command simulates with it and its arcs check would then judge tables made from other models.
 
-`make flight` at 0d87549 (a fresh clone with an empty cache, 10689 ngspice CPU seconds over 75 jobs and 41 minutes on six cores, reports/flight.md) put both extracted registers within 10% at tt_025C_1v80 (dfxtp_1 5.17%, dfrtp_2 4.15%) and ss_n40C_1v60 (5.11% and 8.66%), and dfrtp_2 at ff_100C_1v95 (9.50%). They miss at ss_100C_1v60 (11.29% and 12.35%) and ff_n40C_1v95 (16.77% and 10.27%), and dfxtp_1 at ff_100C_1v95 (15.09%), and those are left out and listed. The sample corners therefore moved from ss_100C_1v60 and ff_n40C_1v95 to tt_025C_1v80 and ss_n40C_1v60, whose libraries hold both registers, and the extremes stay in the flight run. reports/flight.md gives every register's median at every corner, plain and extracted side by side.
+`make flight` at 0d87549 (a fresh clone with an empty cache, 10689 ngspice CPU seconds over 75 jobs and 41 minutes on six cores) put both extracted registers within 10% at tt_025C_1v80 (dfxtp_1 5.17%, dfrtp_2 4.15%) and ss_n40C_1v60 (5.11% and 8.66%), and dfrtp_2 at ff_100C_1v95 (9.50%). They miss at ss_100C_1v60 (11.29% and 12.35%) and ff_n40C_1v95 (16.77% and 10.27%), and dfxtp_1 at ff_100C_1v95 (15.09%), and those are left out and listed. The sample corners therefore moved from ss_100C_1v60 and ff_n40C_1v95 to tt_025C_1v80 and ss_n40C_1v60, whose libraries hold both registers, and the extremes stay in the flight run. `make flight` at 2d0c849, on a fresh clone with an empty cache and six cores while CI ran on the other two, gave the same medians and the same left-out cells in 9963 ngspice CPU seconds. reports/flight.md, from that run, gives every register's median at every corner, plain and extracted side by side.
 
 ## Timed path correlation
 
-`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths with the shipped Liberty, at most five an endpoint. ixcor sensitises them in order of slack over two frames, with only the launch register clocked, and chooses eight, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's, with at least five correlated paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits. reports/paths.md is the report of the CI run of 6a557fc on a fresh clone on two cores: every correlated path lies within +3.16% to +5.08% of ngspice at tt_025C_1v80 and -1.58% to +5.72% at ss_n40C_1v60 with ixcor's Liberty, and the shipped Liberty lies +12.80% to +24.15% and +32.91% to +57.49% from the same plain-netlist decks. inv_1 and or2_1 lie on no correlated path, so the gate does not judge their tables.
+`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths with the shipped Liberty, at most five an endpoint. ixcor sensitises them in order of slack over two frames, with only the launch register clocked, and chooses eight, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that none of them runs through, the worst sensitisable path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's, with at least five correlated paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits. reports/paths.md is the report of the CI run of 6a557fc on a fresh clone on two cores: every correlated path lies within +3.16% to +5.08% of ngspice at tt_025C_1v80 and -1.58% to +5.72% at ss_n40C_1v60 with ixcor's Liberty, and the shipped Liberty lies +12.80% to +24.15% and +32.91% to +57.49% from the same plain-netlist decks. inv_1 and or2_1 lie on no correlated path, so the gate does not judge their tables.
 
 ## Which figures are checked where
 
