@@ -12,7 +12,7 @@ from ixcor.liberty.header import read_header
 from ixcor.nldm.tables import bilinear
 from ixcor.path.correlate import pin_capacitances
 from ixcor.path.deck import STORAGE, Timing, reduced_deck
-from ixcor.path.model import Stage, TimedPath
+from ixcor.path.model import PathError, Stage, TimedPath
 from ixcor.path.netlist import read_netlist
 from ixcor.path.run import subckt_of
 from ixcor.path.simulate import DeckError, commands, evaluate, run_deck
@@ -244,3 +244,13 @@ def test_side_input_move_just_inside_and_past_ten_percent(parts, glitch, move, f
             evaluate(deck, values, parts.header, vdd, 1.0)
     else:
         assert evaluate(deck, values, parts.header, vdd, 1.0).side_move == pytest.approx(move)
+
+
+def test_a_tied_net_that_moves_with_the_launch_fails(parts):
+    """The capture register's RESET_B is tied to rst_n, and an assignment in which rst_n moves must fail."""
+    found = assignment("rise", True, False)
+    found.frames[1]["rst_n"] = False
+    with pytest.raises(PathError, match="net rst_n at capture/RESET_B moves with the launch"):
+        reduced_deck(parts.netlist, one_stage_path("rise"), found, parts.corner, parts.header,
+                     Timing(100e-12, 100e-12, 5e-15), str(parts.models), str(parts.include), parts.subckts,
+                     parts.caps, "trap", 5e-4)

@@ -140,8 +140,12 @@ def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, heade
             if pin == CLOCK_PIN and is_register(netlist.instances[name].cell):
                 continue
             if net not in driven and not (name == path.launch and pin == DATA_PIN):
-                if net not in before:
+                if net not in before or net not in after:
                     raise PathError(f"{path.name}: net {net} has no value in the assignment")
+                # a tied net holds one value, which the circuit must hold too
+                if before[net] != after[net]:
+                    raise PathError(f"{path.name}: net {net} at {name}/{pin} moves with the launch, but no cell "
+                                    f"of the deck drives it")
                 tied[net] = before[net]
     for net in sorted(driven):
         nodes[net] = node_name(net)
