@@ -671,9 +671,9 @@ building it.
      - low
      - reports/paths.md is committed from a named ``make paths`` run.
      - reports/paths.md.
-   * - V5. Without a product register, the multiplier reconverges on every adder bit. Of the 300 worst
-       setup paths at tt_025C_1v80 (20 an endpoint) only those into acc[0] to acc[3] could be sensitised,
-       so no correlated path could be longer than nine stages.
+   * - V5. Without a product register, the multiplier reconverges on every adder bit. Of the 387 setup
+       paths that OpenSTA listed at tt_025C_1v80 (25 an endpoint), 35 could be sensitised, all into acc[0] to
+       acc[3], so no correlated path could be longer than nine stages.
      - high
      - designs/mac.v registers the product. The worst paths run through the multiplier and are listed as
        unsensitisable, and the adder's paths are correlated.

@@ -13,8 +13,9 @@ Datapath and mapping
 designs/mac.v is a 6 by 6 multiply-accumulate. The operands and the 12-bit product sit in dfxtp_1
 registers, and the 16-bit accumulator in dfrtp_2 registers on an active-low reset. The product register is
 there because of sensitisation. In the same design without it, the multiplier array reconverges on every
-adder bit, and of the 300 worst setup paths at tt_025C_1v80 (20 an endpoint) only those into acc[0] to
-acc[3] could be sensitised with side inputs held over both frames. With it, the worst paths run through the
+adder bit. Of the 387 setup paths that OpenSTA listed at tt_025C_1v80 (25 an endpoint), 35 could be
+sensitised with side inputs held over both frames, all into acc[0] to acc[3] and none longer than nine
+stages. With it, the worst paths run through the
 multiplier into the product register and cannot be sensitised, and the next ones run through the
 accumulator's adder and can. designs/mac.sdc sets a 6.7 ns clock, which leaves the worst path 0.07 ns
 of slack at ss_n40C_1v60 with the shipped Liberty. Its clock and input transitions (0.1 ns) and output load
