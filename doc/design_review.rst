@@ -680,7 +680,8 @@ building it.
      - tests/test_sensitise.py::test_side_input_that_follows_the_launch, and the unsensitisable paths in
        reports/paths.md.
    * - V6. With only the held registers set by ``.ic``, the launch register's first clock edge could move the
-       path, and at ss_n40C_1v60 three decks were still settling at the launch edge (net ``_6_`` at 1.41 V).
+       path, and at ss_n40C_1v60 three decks were still settling at the launch edge (net ``_6_`` at 1.41 V, in
+       an ``ixcor path`` run on the tree before 2f5e958).
      - medium
      - The launch register also starts at its value before the launch by ``.ic``, so the first edge stores
        that value again and moves no path net.
@@ -701,7 +702,9 @@ building it.
        30 ps has the error of the same path at 0 ps).
    * - V9. A register's D pin in a deck loads less than its Liberty capacitance. In the one-stage deck the
        inverter driving two register D pins was 12% (falling output) and 14% (rising output) faster than
-       with a capacitor of their Liberty capacitance, with which it lies within 7.3% of ixcor's table.
+       with a capacitor of their Liberty capacitance (doc/paths.rst gives the probe). With the capacitor it
+       took 36.23 ps falling and 55.18 ps rising against 33.79 ps and 53.72 ps in ixcor's table (+7.2% and
+       +2.7%, ``pytest -s -p no:xdist tests/test_path_deck.py`` at 16a62e6).
      - low
      - None. The one-stage test compares the table with a capacitor of the Liberty capacitance, and the
        effect stays in the whole-path figures.

@@ -18,7 +18,7 @@ sensitised with side inputs held over both frames, all into acc[0] to acc[3] and
 stages. With it, the worst paths run through the
 multiplier into the product register and cannot be sensitised, and the next ones run through the
 accumulator's adder and can. designs/mac.sdc sets a 6.7 ns clock, which leaves the worst path 0.07 ns
-of slack at ss_n40C_1v60 with the shipped Liberty. Its clock and input transitions (0.1 ns) and output load
+of slack at ss_n40C_1v60 with the shipped Liberty (the first report of ``make paths`` at 1a6591c). Its clock and input transitions (0.1 ns) and output load
 (5 fF) are the ramps and load of the decks.
 
 The path set is the mapping set less every cell left out at either sample corner in configs/left_out.toml,
@@ -89,7 +89,7 @@ glitch. A side input driven by a cell in the deck that moves more than 10% of th
 edge, or a path net that crosses its threshold a second time, marks the deck as glitched. Its path is listed
 in the report with the glitch, and another path is chosen in its place in a further round. At
 tt_025C_1v80 the deck of ``_519_/CLK -> _494_/D`` glitches this way (its path net ``_215_`` falls and comes
-back to 0.9 V).
+back to 0.9 V, reports/paths.md).
 
 The shipped Liberty is timed on the same paths, and its errors against these decks are reported. They are
 not the kit tables' own error. The combinational cells in the decks are the kit's plain netlists, while
@@ -105,7 +105,8 @@ Known limits
 - The netlist holds no buf_1, so no path judges its tables. The gate does not fail on a cell it does not
   cross, and a cell is judged by one path alone where only its cover path crosses it.
 - A register's D pin in the deck loads less than its Liberty capacitance. In a probe of the deck of
-  tests/test_path_deck.py, the inverter driving two register D pins was 12% (falling output) and 14%
-  (rising output) faster than with a capacitor of their Liberty capacitance in their place.
+  tests/test_path_deck.py (a script kept outside the repository, on the tree committed as 2f5e958), the
+  inverter driving two register D pins took 31.81 ps falling and 47.29 ps rising, 12% and 14% less than
+  with a capacitor of their Liberty capacitance in their place (36.22 ps and 55.16 ps).
 - The reduced deck is not yet compared with the full netlist (``unbuilt:paths:full-netlist``), and hold paths
   are not built (``unbuilt:paths:hold``).
