@@ -11,7 +11,7 @@ ngspice runs of its own (K6 to K10). X1 to X12 come from the registers' extracti
 building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). Q0 to
 Q5 come from the second review of the plan (the review record, section "Review after the extracted registers",
 with its failing cases), and W1 to W11 from the closing notes of the two landings before it and from the runs
-of the corner move. V1 to V9 come from the timed path correlation, its review and its runs. A row whose part
+of the corner move. V1 to V10 come from the timed path correlation, its review and its runs. A row whose part
 is not built yet is covered by nothing yet, and names its row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
@@ -617,8 +617,8 @@ Timed path correlation
 ----------------------
 
 V1 to V4 come from one reading of the built path correlation by a fresh reviewer, given the specification,
-the plan and doc/paths.rst, with runs of its own on commit 2f5e958. V5 to V9 come from the runs made while
-building it.
+the plan and doc/paths.rst, with runs of its own on commit 2f5e958. V5 to V10 come from the runs made while
+building it and from a reading of the change before it was closed.
 
 .. list-table::
    :header-rows: 1
@@ -645,12 +645,11 @@ building it.
      - high
      - A side input driven in the deck that moves more than 10% of the supply after the launch edge, or a
        path net that crosses its threshold a second time, marks the deck as glitched. The path is listed
-       with the glitch and another path is chosen in a further round. ``make paths`` meets one at
-       tt_025C_1v80 (``_519_/CLK -> _494_/D``, net ``_215_``).
+       with the glitch and another path is chosen in a further round.
      - tests/test_path_deck.py::test_side_input_that_glitches_fails (the mux case, in ngspice),
        test_side_input_move_just_inside_and_past_ten_percent, the two second-crossing cases of
        test_evaluate_refuses_a_run_that_is_not_the_assignment and
-       test_evaluate_passes_a_net_just_short_of_its_threshold_again, and
+       test_evaluate_passes_a_net_whose_last_crossing_is_its_first, and
        tests/test_paths_report.py::test_a_glitched_deck_is_listed_and_not_gated.
    * - V3. Every correlated path at both corners started at acc[0] and climbed one carry chain, and no path
        crossed dfxtp_1, inv_1 or or2_1. A copy of both libraries with every delay of those three cells
@@ -709,3 +708,15 @@ building it.
      - None. The one-stage test compares the table with a capacitor of the Liberty capacitance, and the
        effect stays in the whole-path figures.
      - tests/test_path_deck.py::test_one_stage_deck_against_ixcor_table.
+   * - V10. The second-crossing check took the largest (or least) value of a path net from its first crossing
+       on, and that value starts at the threshold itself. In the CI run of 1a6591c it called
+       ``_519_/CLK -> _494_/D`` glitched at tt_025C_1v80 (net ``_215_`` "back to 0.9 V"), and with a 5 ps
+       first time step in place of 4.17 ps the same deck passed. The deck at gear, reltol 1e-6 and a 0.2 ps
+       step falls once, with 0.897 V after the crossing at the crossing itself (an ngspice run of the deck
+       kept outside the repository).
+     - medium
+     - The check compares the last crossing of the edge after the launch with the first, and a later one
+       marks the deck as glitched. The first time step now comes from the deck's own shortest ramp.
+     - tests/test_path_deck.py::test_evaluate_refuses_a_run_that_is_not_the_assignment (a last crossing
+       0.0011 ps and 20 ps after the first), test_evaluate_passes_a_net_whose_last_crossing_is_its_first, and
+       the ngspice runs of the one-stage and glitch decks.

@@ -86,10 +86,12 @@ each net's output threshold crossing, with the thresholds of the shipped Liberty
 Two-frame sensitisation holds every side input at one logic value before and after the launch, but a side
 input in the launch register's cone can still glitch, and the path's last stage is then timed from the
 glitch. A side input driven by a cell in the deck that moves more than 10% of the supply after the launch
-edge, or a path net that crosses its threshold a second time, marks the deck as glitched. Its path is listed
-in the report with the glitch, and another path is chosen in its place in a further round. At
-tt_025C_1v80 the deck of ``_519_/CLK -> _494_/D`` glitches this way (its path net ``_215_`` falls and comes
-back to 0.9 V, reports/paths.md).
+edge, or a path net whose last crossing of its edge after the launch is not its first, marks the deck as
+glitched. Its path is listed in the report with the glitch, and another path is chosen in its place in a
+further round. A first form of the second check took the net's extremum from its first crossing on, which
+starts at the threshold itself, and it called ``_519_/CLK -> _494_/D`` glitched at tt_025C_1v80 with net
+``_215_`` "back to 0.9 V" in the CI run of 1a6591c. The same deck at gear, reltol 1e-6 and a 0.2 ps step
+falls once, with its largest value after the crossing 0.897 V at the crossing itself.
 
 The shipped Liberty is timed on the same paths, and its errors against these decks are reported. They are
 not the kit tables' own error. The combinational cells in the decks are the kit's plain netlists, while

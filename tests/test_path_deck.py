@@ -156,7 +156,7 @@ def test_held_register_that_flips_fails(parts):
 
 def printed_values(deck, vdd):
     """Values a clean run of the one-stage deck would print: Q rises, Y falls, every held register in place."""
-    return {"tclk": 4.25e-9, "t0": 4.55e-9, "s0": 50e-12, "b0": 0.0, "e0": vdd, "r0": vdd, "t1": 4.60e-9,
+    return {"tclk": 4.25e-9, "t0": 4.55e-9, "s0": 50e-12, "b0": 0.0, "e0": vdd, "r0": 0.0, "t1": 4.60e-9,
             "s1": 30e-12, "b1": vdd, "e1": 0.0, "r1": 0.0, "h0": 0.0, "h1": vdd}
 
 
@@ -170,8 +170,9 @@ def test_evaluate_takes_arrivals_from_the_launch_clock(parts):
 @pytest.mark.parametrize("key, value, words", [("e1", 1.8, "does not fall"), ("b0", 0.5, "does not rise"),
                                                ("h1", 0.0, "held register held"), ("t1", 4.5e-9, "before the net"),
                                                ("t0", 4.2e-9, "before the launch clock"),
-                                               ("r0", 0.899, "crosses its threshold again"),
-                                               ("r1", 0.901, "crosses its threshold again")])
+                                               ("r0", 1.1e-15, "makes its rise again 0.0011 ps after"),
+                                               ("r1", 20e-12, "makes its fall again 20 ps after"),
+                                               ("r1", -1e-12, "last fall comes 1 ps before its first")])
 def test_evaluate_refuses_a_run_that_is_not_the_assignment(parts, key, value, words):
     deck = build(parts)
     vdd = parts.corner.vdd
@@ -180,8 +181,8 @@ def test_evaluate_refuses_a_run_that_is_not_the_assignment(parts, key, value, wo
         evaluate(deck, values, parts.header, vdd, 1.0)
 
 
-@pytest.mark.parametrize("key, value", [("r0", 0.901), ("r1", 0.899)])
-def test_evaluate_passes_a_net_just_short_of_its_threshold_again(parts, key, value):
+@pytest.mark.parametrize("key, value", [("r0", 1e-15), ("r1", 0.9e-15)])
+def test_evaluate_passes_a_net_whose_last_crossing_is_its_first(parts, key, value):
     deck = build(parts)
     vdd = parts.corner.vdd
     evaluate(deck, printed_values(deck, vdd) | {key: value}, parts.header, vdd, 1.0)
@@ -235,7 +236,7 @@ def test_side_input_move_just_inside_and_past_ten_percent(parts, glitch, move, f
     for index, (net, edge) in enumerate(deck.measured):
         start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         values |= {f"t{index}": 4.5e-9 + index * 1e-10, f"s{index}": 50e-12, f"b{index}": start, f"e{index}": end,
-                   f"r{index}": end}
+                   f"r{index}": 0.0}
     values |= {"u0": vdd, "l0": vdd * (1 - move)}
     keys = commands(deck, parts.header, vdd, 200e-12)[1]
     assert sorted(values) == sorted(keys)

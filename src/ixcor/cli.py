@@ -498,7 +498,7 @@ def path_progress(end: JobEnd) -> None:
 
 def today() -> str:
     import datetime
-    return datetime.date.today().isoformat()
+    return datetime.datetime.now(datetime.timezone.utc).date().isoformat()
 
 
 def main(argv=None) -> int:

@@ -34,16 +34,18 @@ def pin_capacitances(lib: Path) -> dict[str, dict[str, float]]:
         for pin in cell.get_groups("pin"):
             if str(pin.get("direction")).strip('"') != "input":
                 continue
+            pin_name = str(pin.args[0]).strip('"')
             value = pin.get("capacitance")
             if value is None:
-                raise PathError(f"{lib}: pin {pin.args[0]} of {name} has no capacitance")
-            pins[str(pin.args[0]).strip('"')] = float(value) * header.capacitive_load_unit
+                raise PathError(f"{lib}: pin {pin_name} of {name} has no capacitance")
+            pins[pin_name] = float(value) * header.capacitive_load_unit
         found[name] = pins
     return found
 
 
-def sdc_timing(sdc: Path) -> tuple[float, float, float]:
-    """Clock transition, input transition (s) and output load (F) of the SDC, in ns and pF as it states them."""
+def sdc_timing(sdc: Path, header) -> tuple[float, float, float]:
+    """Clock transition, input transition (s) and output load (F) of the SDC, which states them in the units
+    of the Liberty that OpenSTA reads first, here the shipped one whose header is given."""
     text = Path(sdc).read_text()
     values = []
     for pattern, what in ((r"^set_clock_transition\s+(\S+)", "set_clock_transition"),
@@ -56,7 +58,7 @@ def sdc_timing(sdc: Path) -> tuple[float, float, float]:
             values.append(float(found[0]))
         except ValueError:
             raise PathError(f"{sdc}: {what} {found[0]!r} is not a number") from None
-    return values[0] * 1e-9, values[1] * 1e-9, values[2] * 1e-12
+    return values[0] * header.time_unit, values[1] * header.time_unit, values[2] * header.capacitive_load_unit
 
 
 def from_clock(path: TimedPath, arrival: float) -> float:

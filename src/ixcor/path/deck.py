@@ -11,6 +11,7 @@ storage nodes, the launch register at the value before the launch, so the first 
 import re
 from dataclasses import dataclass, field
 
+from ..kit import transistors
 from ..spice.deck import pwl, render
 from .model import Netlist, PathError, TimedPath
 
@@ -55,6 +56,7 @@ class Deck:
     held_nodes: dict[str, str]  # held register instance -> node of its Q
     side_nets: list[tuple[str, bool]]  # side inputs that cells in the deck drive, with their held values
     devices: int
+    ramp: float  # the shortest full-swing ramp of its sources
     tied: dict[str, bool] = field(default_factory=dict)  # nets tied to a rail -> value
 
 
@@ -176,7 +178,7 @@ def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, heade
         if missing:
             raise PathError(f"{name} ({instance.cell}) leaves ports {missing} unconnected")
         lines.append(f"x{name} {' '.join(connection(name, port) for port in ports)} {instance.cell}")
-        devices += sum(1 for line in text.splitlines() if line[:1] in ("X", "x", "M", "m"))
+        devices += transistors(text)
 
     # capacitors for loads outside the deck, and the SDC load on output ports
     capacitors = []
@@ -229,7 +231,8 @@ def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, heade
                   netlist=include, temp=f"{corner.temp:g}", method=method, reltol=f"{reltol:g}", vdd=f"{vdd:g}",
                   sources="\n".join(sources), instances="\n".join(lines),
                   capacitors="\n".join(capacitors) or "* none", initial="\n".join(initial) or "* none")
-    return Deck(text, path, kept, nodes, launch_time, stop, measured, held, held_nodes, side_nets, devices, tied)
+    return Deck(text, path, kept, nodes, launch_time, stop, measured, held, held_nodes, side_nets, devices,
+                min(*clock_ramp, *data_ramp), tied)
 
 
 def pin_capacitance(pin_caps: dict[str, dict[str, float]], cell: str, pin: str) -> float:

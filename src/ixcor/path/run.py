@@ -13,7 +13,7 @@ from ..spice.runner import Runner
 from ..spice.trim import devices, trimmed_library
 from . import sta
 from .correlate import Correlated, pin_capacitances, sdc_timing
-from .deck import Timing, reduced_deck
+from .deck import STORAGE, Timing, reduced_deck
 from .mapping import map_datapath
 from .model import PathError
 from .netlist import read_netlist
@@ -73,6 +73,22 @@ def run_job(job: DeckJob, folder: Path):
         return Glitch(str(error))
     finally:
         runner.close()
+
+
+def check_registers(views: dict, subckts: dict, netlists: dict) -> None:
+    """Every register of the path set is set by .ic on the storage nodes that STORAGE names, which are the
+    Magic names of its extracted netlist, so a register without both fails here."""
+    for cell, view in views.items():
+        if view.ff is None:
+            continue
+        if cell not in STORAGE:
+            raise PathError(f"{cell} is a register whose storage nodes are not known, so a deck cannot set it")
+        if cell not in netlists:
+            raise PathError(f"{cell} is a register without its extracted netlist, whose storage nodes the decks set")
+        text = subckts[cell][1]
+        missing = [node for node in STORAGE[cell] if not re.search(rf"(?<!\S){re.escape(node)}(?!\S)", text)]
+        if missing:
+            raise PathError(f"the netlist of {cell} has no storage node {missing[0]}")
 
 
 def subckt_of(path: Path) -> tuple[list[str], str]:
@@ -147,13 +163,14 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
     subckts = {}
     for cell in setup.cells:
         subckts[cell] = subckt_of(setup.netlists[cell]) if cell in setup.netlists else setup.kit.subckt(cell)
+    check_registers(views, subckts, setup.netlists)
     include = out / "cells.spice"
     include.write_text("* cell netlists of the path decks, written by ixcor path\n"
                        + "".join(subckts[cell][1] for cell in setup.cells))
     wanted = set().union(*(devices(text) for _, text in subckts.values()))
     sections = list(dict.fromkeys(corner_of(name).process for name in setup.corners))
     models = trimmed_library(kit.models_lib(), wanted, out / "models", used=sections)
-    clock_slew, input_slew, output_load = sdc_timing(setup.sdc)
+    clock_slew, input_slew, output_load = sdc_timing(setup.sdc, read_header(kit.liberty_path(setup.corners[0])))
     timing = Timing(clock_slew, input_slew, output_load)
 
     results, choice = [], {}

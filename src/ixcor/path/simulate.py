@@ -25,6 +25,11 @@ class DeckResult:
     cpu_seconds: float
 
 
+# the first and the last crossing of an edge are one crossing when they are this close, the two being
+# interpolated from the same points
+SAME_CROSSING = 1e-15
+
+
 class DeckError(PathError):
     """A deck that ran but whose circuit did not do what the assignment says."""
 
@@ -36,8 +41,7 @@ class DeckGlitch(DeckError):
 def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str], list[str]]:
     """The control commands of one transient and its measurements, and the keys they print."""
     launch = deck.launch_time
-    ramp = header.ramp_time(50e-12, "rise")
-    step = max(0.5e-12, min(ramp / 20, 5e-12))
+    step = max(0.5e-12, min(deck.ramp / 20, 5e-12))
     lines = ["delete all", f"tran {step:.6g} {deck.stop * 1.001 + 1e-12:.9g} 0 {max_step:.6g}"]
     keys = ["tclk"]
     lines.append(f"meas tran tclk when v(clk_launch)={header.input_threshold('rise') * vdd:.6g} rise=2")
@@ -52,8 +56,10 @@ def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str]
             f"targ v({node}) val={second:.6g} td={launch:.9g} {edge}=1",
             f"meas tran b{index} find v({node}) at={launch:.9g}",
             f"meas tran e{index} find v({node}) at={deck.stop:.9g}",
-            # the far side of the threshold after the first crossing, where a net that crosses back would go
-            f"meas tran r{index} {'min' if edge == 'rise' else 'max'} v({node}) from=$&t{index} to={deck.stop:.9g}",
+            # the last crossing of the same edge, which is the first unless the net crossed back and again
+            f"meas tran l{index} when v({node})={header.output_threshold(edge) * vdd:.6g} {edge}=LAST "
+            f"td={launch:.9g}",
+            f"let r{index} = l{index} - t{index}",
         ]
         keys += [f"t{index}", f"s{index}", f"b{index}", f"e{index}", f"r{index}"]
     for index, name in enumerate(sorted(deck.held)):
@@ -83,11 +89,12 @@ def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_secon
         if abs(values[f"b{index}"] - start) > HELD * vdd or abs(values[f"e{index}"] - end) > HELD * vdd:
             raise DeckError(f"{deck.path.name}: net {net} does not {edge} from rail to rail: "
                             f"{values[f'b{index}']:.3g} V at the launch edge, {values[f'e{index}']:.3g} V at the end")
-        threshold = header.output_threshold(edge) * vdd
-        after = values[f"r{index}"]
-        if (after < threshold) if edge == "rise" else (after > threshold):
-            raise DeckGlitch(f"{deck.path.name}: net {net} crosses its threshold again after its first {edge} "
-                            f"(to {after:.3g} V), so its arrival would time a glitch")
+        later = values[f"r{index}"]
+        if later < 0:
+            raise DeckError(f"{deck.path.name}: net {net}'s last {edge} comes {-later * 1e12:.3g} ps before its first")
+        if later > SAME_CROSSING:
+            raise DeckGlitch(f"{deck.path.name}: net {net} crosses its threshold back and makes its {edge} again "
+                             f"{later * 1e12:.3g} ps after its first, so its first crossing would time a glitch")
         arrival = values[f"t{index}"] - values["tclk"]
         if not index and arrival <= 0:
             raise DeckError(f"{deck.path.name}: net {net} crosses before the launch clock")

@@ -70,7 +70,7 @@ At 91c4681 the sample was inv_1, nand2_1, ha_1 and dfrtp_2 at both corners, eigh
 
 At 6fc71dd the sample corners are tt_025C_1v80 and ss_n40C_1v60, the sample adds xor2_1, and dfrtp_2 is written at both corners. The sample took 812 CPU seconds (dfrtp_2 325 s, ha_1 187 s at tt_025C_1v80) on benches sized by the cell, and 562 tests passed in 202 s on two test workers, with the long ngspice runs collected last. Nothing else ran on the machine. The run of 0f953a8 on another fresh clone, before the tests' ngspice runs were held to one thread and the long tests collected last, took 63 s, 476 s, 421 s and 46 s, 1027 s in all.
 
-At 6a557fc `make paths` joined CI. It mapped the datapath, chose eight setup paths at each sample corner and ran 17 reduced decks of 128 to 242 devices. The 16 correlated decks took 91.6 ngspice CPU seconds (reports/paths.md), and one more deck at tt_025C_1v80 glitched, so a ninth path took its place, and 724 tests passed in 187 s. A `make flight` run used the other six cores during the whole CI run. At 1a6591c each corner also correlates a path through each cell of the netlist that the first eight do not cross (inv_1 and or2_1), so 20 correlated decks took 124.5 ngspice CPU seconds (reports/paths.md) and one more glitched, and 732 tests passed in 216 s. Another CI run that was stopped in its first minute shared the two cores at the start of the 1a6591c run, and nothing else ran after it. The run of 456ed80 changed only documents and gave the same path figures, with 141.0 CPU seconds for the decks, while a test of six seconds ran on two of the other cores. Install and tests took 328 s there, over their 5 minutes, which the row `ixcor:budget:install-tests` in signoff/pending holds.
+At 6a557fc `make paths` joined CI. It mapped the datapath, chose eight setup paths at each sample corner and ran 17 reduced decks of 128 to 242 devices. The 16 correlated decks took 91.6 ngspice CPU seconds (reports/paths.md), and one more deck at tt_025C_1v80 glitched, so a ninth path took its place, and 724 tests passed in 187 s. A `make flight` run used the other six cores during the whole CI run. At 1a6591c each corner also correlates a path through each cell of the netlist that the first eight do not cross (inv_1 and or2_1), so 20 correlated decks took 124.5 ngspice CPU seconds and one more was called glitched (falsely, row V10 of doc/design_review.rst), and 732 tests passed in 216 s. Another CI run that was stopped in its first minute shared the two cores at the start of the 1a6591c run, and nothing else ran after it. The run of 456ed80 changed only documents and gave the same path figures, with 141.0 CPU seconds for the decks, while a test of six seconds ran on two of the other cores. Install and tests took 328 s there, over their 5 minutes, which the row `ixcor:budget:install-tests` in signoff/pending holds.
 
 ## Bench widths
 

@@ -1,4 +1,4 @@
-These netlists were written by hand in the form of Yosys write_json output, except that unknown.json is blocked.json with the inverter renamed to a cell the kit lacks (sky130_fd_sc_hd__inv_9z) and garbled.json is the first 700 bytes of product.json.
+These netlists were written for the sensitisation tests in the form of Yosys write_json output, except that unknown.json is blocked.json with the inverter renamed to a cell the kit lacks (sky130_fd_sc_hd__inv_9z) and garbled.json is the first 700 bytes of product.json.
 
 | File | Circuit |
 | --- | --- |
