@@ -89,7 +89,7 @@ The figures are the sign-off command's medians over both registers. The extracte
 
 ## Timed path correlation
 
-`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths with the shipped Liberty, at most five an endpoint. ixcor sensitises them in order of slack over two frames, with only the launch register clocked, and chooses eight, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that none of them runs through, the worst sensitisable path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's, with at least five correlated paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits. reports/paths.md is the report of the CI run of 1a6591c on a fresh clone on two cores. Its ten correlated paths at each corner lie +1.94% to +5.08% from ngspice at tt_025C_1v80 and -1.58% to +5.72% at ss_n40C_1v60 with ixcor's Liberty, and the shipped Liberty lies +10.64% to +24.15% and +28.69% to +57.49% from the same plain-netlist decks. Every cell of the netlist lies on a correlated path, and the netlist holds no buf_1.
+`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths with the shipped Liberty, at most five an endpoint. ixcor sensitises them in order of slack over two frames, with only the launch register clocked, and chooses eight, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that none of them runs through, the worst sensitisable path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's, with at least five correlated paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits. reports/paths.md is the report of the CI run of 68c2545 on a fresh clone on two cores. Its ten correlated paths at each corner lie +1.94% to +5.08% from ngspice at tt_025C_1v80 and -1.58% to +5.72% at ss_n40C_1v60 with ixcor's Liberty, and the shipped Liberty lies +10.64% to +24.15% and +28.69% to +57.49% from the same plain-netlist decks. Every cell of the netlist lies on a correlated path, and the netlist holds no buf_1.
 
 ## Which figures are checked where
 
