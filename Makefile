@@ -34,10 +34,12 @@ sample: extract
 test: sample
 	$(BIN)/python -m pytest -q -n $(JOBS) --dist worksteal
 
-# the datapath's worst setup paths at the sample corners, timed with the committed libraries and rebuilt as
-# reduced decks; the gate decides make's status
+# the datapath's worst setup and hold paths at the sample corners, timed with the committed libraries and
+# rebuilt as reduced decks, and the first two of each kind at each corner as full-netlist decks; the gate decides
+# make's status
+PATH_FULL ?= 2
 paths: extract
-	$(BIN)/ixcor path --jobs $(JOBS) --out build/paths
+	$(BIN)/ixcor path --jobs $(JOBS) --out build/paths --full $(PATH_FULL)
 
 signoff: sample
 	signoff run signoff/sample.toml
@@ -69,7 +71,9 @@ flight: extract
 	    --plain build/signoff/registers_plain/report.json --out reports/flight.md
 	$(BIN)/ixcor cpu --measure build/flight/measure --out reports/cpu.flight.md
 	$(BIN)/ixcor cpu --measure build/flight/measure --corner-set sample --out reports/cpu.sample.md
-	exit $$(cat build/flight.status)
+	# every correlated path at the sample corners as a full-netlist deck too
+	$(BIN)/ixcor path --jobs $(JOBS) --out build/flight/paths --full all; echo $$? > build/flight.paths.status
+	[ "$$(cat build/flight.paths.status)" -eq 0 ] && exit $$(cat build/flight.status)
 
 # where the extracted registers' distance from the kit's tables comes from, at the hot-slow and cold-fast corners
 STUDY_CORNERS := ss_100C_1v60,ff_n40C_1v95

@@ -48,8 +48,9 @@ Plan, first reading
      - Two-frame sensitisation, fan-in cones kept, side inputs checked in the full deck.
      - tests/test_sensitise.py::test_reconvergent_side_input_held, test_side_input_that_follows_the_launch and
        test_check_refuses_a_moving_side_input. The reduced deck keeps the cone of every side input that the
-       launch register reaches (doc/paths.rst). The full deck's side-input check is not built
-       (``unbuilt:paths:full-netlist``).
+       launch register reaches (doc/paths.rst). The full deck checks every side input of the path:
+       tests/test_full_deck.py::test_glitch_full_deck_fails_on_its_side_input and
+       test_full_deck_side_input_just_inside_and_past_ten_percent, and ``make paths`` in CI.
    * - R4. xnor2_1, mux2i_2 and fa_1 stages with two inputs that move on one edge.
      - high
      - Stage tables span every moving input.
@@ -137,9 +138,11 @@ Plan, third reading
    * - P2. Five setup and five hold paths at every corner, while CI runs one kind a corner.
      - medium
      - Five paths of each kind that runs at a corner.
-     - tests/test_paths_report.py::test_gate_a_corner_with_four_correlated_paths_fails and
-       test_gate_a_path_just_past_the_bound_fails_and_just_inside_passes, and ``make paths`` in CI with setup
-       paths at both sample corners. Hold paths are not built (``unbuilt:paths:hold``).
+     - tests/test_paths_report.py::test_gate_a_corner_with_four_correlated_paths_fails,
+       test_gate_four_hold_paths_fail_beside_five_setup_paths_and_five_pass,
+       test_gate_a_path_just_past_the_bound_fails_and_just_inside_passes and
+       test_gate_a_hold_path_just_past_the_bound_fails_and_just_inside_passes, and ``make paths`` in CI with
+       setup and hold paths at both sample corners.
    * - P3. The whole mapping set at two corners is about 30 minutes of CI.
      - high
      - CI characterises a fixed sample, and the mapping-set libraries are committed and signed off whole.
@@ -513,8 +516,10 @@ Second review and the corner move
      - high
      - Paths are chosen with the shipped Liberty by ``-from [all_registers -clock_pins] -to [all_registers
        -data_pins]``, timed pin for pin with ixcor's, and the gate compares whole-path arrival.
-     - tests/test_sta.py::test_select_and_retime (the retimed paths are unconstrained and run through the same
-       pins) and ``make paths`` in CI. Slack with ixcor's own setup is ``unbuilt:paths:own-slack``.
+     - tests/test_sta.py::test_select_and_retime and test_select_and_retime_hold_paths (the retimed setup and
+       hold paths are unconstrained and run through the same pins), test_hold_paths_parse,
+       test_worst_hold_paths_by_slack and test_worst_hold_paths_tie_goes_to_earlier_arrival, and ``make paths``
+       in CI with setup and hold paths. Slack with ixcor's own setup and hold is ``unbuilt:paths:own-slack``.
    * - Q2. The flight run correlated paths only where the written library holds every netlist cell, so no hot
        or fast corner had path evidence.
      - high
@@ -618,7 +623,8 @@ Timed path correlation
 
 V1 to V4 come from one reading of the built path correlation by a fresh reviewer, given the specification,
 the plan and doc/paths.rst, with runs of its own on commit 2f5e958. V5 to V10 come from the runs made while
-building it and from a reading of the change before it was closed.
+building it and from a reading of the change before it was closed. V11 to V15 come from building hold paths and
+the full-netlist deck, and from the tests written for them.
 
 .. list-table::
    :header-rows: 1
@@ -720,3 +726,38 @@ building it and from a reading of the change before it was closed.
      - tests/test_path_deck.py::test_evaluate_refuses_a_run_that_is_not_the_assignment (a last crossing
        0.0011 ps and 20 ps after the first), test_evaluate_passes_a_net_whose_last_crossing_is_its_first, and
        the ngspice runs of the one-stage and glitch decks.
+   * - V11. A path that ends at its own launch register's D (an accumulator bit through one gate back to itself,
+       most of the hold paths and the setup cover path ``_497_/CLK -> _497_/D``) had no D-pin load on its last
+       net, because the deck drives that pin from the launch source and counted no capacitor for it.
+     - medium
+     - In both decks the launch register's D net carries the pin's Liberty capacitance.
+     - tests/test_full_deck.py::test_launch_register_d_net_carries_the_pin_capacitance_in_both_decks.
+   * - V12. ``Correlated.spice_slack`` took the required time less the arrival for hold paths too, whose slack
+       is the arrival less the required time, so every hold path's ngspice slack would have had its sign
+       turned.
+     - medium
+     - The slack follows the path's kind.
+     - tests/test_paths_report.py::test_correlated_gives_a_hold_path_its_ngspice_slack and
+       test_ngspice_slack_against_a_hand_calculation.
+   * - V13. 27 assertions on times in seconds used ``pytest.approx(..., rel=1e-12)``, whose absolute tolerance
+       stays at its default of 1e-12, so any figure within 1 ps passed. A hold path's required time of
+       -0.024817 ns passed against -0.024816 ns.
+     - medium
+     - Every such assertion gives ``abs=0``, and new ones give an absolute tolerance of their own.
+     - tests/test_sta.py, test_path_inputs.py and test_characterise.py.
+   * - V14. ``replaced_cells`` named a cell once, in the first role met, so a register outside the reduced deck
+       that loads one side input and drives another that the deck ties was called a capacitor alone.
+       ``deck_differences`` compared results of two paths, or of a full deck given as the reduced one.
+     - low
+     - A cell is named with both roles, and the differences need one path and the two kinds in order.
+     - tests/test_full_deck.py::test_replaced_cells_name_both_roles_of_one_cell,
+       test_deck_differences_refuse_results_given_in_the_wrong_kinds and
+       test_deck_differences_refuse_results_of_two_paths.
+   * - V15. A hold path through an arc with more than one side state of its sense (a21oi_1 and o21ai_0 at B1)
+       is timed by OpenSTA with ixcor's one table for the arc, made from the slowest side state, and its deck
+       takes the slowest side state as well. The fastest side state, which would be the hold case, is not
+       measured.
+     - medium
+     - None yet. The deck matches what the Liberty claims, and the report states the rule. Tables for each
+       side state with ``when`` would let OpenSTA take the fastest in a min analysis.
+     - doc/paths.rst, Known limits.

@@ -1,11 +1,13 @@
 Timed path correlation
 ======================
 
-``ixcor path`` maps the datapath once, lets OpenSTA choose its worst register-to-register setup paths with
-the kit's shipped Liberty at each sample corner, times the same paths again pin for pin with ixcor's
-committed Liberty, and rebuilds each as a reduced ngspice deck. The gate holds ixcor's whole-path arrival
-within 10% of ngspice's on every correlated path, with at least five correlated paths at each of
-tt_025C_1v80 and ss_n40C_1v60. ``make paths`` runs it in CI, and reports/paths.md holds a run's figures.
+``ixcor path`` maps the datapath once, lets OpenSTA choose its worst register-to-register setup and hold
+paths with the kit's shipped Liberty at each sample corner, times the same paths again pin for pin with
+ixcor's committed Liberty, and rebuilds each as a reduced ngspice deck. The first paths of each kind are run
+again as a deck of the whole netlist at transistor level, and the difference between the two decks is
+printed per stage. The gate holds ixcor's whole-path arrival within 10% of the reduced deck's on every
+correlated path, with at least five correlated setup paths and five hold paths at each of tt_025C_1v80 and
+ss_n40C_1v60. ``make paths`` runs it in CI, and reports/paths.md holds a run's figures.
 
 Datapath and mapping
 --------------------
@@ -31,7 +33,8 @@ Choosing the paths
 ------------------
 
 tcl/paths.tcl runs ``report_checks -path_delay max -from [all_registers -clock_pins] -to [all_registers
--data_pins]`` with ``-format json`` and again as a text report with six decimals. OpenSTA 3.1.0's JSON has
+-data_pins]`` for setup paths and the same with ``-path_delay min`` for hold paths, each with ``-format json``
+and again as a text report with six decimals. OpenSTA 3.1.0's JSON has
 no rise or fall marks and prints four significant digits, so ixcor takes every number from the text and
 checks each against the JSON to the digits each prints. OpenSTA lists the 120 worst paths, at most five an
 endpoint, and ixcor takes them in order of slack. A path is chosen when it can be sensitised and its endpoint
@@ -40,12 +43,22 @@ fills the count of eight from the paths left. Without the first pass every chose
 acc[0] and shared its first nine stages, and a copy of ixcor's libraries with the delays of dfxtp_1, inv_1
 and or2_1 doubled passed the gate unchanged. An unsensitisable path is kept for the report with its reason.
 The chosen paths are then timed with ixcor's Liberty through every pin and edge (``-rise_through`` and
-``-fall_through``, ``-unconstrained``), and a path that comes back through other pins or edges fails the run.
+``-fall_through``, ``-unconstrained``, with the path's own ``-path_delay``), and a path that comes back through
+other pins or edges fails the run.
 Even so, the first choice at each corner ran through no inv_1 or or2_1, because their instances lie off the
 worst sensitisable paths. So for each cell of the netlist that no chosen path runs through, OpenSTA lists up to
 120 paths through an output of its instances (``-through``), and the worst sensitisable one whose deck does
 not glitch is correlated as well, at most three tried a cell. The report names these paths, and any cell of
-the netlist that still lies on no correlated path, because the gate would not judge its tables there.
+the netlist that still lies on no correlated path, because the gate would not judge its tables there. This
+cover pass runs for setup paths only.
+
+Hold paths are chosen the same way from OpenSTA's min paths, worst hold slack first, ties going to the earlier
+arrival. In the MAC they are short: a register's CLK to Q and one or two gates, most of them an accumulator
+bit feeding back to its own D. Their whole-path arrival is measured like that of a setup path, from the launch
+clock's threshold crossing at the register's CLK pin, in the deck and in OpenSTA, so it is mostly the
+register's CLK to Q. ixcor's registers have no hold time yet, so OpenSTA calls these paths unconstrained with
+ixcor's Liberty too. The side states of a hold path run slowest first, as for setup, because ixcor's Liberty
+holds one table an arc, made from its slowest side state, and the deck must match what the table claims.
 
 Sensitisation
 -------------
@@ -101,6 +114,32 @@ difference as well. On ``_508_/CLK -> _525_/D`` the report's shipped errors of +
 extracted by ``ixcor extract``, in a review run of 2f5e958. Decks of extracted cells are
 ``unbuilt:paths:shipped-extracted``.
 
+The full-netlist deck
+---------------------
+
+The full deck (src/ixcor/spice/templates/full.sp) holds every cell of the mapped netlist at transistor level,
+with the reduced deck's assignment, sources, ``.ic`` lines and measurements. Only the input ports are tied to
+rails, and only the launch register is clocked. The launch register's D pin is driven by the same ideal
+source in both decks, so that its first edge stores the value before the launch whatever its own fan-in
+computes, and its net carries the pin's Liberty capacitance in both. The side inputs of the path are all
+driven by cells here, and any that moves more than 10% of the supply from its held value after the launch
+edge fails the path with the net's name, as does a path net that crosses its threshold twice. A held
+register that leaves its state, or a failed operating point, fails the run.
+
+The difference is the reduced deck's arrival less the full deck's, per stage and per path, in ps and in
+percent of the full deck's figure, with the stage delay's difference beside it. It is measured and printed,
+not gated. Where a stage's delay differs by more than 1%, the report lists the cells on that stage's nets that
+the reduced deck replaced, a load outside the deck by a capacitor and the driver of a tied side input by an
+ideal source.
+
+The whole netlist is 2566 transistors. ngspice copies every bin of a device's binned models for every
+instance, because the combined models' cards depend on the instance's width, so the first full deck at
+ss_n40C_1v60 spent 148 s of its 331 s expanding subcircuits and 46 s parsing (``rusage all``, a probe kept
+outside the repository). The path decks therefore load a model library trimmed to the bins that the cells'
+channel length can select, and both path templates use KLU, which cut the matrix factor and solve times of
+that deck from about 56 s to 19 s (the same probe). In CI the full deck runs for the first two correlated paths of each kind
+at each corner (``--full 2``), and ``make flight`` runs it for every correlated path.
+
 Known limits
 ------------
 
@@ -110,5 +149,6 @@ Known limits
   tests/test_path_deck.py (a script kept outside the repository, on the tree committed as 2f5e958), the
   inverter driving two register D pins took 31.81 ps falling and 47.29 ps rising, 12% and 14% less than
   with a capacitor of their Liberty capacitance in their place (36.22 ps and 55.16 ps).
-- The reduced deck is not yet compared with the full netlist (``unbuilt:paths:full-netlist``), and hold paths
-  are not built (``unbuilt:paths:hold``).
+- Hold paths are judged against the slowest side state of each arc, because ixcor's Liberty has one table
+  an arc. A hold path through an arc whose other side state is faster (a21oi_1 and o21ai_0 at B1) can be
+  faster in the circuit than OpenSTA says with that Liberty, which no deck here measures.

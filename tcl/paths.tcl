@@ -1,10 +1,15 @@
-# OpenSTA reports of register-to-register setup paths, chosen (select) or given pin for pin (retime).
-# Environment: IXCOR_LIBERTY, IXCOR_NETLIST, IXCOR_TOP, IXCOR_SDC, IXCOR_MODE, IXCOR_COUNT, IXCOR_PER_ENDPOINT,
-# IXCOR_THROUGH_CELL (optional), IXCOR_THROUGH, IXCOR_OUT
+# OpenSTA reports of register-to-register setup (max) or hold (min) paths, chosen (select) or given pin for pin
+# (retime).
+# Environment: IXCOR_LIBERTY, IXCOR_NETLIST, IXCOR_TOP, IXCOR_SDC, IXCOR_MODE, IXCOR_DELAY, IXCOR_COUNT,
+# IXCOR_PER_ENDPOINT, IXCOR_THROUGH_CELL (optional), IXCOR_THROUGH, IXCOR_OUT
 set out $::env(IXCOR_OUT)
 set mode $::env(IXCOR_MODE)
 if {$mode ne "select" && $mode ne "retime"} {
     error "IXCOR_MODE is '$mode', not select or retime"
+}
+set delay $::env(IXCOR_DELAY)
+if {$delay ne "max" && $delay ne "min"} {
+    error "IXCOR_DELAY is '$delay', not max or min"
 }
 
 read_liberty $::env(IXCOR_LIBERTY)
@@ -21,10 +26,10 @@ sta::redirect_file_end
 # written as text with 6 decimals. The launch clock slew is taken from the text, which prints the clock
 # transition that CLK to Q was timed with, where the JSON prints 0.
 proc report {options name} {
-    global out
+    global out delay
     set fields {slew cap input_pins fanout}
-    report_checks -path_delay max {*}$options -format json -fields $fields > $out/$name.json
-    report_checks -path_delay max {*}$options -format full -fields $fields -digits 6 > $out/$name.txt
+    report_checks -path_delay $delay {*}$options -format json -fields $fields > $out/$name.json
+    report_checks -path_delay $delay {*}$options -format full -fields $fields -digits 6 > $out/$name.txt
 }
 
 if {$mode eq "select"} {
@@ -67,7 +72,7 @@ if {$mode eq "select"} {
             }
             incr position
         }
-        # ixcor's registers have no setup time yet, so OpenSTA calls these paths unconstrained
+        # ixcor's registers have no setup or hold time yet, so OpenSTA calls these paths unconstrained
         report [concat $options -unconstrained] path$index
     }
 }

@@ -198,8 +198,8 @@ def test_tables_take_the_slower_history_for_each_edge():
     slew, load = result.index_1[3], result.index_2[5]
     base = plane_delay(None, True, slew, load, {})
     # inv_1 is negative_unate, so a rising input gives cell_fall
-    assert result.tables["cell_fall"][3][5] == pytest.approx(base * 1.03, rel=1e-12)
-    assert result.tables["cell_rise"][3][5] == pytest.approx(base, rel=1e-12)
+    assert result.tables["cell_fall"][3][5] == pytest.approx(base * 1.03, rel=1e-12, abs=0)
+    assert result.tables["cell_rise"][3][5] == pytest.approx(base, rel=1e-12, abs=0)
 
 
 def test_screening_keeps_both_histories_of_one_state():
@@ -248,14 +248,14 @@ def test_pin_capacitance_is_charge_over_the_threshold_swing():
     cell = characteriser("inv_1", StubBench(plane_delay, proportional_slew(10000.0, 10000.0),
                                             charge=charges(0.96 * 2 * FF, 0.96 * 1.5 * FF)))
     rise, fall = cell.capacitance("A", cell_arcs_of(cell))
-    assert rise == pytest.approx(2 * FF, rel=1e-12)
-    assert fall == pytest.approx(1.5 * FF, rel=1e-12)
+    assert rise == pytest.approx(2 * FF, rel=1e-12, abs=0)
+    assert fall == pytest.approx(1.5 * FF, rel=1e-12, abs=0)
 
 
 def test_charge_window_follows_the_thresholds():
     cell = characteriser("inv_1", StubBench(plane_delay, proportional_slew(1.0, 1.0)))
-    assert cell.charge_window(1e-9, 100 * PS, "rise") == pytest.approx((1.02e-9, 1.08e-9), rel=1e-12)
-    assert cell.charge_window(1e-9, 100 * PS, "fall") == pytest.approx((1.02e-9, 1.08e-9), rel=1e-12)
+    assert cell.charge_window(1e-9, 100 * PS, "rise") == pytest.approx((1.02e-9, 1.08e-9), rel=1e-12, abs=0)
+    assert cell.charge_window(1e-9, 100 * PS, "fall") == pytest.approx((1.02e-9, 1.08e-9), rel=1e-12, abs=0)
 
 
 def test_pin_capacitance_takes_the_greatest_over_side_states_in_both_orders():
@@ -267,7 +267,7 @@ def test_pin_capacitance_takes_the_greatest_over_side_states_in_both_orders():
 
         cell = characteriser("xnor2_1", StubBench(plane_delay, proportional_slew(1.0, 1.0), charge=charge))
         rise, fall = cell.capacitance("A", cell_arcs_of(cell))
-        assert (rise, fall) == (pytest.approx(3 * FF, rel=1e-12), pytest.approx(3 * FF, rel=1e-12))
+        assert (rise, fall) == (pytest.approx(3 * FF, rel=1e-12, abs=0), pytest.approx(3 * FF, rel=1e-12, abs=0))
 
 
 def test_pin_capacitance_fails_on_no_charge():
@@ -282,9 +282,9 @@ def test_written_capacitance_is_the_greater_edge_in_both_orders():
                           charge=charges(0.96 * rise, 0.96 * fall))
         result = characteriser("inv_1", bench).run()
         pin = result.cell.pin("A")
-        assert pin.capacitance == pytest.approx(2 * FF, rel=1e-12)
-        assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(rise, rel=1e-12),
-                                                                pytest.approx(fall, rel=1e-12))
+        assert pin.capacitance == pytest.approx(2 * FF, rel=1e-12, abs=0)
+        assert (pin.rise_capacitance, pin.fall_capacitance) == (pytest.approx(rise, rel=1e-12, abs=0),
+                                                                pytest.approx(fall, rel=1e-12, abs=0))
 
 
 # clear arcs
@@ -327,7 +327,7 @@ def test_clear_tables_take_the_slowest_clock_and_data_state_in_both_orders():
         assert [clear.side_states[case.state] for case in result.cases] == [slow]
         slew, load = result.index_1[2], result.index_2[4]
         expected = plane_delay(None, True, slew, load, slow) * 1.05
-        assert result.tables["cell_fall"][2][4] == pytest.approx(expected, rel=1e-12)
+        assert result.tables["cell_fall"][2][4] == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 # max_capacitance ladders

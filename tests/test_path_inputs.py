@@ -22,16 +22,16 @@ def test_sdc_ramps_and_load_in_the_liberty_units(tmp_path):
     sdc = tmp_path / "a.sdc"
     sdc.write_text(SDC)
     clock, data, load = sdc_timing(sdc, NS_PF)
-    assert (clock, data, load) == pytest.approx((0.1e-9, 0.2e-9, 5e-15), rel=1e-12)
+    assert (clock, data, load) == pytest.approx((0.1e-9, 0.2e-9, 5e-15), rel=1e-12, abs=0)
     # a library in ps and fF makes the same numbers a thousand times smaller
     clock, data, load = sdc_timing(sdc, SimpleNamespace(time_unit=1e-12, capacitive_load_unit=1e-15))
-    assert (clock, data, load) == pytest.approx((0.1e-12, 0.2e-12, 5e-18), rel=1e-12)
+    assert (clock, data, load) == pytest.approx((0.1e-12, 0.2e-12, 5e-18), rel=1e-12, abs=0)
 
 
 def test_committed_sdc_gives_the_decks_ramps():
     header = SimpleNamespace(time_unit=Kit()._header("tt_025C_1v80").time_unit,
                              capacitive_load_unit=Kit()._header("tt_025C_1v80").capacitive_load_unit)
-    assert sdc_timing(ROOT / "designs" / "mac.sdc", header) == pytest.approx((0.1e-9, 0.1e-9, 5e-15), rel=1e-12)
+    assert sdc_timing(ROOT / "designs" / "mac.sdc", header) == pytest.approx((0.1e-9, 0.1e-9, 5e-15), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [

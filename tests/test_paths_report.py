@@ -1,4 +1,4 @@
-"""The path correlation report and the gate, on hand-made paths."""
+"""The path correlation report and the gate, on paths written for the tests."""
 
 import math
 import re
@@ -18,7 +18,8 @@ EDGES = ("rise", "fall")
 REASON = "stage 2 (u2 A->Y) has no side state for a positive_unate arc"
 
 
-def timed(name: str, arrivals: list[float], required: float | None = None, offset: float = 0.0) -> TimedPath:
+def timed(name: str, arrivals: list[float], required: float | None = None, offset: float = 0.0,
+          kind: str = "setup") -> TimedPath:
     """A path from name_reg/CLK through one inverter a stage, arrivals in ps at each stage output."""
     launch = f"{name}_reg"
     stages = [Stage(launch, "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q", "rise", "rise", offset, 100 * PS,
@@ -27,15 +28,17 @@ def timed(name: str, arrivals: list[float], required: float | None = None, offse
         before = stages[-1]
         stages.append(Stage(f"{name}_u{index}", "sky130_fd_sc_hd__inv_1", "A", "Y", before.output_edge,
                             EDGES[index % 2], before.arrival, before.slew, offset + arrival * PS, 60 * PS, 2e-15))
-    slack = None if required is None else required - stages[-1].arrival
+    slack = None
+    if required is not None:
+        slack = required - stages[-1].arrival if kind == "setup" else stages[-1].arrival - required
     return TimedPath(launch, "capture_reg", "D", stages[-1].output_edge, tuple(stages), stages[-1].arrival,
-                     required, slack)
+                     required, slack, kind)
 
 
 def result(name: str, spice: list[float], ours: list[float], shipped: list[float], corner: str = TT,
-           required: float | None = 1.5e-9, relaxed=(), offset: float = 0.0) -> Correlated:
-    shipped_path = timed(name, shipped, required, offset)
-    ours_path = timed(name, ours, offset=offset)
+           required: float | None = 1.5e-9, relaxed=(), offset: float = 0.0, kind: str = "setup") -> Correlated:
+    shipped_path = timed(name, shipped, required, offset, kind)
+    ours_path = timed(name, ours, offset=offset, kind=kind)
     crossings = [Crossing(f"{name}_n{index}", stage.output_edge, arrival * PS, 60 * PS)
                  for index, (stage, arrival) in enumerate(zip(shipped_path.stages, spice))]
     deck = DeckResult(shipped_path.name, crossings, 0.0312, f"{name}_side", 186, 2.5)
@@ -44,16 +47,43 @@ def result(name: str, spice: list[float], ours: list[float], shipped: list[float
     return Correlated(corner, shipped_path, ours_path, sensitisation, deck)
 
 
-def unsensitisable(name: str, corner: str = TT) -> Correlated:
-    path = timed(name, [300, 450, 600], 1.5e-9)
+def hold(name: str, spice: list[float], ours: list[float], shipped: list[float], corner: str = TT,
+         required: float | None = -25 * PS) -> Correlated:
+    return result(name, spice, ours, shipped, corner, required, kind="hold")
+
+
+def unsensitisable(name: str, corner: str = TT, kind: str = "setup") -> Correlated:
+    path = timed(name, [300, 450, 600], 1.5e-9, kind=kind)
     sensitisation = SimpleNamespace(unsensitisable=True, reason=REASON, relaxed=[], side_states=[])
     return Correlated(corner, path, None, sensitisation, None)
 
 
 def scaled(name: str, error: float, corner: str = TT) -> Correlated:
-    """A path whose whole-path arrival with ixcor's Liberty is error percent from ngspice's 400 ps."""
+    """A setup path whose whole-path arrival with ixcor's Liberty is error percent from ngspice's 400 ps."""
     last = 400 * (1 + error / 100)
     return result(name, [100, 250, 400], [110, 240, last], [90, 260, 380], corner)
+
+
+def scaled_hold(name: str, error: float, corner: str = TT) -> Correlated:
+    """A hold path whose whole-path arrival with ixcor's Liberty is error percent from ngspice's 360 ps."""
+    last = 360 * (1 + error / 100)
+    return hold(name, [300, 360], [310, last], [290, 350], corner)
+
+
+def with_full(path: Correlated, arrivals: list[float], devices: int = 2400, cpu_seconds: float = 40.0,
+              cached: bool = False, replaced: list | None = None) -> Correlated:
+    """The path with a full-netlist deck that crossed at arrivals (ps), on the reduced deck's nets."""
+    crossings = [Crossing(crossing.net, crossing.edge, arrival * PS, 60 * PS)
+                 for crossing, arrival in zip(path.deck.crossings, arrivals)]
+    path.full = DeckResult(path.deck.path, crossings, 0.0104, None, devices, 0.0 if cached else cpu_seconds,
+                           cached, "full")
+    path.replaced = replaced if replaced is not None else [[] for _ in path.shipped.stages]
+    return path
+
+
+def choices(corners=(TT, SS), not_chosen: int = 2) -> dict:
+    return {corner: {kind: {"listed": 40, "chosen": 5, "rounds": 1, "not_chosen": not_chosen, "covers": {}}
+                     for kind in ("setup", "hold")} for corner in corners}
 
 
 def context(**changes) -> dict:
@@ -61,10 +91,8 @@ def context(**changes) -> dict:
               "corners": [TT, SS], "path_set": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1",
                                                 "sky130_fd_sc_hd__xor2_1"],
               "cells": {"sky130_fd_sc_hd__inv_1": 12, "sky130_fd_sc_hd__dfxtp_1": 24},
-              "design": "designs/mac.v", "sdc": "designs/mac.sdc", "cpu_seconds": 25.0, "paths_asked": 6,
-              "considered": 40, "per_endpoint": 3,
-              "choice": {TT: {"listed": 40, "not_chosen": 2, "chosen": 6}, SS: {"listed": 40, "not_chosen": 0,
-                                                                                "chosen": 6}}}
+              "design": "designs/mac.v", "sdc": "designs/mac.sdc", "paths_asked": 6,
+              "considered": 40, "per_endpoint": 3, "choice": choices(), "full": 2}
     values.update(changes)
     return values
 
@@ -94,10 +122,21 @@ def test_whole_path_and_stage_errors_against_a_hand_calculation():
 
 def test_ngspice_slack_against_a_hand_calculation():
     path = result("a", [100, 250, 400], [110, 240, 420], [90, 260, 380], required=1.5e-9)
-    assert path.spice_slack == pytest.approx(1.1e-9, rel=1e-9)
-    assert path.shipped.slack == pytest.approx(1.12e-9, rel=1e-9)
-    assert "| 1.120 | 1.100 |" in render([path], Gate(False, ["FAIL tt_025C_1v80: 1 correlated setup paths"]),
-                                         context(corners=[TT]))
+    assert path.spice_slack == pytest.approx(1.1e-9, rel=0, abs=1e-16)
+    assert path.shipped.slack == pytest.approx(1.12e-9, rel=0, abs=1e-16)
+
+    # a hold path's slack is its arrival less the required time: 350 - (-25) = 375 ps with OpenSTA's arrival
+    # and 360 + 25 = 385 ps with ngspice's
+    late = hold("h", [300, 360], [310, 370], [290, 350], required=-25 * PS)
+    assert late.shipped.slack == pytest.approx(375 * PS, rel=0, abs=1e-16)
+    text = render([path, late], Gate(False, ["FAIL tt_025C_1v80: 1 correlated setup paths"]), context(corners=[TT]))
+    assert "| 1.120 | 1.100 |" in text
+    assert "| 0.375 | 0.385 |" in text
+
+
+def test_correlated_gives_a_hold_path_its_ngspice_slack():
+    late = hold("h", [300, 360], [310, 370], [290, 350], required=-25 * PS)
+    assert late.spice_slack == pytest.approx(385 * PS, rel=0, abs=1e-16)
 
 
 def test_launch_stage_delay_runs_from_the_clock_pin():
@@ -171,68 +210,126 @@ def test_histogram_png(tmp_path):
 
 # the report
 
+def setups(corner: str) -> list[Correlated]:
+    short = corner[:2]
+    return [result(f"{short}{index}", [100, 250, 400], [111, 241, 422 + index], [90, 260, 380], corner,
+                   relaxed=[2] if index == 0 else []) for index in range(5)]
+
+
+def holds(corner: str) -> list[Correlated]:
+    short = corner[:2]
+    return [hold(f"{short}h{index}", [300, 360], [306, 370 + index], [290, 350], corner) for index in range(5)]
+
+
 def corner_results(corner: str) -> list[Correlated]:
     short = corner[:2]
-    paths = [result(f"{short}{index}", [100, 250, 400], [111, 241, 422 + index], [90, 260, 380], corner,
-                    relaxed=[2] if index == 0 else []) for index in range(5)]
-    return paths + [unsensitisable(f"{short}x", corner)]
+    return (setups(corner) + [unsensitisable(f"{short}x", corner)] + holds(corner)
+            + [unsensitisable(f"{short}y", corner, "hold")])
 
 
 def test_render_holds_every_section():
     results = corner_results(TT) + corner_results(SS)
+    # full decks: tt0 at 100, 248 and 395 ps; ssh0 at 298 and 357 ps, from the cache
+    with_full(results[0], [100, 248, 395])
+    with_full(results[12 + 6], [298, 357], cached=True)
     verdict = gate(results, [TT, SS])
     assert verdict.passed
-    text = render(results, verdict, context(plots={TT: "build/reports/paths.tt_025C_1v80.png"}))
+    plot = "build/reports/paths.tt_025C_1v80.setup.png"
+    text = render(results, verdict, context(full=1, plots={(TT, "setup"): plot}))
 
     assert text.startswith("Generated by `ixcor path --corners tt_025C_1v80,ss_100C_1v60` for the design "
                            "`designs/mac.v` with the constraints `designs/mac.sdc`.")
     assert "The gate passed." in text
+    assert len(verdict.lines) == 4
     for line in verdict.lines:
         assert line in text
     assert "commit abc1234" in text
-    assert "10 decks took 25.0 CPU seconds" in text
+    assert "the 40 worst setup paths (its max paths) and the 40 worst hold paths (its min paths, from " \
+           "`report_checks -path_delay min`) between registers with the kit's shipped Liberty" in text
+    assert ("measured from the launch clock's threshold crossing at the register's CLK pin, in the deck and in "
+            "OpenSTA alike, so a hold path's arrival is short and mostly the launch register's CLK to Q.") in text
+    assert "needs at least 5 correlated paths of each kind at each corner" in text
+    assert "ixcor's registers have neither setup nor hold time yet" in text
+    # twenty reduced decks of 2.5 CPU seconds, and two full decks of which one came from the cache
+    assert "The 20 reduced decks took 50.0 CPU seconds of ngspice in all." in text
+    assert ("The 2 full-netlist decks took 40.0 CPU seconds of ngspice in all, and the values of 1 of them came "
+            "from the cache.") in text
     assert "`unbuilt:paths:own-slack`" in text
     assert "reported and not gated" in text
     assert "whose combinational cells lack the parasitics of the netlists the shipped tables were made from" in text
+    assert "from the kit's plain netlists for the combinational cells and the Magic netlists for the registers" in text
 
     assert "# Path set and netlist" in text
     assert "| sky130_fd_sc_hd__inv_1 | 12 |" in text
     assert "| sky130_fd_sc_hd__xor2_1 | 0 |" in text
     assert "The netlist holds no instance of sky130_fd_sc_hd__xor2_1." in text
 
+    paths, full = text.split("# Reduced deck against the full netlist")
     for corner, short in ((TT, "tt"), (SS, "ss")):
-        assert f"## {corner}" in text
-        not_chosen = 2 if corner == TT else 0
-        assert (f"OpenSTA listed 40 paths. 1 path was found unsensitisable, 0 decks glitched, 5 paths were "
-                f"correlated (fewer than the 6 asked for), and {not_chosen} paths were not chosen (") in text
-        assert f"Every cell of the netlist lies on a correlated path at {corner}." in text
-        assert f"| `{short}x_reg/CLK -> capture_reg/D` | rise | 3 | 0.900 | {REASON} |" in text
+        assert f"## {corner}" in paths
+        assert paths.index(f"### Setup paths at {corner}") < paths.index(f"### Hold paths at {corner}")
+        not_chosen = 2
+        for kind in ("setup", "hold"):
+            assert (f"OpenSTA listed 40 {kind} paths. 1 path was found unsensitisable, 0 decks glitched, 5 paths "
+                    f"were correlated (fewer than the 6 asked for), and {not_chosen} paths were not chosen (") in paths
+        assert f"Every cell of the netlist lies on a correlated setup path at {corner}." in paths
+        assert f"| `{short}x_reg/CLK -> capture_reg/D` | rise | 3 | 0.900 | {REASON} |" in paths
+        # a hold path's slack is its arrival less the required time, 0.6 - 1.5 ns
+        assert f"| `{short}y_reg/CLK -> capture_reg/D` | rise | 3 | -0.900 | {REASON} |" in paths
         for index in range(5):
-            assert f"### {corner}, `{short}{index}_reg/CLK -> capture_reg/D`" in text
-    assert text.count("| Path | Stages | ngspice (ns) |") == 2
-    assert text.count("With ixcor's Liberty, over 15 distinct stages:") == 2
-    assert text.count("With the shipped Liberty, over 15 distinct stages:") == 2
-    assert text.count("| Pin | Edge | ngspice (ps) |") == 10
-    assert "`build/reports/paths.tt_025C_1v80.png` draws both." in text
+            assert f"#### {corner}, setup, `{short}{index}_reg/CLK -> capture_reg/D`" in paths
+            assert f"#### {corner}, hold, `{short}h{index}_reg/CLK -> capture_reg/D`" in paths
+    assert paths.count("| Path | Stages | ngspice (ns) |") == 4
+    assert paths.count("With ixcor's Liberty, over 15 distinct stages:") == 2
+    assert paths.count("With the shipped Liberty, over 15 distinct stages:") == 2
+    assert paths.count("With ixcor's Liberty, over 10 distinct stages:") == 2
+    assert paths.count("| Pin | Edge | ngspice (ps) |") == 20
+    assert f"The per-stage delay errors of the setup paths at {TT} are counted below. `{plot}` draws both." in paths
+    assert f"The per-stage delay errors of the hold paths at {TT} are counted below.\n" in paths
 
     # tt0: whole path +5.5 % with ixcor's, -5 % shipped, slack 1.120 and 1.100 ns, stage 2 relaxed
     assert ("| `tt0_reg/CLK -> capture_reg/D` | 3 | 0.400 | 0.422 | +5.50 | 0.380 | -5.00 | 1.120 | 1.100 | 2 "
-            "| 3.1 | `tt0_side` | 186 | 2.5 |") in text
+            "| 3.1 | `tt0_side` | 186 | 2.5 |") in paths
+    # tth0: 370 against 360 ps is +2.78 %, 350 is -2.78 %; hold slack 350 + 25 and 360 + 25 ps
+    assert ("| `tth0_reg/CLK -> capture_reg/D` | 2 | 0.360 | 0.370 | +2.78 | 0.350 | -2.78 | 0.375 | 0.385 | none "
+            "| 3.1 | `tth0_side` | 186 | 2.5 |") in paths
     # its last stage: ngspice 400 ps, ixcor 422 ps (+22 ps, +5.5 %), shipped 380 ps (-20 ps, -5 %)
-    assert "| `tt0_u2/Y` | rise | 400.0 | 422.0 | +22.00 | +5.50 | 380.0 | -20.00 | -5.00 |" in text
-    # ixcor's stage errors of +11 %, -13.33 % and 20.67 % to 23.33 % in the five paths of tt
-    block = text.split("With ixcor's Liberty, over 15 distinct stages:")[1].split("```text")[1].split("```")[0]
+    assert "| `tt0_u2/Y` | rise | 400.0 | 422.0 | +22.00 | +5.50 | 380.0 | -20.00 | -5.00 |" in paths
+    # ixcor's stage errors of +11 %, -13.33 % and 20.67 % to 23.33 % in the five setup paths of tt
+    block = paths.split("With ixcor's Liberty, over 15 distinct stages:")[1].split("```text")[1].split("```")[0]
     found = counts(block.strip().splitlines())
     assert (found["10 to 12 %"], found["-14 to -12 %"], found["above 20 %"]) == (5, 5, 5)
 
+    assert ("The first correlated path of each kind at each corner, in the order of this report, was run as a "
+            "full-netlist deck too.") in full
+    assert "is measured and printed here, and it is not gated" in full
+    assert "a side input moves more than 10 % of the supply from its held value" in full
+    assert "A difference is the reduced deck's figure less the full deck's, and its percent is of the full deck's" \
+           in full
+    # tt0: 400 against 395 ps is +5 ps and +1.27 %; stage delays 150 against 148 and 147 ps, the larger +2.04 %
+    assert ("| `tt0_reg/CLK -> capture_reg/D` | setup | 3 | 0.400 | 0.395 | +5.00 | +1.27 | +2.04 | 186 | 2400 "
+            "| 2.5 | 40.0 |") in full
+    assert ("The largest whole-path difference at tt_025C_1v80 is +5.00 ps (+1.27 %), on the setup path "
+            "`tt0_reg/CLK -> capture_reg/D`.") in full
+    # ssh0: 360 against 357 ps is +3 ps and +0.84 %; stage delays 300 against 298 and 60 against 59 ps
+    assert ("| `ssh0_reg/CLK -> capture_reg/D` | hold | 2 | 0.360 | 0.357 | +3.00 | +0.84 | +1.69 | 186 | 2400 "
+            "| 2.5 | cached |") in full
+    assert "No full-netlist deck failed its path at tt_025C_1v80." in full
+    assert full.count("| Pin | Edge | Reduced (ps) | Full (ps) |") == 2
+    assert "### ss_100C_1v60, hold, `ssh0_reg/CLK -> capture_reg/D`, reduced against full" in full
+
 
 def test_render_shows_a_failed_gate_and_a_corner_with_fewer_paths():
-    results = corner_results(TT)[:4] + [unsensitisable("ttx")]
+    results = setups(TT)[:4] + [unsensitisable("ttx")]
     verdict = gate(results, [TT])
     text = render(results, verdict, context(corners=[TT]))
     assert "The gate failed." in text
     assert "FAIL tt_025C_1v80: 4 correlated setup paths, fewer than 5" in text
+    assert "FAIL tt_025C_1v80: 0 correlated hold paths, fewer than 5" in text
     assert "4 paths were correlated (fewer than the 6 asked for)" in text
+    assert "No hold path was correlated at tt_025C_1v80." in text
+    assert "No path at tt_025C_1v80 has a full-netlist deck." in text
+    assert "No full-netlist deck gave a result." in text
 
 
 def test_render_fails_on_missing_or_garbled_input():
@@ -244,10 +341,14 @@ def test_render_fails_on_missing_or_garbled_input():
         render([], verdict, context(corners=[TT]))
     with pytest.raises(PathError, match="which the run does not name"):
         render(results, verdict, context(corners=[SS]))
-    with pytest.raises(PathError, match="6 paths correlated at"):
+    with pytest.raises(PathError, match="6 setup paths correlated at"):
         render(results + [scaled("extra", 1.0)], verdict, context(corners=[TT], paths_asked=5))
-    with pytest.raises(PathError, match="no choice of paths at"):
+    with pytest.raises(PathError, match="6 hold paths correlated at"):
+        render(results + [scaled_hold("extra", 1.0)], verdict, context(corners=[TT], paths_asked=5))
+    with pytest.raises(PathError, match="no choice of setup paths at"):
         render(results, verdict, context(corners=[TT], choice={}))
+    with pytest.raises(PathError, match="not by corner"):
+        render(results, verdict, context(corners=[TT], choice=None))
     with pytest.raises(PathError, match="no verdict line"):
         render(results, Gate(True, []), context(corners=[TT]))
     with pytest.raises(PathError, match="passed with a failing line"):
@@ -260,9 +361,9 @@ def test_render_fails_on_missing_or_garbled_input():
     late = result("late", [100, 250, 400], [110, 240, 420], [90, 260, 380], offset=30 * PS)
     on_time = result("on_time", [100, 250, 400], [110, 240, 420], [90, 260, 380])
     assert late.error_ours == pytest.approx(on_time.error_ours) == pytest.approx(5.0)
-    assert late.spice_slack == pytest.approx(on_time.spice_slack - 30 * PS)
+    assert late.spice_slack == pytest.approx(on_time.spice_slack - 30 * PS, rel=0, abs=1e-16)
     assert "| `late_u2/Y` | rise | 400.0 | 420.0 | +20.00 | +5.00 |" in render(
-        results[:5] + [late], gate(results[:5] + [late], [TT]), context(corners=[TT]))
+        results + [late], gate(results + [late], [TT]), context(corners=[TT]))
 
     # a sensitised path without its deck, and a path timed through other pins with ixcor's Liberty
     lost = result("lost", [100, 250, 400], [110, 240, 420], [90, 260, 380])
@@ -280,34 +381,223 @@ def test_render_fails_on_missing_or_garbled_input():
         render(results[:5] + [reasonless], verdict, context(corners=[TT]))
 
 
+def test_render_needs_a_choice_of_every_kind_and_a_known_kind():
+    results = corner_results(TT)
+    verdict = gate(results, [TT])
+    choice = choices([TT])
+    del choice[TT]["hold"]
+    with pytest.raises(PathError, match="no choice of hold paths at tt_025C_1v80"):
+        render(results, verdict, context(corners=[TT], choice=choice))
+    choice = choices([TT])
+    del choice[TT]["setup"]["rounds"]
+    with pytest.raises(PathError, match="choice of setup paths at tt_025C_1v80 lacks rounds"):
+        render(results, verdict, context(corners=[TT], choice=choice))
+    choice = choices([TT])
+    choice[TT]["hold"]["covers"] = {"sky130_fd_sc_hd__inv_1": None}
+    with pytest.raises(PathError, match="only setup paths have"):
+        render(results, verdict, context(corners=[TT], choice=choice))
+    covered = corner_results(TT)
+    covered[6].cover = "sky130_fd_sc_hd__inv_1"
+    with pytest.raises(PathError, match="chosen for a cell, which only setup paths are"):
+        render(covered, verdict, context(corners=[TT]))
+    with pytest.raises(PathError, match="a kind the run did not ask for"):
+        render(results, verdict, context(corners=[TT], kinds=("setup",)))
+    with pytest.raises(PathError, match="neither setup nor hold"):
+        render(results, verdict, context(corners=[TT], kinds=("setup", "hold", "recovery")))
+
+    # a run of setup paths alone needs no choice of hold paths
+    only = setups(TT)
+    choice = {TT: {"setup": choices([TT])[TT]["setup"]}}
+    text = render(only, gate(only, [TT], kinds=("setup",)), context(corners=[TT], kinds=("setup",), choice=choice))
+    assert "### Hold paths" not in text
+    assert "the 40 worst setup paths (its max paths) between registers" in text
+
+
+# the reduced deck against the full netlist
+
+def test_a_stage_that_differs_by_more_than_one_percent_names_its_replaced_cells():
+    path = result("p", [100, 250, 400, 550], [110, 240, 420, 560], [90, 260, 380, 540])
+    replaced = [[],
+                [("_12_", "sky130_fd_sc_hd__inv_1", "capacitor")],
+                [("_13_", "sky130_fd_sc_hd__nand2_1", "ideal source"), ("_14_", "sky130_fd_sc_hd__inv_1", "capacitor")],
+                [("_15_", "sky130_fd_sc_hd__inv_1", "capacitor")]]
+    # stage delays of the full deck 101.2, 148.53, 148.50 and 150 ps against the reduced deck's 100, 150, 150 and
+    # 150 ps: -1.19 % (past 1 %, nothing replaced), +0.99 % (inside), +1.01 % (past) and 0
+    with_full(path, [101.2, 249.73, 398.23, 548.23], replaced=replaced)
+    text = render([path], gate([path], [TT]), context(corners=[TT]))
+    assert "| `p_reg/Q` | rise | 100.0 | 101.2 | -1.20 | -1.19 | -1.19 | none |" in text
+    assert "| `p_u1/Y` | fall | 250.0 | 249.7 | +0.27 | +0.11 | +0.99 |  |" in text
+    assert ("| `p_u2/Y` | rise | 400.0 | 398.2 | +1.77 | +0.44 | +1.01 | `_13_` (sky130_fd_sc_hd__nand2_1, ideal "
+            "source), `_14_` (sky130_fd_sc_hd__inv_1, capacitor) |") in text
+    assert "| `p_u3/Y` | fall | 550.0 | 548.2 | +1.77 | +0.32 | +0.00 |  |" in text
+    assert "_12_" not in text and "_15_" not in text
+    # the largest stage delay difference is stage 0's, by absolute value
+    assert "| `p_reg/CLK -> capture_reg/D` | setup | 4 | 0.550 | 0.548 | +1.77 | +0.32 | -1.19 |" in text
+
+
+def test_a_stage_difference_against_a_hand_calculation():
+    path = with_full(hold("d", [300, 1234.5], [310, 1240], [290, 1220]), [300, 1230.0])
+    last = path.differences()[-1]
+    # 1234.5 - 1230.0 = +4.5 ps, 4.5 / 1230.0 = +0.366 %; stage delays 934.5 and 930.0 ps, 4.5 / 930.0 = +0.484 %
+    assert last.difference == pytest.approx(4.5 * PS, rel=0, abs=1e-18)
+    assert last.percent == pytest.approx(0.366, abs=5e-4)
+    assert last.delay_pct == pytest.approx(0.484, abs=5e-4)
+    text = render([path], gate([path], [TT]), context(corners=[TT]))
+    assert "| `d_u1/Y` | fall | 1234.5 | 1230.0 | +4.50 | +0.37 | +0.48 |  |" in text
+
+
+@pytest.mark.parametrize("first, second, worst", [(3.0, -7.0, "b"), (-7.0, 3.0, "a"), (7.0, -3.0, "a"),
+                                                  (-3.0, 7.0, "b")])
+def test_the_largest_whole_path_difference_in_both_orders(first, second, worst):
+    pair = [with_full(result("a", [100, 250, 400], [110, 240, 420], [90, 260, 380]), [100, 250, 400 - first]),
+            with_full(result("b", [100, 250, 400], [110, 240, 420], [90, 260, 380]), [100, 250, 400 - second])]
+    difference = first if worst == "a" else second
+    for ordered in (pair, list(reversed(pair))):
+        text = render(ordered, gate(ordered, [TT]), context(corners=[TT]))
+        assert (f"The largest whole-path difference at tt_025C_1v80 is {difference:+.2f} ps "
+                f"({100 * difference / (400 - difference):+.2f} %), on the setup path `{worst}_reg/CLK -> "
+                "capture_reg/D`.") in text
+
+
+def test_a_cached_deck_is_printed_as_cached():
+    path = with_full(result("c", [100, 250, 400], [110, 240, 420], [90, 260, 380]), [100, 250, 398])
+    path.deck.cached, path.deck.cpu_seconds = True, 0.0
+    other = result("o", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    text = render([path, other], gate([path, other], [TT]), context(corners=[TT]))
+    assert "| `c_side` | 186 | cached |" in text
+    assert "| `o_side` | 186 | 2.5 |" in text
+    assert "| 186 | 2400 | cached | 40.0 |" in text
+    assert "| 0.0 |" not in text
+    assert "The 2 reduced decks took 2.5 CPU seconds of ngspice in all, and the values of 1 of them came from the " \
+           "cache." in text
+    assert "The 1 full-netlist deck took 40.0 CPU seconds of ngspice in all." in text
+    path.full.cached, path.full.cpu_seconds = True, 0.0
+    text = render([path, other], gate([path, other], [TT]), context(corners=[TT]))
+    assert "| 186 | 2400 | cached | cached |" in text
+    assert ("The values of the 1 full-netlist deck came from the cache, so ngspice spent no CPU time on it."
+            in text)
+
+
+def test_a_failed_full_deck_is_listed_and_fails_the_gate():
+    reason = "tth0_reg/CLK -> capture_reg/D: side input n7 moves 12.0% of the supply from its held value"
+    results = setups(TT) + holds(TT)
+    results[5].full_failure = reason
+    verdict = gate(results, [TT])
+    assert not verdict.passed
+    assert f"FAIL tt_025C_1v80 hold full-netlist deck: {reason}" in verdict.lines
+    text = render(results, verdict, context(corners=[TT]))
+    assert "The full-netlist decks of these paths at tt_025C_1v80 failed them." in text
+    assert f"| `tth0_reg/CLK -> capture_reg/D` | hold | {reason} |" in text
+    assert "1 more full-netlist deck failed its path." in text
+
+
+def test_render_fails_on_a_garbled_full_deck():
+    def path(name: str = "f") -> Correlated:
+        return with_full(result(name, [100, 250, 400], [110, 240, 420], [90, 260, 380]), [100, 248, 395])
+
+    def fails(paths: list, match: str, **changes) -> None:
+        with pytest.raises(PathError, match=match):
+            render(paths, gate(paths, [TT]), context(corners=[TT], **changes))
+
+    other = path()
+    other.full.crossings[1].net = "elsewhere"
+    fails([other], "crossing 1 is f_n1 \\(fall\\) in the reduced deck and elsewhere \\(fall\\) in the full deck")
+    short = path()
+    short.full.crossings.pop()
+    fails([short], "the reduced deck measured 3 crossings and the full deck 2")
+    both = path()
+    both.full_failure = "net f_n1 crosses its threshold back"
+    fails([both], "both a full-netlist deck and a failure")
+    lacking = path()
+    lacking.deck = None
+    fails([lacking], "has a full-netlist deck but no reduced deck")
+    failed_without = result("g", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    failed_without.deck, failed_without.glitch = None, "side input s moves 52.0% of the supply"
+    failed_without.full_failure = "side input s moves 12.0% of the supply"
+    fails([failed_without], "has a full-netlist deck but no reduced deck")
+    reduced_kind = path()
+    reduced_kind.full.kind = "reduced"
+    fails([reduced_kind], "full-netlist deck's result comes from a reduced deck")
+    unnamed = path()
+    unnamed.replaced = []
+    fails([unnamed], "its replaced cells are given for 0")
+
+    with pytest.raises(PathError, match="lacks full"):
+        render([path()], gate([path()], [TT]), {key: value for key, value in context(corners=[TT]).items()
+                                                if key != "full"})
+    for garbled in ("some", -1, True, 1.5):
+        fails([path()], "neither all nor a whole number", full=garbled)
+
+    # more full decks of one kind at one corner than the run allows, a failed one counted too
+    two = [path("f"), path("g")]
+    fails(two, "2 setup paths at tt_025C_1v80 have full-netlist decks, where the run allows 1", full=1)
+    render(two, gate(two, [TT]), context(corners=[TT], full=2))
+    failed = result("h", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    failed.full_failure = "net h_n2 crosses its threshold back"
+    fails([failed], "1 setup paths at tt_025C_1v80 have full-netlist decks, where the run allows 0", full=0)
+    one_each = [path("f"), with_full(scaled_hold("k", 1.0), [300, 355])]
+    assert "| hold | 2 |" in render(one_each, gate(one_each, [TT]), context(corners=[TT], full=1))
+
+
 # the gate
 
 def test_gate_a_path_just_past_the_bound_fails_and_just_inside_passes():
     within = [scaled(f"p{index}", 1.0) for index in range(4)]
 
-    past = gate(within + [scaled("edge", 10.01)], [TT])
+    past = gate(within + [scaled("edge", 10.01)], [TT], kinds=("setup",))
     assert not past.passed
-    assert any(line.startswith("FAIL tt_025C_1v80 edge_reg/CLK -> capture_reg/D: whole-path arrival +10.01%")
+    assert any(line.startswith("FAIL tt_025C_1v80 setup edge_reg/CLK -> capture_reg/D: whole-path arrival +10.01%")
                for line in past.lines)
 
-    inside = gate(within + [scaled("edge", 9.99)], [TT])
+    inside = gate(within + [scaled("edge", 9.99)], [TT], kinds=("setup",))
     assert inside.passed
     assert inside.lines == ["PASS tt_025C_1v80: 5 correlated setup paths, worst +9.99% "
                             "(edge_reg/CLK -> capture_reg/D)"]
 
-    negative = gate(within + [scaled("edge", -10.01)], [TT])
+    negative = gate(within + [scaled("edge", -10.01)], [TT], kinds=("setup",))
     assert not negative.passed
+
+
+def test_gate_a_hold_path_just_past_the_bound_fails_and_just_inside_passes():
+    setup = [scaled(f"p{index}", 1.0) for index in range(5)]
+    within = [scaled_hold(f"h{index}", 1.0) for index in range(4)]
+
+    past = gate(setup + within + [scaled_hold("edge", 10.01)], [TT])
+    assert not past.passed
+    assert any(line.startswith("FAIL tt_025C_1v80 hold edge_reg/CLK -> capture_reg/D: whole-path arrival +10.01%")
+               for line in past.lines)
+    assert "PASS tt_025C_1v80: 5 correlated setup paths, worst +1.00% (p0_reg/CLK -> capture_reg/D)" in past.lines
+
+    inside = gate(setup + within + [scaled_hold("edge", 9.99)], [TT])
+    assert inside.passed
+    assert inside.lines == ["PASS tt_025C_1v80: 5 correlated setup paths, worst +1.00% (p0_reg/CLK -> capture_reg/D)",
+                            "PASS tt_025C_1v80: 5 correlated hold paths, worst +9.99% (edge_reg/CLK -> capture_reg/D)"]
+
+    assert not gate(setup + within + [scaled_hold("edge", -10.01)], [TT]).passed
 
 
 def test_gate_a_corner_with_four_correlated_paths_fails():
     four = [scaled(f"p{index}", 1.0) for index in range(4)] + [unsensitisable("x")]
     five = [scaled(f"p{index}", 1.0) for index in range(5)]
-    verdict = gate(four + [scaled(f"q{index}", 1.0, SS) for index in range(5)], [TT, SS])
+    verdict = gate(four + [scaled(f"q{index}", 1.0, SS) for index in range(5)], [TT, SS], kinds=("setup",))
     assert not verdict.passed
     assert "FAIL tt_025C_1v80: 4 correlated setup paths, fewer than 5" in verdict.lines
     assert any(line.startswith("PASS ss_100C_1v60: 5") for line in verdict.lines)
+    assert gate(five, [TT], kinds=("setup",)).passed
+    assert not gate(five, [TT, SS], kinds=("setup",)).passed
+
+
+def test_gate_four_hold_paths_fail_beside_five_setup_paths_and_five_pass():
+    setup = [scaled(f"p{index}", 1.0) for index in range(5)]
+    four = [scaled_hold(f"h{index}", 1.0) for index in range(4)] + [unsensitisable("y", kind="hold")]
+    verdict = gate(setup + four, [TT])
+    assert not verdict.passed
+    assert "FAIL tt_025C_1v80: 4 correlated hold paths, fewer than 5" in verdict.lines
+    assert any(line.startswith("PASS tt_025C_1v80: 5 correlated setup paths") for line in verdict.lines)
+
+    five = setup + [scaled_hold(f"h{index}", 1.0) for index in range(5)]
     assert gate(five, [TT]).passed
-    assert not gate(five, [TT, SS]).passed
+    assert not gate(setup, [TT]).passed
 
 
 @pytest.mark.parametrize("first, second, worst", [(3.0, -7.0, "b"), (-7.0, 3.0, "a"), (7.0, -3.0, "a"),
@@ -317,10 +607,24 @@ def test_gate_names_the_worst_path_in_both_orders(first, second, worst):
     pair = [scaled("a", first), scaled("b", second)]
     error = first if worst == "a" else second
     for ordered in (others + pair, list(reversed(pair)) + others):
-        verdict = gate(ordered, [TT])
+        verdict = gate(ordered, [TT], kinds=("setup",))
         assert verdict.passed
         assert verdict.lines == [f"PASS tt_025C_1v80: 5 correlated setup paths, worst {error:+.2f}% "
                                  f"({worst}_reg/CLK -> capture_reg/D)"]
+
+
+@pytest.mark.parametrize("first, second, worst", [(3.0, -7.0, "b"), (-7.0, 3.0, "a"), (7.0, -3.0, "a"),
+                                                  (-3.0, 7.0, "b")])
+def test_gate_names_the_worst_hold_path_in_both_orders(first, second, worst):
+    setup = [scaled(f"p{index}", 1.0) for index in range(5)]
+    others = [scaled_hold(f"h{index}", 1.0) for index in range(3)]
+    pair = [scaled_hold("a", first), scaled_hold("b", second)]
+    error = first if worst == "a" else second
+    for ordered in (setup + others + pair, list(reversed(pair)) + others + setup):
+        verdict = gate(ordered, [TT])
+        assert verdict.passed
+        assert verdict.lines[1] == (f"PASS tt_025C_1v80: 5 correlated hold paths, worst {error:+.2f}% "
+                                    f"({worst}_reg/CLK -> capture_reg/D)")
 
 
 def test_a_stage_that_two_paths_share_is_counted_once():
@@ -341,7 +645,8 @@ def test_a_glitched_deck_is_listed_and_not_gated():
     verdict = gate(results, [TT])
     assert verdict.lines[0].startswith("PASS tt_025C_1v80: 5 correlated setup paths")
     text = render(results, verdict, context(corners=[TT]))
-    assert "1 path was found unsensitisable, 1 deck glitched, 5 paths were correlated" in text
+    assert "40 setup paths. 1 path was found unsensitisable, 1 deck glitched, 5 paths were correlated" in text
+    assert "40 hold paths. 1 path was found unsensitisable, 0 decks glitched, 5 paths were correlated" in text
     assert f"| `g_reg/CLK -> capture_reg/D` | rise | 3 | {glitched.glitch} |" in text
     both = result("h", [100, 250, 400], [110, 240, 420], [90, 260, 380])
     both.glitch = "a reason"
@@ -353,14 +658,14 @@ def test_a_path_chosen_for_a_cell_is_named_and_counted_apart():
     results = corner_results(TT)
     extra = result("c", [100, 250, 400], [110, 240, 420], [90, 260, 380])
     extra.cover = "sky130_fd_sc_hd__inv_1"
-    choice = {TT: {"listed": 40, "not_chosen": 2, "chosen": 6,
-                   "covers": {"sky130_fd_sc_hd__inv_1": extra.shipped.name, "sky130_fd_sc_hd__or2_1": None}}}
+    choice = choices([TT])
+    choice[TT]["setup"]["covers"] = {"sky130_fd_sc_hd__inv_1": extra.shipped.name, "sky130_fd_sc_hd__or2_1": None}
     text = render(results + [extra], gate(results + [extra], [TT]), context(corners=[TT], paths_asked=5,
                                                                              choice=choice))
-    assert ("was correlated too: sky130_fd_sc_hd__inv_1 (`c_reg/CLK -> capture_reg/D`), sky130_fd_sc_hd__or2_1 "
-            "(no path found).") in text
+    assert ("was correlated too. These are sky130_fd_sc_hd__inv_1 (`c_reg/CLK -> capture_reg/D`), "
+            "sky130_fd_sc_hd__or2_1 (no path found).") in text
     # the path chosen for a cell does not count against the paths asked for, and another one does
-    with pytest.raises(PathError, match="6 paths correlated at"):
+    with pytest.raises(PathError, match="6 setup paths correlated at"):
         extra.cover = None
         render(results + [extra], gate(results + [extra], [TT]), context(corners=[TT], paths_asked=5, choice=choice))
 
@@ -369,5 +674,20 @@ def test_a_cell_of_the_netlist_that_no_path_crosses_is_named():
     results = corner_results(TT)
     cells = {"sky130_fd_sc_hd__inv_1": 12, "sky130_fd_sc_hd__dfxtp_1": 24, "sky130_fd_sc_hd__xor2_1": 3}
     text = render(results, gate(results, [TT]), context(corners=[TT], cells=cells))
-    assert ("No correlated path at tt_025C_1v80 runs through sky130_fd_sc_hd__xor2_1, so the gate does not judge "
-            "its tables there.") in text
+    assert ("No correlated setup path at tt_025C_1v80 runs through sky130_fd_sc_hd__xor2_1, so the gate's setup "
+            "paths do not judge its tables there.") in text
+
+
+def test_gate_fails_on_a_full_deck_failure_of_a_path_without_a_reduced_deck():
+    results = setups(TT) + holds(TT)
+    lone = unsensitisable("u", kind="hold")
+    lone.full_failure = "ttu/CLK -> capture_reg/D: side input n3 moves 11.0% of the supply from its held value"
+    verdict = gate(results + [lone], [TT])
+    assert not verdict.passed
+    assert f"FAIL tt_025C_1v80 hold full-netlist deck: {lone.full_failure}" in verdict.lines
+
+
+def test_gate_without_paths_needs_none_where_none_are_asked_for():
+    verdict = gate([], [TT], kinds=("hold",), least=0)
+    assert verdict.passed and verdict.lines == ["PASS tt_025C_1v80: no correlated hold paths, and none needed"]
+    assert not gate([], [TT], kinds=("hold",)).passed

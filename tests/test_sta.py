@@ -53,12 +53,12 @@ def test_selected_paths_parse():
     launch = first.stages[0]
     assert (launch.input_pin, launch.output_pin, launch.input_edge, launch.output_edge) == ("CLK", "Q", "rise", "rise")
     # the clock transition of add3.sdc, from the text report
-    assert launch.input_slew == pytest.approx(0.1e-9, rel=1e-12)
-    assert launch.arrival == pytest.approx(0.347707e-9, rel=1e-12)
-    assert launch.load == pytest.approx(0.006937e-12, rel=1e-12)
-    assert first.arrival == pytest.approx(0.861895e-9, rel=1e-12)
-    assert first.required == pytest.approx(1.929056e-9, rel=1e-12)
-    assert first.slack == pytest.approx(1.067161e-9, rel=1e-12)
+    assert launch.input_slew == pytest.approx(0.1e-9, rel=1e-12, abs=0)
+    assert launch.arrival == pytest.approx(0.347707e-9, rel=1e-12, abs=0)
+    assert launch.load == pytest.approx(0.006937e-12, rel=1e-12, abs=0)
+    assert first.arrival == pytest.approx(0.861895e-9, rel=1e-12, abs=0)
+    assert first.required == pytest.approx(1.929056e-9, rel=1e-12, abs=0)
+    assert first.slack == pytest.approx(1.067161e-9, rel=1e-12, abs=0)
     for before, after in zip(first.stages, first.stages[1:]):
         assert after.input_arrival == before.arrival
         assert after.input_slew == before.slew
@@ -71,7 +71,40 @@ def test_retimed_path_parses_unconstrained():
     (path,) = sta.parse_reports(fixture("retime.json"), fixture("retime.txt"), fixture("units.txt"))
     assert path.required is None and path.slack is None
     assert path.pins == select_reports()[0].pins
-    assert path.arrival == pytest.approx(0.805376e-9, rel=1e-12)
+    assert path.arrival == pytest.approx(0.805376e-9, rel=1e-12, abs=0)
+
+
+def test_hold_paths_parse():
+    paths = sta.parse_reports(fixture("hold_select.json"), fixture("hold_select.txt"), fixture("units.txt"), "hold")
+    assert [path.name for path in paths] == ["_26_/CLK -> _23_/D", "_32_/CLK -> _24_/D", "_28_/CLK -> _30_/D"]
+    assert all(path.kind == "hold" for path in paths)
+    first = paths[0]
+    assert len(first.stages) == 2
+    assert first.arrival == pytest.approx(0.407882e-9, rel=1e-12, abs=0)
+    # a hold check's required time is the hold time, here negative, and its slack the arrival less it
+    assert first.required == pytest.approx(-0.024817e-9, rel=1e-12, abs=0)
+    assert first.slack == pytest.approx(first.arrival - first.required, abs=1.5e-15)
+    assert [path.slack for path in paths] == sorted(path.slack for path in paths)
+
+
+def test_retimed_hold_path_parses_unconstrained():
+    (path,) = sta.parse_reports(fixture("hold_retime.json"), fixture("hold_retime.txt"), fixture("units.txt"),
+                                "hold")
+    assert path.kind == "hold" and path.required is None and path.slack is None
+    held = sta.parse_reports(fixture("hold_select.json"), fixture("hold_select.txt"), fixture("units.txt"), "hold")
+    assert path.pins == held[0].pins
+    assert path.arrival == pytest.approx(0.406103e-9, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("kind, reports", [("setup", "hold_select"), ("hold", "select")])
+def test_path_of_the_other_kind_fails(kind, reports):
+    with pytest.raises(PathError, match="paths were asked for"):
+        sta.parse_reports(fixture(f"{reports}.json"), fixture(f"{reports}.txt"), fixture("units.txt"), kind)
+
+
+def test_unknown_kind_fails():
+    with pytest.raises(PathError, match="neither setup nor hold"):
+        sta.parse_reports(fixture("select.json"), fixture("select.txt"), fixture("units.txt"), "recovery")
 
 
 def test_no_path_found_is_empty():
@@ -129,7 +162,8 @@ def test_garbled_or_missing_json_fails(json_text, message):
      "unparsed line in the data path"),
     ("0.861895   data arrival time\n\n", "\n", "unparsed line"),
     ("1.067161   slack (MET)", "", "no required time or slack"),
-    ("Path Type: max", "Path Type: min", "not a max path"),
+    ("Path Type: max", "Path Type: typ", "not a max or min path"),
+    ("Path Type: max", "Path Type: min", "max path in the JSON report and a min path in the text"),
     ("Endpoint: _24_", "Endpoint: _29_", "runs from _26_ to _29_"),
     ("-0.861895   data arrival time", "-0.861896   data arrival time", "subtracts another arrival"),
     ("1.929056   data required time", "1.929057   data required time", "two required times"),
@@ -160,7 +194,7 @@ def test_path_counts_must_agree():
 def test_arrival_agrees_to_the_printed_digits(time, agrees):
     text = edited("select.txt", "0.347707 ^ _26_/Q", f"{time} ^ _26_/Q")
     if agrees:
-        assert select_reports(report_text=text)[0].stages[0].arrival == pytest.approx(float(time) * 1e-9, rel=1e-12)
+        assert select_reports(report_text=text)[0].stages[0].arrival == pytest.approx(float(time) * 1e-9, rel=1e-12, abs=0)
     else:
         with pytest.raises(PathError, match="arrival at _26_/Q"):
             select_reports(report_text=text)
@@ -170,7 +204,7 @@ def test_arrival_agrees_to_the_printed_digits(time, agrees):
 def test_slack_agrees_to_the_printed_digits(slack, agrees):
     text = edited("select.txt", "1.067161   slack (MET)", f"{slack}   slack (MET)")
     if agrees:
-        assert select_reports(report_text=text)[0].slack == pytest.approx(float(slack) * 1e-9, rel=1e-12)
+        assert select_reports(report_text=text)[0].slack == pytest.approx(float(slack) * 1e-9, rel=1e-12, abs=0)
     else:
         with pytest.raises(PathError, match="slack"):
             select_reports(report_text=text)
@@ -201,9 +235,12 @@ def test_unconstrained_text_with_constrained_json_fails():
 
 # choice of the worst paths
 
-def timed(launch: str, capture: str, slack: float | None, arrival: float) -> TimedPath:
-    required = None if slack is None else slack + arrival
-    return TimedPath(launch, capture, "D", "rise", (), arrival, required, slack)
+def timed(launch: str, capture: str, slack: float | None, arrival: float, kind: str = "setup") -> TimedPath:
+    if slack is None:
+        required = None
+    else:
+        required = slack + arrival if kind == "setup" else arrival - slack
+    return TimedPath(launch, capture, "D", "rise", (), arrival, required, slack, kind)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -219,6 +256,26 @@ def test_worst_paths_tie_goes_to_later_arrival(reverse):
     later, earlier = timed("_2_", "_8_", 0.1e-9, 3e-9), timed("_1_", "_9_", 0.1e-9, 2e-9)
     paths = [earlier, later] if reverse else [later, earlier]
     assert sta.worst_paths(paths, 2) == [later, earlier]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_hold_paths_by_slack(reverse):
+    worse, better = timed("_1_", "_9_", 0.3e-9, 0.5e-9, "hold"), timed("_2_", "_8_", 0.4e-9, 0.4e-9, "hold")
+    paths = [better, worse] if reverse else [worse, better]
+    assert sta.worst_paths(paths, 2) == [worse, better]
+    assert sta.worst_paths(paths, 1) == [worse]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_hold_paths_tie_goes_to_earlier_arrival(reverse):
+    later, earlier = timed("_1_", "_8_", 0.3e-9, 0.5e-9, "hold"), timed("_2_", "_9_", 0.3e-9, 0.4e-9, "hold")
+    paths = [earlier, later] if reverse else [later, earlier]
+    assert sta.worst_paths(paths, 2) == [earlier, later]
+
+
+def test_setup_and_hold_paths_are_not_ranked_together():
+    with pytest.raises(PathError, match="ranked together"):
+        sta.worst_paths([timed("_1_", "_9_", 0.1e-9, 2e-9), timed("_2_", "_8_", 0.1e-9, 0.4e-9, "hold")], 2)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -321,7 +378,7 @@ def test_select_and_retime(mapped, tmp_path):
     assert slacks == sorted(slacks)
     assert len({path.capture for path in paths}) == 3
     for path in paths:
-        assert path.stages[0].input_slew == pytest.approx(0.1e-9, rel=1e-12)
+        assert path.stages[0].input_slew == pytest.approx(0.1e-9, rel=1e-12, abs=0)
         assert path.required is not None and path.arrival < path.required
 
     again = sta.retime(mapped, "add3", ROOT / "lib" / f"ixcor_{CORNER}.lib", CASES / "add3.sdc",
@@ -329,6 +386,29 @@ def test_select_and_retime(mapped, tmp_path):
     assert [path.pins for path in again] == [path.pins for path in paths]
     assert all(path.slack is None and path.required is None for path in again)
     assert all(path.arrival > 0 for path in again)
+
+
+def test_select_and_retime_hold_paths(mapped, tmp_path):
+    tool("sta")
+    paths = sta.select(mapped, "add3", Kit().liberty_path(CORNER), CASES / "add3.sdc", tmp_path / "select", 3,
+                       kind="hold")
+    assert len(paths) == 3 and all(path.kind == "hold" for path in paths)
+    slacks = [path.slack for path in paths]
+    assert slacks == sorted(slacks)
+    for path in paths:
+        # a hold check's slack is the arrival less the required time
+        assert path.slack == pytest.approx(path.arrival - path.required, rel=0, abs=1.5e-15)
+
+    setup = sta.select(mapped, "add3", Kit().liberty_path(CORNER), CASES / "add3.sdc", tmp_path / "setup", 3)
+    assert max(path.arrival for path in paths) < min(path.arrival for path in setup)
+
+    again = sta.retime(mapped, "add3", ROOT / "lib" / f"ixcor_{CORNER}.lib", CASES / "add3.sdc",
+                       tmp_path / "retime", paths)
+    assert [path.pins for path in again] == [path.pins for path in paths]
+    assert all(path.kind == "hold" and path.slack is None and path.required is None for path in again)
+    with pytest.raises(PathError, match="cannot be timed again in one run"):
+        sta.retime(mapped, "add3", ROOT / "lib" / f"ixcor_{CORNER}.lib", CASES / "add3.sdc", tmp_path / "mixed",
+                   paths[:1] + setup[:1])
 
 
 def test_select_through_one_cell(mapped, tmp_path):
@@ -377,9 +457,11 @@ def test_missing_sta_fails(mapped, tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("extra, through, message", [
-    ({"IXCOR_MODE": "other"}, None, "not select or retime"),
-    ({"IXCOR_MODE": "retime"}, "_26_/CLK up _24_/D rise\n", "gives _26_/CLK the edge 'up'"),
-    ({"IXCOR_MODE": "retime"}, "_26_/CLK rise _24_/D\n", "line 1 of .* is not pin and edge pairs"),
+    ({"IXCOR_MODE": "other", "IXCOR_DELAY": "max"}, None, "not select or retime"),
+    ({"IXCOR_MODE": "retime", "IXCOR_DELAY": "typ"}, "_26_/CLK rise _24_/D rise\n", "not max or min"),
+    ({"IXCOR_MODE": "retime", "IXCOR_DELAY": "max"}, "_26_/CLK up _24_/D rise\n", "gives _26_/CLK the edge 'up'"),
+    ({"IXCOR_MODE": "retime", "IXCOR_DELAY": "min"}, "_26_/CLK rise _24_/D\n",
+     "line 1 of .* is not pin and edge pairs"),
 ])
 def test_script_refuses_bad_input(mapped, tmp_path, extra, through, message):
     environment = sta.design(mapped, "add3", Kit().liberty_path(CORNER), CASES / "add3.sdc") | extra

@@ -442,8 +442,13 @@ def path(args) -> int:
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         cache = Cache(Path(args.cache) if args.cache else out / "cache")
+        kinds = tuple(dict.fromkeys(args.kinds))
+        for kind in kinds:
+            if kind not in correlation.KINDS:
+                raise ConfigError(f"--kinds names {kind!r}, which is neither setup nor hold")
+        full = None if args.full == "all" else args.full
         setup = Setup(kit, Path(args.design), args.top, Path(args.sdc), corners, cells, libs, netlists, out,
-                      args.count, args.considered, args.per_endpoint, args.jobs or 0, cache)
+                      args.count, args.considered, args.per_endpoint, args.jobs or 0, cache, kinds, full)
         results, used = correlate(setup, progress=path_progress)
     except (ConfigError, KitError, CornerError, HeaderError, PathError, TrimError, ExtractError) as error:
         stop(error, "path")
@@ -454,7 +459,7 @@ def path(args) -> int:
         stop(os_problem(error), "path")
 
     try:
-        verdict = correlation.gate(results, corners)
+        verdict = correlation.gate(results, corners, kinds)
     except PathError as error:
         stop(error, "path")
     for line in verdict.lines:
@@ -465,25 +470,38 @@ def path(args) -> int:
     command = "ixcor " + " ".join(shlex.quote(word) for word in args.words)
     context = {"command": command, "commit": source_commit(PROJECT), "date": args.date or today(),
                "corners": corners, "path_set": cells, "cells": counts, "design": args.design, "sdc": args.sdc,
-               "cpu_seconds": sum(result.deck.cpu_seconds for result in results if result.correlated),
                "paths_asked": args.count, "considered": args.considered, "per_endpoint": args.per_endpoint,
-               "choice": used["choice"]}
+               "choice": used["choice"], "kinds": kinds, "full": args.full}
     try:
         report = Path(args.report) if args.report else out / "paths.md"
         report.parent.mkdir(parents=True, exist_ok=True)
-        plots = {corner: out / f"histogram.{corner}.png" for corner in corners}
+        plots = {(corner, kind): out / f"histogram.{corner}.{kind}.png" for corner in corners for kind in kinds}
         report.write_text(render(results, verdict, context | {"plots": plots}))
-        for corner in corners:
-            here = [result for result in results if result.corner == corner and result.correlated]
+        for (corner, kind), plot in plots.items():
+            here = [result for result in results if result.corner == corner and result.kind == kind
+                    and result.correlated]
             if here:
                 errors = {library: distinct_stage_errors(here, library) for library in ("ixcor", "shipped")}
-                histogram_png(errors, f"per-stage delay error at {corner}", plots[corner])
+                histogram_png(errors, f"per-stage delay error of {kind} paths at {corner}", plot)
     except PathError as error:
         stop(error, "path")
     except OSError as error:
         stop(os_problem(error), "path")
     print(f"{report}: {len(results)} paths, gate {'passed' if verdict.passed else 'FAILED'}")
     return 0 if verdict.passed else 1
+
+
+def full_count(text: str):
+    """all, or a whole number of at least 0."""
+    if text == "all":
+        return text
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is neither all nor a whole number") from None
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"{text!r} is below 0")
+    return value
 
 
 def path_progress(end: JobEnd) -> None:
@@ -493,7 +511,8 @@ def path_progress(end: JobEnd) -> None:
     elif not hasattr(end.result, "devices"):
         print(f"{end.job}: glitched, another path takes its place, {count}", flush=True)
     else:
-        print(f"{end.job}: {end.result.devices} devices, {end.result.cpu_seconds:.1f} CPU s, {count}", flush=True)
+        cpu = "from the cache" if end.result.cached else f"{end.result.cpu_seconds:.1f} CPU s"
+        print(f"{end.job}: {end.result.devices} devices, {cpu}, {count}", flush=True)
 
 
 def today() -> str:
@@ -573,8 +592,8 @@ def main(argv=None) -> int:
     command.add_argument("--out", required=True)
     command.set_defaults(function=cpu)
 
-    command = commands.add_parser("path", help="maps the datapath, times its worst setup paths, rebuilds them as "
-                                               "reduced ngspice decks and reports")
+    command = commands.add_parser("path", help="maps the datapath, times its worst setup and hold paths, rebuilds "
+                                               "them as reduced and full-netlist ngspice decks and reports")
     command.add_argument("--config", default="configs/cells.toml")
     command.add_argument("--corner-set", default="sample", help="corner list in the config")
     command.add_argument("--corners", type=name_list, help="comma-separated corners, in place of --corner-set")
@@ -584,10 +603,15 @@ def main(argv=None) -> int:
     command.add_argument("--sdc", default="designs/mac.sdc")
     command.add_argument("--lib-dir", default="lib", help="folder of ixcor's libraries, ixcor_CORNER.lib")
     command.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
-    command.add_argument("--count", type=job_count, default=8, help="correlated setup paths at each corner, the "
-                                                                     "worst that can be sensitised, one an endpoint")
-    command.add_argument("--considered", type=job_count, default=120, help="worst setup paths that OpenSTA lists at "
-                                                                          "each corner for the choice")
+    command.add_argument("--kinds", type=name_list, default=["setup", "hold"], help="comma-separated kinds of path, "
+                                                                                 "setup and hold")
+    command.add_argument("--count", type=job_count, default=8, help="correlated paths of each kind at each corner, "
+                                                                     "the worst that can be sensitised, one an endpoint")
+    command.add_argument("--considered", type=job_count, default=120, help="worst paths of each kind that OpenSTA "
+                                                                          "lists at each corner for the choice")
+    command.add_argument("--full", type=full_count, default="all", help="full-netlist decks for the first N "
+                                                                        "correlated paths of each kind at each corner, "
+                                                                        "or all")
     command.add_argument("--per-endpoint", type=job_count, default=5, help="of those, at most this many an endpoint")
     command.add_argument("--jobs", type=job_count, help="workers, one or more; all cores if not given")
     command.add_argument("--cache", help="folder of raw ngspice output; OUT/cache if not given")

@@ -1,8 +1,9 @@
-"""Path correlation at one corner: OpenSTA's worst setup paths against their reduced decks.
+"""Path correlation at one corner: OpenSTA's worst setup and hold paths against their reduced decks.
 
 The paths are chosen with the shipped Liberty and timed again with ixcor's, pin for pin. Each is
 sensitised over two frames, rebuilt as a reduced deck of the cells' own netlists (the registers'
-extracted ones), and run once. The gate compares ixcor's whole-path arrival with ngspice's.
+extracted ones), and run once, and a full-netlist deck of the same path measures what the reduction
+costs. The gate compares ixcor's whole-path arrival with ngspice's in the reduced deck.
 """
 
 import re
@@ -16,8 +17,9 @@ from .model import PathError, TimedPath
 
 # the specification's bound on whole-path arrival, ixcor's Liberty against ngspice
 BOUND_PCT = 10.0
-# correlated setup paths that each path corner needs
+# correlated paths of each kind that each path corner needs
 LEAST_PATHS = 5
+KINDS = ("setup", "hold")
 
 
 def pin_capacitances(lib: Path) -> dict[str, dict[str, float]]:
@@ -73,6 +75,51 @@ def error_pct(timer: float, spice: float) -> float:
     return 100.0 * (timer - spice) / spice
 
 
+@dataclass(frozen=True)
+class StageDifference:
+    """The reduced deck's crossing at one stage output against the full-netlist deck's."""
+    net: str
+    edge: str
+    reduced: float  # arrival in the reduced deck, s
+    full: float  # arrival in the full deck, s
+    delay_pct: float  # the stage's delay (from the stage before) in the reduced deck against the full, %
+
+    @property
+    def difference(self) -> float:
+        return self.reduced - self.full
+
+    @property
+    def percent(self) -> float:
+        """The arrival's difference in percent of the full deck's arrival."""
+        return 100.0 * (self.reduced - self.full) / self.full
+
+
+def deck_differences(reduced, full) -> list[StageDifference]:
+    """Stage by stage, the reduced deck's crossings against the full deck's, which must measure the same nets
+    and edges in the same order."""
+    if (reduced.kind, full.kind) != ("reduced", "full"):
+        raise PathError(f"{reduced.path}: a {reduced.kind} deck's result was given as the reduced deck's and a "
+                        f"{full.kind} deck's as the full deck's")
+    if reduced.path != full.path:
+        raise PathError(f"the reduced deck is of {reduced.path} and the full deck of {full.path}")
+    if len(reduced.crossings) != len(full.crossings):
+        raise PathError(f"{reduced.path}: the reduced deck measured {len(reduced.crossings)} crossings and the full "
+                        f"deck {len(full.crossings)}")
+    rows = []
+    for index, (ours, whole) in enumerate(zip(reduced.crossings, full.crossings)):
+        if (ours.net, ours.edge) != (whole.net, whole.edge):
+            raise PathError(f"{reduced.path}: crossing {index} is {ours.net} ({ours.edge}) in the reduced deck and "
+                            f"{whole.net} ({whole.edge}) in the full deck")
+        before = (0.0, 0.0) if index == 0 else (reduced.crossings[index - 1].arrival, full.crossings[index - 1].arrival)
+        delay_reduced, delay_full = ours.arrival - before[0], whole.arrival - before[1]
+        if not (delay_full > 0 and whole.arrival > 0):
+            raise PathError(f"{reduced.path}: the full deck's delay to {whole.net} is {delay_full * 1e12:.3g} ps, "
+                            "not positive")
+        rows.append(StageDifference(ours.net, ours.edge, ours.arrival, whole.arrival,
+                                    100.0 * (delay_reduced - delay_full) / delay_full))
+    return rows
+
+
 @dataclass
 class Correlated:
     """One path at one corner. An unsensitisable path has no timing with ixcor's Liberty and no deck, and a
@@ -84,10 +131,22 @@ class Correlated:
     deck: object | None = None
     glitch: str | None = None
     cover: str | None = None  # the cell it was chosen to run through, where no other chosen path did
+    full: object | None = None  # the full-netlist deck's result, where one was run
+    full_failure: str | None = None  # why the full-netlist deck failed the path, where it did
+    replaced: list = field(default_factory=list)  # per stage, (instance, cell, how) the reduced deck replaced
 
     @property
     def correlated(self) -> bool:
         return self.deck is not None
+
+    @property
+    def kind(self) -> str:
+        return self.shipped.kind
+
+    def differences(self) -> list[StageDifference]:
+        if self.deck is None or self.full is None:
+            raise PathError(f"{self.corner} {self.shipped.name} lacks its reduced or its full-netlist deck")
+        return deck_differences(self.deck, self.full)
 
     def stage_rows(self) -> list[tuple[str, str, float, float, float]]:
         """(pin, edge, shipped arrival, ixcor arrival, ngspice arrival) at every stage output."""
@@ -115,9 +174,14 @@ class Correlated:
 
     @property
     def spice_slack(self) -> float | None:
+        """ngspice's arrival against the shipped Liberty's required time: the required time less the arrival for
+        a setup path, the arrival less the required time for a hold path."""
         if self.shipped.required is None:
             return None
-        return self.shipped.required - (self.spice_arrival + self.shipped.stages[0].input_arrival)
+        arrival = self.spice_arrival + self.shipped.stages[0].input_arrival
+        if self.kind == "hold":
+            return arrival - self.shipped.required
+        return self.shipped.required - arrival
 
 
 @dataclass
@@ -126,32 +190,48 @@ class Gate:
     lines: list[str] = field(default_factory=list)
 
 
-def gate(results: list[Correlated], corners: list[str], bound: float = BOUND_PCT,
+def gate(results: list[Correlated], corners: list[str], kinds: tuple[str, ...] = KINDS, bound: float = BOUND_PCT,
          least: int = LEAST_PATHS) -> Gate:
-    """Every correlated path within bound in whole-path arrival with ixcor's Liberty, and at least
-    `least` correlated paths at every corner."""
+    """Every correlated path within bound in whole-path arrival with ixcor's Liberty, at least `least`
+    correlated paths of each kind at every corner, and no path that its full-netlist deck failed."""
     lines, passed = [], True
     seen = set()
+    for kind in kinds:
+        if kind not in KINDS:
+            raise PathError(f"the gate was given paths of kind {kind!r}, which is neither setup nor hold")
     for result in results:
-        key = (result.corner, tuple(result.shipped.pins))
+        key = (result.corner, result.kind, tuple(result.shipped.pins))
         if result.corner not in corners:
             raise PathError(f"{result.shipped.name} is at {result.corner}, which the gate was not given")
+        if result.kind not in kinds:
+            raise PathError(f"{result.shipped.name} is a {result.kind} path, a kind the gate was not given")
         if key in seen:
-            raise PathError(f"{result.shipped.name} stands twice at {result.corner}")
+            raise PathError(f"{result.kind} path {result.shipped.name} stands twice at {result.corner}")
         seen.add(key)
     for corner in corners:
-        here = [result for result in results if result.corner == corner and result.correlated]
-        if len(here) < least:
-            passed = False
-            lines.append(f"FAIL {corner}: {len(here)} correlated setup paths, fewer than {least}")
-        for result in here:
-            error = result.error_ours
-            if abs(error) > bound:
-                passed = False
-                lines.append(f"FAIL {corner} {result.shipped.name}: whole-path arrival {error:+.2f}% "
-                             f"from ngspice, over {bound:g}%")
-        if here and all(abs(result.error_ours) <= bound for result in here) and len(here) >= least:
-            worst = min(here, key=lambda result: (-abs(result.error_ours), result.shipped.name))
-            lines.append(f"PASS {corner}: {len(here)} correlated setup paths, worst {worst.error_ours:+.2f}% "
-                         f"({worst.shipped.name})")
+        for kind in kinds:
+            here = [result for result in results
+                    if result.corner == corner and result.kind == kind and result.correlated]
+            failed = False
+            if len(here) < least:
+                failed = True
+                lines.append(f"FAIL {corner}: {len(here)} correlated {kind} paths, fewer than {least}")
+            for result in here:
+                error = result.error_ours
+                if abs(error) > bound:
+                    failed = True
+                    lines.append(f"FAIL {corner} {kind} {result.shipped.name}: whole-path arrival {error:+.2f}% "
+                                 f"from ngspice, over {bound:g}%")
+            # the reason names the path
+            for result in results:
+                if result.corner == corner and result.kind == kind and result.full_failure:
+                    failed = True
+                    lines.append(f"FAIL {corner} {kind} full-netlist deck: {result.full_failure}")
+            if not failed and not here:
+                lines.append(f"PASS {corner}: no correlated {kind} paths, and none needed")
+            elif not failed:
+                worst = min(here, key=lambda result: (-abs(result.error_ours), result.shipped.name))
+                lines.append(f"PASS {corner}: {len(here)} correlated {kind} paths, worst {worst.error_ours:+.2f}% "
+                             f"({worst.shipped.name})")
+            passed = passed and not failed
     return Gate(passed, lines)

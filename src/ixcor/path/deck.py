@@ -1,10 +1,12 @@
-"""Reduced ngspice decks of timed paths, after the path-oriented reduction.
+"""ngspice decks of timed paths: the reduced deck of the path-oriented reduction, and the full-netlist deck.
 
-A deck keeps the launch register, every path cell, every cell that loads a path net, and the
+A reduced deck keeps the launch register, every path cell, every cell that loads a path net, and the
 fan-in cone of each side input that the launch register reaches. Cells outside the deck become
 capacitors on the nets they load, and nets the deck does not drive are tied to the rail of their
-held value. Only the launch register is clocked: a first edge stores the value before the launch,
-and a second edge launches the path. Every register starts at its assigned state by .ic on its
+held value. A full-netlist deck keeps every cell of the netlist at transistor level and ties only the
+input ports. In both, only the launch register is clocked: a first edge stores the value before the
+launch, and a second edge launches the path. The launch register's D pin is driven by an ideal source,
+and its net keeps the pin's capacitance. Every register starts at its assigned state by .ic on its
 storage nodes, the launch register at the value before the launch, so the first edge moves no path net.
 """
 
@@ -43,6 +45,11 @@ class Timing:
     output_load: float
 
 
+REDUCED = "reduced"
+FULL = "full"
+TEMPLATES = {REDUCED: "path.sp", FULL: "full.sp"}
+
+
 @dataclass
 class Deck:
     text: str
@@ -58,6 +65,7 @@ class Deck:
     devices: int
     ramp: float  # the shortest full-swing ramp of its sources
     tied: dict[str, bool] = field(default_factory=dict)  # nets tied to a rail -> value
+    kind: str = REDUCED
 
 
 def node_name(net: str) -> str:
@@ -120,17 +128,56 @@ def kept_instances(netlist: Netlist, path: TimedPath) -> tuple[list[str], list[t
     return [launch] + path_cells + others, sides
 
 
+def side_inputs(netlist: Netlist, path: TimedPath) -> list[tuple[str, str]]:
+    """(instance, pin) of every side input of the path's stages after the launch, in stage order."""
+    return [(stage.instance, pin) for stage in path.stages[1:] for pin in netlist.input_pins(stage.instance)
+            if pin != stage.input_pin]
+
+
+def all_instances(netlist: Netlist, path: TimedPath) -> list[str]:
+    """Every instance of the netlist: the launch register, the path cells in order, then the rest by name."""
+    first = list(dict.fromkeys([path.launch] + [stage.instance for stage in path.stages[1:]]))
+    return first + sorted(set(netlist.instances) - set(first))
+
+
 def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, header, timing: Timing,
                  models: str, include: str, subckts: dict[str, tuple[list[str], str]],
                  pin_caps: dict[str, dict[str, float]], method: str, reltol: float) -> Deck:
     """subckts maps each cell to its ports and text; pin_caps each cell's input pins to their capacitance."""
+    check_path(path, sensitisation)
+    kept, sides = kept_instances(netlist, path)
+    return build_deck(REDUCED, netlist, path, sensitisation, kept, sides, corner, header, timing, models, include,
+                      subckts, pin_caps, method, reltol)
+
+
+def full_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, header, timing: Timing,
+              models: str, include: str, subckts: dict[str, tuple[list[str], str]],
+              pin_caps: dict[str, dict[str, float]], method: str, reltol: float) -> Deck:
+    """Every cell of the netlist at transistor level, with the reduced deck's assignment, sources and
+    measurements; only the launch register's D pin takes a capacitor from pin_caps."""
+    check_path(path, sensitisation)
+    return build_deck(FULL, netlist, path, sensitisation, all_instances(netlist, path), side_inputs(netlist, path),
+                      corner, header, timing, models, include, subckts, pin_caps, method, reltol)
+
+
+def check_path(path: TimedPath, sensitisation) -> None:
     if path.stages[0].instance != path.launch or path.stages[0].input_pin != CLOCK_PIN:
         raise PathError(f"{path.name}: the first stage is not the launch register's {CLOCK_PIN} to {OUTPUT_PIN}")
     if sensitisation.unsensitisable:
         raise PathError(f"{path.name} is unsensitisable, so it has no deck")
+
+
+def build_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, kept: list[str],
+               sides: list[tuple[str, str]], corner, header, timing: Timing, models: str, include: str,
+               subckts: dict[str, tuple[list[str], str]], pin_caps: dict[str, dict[str, float]], method: str,
+               reltol: float) -> Deck:
+    """A deck of the kept instances at transistor level, the launch register first."""
+    if kind not in TEMPLATES:
+        raise PathError(f"a deck of kind {kind!r}, which is neither {REDUCED} nor {FULL}")
+    if not kept or kept[0] != path.launch:
+        raise PathError(f"{path.name}: the deck's first instance is not the launch register")
     vdd = corner.vdd
     before, after = sensitisation.frames
-    kept, sides = kept_instances(netlist, path)
     inside = set(kept)
 
     # deck nodes of every net that a kept instance touches
@@ -180,11 +227,12 @@ def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, heade
         lines.append(f"x{name} {' '.join(connection(name, port) for port in ports)} {instance.cell}")
         devices += transistors(text)
 
-    # capacitors for loads outside the deck, and the SDC load on output ports
+    # capacitors for loads outside the deck, the launch register's D pin, which the source drives, and the SDC
+    # load on output ports
     capacitors = []
     for net in sorted(driven):
         load = sum(pin_capacitance(pin_caps, netlist.instances[name].cell, pin)
-                   for name, pin in netlist.loads(net) if name not in inside)
+                   for name, pin in netlist.loads(net) if name not in inside or (name == path.launch and pin == DATA_PIN))
         if net in netlist.outputs:
             load += timing.output_load
         if load > 0:
@@ -227,15 +275,53 @@ def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, heade
                         for name, pin in sides if netlist.instances[name].pins[pin] in nodes})
 
     stop = launch_time + 1.6 * path.arrival + 1e-9
-    text = render("path.sp", path=path.name, corner=corner.name, models=models, process=corner.process,
+    text = render(TEMPLATES[kind], path=path.name, corner=corner.name, models=models, process=corner.process,
                   netlist=include, temp=f"{corner.temp:g}", method=method, reltol=f"{reltol:g}", vdd=f"{vdd:g}",
                   sources="\n".join(sources), instances="\n".join(lines),
                   capacitors="\n".join(capacitors) or "* none", initial="\n".join(initial) or "* none")
     return Deck(text, path, kept, nodes, launch_time, stop, measured, held, held_nodes, side_nets, devices,
-                min(*clock_ramp, *data_ramp), tied)
+                min(*clock_ramp, *data_ramp), tied, kind)
 
 
 def pin_capacitance(pin_caps: dict[str, dict[str, float]], cell: str, pin: str) -> float:
     if cell not in pin_caps or pin not in pin_caps[cell]:
         raise PathError(f"no capacitance for pin {pin} of {cell}")
     return pin_caps[cell][pin]
+
+
+def replaced_cells(netlist: Netlist, path: TimedPath, kept: list[str]) -> list[list[tuple[str, str, str]]]:
+    """For each stage, the cells outside a reduced deck that touch the stage's nets, each with what stands in
+    for it: a capacitor for a cell that loads a net the deck drives, an ideal source for one that drives a net
+    the deck ties to a rail. Input ports are sources in every deck and are not named.
+
+    A stage's nets are those of its own pins (the launch stage's Q alone, since its clock and D come from
+    sources in every deck) and the outputs of the kept cells that load its output."""
+    inside = set(kept)
+    found = []
+    for index, stage in enumerate(path.stages):
+        instance = netlist.instances[stage.instance]
+        if index == 0:
+            nets = [instance.pins[OUTPUT_PIN]]
+        else:
+            nets = [instance.pins[pin] for pin in netlist.input_pins(stage.instance)]
+            nets += [instance.pins[pin] for pin in netlist.output_pins(stage.instance)]
+        output = instance.pins[stage.output_pin]
+        for name, _ in netlist.loads(output):
+            if name in inside and not is_register(netlist.instances[name].cell):
+                nets += [netlist.instances[name].pins[pin] for pin in netlist.output_pins(name)]
+        here = {}
+        for net in dict.fromkeys(nets):
+            driver = netlist.driver(net)
+            if driver is None:
+                continue
+            if driver[0] not in inside:
+                # a tied net: its driver's place is taken by the rail, and its loads see the rail
+                here.setdefault(driver[0], set()).add("ideal source")
+                continue
+            for name, _ in netlist.loads(net):
+                if name not in inside:
+                    here.setdefault(name, set()).add("capacitor")
+        # a cell in both roles is named once with both, as "capacitor and ideal source"
+        found.append([(name, netlist.instances[name].cell, " and ".join(sorted(roles)))
+                      for name, roles in sorted(here.items())])
+    return found

@@ -41,7 +41,7 @@ class Stage:
 
 @dataclass(frozen=True)
 class TimedPath:
-    """A register-to-register path: the launch register's CLK to the capture register's data pin."""
+    """A register-to-register setup or hold path: the launch register's CLK to the capture register's data pin."""
     launch: str  # launch register instance
     capture: str  # capture register instance
     capture_pin: str  # D
@@ -50,6 +50,7 @@ class TimedPath:
     arrival: float  # data arrival at the capture pin
     required: float | None = None  # None where the path is unconstrained
     slack: float | None = None
+    kind: str = "setup"  # setup (OpenSTA's max path) or hold (its min path)
 
     @property
     def name(self) -> str:

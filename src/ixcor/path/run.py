@@ -1,4 +1,8 @@
-"""ixcor path: the datapath mapped once, its worst setup paths at each path corner, and their decks."""
+"""ixcor path: the datapath mapped once, its worst setup and hold paths at each path corner, and their decks.
+
+Each chosen path is run as a reduced deck, in rounds that replace a path whose deck glitched, and then the
+first paths of each kind (or all) are run again as full-netlist decks, all corners in one batch.
+"""
 
 import re
 from dataclasses import dataclass
@@ -10,10 +14,10 @@ from ..liberty.header import read_header
 from ..spice.cache import Cache
 from ..spice.pool import run_all
 from ..spice.runner import Runner
-from ..spice.trim import devices, trimmed_library
+from ..spice.trim import channel_lengths, devices, trimmed_library
 from . import sta
-from .correlate import Correlated, pin_capacitances, sdc_timing
-from .deck import STORAGE, Timing, reduced_deck
+from .correlate import KINDS, Correlated, pin_capacitances, sdc_timing
+from .deck import STORAGE, Timing, full_deck, reduced_deck, replaced_cells
 from .mapping import map_datapath
 from .model import PathError
 from .netlist import read_netlist
@@ -37,11 +41,13 @@ class Setup:
     libs: dict[str, Path]  # ixcor's Liberty of each corner
     netlists: dict[str, Path]  # the registers' extracted netlists
     out: Path
-    count: int  # correlated paths wanted at each corner, one an endpoint
+    count: int  # correlated paths of each kind wanted at each corner, one an endpoint
     considered: int  # paths OpenSTA lists at each corner, worst first
     per_endpoint: int  # of those, at most this many an endpoint
     jobs: int
     cache: Cache
+    kinds: tuple[str, ...] = KINDS
+    full: int | None = None  # full-netlist decks for the first this many paths of each kind, None for all
 
 
 @dataclass
@@ -56,7 +62,7 @@ class DeckJob:
     max_step: float
 
     def __str__(self):
-        return f"{self.corner} path {self.index + 1} ({self.deck.path.name})"
+        return f"{self.corner} {self.deck.path.kind} path {self.index + 1} ({self.deck.path.name}), {self.deck.kind} deck"
 
 
 @dataclass
@@ -66,7 +72,7 @@ class Glitch:
 
 
 def run_job(job: DeckJob, folder: Path):
-    runner = Runner(job.deck.text, folder, f"path.{job.corner}.{job.index + 1}", job.cache, job.init)
+    runner = Runner(job.deck.text, folder, f"{job.deck.kind}.{job.corner}.{job.index + 1}", job.cache, job.init)
     try:
         return run_deck(job.deck, runner, job.header, job.vdd, job.max_step)
     except DeckGlitch as error:
@@ -150,6 +156,11 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
     # ngspice, Yosys and OpenSTA each run in a folder of their own, so every path they read is absolute
     kit, out = setup.kit, Path(setup.out).resolve()
     settings = Settings()
+    for kind in setup.kinds:
+        if kind not in KINDS:
+            raise PathError(f"paths of kind {kind!r} were asked for, which is neither setup nor hold")
+    if setup.full is not None and (isinstance(setup.full, bool) or not isinstance(setup.full, int) or setup.full < 0):
+        raise PathError(f"the number of full-netlist decks of each kind must be a whole number, not {setup.full!r}")
 
     # one netlist, mapped with the first corner's shipped Liberty
     verilog, json_netlist = map_datapath(setup.design, setup.top, kit.liberty_path(setup.corners[0]),
@@ -169,90 +180,124 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
                        + "".join(subckts[cell][1] for cell in setup.cells))
     wanted = set().union(*(devices(text) for _, text in subckts.values()))
     sections = list(dict.fromkeys(corner_of(name).process for name in setup.corners))
-    models = trimmed_library(kit.models_lib(), wanted, out / "models", used=sections)
+    # ngspice copies every bin of a device's models for each instance, so the library keeps only the bins the
+    # cells' channel lengths can select, which a deck of the whole netlist needs to load in reasonable memory
+    lengths = {}
+    for _, text in subckts.values():
+        for device, used in channel_lengths(text).items():
+            lengths.setdefault(device, set()).update(used)
+    models = trimmed_library(kit.models_lib(), wanted, out / "models", used=sections, lengths=lengths)
     clock_slew, input_slew, output_load = sdc_timing(setup.sdc, read_header(kit.liberty_path(setup.corners[0])))
     timing = Timing(clock_slew, input_slew, output_load)
 
-    results, choice = [], {}
+    results, choice, full_batch = [], {}, []
     for corner_name in setup.corners:
         corner = corner_of(corner_name)
         header = read_header(kit.liberty_path(corner_name))
-        listed = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
-                            out / corner_name / "select", setup.considered, setup.per_endpoint)
         caps = pin_capacitances(setup.libs[corner_name])
-        found_once, met = {}, []
+        found_once, met, decks = {}, [], [0]
+        choice[corner_name] = {}
+        here = []
 
         def sensitised(path):
-            key = tuple(path.pins)
+            key = (path.kind, tuple(path.pins))
             if key not in found_once:
                 found_once[key] = sensitise(netlist, functions, path)
                 met.append(path)
             return found_once[key]
 
-        accepted, glitched, rounds = [], [], 0
+        for kind in setup.kinds:
+            listed = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
+                                out / corner_name / f"select.{kind}", setup.considered, setup.per_endpoint, kind=kind)
+            accepted, glitched, rounds = [], [], 0
 
-        def run_round(chosen: list, cover: str | None = None) -> None:
-            nonlocal rounds
-            rounds += 1
-            batch = build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models,
-                                include, subckts, timing, settings, verilog, out / corner_name / f"retime.{rounds}",
-                                len(accepted) + len(glitched))
-            outcomes = run_all([job for _, job in batch], run_job, out / "runs", setup.jobs, progress=progress)
-            for (result, _), outcome in zip(batch, outcomes):
-                result.cover = cover
-                if isinstance(outcome, Glitch):
-                    result.glitch = outcome.reason
-                    glitched.append(result)
-                else:
-                    result.deck = outcome
-                    accepted.append(result)
+            def run_round(chosen: list, cover: str | None = None) -> None:
+                nonlocal rounds
+                rounds += 1
+                batch = build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models,
+                                    include, subckts, timing, settings, verilog,
+                                    out / corner_name / f"retime.{kind}.{rounds}", decks[0])
+                decks[0] += len(batch)
+                outcomes = run_all([job for _, job in batch], run_job, out / "runs", setup.jobs, progress=progress)
+                for (result, _), outcome in zip(batch, outcomes):
+                    result.cover = cover
+                    if isinstance(outcome, Glitch):
+                        result.glitch = outcome.reason
+                        glitched.append(result)
+                    else:
+                        result.deck = outcome
+                        accepted.append(result)
 
-        # rounds: a deck whose side input or path net glitches does not time the path's own event, so its
-        # path is reported with the glitch and another path is chosen in its place
-        while len(accepted) < setup.count:
-            chosen, _, _ = choose(listed, sensitised, setup.count - len(accepted),
-                                  taken=[result.shipped for result in accepted],
-                                  excluded=[result.shipped for result in glitched])
-            if not chosen:
-                break
-            run_round(chosen)
-        not_chosen = len([path for path in listed if not (tuple(path.pins) in found_once and
-                                                          found_once[tuple(path.pins)].unsensitisable)]) \
-            - len(accepted) - len(glitched)
-
-        # each cell of the netlist that no correlated path runs through gets the worst sensitisable path
-        # through one of its instances, so that the gate judges its tables too
-        present = {instance.cell for instance in netlist.instances.values()}
-        covers = {}
-        for cell in setup.cells:
-            crossed = {stage.cell for result in accepted for stage in result.ours.stages}
-            if cell not in present or cell in crossed:
-                continue
-            through = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
-                                 out / corner_name / f"select.{cell}", setup.considered, setup.per_endpoint,
-                                 through_cell=cell)
-            covers[cell] = None
-            for _ in range(COVER_TRIES):
-                path = first_sensitisable(through, sensitised, [result.shipped for result in accepted + glitched])
-                if path is None:
+            # rounds: a deck whose side input or path net glitches does not time the path's own event, so its
+            # path is reported with the glitch and another path is chosen in its place
+            while len(accepted) < setup.count:
+                chosen, _, _ = choose(listed, sensitised, setup.count - len(accepted),
+                                      taken=[result.shipped for result in accepted],
+                                      excluded=[result.shipped for result in glitched])
+                if not chosen:
                     break
-                run_round([path], cell)
-                if accepted and accepted[-1].shipped is path:
-                    covers[cell] = path.name
-                    break
+                run_round(chosen)
+            not_chosen = len([path for path in listed if not ((kind, tuple(path.pins)) in found_once and
+                                                              found_once[(kind, tuple(path.pins))].unsensitisable)]) \
+                - len(accepted) - len(glitched)
 
-        unsensitisable = [Correlated(corner_name, path, None, found_once[tuple(path.pins)]) for path in met
-                          if found_once[tuple(path.pins)].unsensitisable]
-        order = {tuple(path.pins): index for index, path in enumerate(met)}
-        results += unsensitisable + glitched + sorted(accepted, key=lambda result: order[tuple(result.shipped.pins)])
-        choice[corner_name] = {"listed": len(listed), "chosen": len(accepted), "rounds": rounds,
-                               "not_chosen": not_chosen, "covers": covers}
+            # each cell of the netlist that no correlated setup path runs through gets the worst sensitisable
+            # setup path through one of its instances, so that the gate judges its tables too
+            covers = {}
+            if kind == "setup":
+                present = {instance.cell for instance in netlist.instances.values()}
+                for cell in setup.cells:
+                    crossed = {stage.cell for result in accepted for stage in result.ours.stages}
+                    if cell not in present or cell in crossed:
+                        continue
+                    through = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
+                                         out / corner_name / f"select.{cell}", setup.considered, setup.per_endpoint,
+                                         through_cell=cell)
+                    covers[cell] = None
+                    for _ in range(COVER_TRIES):
+                        path = first_sensitisable(through, sensitised,
+                                                  [result.shipped for result in accepted + glitched])
+                        if path is None:
+                            break
+                        run_round([path], cell)
+                        if accepted and accepted[-1].shipped is path:
+                            covers[cell] = path.name
+                            break
+
+            unsensitisable = [Correlated(corner_name, path, None, found_once[(kind, tuple(path.pins))])
+                              for path in met
+                              if path.kind == kind and found_once[(kind, tuple(path.pins))].unsensitisable]
+            order = {tuple(path.pins): index for index, path in enumerate(met) if path.kind == kind}
+            here += unsensitisable + glitched + sorted(accepted, key=lambda result: order[tuple(result.shipped.pins)])
+            choice[corner_name][kind] = {"listed": len(listed), "chosen": len(accepted), "rounds": rounds,
+                                         "not_chosen": not_chosen, "covers": covers}
+
+        # full-netlist decks of the first correlated paths of each kind, in report order
+        for kind in setup.kinds:
+            ready = [result for result in here if result.kind == kind and result.correlated]
+            for result in ready if setup.full is None else ready[:setup.full]:
+                deck = full_deck(netlist, result.ours, result.sensitisation, corner, header, timing, str(models),
+                                 str(include), subckts, caps, settings.method, settings.reltol)
+                full_batch.append((result, DeckJob(corner_name, len(full_batch), deck, header, corner.vdd,
+                                                   kit.spice_init(), setup.cache, settings.max_step)))
+        results += here
+
+    # the longest transients first, so that two workers finish together
+    full_batch.sort(key=lambda item: (-item[1].deck.stop, item[1].index))
+    if full_batch:
+        outcomes = run_all([job for _, job in full_batch], run_job, out / "runs", setup.jobs, progress=progress)
+        for (result, _), outcome in zip(full_batch, outcomes):
+            if isinstance(outcome, Glitch):
+                result.full_failure = outcome.reason
+            else:
+                result.full = outcome
     return results, {"netlist": netlist, "verilog": verilog, "choice": choice}
 
 
 def build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models, include, subckts,
                 timing, settings, verilog, folder, first: int) -> list:
-    """Each chosen path timed with ixcor's Liberty, sensitised with its side states slowest first, and its deck."""
+    """Each chosen path timed with ixcor's Liberty, sensitised with its side states slowest first, and its reduced
+    deck. The paths are all of one kind."""
     kit, out = setup.kit, Path(setup.out).resolve()
     ours = sta.retime(verilog, setup.top, setup.libs[corner_name], setup.sdc, folder, chosen)
     characterisers, batch = {}, []
@@ -273,6 +318,7 @@ def build_decks(setup, corner_name, corner, header, chosen, caps, netlist, funct
             result = Correlated(corner_name, shipped, timed, found)
             deck = reduced_deck(netlist, timed, found, corner, header, timing, str(models), str(include),
                                 subckts, caps, settings.method, settings.reltol)
+            result.replaced = replaced_cells(netlist, timed, deck.kept)
             batch.append((result, DeckJob(corner_name, first + len(batch), deck, header, corner.vdd, kit.spice_init(),
                                           setup.cache, settings.max_step)))
     finally:

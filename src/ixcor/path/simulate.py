@@ -1,4 +1,4 @@
-"""One reduced deck in ngspice: threshold crossings of every path net after the launch edge."""
+"""One path deck in ngspice, reduced or full: threshold crossings of every path net after the launch edge."""
 
 from dataclasses import dataclass
 
@@ -22,7 +22,9 @@ class DeckResult:
     side_move: float  # largest excursion of a side input from its held value, as a fraction of the supply
     side_net: str | None
     devices: int
-    cpu_seconds: float
+    cpu_seconds: float  # ngspice's CPU time for the deck; 0 where it came from the cache
+    cached: bool = False  # whether the printed values came from the cache, so that no CPU time was spent
+    kind: str = "reduced"
 
 
 # the first and the last crossing of an edge are one crossing when they are this close, the two being
@@ -75,7 +77,8 @@ def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str]
     return lines, keys
 
 
-def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_seconds: float) -> DeckResult:
+def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_seconds: float,
+             cached: bool = False) -> DeckResult:
     """Crossings from printed values, after every held register and path net is checked."""
     for index, name in enumerate(sorted(deck.held)):
         level = vdd if deck.held[name] else 0.0
@@ -111,7 +114,7 @@ def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_secon
                             f"held value after the launch edge, more than {HELD * 100:g}%")
         if move > side_move:
             side_move, side_net = move, net
-    return DeckResult(deck.path.name, crossings, side_move, side_net, deck.devices, cpu_seconds)
+    return DeckResult(deck.path.name, crossings, side_move, side_net, deck.devices, cpu_seconds, cached, deck.kind)
 
 
 def run_deck(deck: Deck, runner, header, vdd: float, max_step: float) -> DeckResult:
@@ -122,4 +125,4 @@ def run_deck(deck: Deck, runner, header, vdd: float, max_step: float) -> DeckRes
     except SpiceError as error:
         raise DeckError(f"{deck.path.name}: {error}") from None
     after = runner.session.cpu_seconds() if runner.session else 0.0
-    return evaluate(deck, values, header, vdd, after - before)
+    return evaluate(deck, values, header, vdd, after - before, cached=runner.simulated == 0)

@@ -1,4 +1,4 @@
-"""OpenSTA's worst register-to-register setup paths, and the same paths timed again pin for pin.
+"""OpenSTA's worst register-to-register setup or hold paths, and the same paths timed again pin for pin.
 
 tcl/paths.tcl writes every report twice, as JSON for the path's structure and as text for the rise and
 fall marks that OpenSTA 3.1.0's JSON lacks. The two are joined pin by pin and must agree in pins and in
@@ -32,7 +32,10 @@ CLOCK = re.compile(r"^clock \S+ \((rise|fall) edge\)$")
 SLACK = re.compile(r"^slack \((MET|VIOLATED)\)$")
 # description lines that carry nothing the path needs, before its first pin and after its data arrival
 LEAD = {"clock network delay (ideal)", "clock network delay (propagated)"}
-TAIL = LEAD | {"clock reconvergence pessimism", "library setup time"}
+TAIL = LEAD | {"clock reconvergence pessimism", "library setup time", "library hold time"}
+# a setup path is OpenSTA's max path, a hold path its min path
+DELAY = {"setup": "max", "hold": "min"}
+KIND = {delay: kind for kind, delay in DELAY.items()}
 # characters that Tcl or OpenSTA's pin patterns would read as syntax
 UNSAFE = re.compile(r"[\s\[\]{}*?\\\"]")
 
@@ -57,6 +60,7 @@ class TextPath:
     required: Decimal | None
     slack: Decimal | None
     unconstrained: bool
+    delay: str  # max or min
 
 
 # running OpenSTA
@@ -172,8 +176,9 @@ def parse_block(lines: list[str]) -> TextPath:
             raise PathError(f"the text report lacks the {key} line of a path")
         head[key] = lines[position][len(key) + 2:].strip()
         position += 1
-    if head["Path Type"] != "max":
-        raise PathError(f"the text report gives a {head['Path Type']} path from {head['Startpoint']}, not a max path")
+    if head["Path Type"] not in KIND:
+        raise PathError(f"the text report gives a {head['Path Type']} path from {head['Startpoint']}, "
+                        "not a max or min path")
     while position < len(lines) and not lines[position].strip():
         position += 1
     if position == len(lines) or not lines[position].lstrip().startswith("Fanout"):
@@ -231,7 +236,7 @@ def parse_block(lines: list[str]) -> TextPath:
     if not unconstrained and (required is None or slack is None):
         raise PathError(f"the text report gives no required time or slack for the path from {head['Startpoint']}")
     return TextPath(head["Startpoint"].split()[0], head["Endpoint"].split()[0], points, arrival, required, slack,
-                    unconstrained)
+                    unconstrained, head["Path Type"])
 
 
 def parse_text(text: str) -> list[TextPath]:
@@ -267,8 +272,9 @@ def parse_json(text: str) -> list[dict]:
             raise PathError("a check of the JSON report is not an object")
         if check.get("type") not in ("check", "unconstrained"):
             raise PathError(f"a check of the JSON report has the type {check.get('type')!r}")
-        if check.get("path_type") != "max":
-            raise PathError(f"a check of the JSON report has the path type {check.get('path_type')!r}, not max")
+        if check.get("path_type") not in KIND:
+            raise PathError(f"a check of the JSON report has the path type {check.get('path_type')!r}, "
+                            "not max or min")
         for section in ("source_clock_path", "source_path"):
             if not isinstance(check.get(section), list) or not check[section]:
                 raise PathError(f"a check of the JSON report has no {section}")
@@ -340,6 +346,9 @@ def join(check: dict, text: TextPath, units: dict[str, Decimal]) -> TimedPath:
         raise PathError(f"{where} has the startpoint {check.get('startpoint')} and endpoint {check.get('endpoint')}")
     if text.startpoint != launch or text.endpoint not in (capture, points[-1]["pin"]):
         raise PathError(f"{where} runs from {text.startpoint} to {text.endpoint} in the text report")
+    if check["path_type"] != text.delay:
+        raise PathError(f"{where} is a {check['path_type']} path in the JSON report and a {text.delay} path in "
+                        "the text")
     if len(points) % 2 == 0 or len(points) < 3:
         raise PathError(f"{where} has {len(points)} pins, which are not input and output pairs and a capture pin")
 
@@ -383,26 +392,36 @@ def join(check: dict, text: TextPath, units: dict[str, Decimal]) -> TimedPath:
 
     return TimedPath(launch=launch, capture=capture, capture_pin=points[-1]["pin"].rsplit("/", 1)[1],
                      end_edge=last.edge, stages=tuple(stages), arrival=seconds(last.time),
-                     required=required, slack=slack)
+                     required=required, slack=slack, kind=KIND[text.delay])
 
 
-def parse_reports(json_text: str, report_text: str, units_text: str) -> list[TimedPath]:
-    """Every path of one report_checks, in OpenSTA's order."""
+def check_kind(kind: str) -> None:
+    if kind not in DELAY:
+        raise PathError(f"a path of kind {kind!r}, which is neither setup nor hold")
+
+
+def parse_reports(json_text: str, report_text: str, units_text: str, kind: str = "setup") -> list[TimedPath]:
+    """Every path of one report_checks, in OpenSTA's order, each of the kind asked for."""
+    check_kind(kind)
     units = read_units(units_text)
     checks = parse_json(json_text)
     texts = parse_text(report_text)
     if len(checks) != len(texts):
         raise PathError(f"the JSON report holds {len(checks)} paths and the text report {len(texts)}")
-    return [join(check, text, units) for check, text in zip(checks, texts)]
+    paths = [join(check, text, units) for check, text in zip(checks, texts)]
+    for path in paths:
+        if path.kind != kind:
+            raise PathError(f"{path.name} is a {DELAY[path.kind]} path where {DELAY[kind]} paths were asked for")
+    return paths
 
 
-def read_reports(folder: Path, name: str) -> list[TimedPath]:
+def read_reports(folder: Path, name: str, kind: str = "setup") -> list[TimedPath]:
     folder = Path(folder)
     try:
         texts = [(folder / file).read_text() for file in (f"{name}.json", f"{name}.txt", "units.txt")]
     except OSError as error:
         raise PathError(f"cannot read an OpenSTA report: {error}") from None
-    return parse_reports(*texts)
+    return parse_reports(*texts, kind=kind)
 
 
 # choice
@@ -413,16 +432,22 @@ def check_count(count: int) -> None:
 
 
 def worst_paths(paths: list[TimedPath], count: int, per_endpoint: int = 1) -> list[TimedPath]:
-    """The count worst paths by slack, at most per_endpoint an endpoint; ties go to the later arrival, then
-    the pins and edges."""
+    """The count worst paths by slack, at most per_endpoint an endpoint. Ties go to the later arrival for setup
+    paths and to the earlier for hold paths, then to the pins and edges."""
     check_count(count)
     check_count(per_endpoint)
+    kinds = {path.kind for path in paths}
+    if len(kinds) > 1:
+        raise PathError("setup and hold paths cannot be ranked together")
     for path in paths:
+        check_kind(path.kind)
         if path.slack is None:
             raise PathError(f"{path.name} is unconstrained, so it has no slack to rank by")
     chosen, endpoints = [], {}
+
     def order(path):
-        return (path.slack, -path.arrival, path.name,
+        later = -path.arrival if path.kind == "setup" else path.arrival
+        return (path.slack, later, path.name,
                 [(stage.instance, stage.output_pin, stage.output_edge) for stage in path.stages])
 
     for path in sorted(paths, key=order):
@@ -454,18 +479,21 @@ def design(netlist_v: Path, top: str, liberty: Path, sdc: Path) -> dict[str, str
 
 
 def select(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path, count: int,
-           per_endpoint: int = 1, through_cell: str | None = None) -> list[TimedPath]:
-    """The count worst register-to-register setup paths that OpenSTA finds with liberty, at most per_endpoint
-    an endpoint, and where through_cell is given only those through an output of one of its instances."""
+           per_endpoint: int = 1, through_cell: str | None = None, kind: str = "setup") -> list[TimedPath]:
+    """The count worst register-to-register paths of a kind that OpenSTA finds with liberty, at most
+    per_endpoint an endpoint, and where through_cell is given only those through an output of one of its
+    instances."""
     check_count(count)
     check_count(per_endpoint)
+    check_kind(kind)
     if through_cell is not None and UNSAFE.search(through_cell):
         raise PathError(f"the cell name {through_cell!r} cannot be passed to OpenSTA")
     environment = design(netlist_v, top, liberty, sdc) | {"IXCOR_MODE": "select", "IXCOR_COUNT": str(count),
                                                           "IXCOR_PER_ENDPOINT": str(per_endpoint),
-                                                          "IXCOR_THROUGH_CELL": through_cell or ""}
+                                                          "IXCOR_THROUGH_CELL": through_cell or "",
+                                                          "IXCOR_DELAY": DELAY[kind]}
     run_sta(environment, folder, ["units.txt", "select.json", "select.txt"])
-    paths = read_reports(folder, "select")
+    paths = read_reports(folder, "select", kind)
     if not paths:
         raise PathError(f"OpenSTA found no register-to-register path in {netlist_v}"
                         + (f" through {through_cell}" if through_cell else ""))
@@ -478,9 +506,14 @@ def select(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path, co
 
 def retime(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
            paths: list[TimedPath]) -> list[TimedPath]:
-    """Each path timed again with liberty through exactly its own pins and edges."""
+    """Each path timed again with liberty through exactly its own pins and edges, as a path of its own kind."""
     if not paths:
         raise PathError("no path was given to time again")
+    kinds = {path.kind for path in paths}
+    if len(kinds) > 1:
+        raise PathError("setup and hold paths cannot be timed again in one run")
+    kind = kinds.pop()
+    check_kind(kind)
     lines = []
     for path in paths:
         for pin, edge in path.pins:
@@ -492,14 +525,14 @@ def retime(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
     through = folder / "through.txt"
     through.write_text("\n".join(lines) + "\n")
 
-    environment = design(netlist_v, top, liberty, sdc) | {"IXCOR_MODE": "retime",
+    environment = design(netlist_v, top, liberty, sdc) | {"IXCOR_MODE": "retime", "IXCOR_DELAY": DELAY[kind],
                                                           "IXCOR_THROUGH": str(through.resolve())}
     reports = [f"path{index}.{kind}" for index in range(1, len(paths) + 1) for kind in ("json", "txt")]
     run_sta(environment, folder, ["units.txt"] + reports)
 
     timed = []
     for index, path in enumerate(paths, start=1):
-        found = read_reports(folder, f"path{index}")
+        found = read_reports(folder, f"path{index}", kind)
         if len(found) != 1:
             raise PathError(f"OpenSTA found {len(found)} paths through the pins of {path.name}, not one")
         compare_pins(path, found[0])

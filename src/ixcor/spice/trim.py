@@ -5,14 +5,18 @@ The kit's sky130.lib.spice defines every device of the process in every section,
 section's statements in order, every .param and .option line, and only the .subckt and
 .model text that the named devices reach, copied line for line. A .blocks file beside it
 holds the text of each included file once, because ngspice reads a whole library file for any section.
+Given the channel lengths that the cells use, it also leaves out the binned .model cards of a device
+whose length range holds none of them, as ngspice copies every card of a device for each instance.
 """
 
 import hashlib
+import math
 import os
 import re
 import tempfile
-from collections.abc import Iterable
+from collections.abc import Iterable, Mapping
 from dataclasses import dataclass
+from decimal import Decimal
 from functools import lru_cache
 from pathlib import Path
 
@@ -21,6 +25,21 @@ NAME = re.compile(r"[a-z_][a-z0-9_]*")
 BIN = re.compile(r"^(.*)\.\d+$")
 EQUALS = re.compile(r"\s*=\s*")
 BLOCKS = "\0blocks\0"   # stands for the name of the blocks file until it is known
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]*)", re.IGNORECASE)
+SUFFIXES = [("meg", "1e6"), ("mil", "25.4e-6"), ("t", "1e12"), ("g", "1e9"), ("k", "1e3"), ("m", "1e-3"),
+            ("u", "1e-6"), ("n", "1e-9"), ("p", "1e-12"), ("f", "1e-15")]
+OPTIONS = (".option", ".options", ".opt")
+
+# ngspice chooses a bin for an instance (INPgetModBin in src/spicelib/parser/inpgmod.c) by multiplying the
+# instance's l by the option scale and comparing the product with the card's lmin and lmax as written, which
+# scale leaves alone; a length less than 1e-9 m from either edge counts as inside. Runs of ngspice 45 with
+# .option scale=1.0u and bins of lmin=1e-7 lmax=2e-7 and lmin=2e-7 lmax=1e-5 agreed: l=0.15 took the first,
+# l=0.1999, 0.2 and 0.2001 each took the bin defined last, l=0.09905 and 10.00095 were taken and l=0.09895
+# and 10.00105 were not. The sky130 cells write l=150000u, which the kit's .option scale=1.0u
+# (continuous/models_global.spice) makes 0.15 um.
+EDGE = 1e-9
+# a card is kept for a length within this fraction of its range's edges, or within EDGE, outside the range
+MARGIN = 0.01
 
 
 class TrimError(ValueError):
@@ -34,7 +53,35 @@ def devices(subckt_text: str) -> set[str]:
     the cells that a few cells of sky130_fd_sc_hd instantiate, are not followed.
     A text with no such call gives an empty set.
     """
-    found = set()
+    return {device for device, _ in _device_calls(subckt_text)}
+
+
+def channel_lengths(subckt_text: str) -> dict[str, set[float]]:
+    """The channel lengths that the X lines of a netlist give each sky130_fd_pr__ subcircuit they call.
+
+    Lengths are in the units of the instance lines (l=150000u is 0.15), which ngspice
+    multiplies by the option scale; subcircuits are named in lower case, and calls
+    are found as devices() finds them. An X line that gives no l, or an l that is
+    not a plain number, fails.
+    """
+    found: dict[str, set[float]] = {}
+    for device, words in _device_calls(subckt_text):
+        given = [value for key, equals, value in (word.partition("=") for word in words[1:])
+                 if equals and key.lower() == "l"]
+        if len(given) != 1:
+            raise TrimError(f"{words[0]} calls {device} with {'no l' if not given else 'l more than once'}: "
+                            f"{' '.join(words)}")
+        length = _number(given[0])
+        if length is None or not math.isfinite(length) or length <= 0:
+            raise TrimError(f"{words[0]} gives {device} a channel length that is not a positive number: "
+                            f"l={given[0]}")
+        found.setdefault(device, set()).add(length)
+    return found
+
+
+def _device_calls(subckt_text: str) -> list[tuple[str, list[str]]]:
+    """Each X line that calls a sky130_fd_pr__ subcircuit: the subcircuit in lower case, and the line's words."""
+    calls = []
     for statement in _statements(subckt_text.splitlines()):
         words = EQUALS.sub("=", " ".join(line.strip().lstrip("+") for line in statement.code)).split()
         if not words or not words[0].lower().startswith("x"):
@@ -42,12 +89,32 @@ def devices(subckt_text: str) -> set[str]:
         # the subcircuit is the last word before the instance's parameters
         called = [word for word in words[1:] if "=" not in word and word.lower() != "params:"]
         if called and called[-1].lower().startswith(PREFIX):
-            found.add(called[-1].lower())
-    return found
+            calls.append((called[-1].lower(), words))
+    return calls
+
+
+def _number(text: str) -> float | None:
+    """A SPICE number with its scale suffix (150000u, 1.5E-7, 1meg), or None; letters that
+    are no suffix, which ngspice would ignore, give None as well."""
+    match = NUMBER.fullmatch(text.strip())
+    if not match:
+        return None
+    digits, letters = match.groups()
+    factor = "1"
+    if letters:
+        for suffix, value in SUFFIXES:
+            if letters.lower().startswith(suffix):
+                factor = value
+                break
+        else:
+            return None
+    # decimal arithmetic, so that 150000u and 0.15 give the same float
+    return float(Decimal(digits) * Decimal(factor))
 
 
 def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
-                    sections: Iterable[str] | None = None, used: Iterable[str] = ()) -> Path:
+                    sections: Iterable[str] | None = None, used: Iterable[str] = (),
+                    lengths: Mapping[str, Iterable[float]] | None = None) -> Path:
     """The path of a library holding, for each section, only what the named devices need.
 
     sections=None takes every section of models_lib that defines all the devices,
@@ -58,6 +125,14 @@ def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
     library, whose bytes key the cache. The library and the blocks file it calls are
     written to folder, each named by a hash of its text and written only if no file
     of that name holds that text already.
+
+    lengths maps named devices to the channel lengths their instances use, in the units
+    of the instance lines, as channel_lengths() gives them; they are multiplied by the
+    scale that each section's .option lines set. A binned .model card of such a device,
+    one inside its .subckt or one named after it with a ".n", is then kept only where the
+    range from its lmin to its lmax, widened by MARGIN, holds one of them, and a used
+    length that no bin of a model of the device holds in a section is an error. Devices
+    that lengths leaves out keep every bin, and lengths=None trims no bin.
     """
     models_lib = Path(models_lib).resolve()
     # decks are sourced from their own run folders, where a relative path would name nothing
@@ -70,6 +145,7 @@ def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
     for name in wanted:
         if not NAME.fullmatch(name):
             raise TrimError(f"not a device name: {name!r}")
+    by_length = None if lengths is None else _used_lengths(lengths, wanted)
 
     library = _lib_sections(models_lib)
     known = {name.lower(): name for name in library}
@@ -93,6 +169,8 @@ def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
         if missing:
             left_out[section] = missing
         else:
+            if by_length is not None:
+                kept = _keep_bins(models_lib, section, items, kept, by_length)
             bodies[section] = _section_body(models_lib, items, kept, blocks)
 
     # sections the decks load, checked here because ngspice would only say it found no such section
@@ -112,7 +190,12 @@ def trimmed_library(models_lib: Path, devices: Iterable[str], folder: Path,
         raise TrimError(f"no section of {models_lib} defines all of {', '.join(wanted)}")
 
     stem = models_lib.name.split(".")[0]
-    about = f"ixcor trim.py from {models_lib} for devices {', '.join(wanted)}; do not edit"
+    about = f"ixcor trim.py from {models_lib} for devices {', '.join(wanted)}"
+    if by_length is not None:
+        about += (", with only the bins for channel lengths " + ", ".join(
+            f"{' and '.join(repr(length) for length in values)} of {device}" for device, values in by_length.items())
+            + " (in the units of instance lines, which ngspice multiplies by scale)")
+    about += "; do not edit"
     block_text = f"* Definitions and parameters generated by {about}\n" + "".join(
         f".lib {name}\n{text}\n.endl {name}\n\n" for name, text in sorted(blocks.items()))
     block_path = _write(Path(folder), f"{stem}_trim_{{}}.blocks.spice", block_text)
@@ -368,6 +451,138 @@ def _section_body(models_lib: Path, items: list[_Item], kept: set[int], blocks: 
             run.extend(item.lines)
     close()
     return body
+
+
+# bins of the lengths used
+
+def _used_lengths(lengths: Mapping[str, Iterable[float]], wanted: list[str]) -> dict[str, tuple[float, ...]]:
+    """The lengths of each device, sorted, after checking that each is a named device with positive lengths."""
+    if isinstance(lengths, (str, bytes)) or not isinstance(lengths, Mapping):
+        raise TrimError(f"lengths must map devices to channel lengths, not {lengths!r}")
+    if not lengths:
+        raise TrimError("lengths name no device: give None to keep every bin")
+    used: dict[str, set[float]] = {}
+    for name, values in lengths.items():
+        device = str(name).strip().lower()
+        if device not in wanted:
+            raise TrimError(f"channel lengths given for {device}, which is not among the devices "
+                            f"{', '.join(wanted)}")
+        if isinstance(values, (str, bytes)) or not isinstance(values, Iterable):
+            raise TrimError(f"the channel lengths of {device} are not a set of numbers: {values!r}")
+        for value in values:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise TrimError(f"a channel length of {device} is not a positive number: {value!r}")
+            used.setdefault(device, set()).add(float(value))
+        if device not in used:
+            raise TrimError(f"no channel length given for {device}")
+    return {device: tuple(sorted(used[device])) for device in sorted(used)}
+
+
+def _section_scale(models_lib: Path, section: str, items: list[_Item]) -> float:
+    """The scale that the section's .option lines set, 1 where none does, as in ngspice."""
+    found = set()
+    for item in items:
+        if item.definition is not None or not item.lines or item.lines[0].split()[0].lower() not in OPTIONS:
+            continue
+        code = " ".join(line.strip().lstrip("+") for line in item.lines if not _is_comment(line))
+        for word in EQUALS.sub("=", code).split():
+            key, _, value = word.partition("=")
+            if key.lower() == "scale":
+                scale = _number(value)
+                if scale is None or not math.isfinite(scale) or scale <= 0:
+                    raise TrimError(f"section {section} of {models_lib}: {item.source} sets a scale that is not "
+                                    f"a positive number: {word}")
+                found.add(scale)
+    if len(found) > 1:
+        raise TrimError(f"section {section} of {models_lib} sets scale to each of "
+                        f"{', '.join(f'{scale:g}' for scale in sorted(found))}")
+    return found.pop() if found else 1.0
+
+
+def _bounds(statement: _Statement, where: str) -> tuple[float, float] | None:
+    """lmin and lmax of a .model card in meters, or None where it gives neither."""
+    try:
+        return _card_bounds(tuple(statement.code))
+    except TrimError as error:
+        raise TrimError(f"{where} {error}") from None
+
+
+@lru_cache(maxsize=None)
+def _card_bounds(code: tuple[str, ...]) -> tuple[float, float] | None:
+    # the cards of a file recur in every section that includes it
+    text = " ".join(re.split(r";|\s\$", line.strip().lstrip("+"), maxsplit=1)[0] for line in code)
+    found: dict[str, float] = {}
+    for word in EQUALS.sub("=", re.sub(r"[(),]", " ", text)).split()[3:]:
+        key, equals, value = word.partition("=")
+        key = key.lower()
+        if not equals or key not in ("lmin", "lmax"):
+            continue
+        if key in found:
+            raise TrimError(f"gives {key} twice")
+        number = _number(value)
+        if number is None or not math.isfinite(number) or number < 0:
+            raise TrimError(f"gives {key} as {value!r}, which is not a number of meters")
+        found[key] = number
+    if not found:
+        return None
+    if len(found) == 1:
+        raise TrimError(f"gives {next(iter(found))} but not {'lmax' if 'lmin' in found else 'lmin'}")
+    if found["lmin"] >= found["lmax"]:
+        raise TrimError(f"gives lmin {found['lmin']:g} not below lmax {found['lmax']:g}")
+    return found["lmin"], found["lmax"]
+
+
+def _holds(bounds: tuple[float, float], meters: float) -> bool:
+    lmin, lmax = bounds
+    return lmin - EDGE < meters < lmax + EDGE
+
+
+def _near(bounds: tuple[float, float], meters: float) -> bool:
+    lmin, lmax = bounds
+    return lmin - max(MARGIN * lmin, EDGE) <= meters <= lmax + max(MARGIN * lmax, EDGE)
+
+
+def _keep_bins(models_lib: Path, section: str, items: list[_Item], kept: set[int],
+               lengths: dict[str, tuple[float, ...]]) -> set[int]:
+    """kept without the binned cards of the devices in lengths that are near none of their lengths; the .subckt
+    of such a device loses those lines. Fails where a used length lies in no bin of a model of the device."""
+    scale = _section_scale(models_lib, section, items)
+    held: dict[tuple[str, str], set[float]] = {}   # (device, model without ".n") -> the lengths its bins hold
+
+    def keeps(device: str, model: str, statement: _Statement, source: Path) -> bool:
+        bounds = _bounds(statement, f"section {section}: {source}: .model {model} of {device}")
+        if bounds is None:
+            return True
+        holds = held.setdefault((device, BIN.match(model).group(1)), set())
+        holds.update(length for length in lengths[device] if _holds(bounds, length * scale))
+        return any(_near(bounds, length * scale) for length in lengths[device])
+
+    trimmed = set()
+    for index in sorted(kept):
+        item = items[index]
+        name = item.definition.name
+        binned = BIN.match(name)
+        if item.definition.kind == "model" and binned and binned.group(1) in lengths:
+            if not keeps(binned.group(1), name, _statements(item.lines)[0], item.source):
+                continue
+        elif item.definition.kind == "subckt" and name in lengths:
+            dropped = set()
+            for statement in _statements(item.lines):
+                words = statement.code[0].split()
+                if statement.keyword == ".model" and len(words) > 1 and BIN.match(words[1].lower()) \
+                        and not keeps(name, words[1].lower(), statement, item.source):
+                    dropped.update(range(statement.start, statement.end))
+            item.lines = [line for number, line in enumerate(item.lines) if number not in dropped]
+        trimmed.add(index)
+
+    for (device, model), holds in held.items():
+        for length in lengths[device]:
+            if length not in holds:
+                raise TrimError(f"section {section} of {models_lib}: {device} is used at channel length "
+                                f"{length!r} ({length * scale:g} m at scale {scale:g}), which no bin of {model} "
+                                f"holds")
+    return trimmed
 
 
 def _write(folder: Path, pattern: str, text: str) -> Path:

@@ -2,6 +2,7 @@
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
+.option klu
 .option method=${method} reltol=${reltol} trtol=0.15 abstol=1e-13 chgtol=1e-16
 
 * supplies
@@ -14,7 +15,7 @@ ${sources}
 * launch register, path cells, their loads and the side-input cones
 ${instances}
 
-* loads of the cells kept here by cells that are not
+* loads of the kept cells by cells that are not, and the launch register's D pin, which the source drives
 ${capacitors}
 
 * registers at their assigned states

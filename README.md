@@ -10,7 +10,7 @@ ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWa
 | default_max_transition, a limit that also sets where max_capacitance is measured | the library header |
 | each input pin's max_transition, a limit of the kit and not a measurement | each input pin |
 
-What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers, dfxtp_1 and dfrtp_2, are characterised from netlists that Magic extracts from the kit's layouts with their capacitance. Cells that lie too far from the kit's tables at a corner are left out of the Liberty written there and listed. Timed path correlation is built for setup paths at the two sample corners: OpenSTA's worst register-to-register paths through a multiply-accumulate of our own are rebuilt as reduced ngspice decks and compared with OpenSTA's arrivals from ixcor's Liberty and from the shipped one. Hold paths, the full-netlist deck, the shipped Liberty against extracted decks, endpoint constraints by bisection and current-source models are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
+What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers, dfxtp_1 and dfrtp_2, are characterised from netlists that Magic extracts from the kit's layouts with their capacitance. Cells that lie too far from the kit's tables at a corner are left out of the Liberty written there and listed. Timed path correlation is built for setup and hold paths at the two sample corners: OpenSTA's worst register-to-register paths through a multiply-accumulate of our own are rebuilt as reduced ngspice decks and compared with OpenSTA's arrivals from ixcor's Liberty and from the shipped one, and the first paths of each kind are run again as decks of the whole netlist, to measure what the reduction costs. The shipped Liberty against extracted decks, slack with ixcor's own setup and hold, endpoint constraints by bisection and current-source models are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
 
 ## What it needs
 
@@ -106,9 +106,10 @@ The figures are the sign-off command's medians over both registers. The extracte
 | the trimmed model library against the kit's full one, the same printed digits at tt, ss and ff | tests/test_trim.py, in CI |
 | Yosys mapping a small design with every written Liberty | tests/test_mapping.py, in CI |
 | the three other corners (ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95) | only `make flight`; figures in reports/flight.md |
-| whole-path arrival of every correlated setup path within 10% of ngspice with ixcor's Liberty, and at least five such paths at each sample corner | `make paths`, in CI; figures in reports/paths.md |
+| whole-path arrival of every correlated setup and hold path within 10% of ngspice with ixcor's Liberty, and at least five paths of each kind at each sample corner | `make paths`, in CI; figures in reports/paths.md |
+| the reduced deck against the full-netlist deck, per stage and per path, with both decks' device counts and CPU seconds | `make paths` for the first two paths of each kind at each sample corner, and `make flight` for every correlated path; reported, not gated |
 | the shipped Liberty's whole-path and per-stage errors on the same paths, against the plain-netlist decks | reported by `make paths`, not gated |
-| a one-stage deck against ixcor's delay table, a held register that flips, the path set and the one-line stop, sensitisation, OpenSTA's reports and the report's figures against hand calculations | tests/test_path_*.py, test_sensitise.py, test_sta.py and test_paths_report.py, in CI |
+| a one-stage deck against ixcor's delay table, a held register that flips, the path set and the one-line stop, sensitisation, OpenSTA's setup and hold reports, the full deck's side-input check, a side input tied in the reduced deck that shows at its stage, and the report's figures against hand calculations | tests/test_path_*.py, test_full_deck.py, test_sensitise.py, test_sta.py and test_paths_report.py, in CI |
 
 ## Layout
 
@@ -120,7 +121,7 @@ The figures are the sign-off command's medians over both registers. The extracte
 | src/ixcor/spice/ | deck templates, ngspice sessions, cache, worker pool |
 | src/ixcor/nldm/ | arcs and side states, the bench, tables and characterisation |
 | src/ixcor/liberty/ | header reading and the Liberty writer |
-| src/ixcor/path/, tcl/map.tcl, tcl/paths.tcl | the path set and mapping, OpenSTA's path reports, sensitisation, reduced decks and the gate |
+| src/ixcor/path/, tcl/map.tcl, tcl/paths.tcl | the path set and mapping, OpenSTA's setup and hold path reports, sensitisation, reduced and full-netlist decks and the gate |
 | designs/ | the multiply-accumulate datapath and its SDC |
 | configs/cells.toml | cell and corner lists |
 | signoff/ | sign-off configurations, their locked limits and the pending list; signoff/study/ holds one configuration for each study variant |
