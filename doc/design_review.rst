@@ -624,7 +624,9 @@ Timed path correlation
 V1 to V4 come from one reading of the built path correlation by a fresh reviewer, given the specification,
 the plan and doc/paths.rst, with runs of its own on commit 2f5e958. V5 to V10 come from the runs made while
 building it and from a reading of the change before it was closed. V11 to V15 come from building hold paths and
-the full-netlist deck, and from the tests written for them.
+the full-netlist deck, and from the tests written for them. V16 to V18 come from one reading of that change by a
+fresh reviewer, given the specification's and the plan's sections on path correlation and doc/paths.rst, with
+runs of its own on commit 4bc1b99.
 
 .. list-table::
    :header-rows: 1
@@ -688,8 +690,9 @@ the full-netlist deck, and from the tests written for them.
        path, and at ss_n40C_1v60 three decks were still settling at the launch edge (net ``_6_`` at 1.41 V, in
        an ``ixcor path`` run on the tree before 2f5e958).
      - medium
-     - The launch register also starts at its value before the launch by ``.ic``, so the first edge stores
-       that value again and moves no path net.
+     - The launch register also starts at its value before the launch by ``.ic``, so the first edge stored
+       that value again and moved no path net. That first edge was then dropped, and the launch register is
+       clocked once (doc/paths.rst).
      - tests/test_path_deck.py::test_deck_holds_the_cone_and_the_loads, and the rail check on every path net
        at the launch edge (test_evaluate_refuses_a_run_that_is_not_the_assignment).
    * - V7. OpenSTA 3.1.0's JSON report marks no rise or fall and prints four significant digits, and prints
@@ -761,3 +764,27 @@ the full-netlist deck, and from the tests written for them.
      - None yet. The deck matches what the Liberty claims, and the report states the rule. Tables for each
        side state with ``when`` would let OpenSTA take the fastest in a min analysis.
      - doc/paths.rst, Known limits.
+   * - V16. The reduced deck kept every cell that loads a path net but only the cones of the path's own side
+       inputs. A load cell's other input that follows the launch through a cell outside the deck was tied to a
+       rail, moved, and the deck raised an error that nothing caught, which stopped ``ixcor path`` for every
+       corner. On the MAC this is the hold path ``_489_/CLK -> _510_/D`` at ss_n40C_1v60 (net ``_181_`` at
+       ``_403_/B1``), which ``--count 30`` reaches, 1 of the 106 sensitisable hold paths listed there.
+     - medium
+     - The reduced deck keeps the cone of every input of a kept load cell that the launch register reaches. A
+       deck that still cannot be built stops the run, and is not replaced as a glitched deck is.
+     - tests/test_full_deck.py::test_a_load_cell_whose_other_input_follows_the_launch_keeps_its_cone (setup and
+       hold).
+   * - V17. The report said the unsensitisable paths were in order of slack, but they were listed in the order
+       the choice met them, and its first pass skips a path whose launch register is taken.
+     - low
+     - They are sorted by slack, worst first, with OpenSTA's order of ties.
+     - tests/test_path_choice.py::test_unsensitisable_paths_are_listed_in_order_of_slack (both orders, setup
+       and hold) and test_unsensitisable_paths_of_the_other_kind_are_not_listed.
+   * - V18. The cover pass stopped the run where a cell of the netlist lies on no register-to-register path
+       (``ixcor path`` on tests/cases/sta/add3.v, through dfrtp_2), and the progress line said that a glitched
+       full deck was replaced by another path.
+     - low
+     - Such a cell is named in the report as found without a path. A glitched full deck is said to fail its
+       path in the gate.
+     - tests/test_sta.py::test_select_through_a_cell_on_no_register_path and
+       tests/test_path_choice.py::test_progress_of_a_glitched_deck.

@@ -53,8 +53,8 @@ the netlist that still lies on no correlated path, because the gate would not ju
 cover pass runs for setup paths only.
 
 Hold paths are chosen the same way from OpenSTA's min paths, worst hold slack first, ties going to the earlier
-arrival. In the MAC they are short: a register's CLK to Q and one or two gates, most of them an accumulator
-bit feeding back to its own D. Their whole-path arrival is measured like that of a setup path, from the launch
+arrival. In the MAC they are short: a register's CLK to Q and one to three gates, and in the run of 4bc1b99
+four of the eight at each corner were an accumulator bit feeding back to its own D. Their whole-path arrival is measured like that of a setup path, from the launch
 clock's threshold crossing at the register's CLK pin, in the deck and in OpenSTA, so it is mostly the
 register's CLK to Q. ixcor's registers have no hold time yet, so OpenSTA calls these paths unconstrained with
 ixcor's Liberty too. The side states of a hold path run slowest first, as for setup, because ixcor's Liberty
@@ -78,7 +78,10 @@ The reduced deck
 ----------------
 
 The deck (src/ixcor/spice/templates/path.sp) keeps the launch register, every path cell, every cell with an
-input on a path net, and the cells between the launch register's Q and each side input that it reaches. A net
+input on a path net, and the cells between the launch register's Q and each side input that it reaches, and
+each other input of those load cells that it reaches. Without the last, a load cell's input that follows the
+launch was tied to a rail and moved, which stopped the run (the hold path ``_489_/CLK -> _510_/D`` at
+ss_n40C_1v60, met with ``--count 30``). A net
 that no cell in the deck drives is tied to the rail of its value before the launch. Each net a cell in the
 deck drives carries a capacitor for the input pins outside the deck, from ixcor's Liberty of the corner, and
 the SDC's load where the net is an output port. Cells use the netlists their Liberty came from, the kit's
@@ -86,10 +89,14 @@ for the combinational cells and the Magic netlists for the registers.
 
 Every register starts at its state by ``.ic`` on both nodes of its slave latch (named in STORAGE of
 src/ixcor/path/deck.py, from the kit's layouts), the launch register at the value before the launch. The
-launch register alone is clocked: a first edge at 0.2 ns stores that value again, D moves to the new value
-after the clock falls, and the second edge at 4.2 ns launches the path. Before the first run the held
-registers sat unset, and at ss_n40C_1v60 a path that the first edge had moved was still settling at the
-launch edge. The held registers' CLK pins are tied low.
+launch register alone is clocked, by one edge at 4.2 ns that launches the path. With its clock low its master
+latch follows D, which moves to the new value at 2.2 ns. The held registers' CLK pins are tied low. The first
+decks clocked the launch register twice, a first edge at 0.2 ns storing the value before the launch and the
+second launching. Before the launch register was set by ``.ic`` too, that first edge had moved paths that were
+still settling at the launch edge at ss_n40C_1v60. Once it was set, the first edge only stored the same value
+again. In a full deck of a hold path at tt_025C_1v80, ngspice took 1292 Newton iterations and 32 s up to the
+launch edge with it, and 614 iterations and 20 s without it (``rusage all`` on a deck of an ``ixcor path`` run at
+4bc1b99, kept outside the repository), so it was dropped.
 
 The run fails when a held register is more than 10% of the supply from its state at the launch edge, when a
 path net does not move rail to rail between the launch edge and the end, and when a net crosses before the net
@@ -120,9 +127,9 @@ The full-netlist deck
 The full deck (src/ixcor/spice/templates/full.sp) holds every cell of the mapped netlist at transistor level,
 with the reduced deck's assignment, sources, ``.ic`` lines and measurements. Only the input ports are tied to
 rails, and only the launch register is clocked. The launch register's D pin is driven by the same ideal
-source in both decks, so that its first edge stores the value before the launch whatever its own fan-in
-computes, and its net carries the pin's Liberty capacitance in both. The side inputs of the path are all
-driven by cells here, and any that moves more than 10% of the supply from its held value after the launch
+source in both decks, so that it launches the assigned edge whatever its own fan-in computes, and its net
+carries the pin's Liberty capacitance in both. Every side input of the path that is not an input port is driven
+by a cell here, and any that moves more than 10% of the supply from its held value after the launch
 edge fails the path with the net's name, as does a path net that crosses its threshold twice. A held
 register that leaves its state, or a failed operating point, fails the run.
 

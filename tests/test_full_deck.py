@@ -138,13 +138,14 @@ def test_tied_side_input_shows_at_its_stage(parts, tied, launch_edge, least):
     reduced deck ties s to vpwr and the full deck drives it. The two decks hold the same circuit up to u2's
     input, and u2's delay differs by more than any stage's before it.
 
-    Measured with `cd /work/main && taskset -c 3,4 .venv/bin/python -m pytest -q -s tests/test_full_deck.py
-    -k tied_side_input_shows`, delay_pct (reduced against full) at q, qn, m and p:
+    Measured with `taskset -c 2,3 .venv/bin/python -m pytest -q -s -p no:xdist tests/test_full_deck.py
+    -k tied_side_input_shows` on the decks with one launch clock edge, delay_pct (reduced against full) at q,
+    qn, m and p:
 
     | launch | q | qn | m | p | s in the full deck |
     | --- | --- | --- | --- | --- | --- |
-    | fall | -0.003% | +0.023% | -3.324% | -0.300% | 1.712 to 1.815 V, a move of 4.91% of the supply |
-    | rise | +0.000% | +0.000% | +1.108% | -1.355% | 1.787 to 1.906 V, a move of 5.88% of the supply |
+    | fall | +0.000% | +0.000% | -3.352% | -0.291% | 1.712 to 1.815 V, a move of 4.91% of the supply |
+    | rise | +0.000% | +0.000% | +1.086% | -1.355% | 1.787 to 1.906 V, a move of 5.88% of the supply |
 
     `least` is about half the difference measured at m, and each stage before m must stay within
     0.25%, ten times the largest difference measured there."""
@@ -440,3 +441,24 @@ def test_replaced_cells_name_both_roles_of_one_cell(parts):
     assert "r_z" not in reduced.kept and reduced.tied == {"s2": True}
     assert "s1" in reduced.nodes and ("r_z", "D") in netlist.loads("s1")
     assert ("r_z", DFXTP, "capacitor and ideal source") in replaced_cells(netlist, path, reduced.kept)[2]
+
+
+# a load cell whose other input follows the launch
+
+MOVING = ROOT / "tests" / "cases" / "paths" / "moving_load_input.json"
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_a_load_cell_whose_other_input_follows_the_launch_keeps_its_cone(parts, kind):
+    """u_l loads the path net p, and its input B is on n, which follows the launch register through u2 and u3.
+    The reduced deck tied n to its value before the launch, found that it moves and stopped the run; it now keeps
+    u3, the cone of n, as the full deck does."""
+    netlist = read_netlist(MOVING, parts.directions)
+    stages = (stage("r_l", DFXTP, ("CLK", "Q"), ("rise", "rise"), 0.0),
+              stage("u1", INV, ("A", "Y"), ("rise", "fall"), 300e-12))
+    path = TimedPath("r_l", "r_c", "D", "fall", stages, 350e-12, kind=kind)
+    found, reduced, full = decks(parts, netlist, path)
+    assert found.frames[0]["n"] != found.frames[1]["n"]
+    assert {"u_l", "u2", "u3"} <= set(reduced.kept)
+    assert "n" in reduced.nodes and "n" not in reduced.tied
+    assert "n" in full.nodes

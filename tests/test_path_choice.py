@@ -4,13 +4,15 @@ from types import SimpleNamespace
 
 import pytest
 
+from ixcor.cli import path_progress
 from ixcor.path.model import Stage, TimedPath
-from ixcor.path.run import choose, first_sensitisable
+from ixcor.path.run import DeckJob, Glitch, choose, first_sensitisable, unsensitisable_results
+from ixcor.spice.pool import JobEnd
 
 
-def path(launch: str, capture: str, slack: float) -> TimedPath:
+def path(launch: str, capture: str, slack: float, kind: str = "setup") -> TimedPath:
     stage = Stage(launch, "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q", "rise", "rise", 0.0, 1e-10, 3e-10, 5e-11, 2e-15)
-    return TimedPath(launch, capture, "D", "rise", (stage,), 3e-10, 1e-9, slack)
+    return TimedPath(launch, capture, "D", "rise", (stage,), 3e-10, 1e-9, slack, kind)
 
 
 def sensitised_unless(blocked: set[str]):
@@ -98,3 +100,45 @@ def test_first_sensitisable_path_skips_one_already_run():
     listed = [stage_path("a", "x", 0.1, "inv_1"), stage_path("b", "y", 0.2, "inv_1")]
     done = [stage_path("a", "x", 0.1, "inv_1")]
     assert names([first_sensitisable(listed, sensitised_unless(set()), done)]) == ["b>y"]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_unsensitisable_paths_are_listed_in_order_of_slack(kind):
+    """choose() skips a path whose launch register is taken in its first pass without sensitising it, so a worse
+    path can be met after a better one; the list is in order of slack whatever the order met."""
+    listed = [path("a", "x", 0.10e-9, kind), path("a", "y", 0.20e-9, kind), path("b", "z", 0.30e-9, kind),
+              path("c", "w", 0.40e-9, kind)]
+    blocked = {id(listed[1]), id(listed[2])}
+    met, found = [], {}
+
+    def sensitised(timed):
+        key = (timed.kind, tuple(timed.pins))
+        if key not in found:
+            found[key] = SimpleNamespace(unsensitisable=id(timed) in blocked, reason="no side state")
+            met.append(timed)
+        return found[key]
+
+    chosen, _, _ = choose(listed, sensitised, 8)
+    assert names(chosen) == ["a>x", "c>w"]
+    assert names(met) == ["a>x", "b>z", "c>w", "a>y"]
+    for order in (met, met[::-1]):
+        dropped = unsensitisable_results("tt_025C_1v80", kind, order, found)
+        assert [result.shipped.slack for result in dropped] == [0.20e-9, 0.30e-9]
+
+
+def test_unsensitisable_paths_of_the_other_kind_are_not_listed():
+    setup, hold = path("a", "x", 0.1e-9), path("a", "x", 0.2e-9, "hold")
+    found = {(timed.kind, tuple(timed.pins)): SimpleNamespace(unsensitisable=True, reason="none")
+             for timed in (setup, hold)}
+    assert [result.shipped for result in unsensitisable_results("tt_025C_1v80", "hold", [setup, hold], found)] \
+        == [hold]
+
+
+@pytest.mark.parametrize("deck_kind, words", [("full", "fails its path in the gate"),
+                                              ("reduced", "another path takes its place")])
+def test_progress_of_a_glitched_deck(capsys, deck_kind, words):
+    deck = SimpleNamespace(path=path("r_l", "r_c", 1e-9, "hold"), kind=deck_kind)
+    job = DeckJob("tt_025C_1v80", 0, deck, None, 1.8, [], None, 1e-11)
+    path_progress(JobEnd(job, Glitch("r_l/CLK -> r_c/D: side input s moves 12.0% of the supply"), None, 1, 2))
+    line = capsys.readouterr().out
+    assert f"{deck_kind} deck" in line and words in line

@@ -388,6 +388,17 @@ def test_select_and_retime(mapped, tmp_path):
     assert all(path.arrival > 0 for path in again)
 
 
+def test_select_through_a_cell_on_no_register_path(mapped, tmp_path):
+    """add3's dfrtp_2 outputs reach no register, so a choice through them finds nothing, which fails unless the
+    caller allows it."""
+    tool("sta")
+    arguments = (mapped, "add3", Kit().liberty_path(CORNER), CASES / "add3.sdc")
+    with pytest.raises(PathError, match="no register-to-register path .* through sky130_fd_sc_hd__dfrtp_2"):
+        sta.select(*arguments, tmp_path / "strict", 3, through_cell="sky130_fd_sc_hd__dfrtp_2")
+    assert sta.select(*arguments, tmp_path / "allowed", 3, through_cell="sky130_fd_sc_hd__dfrtp_2",
+                      none_found=True) == []
+
+
 def test_select_and_retime_hold_paths(mapped, tmp_path):
     tool("sta")
     paths = sta.select(mapped, "add3", Kit().liberty_path(CORNER), CASES / "add3.sdc", tmp_path / "select", 3,

@@ -508,6 +508,8 @@ def path_progress(end: JobEnd) -> None:
     count = f"{end.finished} of {end.total} decks"
     if end.error is not None:
         print(f"{end.job}: failed, {count}", flush=True)
+    elif not hasattr(end.result, "devices") and end.job.deck.kind == "full":
+        print(f"{end.job}: glitched, which fails its path in the gate, {count}", flush=True)
     elif not hasattr(end.result, "devices"):
         print(f"{end.job}: glitched, another path takes its place, {count}", flush=True)
     else:

@@ -1,13 +1,14 @@
 """ngspice decks of timed paths: the reduced deck of the path-oriented reduction, and the full-netlist deck.
 
 A reduced deck keeps the launch register, every path cell, every cell that loads a path net, and the
-fan-in cone of each side input that the launch register reaches. Cells outside the deck become
+fan-in cone of each side input, and of each other input of those load cells, that the launch register
+reaches. Cells outside the deck become
 capacitors on the nets they load, and nets the deck does not drive are tied to the rail of their
 held value. A full-netlist deck keeps every cell of the netlist at transistor level and ties only the
-input ports. In both, only the launch register is clocked: a first edge stores the value before the
-launch, and a second edge launches the path. The launch register's D pin is driven by an ideal source,
-and its net keeps the pin's capacitance. Every register starts at its assigned state by .ic on its
-storage nodes, the launch register at the value before the launch, so the first edge moves no path net.
+input ports. In both, only the launch register is clocked, by one edge that launches the path. Every
+register starts at its assigned state by .ic on its storage nodes, the launch register at the value before
+the launch, and with the clock low its master latch follows D, which an ideal source moves to the new
+value well before the edge. The launch register's D net keeps the pin's capacitance.
 """
 
 import re
@@ -30,9 +31,9 @@ DATA_PIN = "D"
 OUTPUT_PIN = "Q"
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
-# launch clock: the first edge stores the value before the launch, the second launches
-FIRST_EDGE = 0.2e-9
-GAP = 4e-9
+# the launch clock's one edge, and the start of D's move to the value it launches
+LAUNCH_EDGE = 4.2e-9
+DATA_EDGE = 2.2e-9
 # a held register or a path net is in its state when within this fraction of the supply of its rail
 HELD = 0.1
 
@@ -56,7 +57,7 @@ class Deck:
     path: TimedPath
     kept: list[str]  # instances at transistor level, launch register first
     nodes: dict[str, str]  # net -> deck node
-    launch_time: float  # start of the launch clock's second ramp
+    launch_time: float  # start of the launch clock's ramp
     stop: float
     measured: list[tuple[str, str]]  # (net, edge) from the launch register's Q to the capture pin
     held: dict[str, bool]  # held register instance -> state
@@ -123,6 +124,13 @@ def kept_instances(netlist: Netlist, path: TimedPath) -> tuple[list[str], list[t
                 continue
             sides.append((stage.instance, pin))
             cones |= cone(netlist, netlist.instances[stage.instance].pins[pin], reached, launch_net)
+
+    # a load cell's other input that follows the launch would be tied to a rail and move
+    for name in sorted(loads - set(path_cells)):
+        if is_register(netlist.instances[name].cell):
+            continue
+        for pin in netlist.input_pins(name):
+            cones |= cone(netlist, netlist.instances[name].pins[pin], reached, launch_net)
 
     others = sorted((loads | cones) - set(path_cells) - {launch})
     return [launch] + path_cells + others, sides
@@ -242,13 +250,13 @@ def build_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, kept
     launch_before, launch_after = sensitisation.launch_before, sensitisation.launch_after
     clock_ramp = header.ramp_time(timing.clock_slew, "rise"), header.ramp_time(timing.clock_slew, "fall")
     data_ramp = header.ramp_time(timing.input_slew, "rise"), header.ramp_time(timing.input_slew, "fall")
-    launch_time = FIRST_EDGE + GAP
-    clock = pwl(0, [(FIRST_EDGE, vdd), (FIRST_EDGE + GAP / 2, 0), (launch_time, vdd)], clock_ramp)
-    data = pwl(vdd if launch_before else 0,
-               [(FIRST_EDGE + GAP / 2 + max(clock_ramp), vdd if launch_after else 0)], data_ramp)
+    # a clock edge before the launch would only store the .ic value again, and cost a full deck about 12 s
+    launch_time = LAUNCH_EDGE
+    clock = pwl(0, [(launch_time, vdd)], clock_ramp)
+    data = pwl(vdd if launch_before else 0, [(DATA_EDGE, vdd if launch_after else 0)], data_ramp)
     sources = [f"vclk_launch clk_launch 0 pwl({clock[1:-1].strip()})", f"vd_launch d_launch 0 pwl({data[1:-1].strip()})"]
 
-    # every register at its state, the launch register at the value its first edge stores again
+    # every register at its state, the launch register at the value before the launch
     held, held_nodes, initial = {}, {}, []
     launch_cell = netlist.instances[path.launch].cell
     for storage, follows in STORAGE[launch_cell].items():

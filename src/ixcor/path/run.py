@@ -151,6 +151,13 @@ def first_sensitisable(listed: list, sensitised, done: list):
     return None
 
 
+def unsensitisable_results(corner: str, kind: str, met: list, found: dict) -> list[Correlated]:
+    """The paths of a kind found unsensitisable, in order of slack, worst first. found maps (kind, pins) to a
+    path's sensitisation."""
+    return [Correlated(corner, path, None, found[(kind, tuple(path.pins))]) for path in sorted(met, key=sta.rank)
+            if path.kind == kind and found[(kind, tuple(path.pins))].unsensitisable]
+
+
 def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
     """Every path reported at every corner, and what the run used: the netlist, its Verilog and the choice."""
     # ngspice, Yosys and OpenSTA each run in a folder of their own, so every path they read is absolute
@@ -250,9 +257,11 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
                     crossed = {stage.cell for result in accepted for stage in result.ours.stages}
                     if cell not in present or cell in crossed:
                         continue
+                    # a cell with no register-to-register path through it is named in the report as found
+                    # without one
                     through = sta.select(verilog, setup.top, kit.liberty_path(corner_name), setup.sdc,
                                          out / corner_name / f"select.{cell}", setup.considered, setup.per_endpoint,
-                                         through_cell=cell)
+                                         through_cell=cell, none_found=True)
                     covers[cell] = None
                     for _ in range(COVER_TRIES):
                         path = first_sensitisable(through, sensitised,
@@ -264,9 +273,7 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
                             covers[cell] = path.name
                             break
 
-            unsensitisable = [Correlated(corner_name, path, None, found_once[(kind, tuple(path.pins))])
-                              for path in met
-                              if path.kind == kind and found_once[(kind, tuple(path.pins))].unsensitisable]
+            unsensitisable = unsensitisable_results(corner_name, kind, met, found_once)
             order = {tuple(path.pins): index for index, path in enumerate(met) if path.kind == kind}
             here += unsensitisable + glitched + sorted(accepted, key=lambda result: order[tuple(result.shipped.pins)])
             choice[corner_name][kind] = {"listed": len(listed), "chosen": len(accepted), "rounds": rounds,

@@ -46,7 +46,7 @@ def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str]
     step = max(0.5e-12, min(deck.ramp / 20, 5e-12))
     lines = ["delete all", f"tran {step:.6g} {deck.stop * 1.001 + 1e-12:.9g} 0 {max_step:.6g}"]
     keys = ["tclk"]
-    lines.append(f"meas tran tclk when v(clk_launch)={header.input_threshold('rise') * vdd:.6g} rise=2")
+    lines.append(f"meas tran tclk when v(clk_launch)={header.input_threshold('rise') * vdd:.6g} rise=1")
 
     for index, (net, edge) in enumerate(deck.measured):
         node = deck.nodes[net]

@@ -444,18 +444,20 @@ def worst_paths(paths: list[TimedPath], count: int, per_endpoint: int = 1) -> li
         if path.slack is None:
             raise PathError(f"{path.name} is unconstrained, so it has no slack to rank by")
     chosen, endpoints = [], {}
-
-    def order(path):
-        later = -path.arrival if path.kind == "setup" else path.arrival
-        return (path.slack, later, path.name,
-                [(stage.instance, stage.output_pin, stage.output_edge) for stage in path.stages])
-
-    for path in sorted(paths, key=order):
+    for path in sorted(paths, key=rank):
         endpoint = f"{path.capture}/{path.capture_pin}"
         if endpoints.get(endpoint, 0) < per_endpoint:
             endpoints[endpoint] = endpoints.get(endpoint, 0) + 1
             chosen.append(path)
     return chosen[:count]
+
+
+def rank(path: TimedPath):
+    """A path's place among paths of its kind, worst first: by slack, then by the later arrival for a setup path
+    and the earlier for a hold path, then by the pins and edges."""
+    later = -path.arrival if path.kind == "setup" else path.arrival
+    return (path.slack, later, path.name,
+            [(stage.instance, stage.output_pin, stage.output_edge) for stage in path.stages])
 
 
 def compare_pins(path: TimedPath, timed: TimedPath) -> None:
@@ -479,10 +481,11 @@ def design(netlist_v: Path, top: str, liberty: Path, sdc: Path) -> dict[str, str
 
 
 def select(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path, count: int,
-           per_endpoint: int = 1, through_cell: str | None = None, kind: str = "setup") -> list[TimedPath]:
+           per_endpoint: int = 1, through_cell: str | None = None, kind: str = "setup",
+           none_found: bool = False) -> list[TimedPath]:
     """The count worst register-to-register paths of a kind that OpenSTA finds with liberty, at most
     per_endpoint an endpoint, and where through_cell is given only those through an output of one of its
-    instances."""
+    instances. Finding none fails, unless none_found allows it."""
     check_count(count)
     check_count(per_endpoint)
     check_kind(kind)
@@ -494,6 +497,8 @@ def select(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path, co
                                                           "IXCOR_DELAY": DELAY[kind]}
     run_sta(environment, folder, ["units.txt", "select.json", "select.txt"])
     paths = read_reports(folder, "select", kind)
+    if not paths and none_found:
+        return []
     if not paths:
         raise PathError(f"OpenSTA found no register-to-register path in {netlist_v}"
                         + (f" through {through_cell}" if through_cell else ""))
