@@ -139,13 +139,17 @@ not gated. Where a stage's delay differs by more than 1%, the report lists the c
 the reduced deck replaced, a load outside the deck by a capacitor and the driver of a tied side input by an
 ideal source.
 
-The whole netlist is 2566 transistors. ngspice copies every bin of a device's binned models for every
-instance, because the combined models' cards depend on the instance's width, so the first full deck at
-ss_n40C_1v60 spent 148 s of its 331 s expanding subcircuits and 46 s parsing (``rusage all``, a probe kept
-outside the repository). The path decks therefore load a model library trimmed to the bins that the cells'
-channel length can select, and both path templates use KLU, which cut the matrix factor and solve times of
-that deck from about 56 s to 19 s (the same probe). In CI the full deck runs for the first two correlated paths of each kind
-at each corner (``--full 2``), and ``make flight`` runs it for every correlated path.
+The whole netlist is 2566 transistors. The first full deck, of ``_508_/CLK -> _525_/D`` at ss_n40C_1v60,
+took 318 ngspice CPU seconds with ngspice's default matrix solver and 159 s with KLU (a probe script kept
+outside the repository, through ixcor's own runner), so both path templates use KLU. ngspice also copies
+every bin of a device's binned models for every instance, because the combined models' cards depend on the
+instance's width. In an operating-point run of a full deck with the kit's init, that cost 9.3 s of
+subcircuit expansion and 1564 MB of memory, and a library trimmed to the bins that the cells' channel length
+can select took 4.5 s and 275 MB with the same node voltages to 16 digits (also a probe kept outside the
+repository). The path decks load that library, and tests/test_trim.py holds its crossings equal to those of
+the library trimmed by device alone. In the ``ixcor path`` run of 4bc1b99 the same deck took 139 s. In CI
+the full deck runs for the first two correlated paths of each kind at each corner (``--full 2``), and
+``make flight`` runs it for every correlated path.
 
 Known limits
 ------------
