@@ -194,7 +194,8 @@ def test_path_counts_must_agree():
 def test_arrival_agrees_to_the_printed_digits(time, agrees):
     text = edited("select.txt", "0.347707 ^ _26_/Q", f"{time} ^ _26_/Q")
     if agrees:
-        assert select_reports(report_text=text)[0].stages[0].arrival == pytest.approx(float(time) * 1e-9, rel=1e-12, abs=0)
+        arrival = select_reports(report_text=text)[0].stages[0].arrival
+        assert arrival == pytest.approx(float(time) * 1e-9, rel=1e-12, abs=0)
     else:
         with pytest.raises(PathError, match="arrival at _26_/Q"):
             select_reports(report_text=text)

@@ -607,8 +607,9 @@ def main(argv=None) -> int:
     command.add_argument("--netlists", default="build/extracted", help="folder of the extracted netlists")
     command.add_argument("--kinds", type=name_list, default=["setup", "hold"], help="comma-separated kinds of path, "
                                                                                  "setup and hold")
-    command.add_argument("--count", type=job_count, default=8, help="correlated paths of each kind at each corner, "
-                                                                     "the worst that can be sensitised, one an endpoint")
+    command.add_argument("--count", type=job_count, default=8,
+                         help="correlated paths of each kind at each corner, the worst that can be sensitised, one an "
+                              "endpoint")
     command.add_argument("--considered", type=job_count, default=120, help="worst paths of each kind that OpenSTA "
                                                                           "lists at each corner for the choice")
     command.add_argument("--full", type=full_count, default="all", help="full-netlist decks for the first N "

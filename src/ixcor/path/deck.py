@@ -240,7 +240,8 @@ def build_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, kept
     capacitors = []
     for net in sorted(driven):
         load = sum(pin_capacitance(pin_caps, netlist.instances[name].cell, pin)
-                   for name, pin in netlist.loads(net) if name not in inside or (name == path.launch and pin == DATA_PIN))
+                   for name, pin in netlist.loads(net)
+                   if name not in inside or (name == path.launch and pin == DATA_PIN))
         if net in netlist.outputs:
             load += timing.output_load
         if load > 0:

@@ -62,7 +62,8 @@ class DeckJob:
     max_step: float
 
     def __str__(self):
-        return f"{self.corner} {self.deck.path.kind} path {self.index + 1} ({self.deck.path.name}), {self.deck.kind} deck"
+        return (f"{self.corner} {self.deck.path.kind} path {self.index + 1} ({self.deck.path.name}), "
+                f"{self.deck.kind} deck")
 
 
 @dataclass

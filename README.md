@@ -89,7 +89,7 @@ The figures are the sign-off command's medians over both registers. The extracte
 
 ## Timed path correlation
 
-`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths and the 120 worst hold paths (`report_checks -path_delay min`) with the shipped Liberty, at most five an endpoint. ixcor sensitises each kind in order of slack over two frames, with only the launch register clocked, and chooses eight of each, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that no chosen setup path runs through, the worst sensitisable setup path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. Both kinds' arrivals run from the launch clock's threshold crossing at the register's CLK pin, so a hold path's arrival is mostly the register's CLK to Q. The first two correlated paths of each kind at each corner (`--full 2`, in CI) or every one (`--full all`, in `make flight`) are run again as a deck of the whole netlist, 2566 transistors, with the same assignment and sources, and the report prints the reduced deck's arrival against the full deck's per stage and per path, both decks' device counts and CPU seconds, and the cells the reduced deck replaced on any stage that differs by more than 1%. That difference is measured, not gated, but a full deck whose side input moves more than 10% fails its path. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's reduced deck, with at least five correlated setup paths and five hold paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits. reports/paths.md is the report of `ixcor path --jobs 6 --out build/flight/paths --full all`, the path run of `make flight`, on the clean tree of the commit it names, with every correlated path also run as a full-netlist deck. At each corner it correlates ten setup paths (5 to 17 stages) and eight hold paths (2 to 4 stages). With ixcor's Liberty the setup paths lie +0.03% to +5.08% from ngspice at tt_025C_1v80 and -1.57% to +5.72% at ss_n40C_1v60, and the hold paths -0.88% to +2.76% and -2.69% to -0.14%. The shipped Liberty lies +8.57% to +24.16% and +27.24% to +57.50% from the same plain-netlist decks on the setup paths, and -2.11% to +3.97% and +8.98% to +26.09% on the hold paths. Every reduced deck lies within 15.08 ps (0.69%) of its full-netlist deck over the whole path. The largest stage delay difference, -4.20%, is at a stage of `_507_/CLK -> _494_/D` at ss_n40C_1v60 whose side inputs the reduced deck holds on ideal sources. Every cell of the netlist lies on a correlated setup path, and the netlist holds no buf_1.
+`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths and the 120 worst hold paths (`report_checks -path_delay min`) with the shipped Liberty, at most five an endpoint. ixcor sensitises each kind in order of slack over two frames, with only the launch register clocked, and chooses eight of each, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that no chosen setup path runs through, the worst sensitisable setup path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. Both kinds' arrivals run from the launch clock's threshold crossing at the register's CLK pin, so a hold path's arrival is mostly the register's CLK to Q. The first two correlated paths of each kind at each corner (`--full 2`, in CI) or every one (`--full all`, in `make flight`) are run again as a deck of the whole netlist, 2566 transistors, with the same assignment and sources, and the report prints the reduced deck's arrival against the full deck's per stage and per path, both decks' device counts and CPU seconds, and the cells the reduced deck replaced on any stage that differs by more than 1%. That difference is measured, not gated, but a full deck whose side input moves more than 10% fails its path. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's reduced deck, with at least five correlated setup paths and five hold paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits. reports/paths.md is the report of `ixcor path --jobs 6 --out build/flight/paths --full all`, the path run of `make flight`, on the clean tree of bc717d7 on six cores, with every correlated path also run as a full-netlist deck. At each corner it correlates ten setup paths (5 to 17 stages) and eight hold paths (2 to 4 stages). With ixcor's Liberty the setup paths lie +0.03% to +5.08% from ngspice at tt_025C_1v80 and -1.57% to +5.72% at ss_n40C_1v60, and the hold paths -0.88% to +2.76% and -2.69% to -0.14%. The shipped Liberty lies +8.57% to +24.16% and +27.24% to +57.50% from the same plain-netlist decks on the setup paths, and -2.11% to +3.97% and +8.98% to +26.09% on the hold paths. Every reduced deck lies within 15.08 ps (0.69%) of its full-netlist deck over the whole path. The largest stage delay difference, -4.20%, is at a stage of `_507_/CLK -> _494_/D` at ss_n40C_1v60 whose side inputs the reduced deck holds on ideal sources. Every cell of the netlist lies on a correlated setup path, and the netlist holds no buf_1.
 
 ## Which figures are checked where
 
