@@ -57,20 +57,22 @@ reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md th
 
 `bash .ci/run` was run on fresh clones with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2). A flight run used the other six cores during the 91c4681 run and during part of the e4f54fb run. The stage times are the ones `.ci/run` printed.
 
-| Stage | 91c4681 (s) | e4f54fb (s) | 8756a2c (s) | 6fc71dd (s) | 6a557fc (s) | 1a6591c (s) | 456ed80 (s) | 68c2545 (s) | Planned (min) |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| install (`make setup`, a fresh virtual environment) | 40 | 41 | 40 | 56 | 76 | 52 | 71 | 74 | 5, with the tests |
-| the fixed sample's Liberty afresh at the sample corners of the time (`make sample`) | 544 | 316 | 314 | 434 | 409 | 426 | 465 | 390 | 6 |
-| tests (`make test`, with the sample already cached) | 412 | 247 | 251 | 222 | 205 | 238 | 257 | 219 | 5, with the install |
-| path correlation (`make paths`), setup paths at both sample corners | | | | | 83 | 134 | 148 | 123 | 8 |
-| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 27 | 27 | 38 | 37 | 46 | 46 | 47 | 10 |
-| install to sign-off | 1032 | 631 | 632 | 750 | 810 | 896 | 987 | 853 | 60 |
+| Stage | 91c4681 (s) | e4f54fb (s) | 8756a2c (s) | 6fc71dd (s) | 6a557fc (s) | 1a6591c (s) | 456ed80 (s) | 68c2545 (s) | bf86915 (s) | Planned (min) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| install (`make setup`, a fresh virtual environment) | 40 | 41 | 40 | 56 | 76 | 52 | 71 | 74 | 68 | 5, with the tests |
+| the fixed sample's Liberty afresh at the sample corners of the time (`make sample`) | 544 | 316 | 314 | 434 | 409 | 426 | 465 | 390 | 406 | 6 |
+| tests (`make test`, with the sample already cached) | 412 | 247 | 251 | 222 | 205 | 238 | 257 | 219 | 206 | 5, with the install |
+| path correlation (`make paths`) at both sample corners, setup paths, and from bf86915 hold paths and eight full-netlist decks | | | | | 83 | 134 | 148 | 123 | 456 | 8 |
+| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 27 | 27 | 38 | 37 | 46 | 46 | 47 | 43 | 10 |
+| install to sign-off | 1032 | 631 | 632 | 750 | 810 | 896 | 987 | 853 | 1179 | 60 |
 
 At 91c4681 the sample was inv_1, nand2_1, ha_1 and dfrtp_2 at both corners, eight jobs and 898 ngspice CPU seconds, of which dfrtp_2 took 446 s and ha_1 349 s, and tests/test_accuracy.py held dfrtp_2 at four points (225 s in a separate `pytest --durations=10` run of the same tests on two cores). At e4f54fb buf_1 joined the sample, ha_1 and dfrtp_2 were left out at ss_100C_1v60 (configs/left_out.toml), and the accuracy test held dfxtp_1 at three points. The sample took 604 CPU seconds, and 373 tests passed in 238 s. At 8756a2c, the last commit before this report's own, the sample took 598 CPU seconds (dfrtp_2 274 s and ha_1 216 s at ff_n40C_1v95) and 374 tests passed in 243 s. Nothing else ran on the machine during the 8756a2c run.
 
 At 6fc71dd the sample corners are tt_025C_1v80 and ss_n40C_1v60, the sample adds xor2_1, and dfrtp_2 is written at both corners. The sample took 812 CPU seconds (dfrtp_2 325 s, ha_1 187 s at tt_025C_1v80) on benches sized by the cell, and 562 tests passed in 202 s on two test workers, with the long ngspice runs collected last. Nothing else ran on the machine. The run of 0f953a8 on another fresh clone, before the tests' ngspice runs were held to one thread and the long tests collected last, took 63 s, 476 s, 421 s and 46 s, 1027 s in all.
 
 At 6a557fc `make paths` joined CI. It mapped the datapath, chose eight setup paths at each sample corner and ran 17 reduced decks of 128 to 242 devices. The 16 correlated decks took 91.6 ngspice CPU seconds (reports/paths.md), and one more deck at tt_025C_1v80 glitched, so a ninth path took its place, and 724 tests passed in 187 s. A `make flight` run used the other six cores during the whole CI run. At 1a6591c each corner also correlates a path through each cell of the netlist that the first eight do not cross (inv_1 and or2_1), so 20 correlated decks took 124.5 ngspice CPU seconds and one more was called glitched (falsely, row V10 of doc/design_review.rst), and 732 tests passed in 216 s. Another CI run that was stopped in its first minute shared the two cores at the start of the 1a6591c run, and nothing else ran after it. The run of 456ed80 changed only documents and gave the same path figures, with 141.0 CPU seconds for the decks, while a test of six seconds ran on two of the other cores. Install and tests took 328 s there, over their 5 minutes, which the row `ixcor:budget:install-tests` in signoff/pending holds. At 68c2545 the second-crossing check compares the last crossing with the first (row V10), no deck glitched, and the 20 correlated decks took 117.9 ngspice CPU seconds (reports/paths.md). 744 tests passed in 201 s, and nothing else ran on the machine.
+
+At bf86915 `make paths` correlates hold paths beside the setup paths, eight of each kind at each sample corner and the two setup cover paths, and runs the first two correlated paths of each kind at each corner again as full-netlist decks of 2566 transistors. The 36 reduced decks took 91.3 ngspice CPU seconds and the 8 full decks 670.8 s (115 s to 135 s for a setup path, 35 s to 53 s for a hold path). The stage took 456 s of its 8 minutes, and 843 tests passed in 188 s. Install and tests took 274 s, within their 5 minutes as at 68c2545 (293 s), so the row `ixcor:budget:install-tests` left signoff/pending. Nothing else ran on the machine.
 
 ## Bench widths
 
