@@ -53,8 +53,9 @@ the netlist that still lies on no correlated path, because the gate would not ju
 cover pass runs for setup paths only.
 
 Hold paths are chosen the same way from OpenSTA's min paths, worst hold slack first, ties going to the earlier
-arrival. In the MAC they are short: a register's CLK to Q and one to three gates, and in the run of 4bc1b99
-four of the eight at each corner were an accumulator bit feeding back to its own D. Their whole-path arrival is measured like that of a setup path, from the launch
+arrival. In the MAC they are short: a register's CLK to Q and one to three gates, and in a run of ``ixcor path
+--jobs 2 --out /tmp/p2 --full 2`` at 4bc1b99 four of the eight at each corner were an accumulator bit feeding
+back to its own D. Their whole-path arrival is measured like that of a setup path, from the launch
 clock's threshold crossing at the register's CLK pin, in the deck and in OpenSTA, so it is mostly the
 register's CLK to Q. ixcor's registers have no hold time yet, so OpenSTA calls these paths unconstrained with
 ixcor's Liberty too. The side states of a hold path run slowest first, as for setup, because ixcor's Liberty
@@ -81,7 +82,7 @@ The deck (src/ixcor/spice/templates/path.sp) keeps the launch register, every pa
 input on a path net, and the cells between the launch register's Q and each side input that it reaches, and
 each other input of those load cells that it reaches. Without the last, a load cell's input that follows the
 launch was tied to a rail and moved, which stopped the run (the hold path ``_489_/CLK -> _510_/D`` at
-ss_n40C_1v60, met with ``--count 30``). A net
+ss_n40C_1v60, met by ``ixcor path --corners ss_n40C_1v60 --kinds hold --count 30 --full 0`` at 4bc1b99). A net
 that no cell in the deck drives is tied to the rail of its value before the launch. Each net a cell in the
 deck drives carries a capacitor for the input pins outside the deck, from ixcor's Liberty of the corner, and
 the SDC's load where the net is an output port. Cells use the netlists their Liberty came from, the kit's
@@ -147,7 +148,8 @@ instance's width. In an operating-point run of a full deck with the kit's init, 
 subcircuit expansion and 1564 MB of memory, and a library trimmed to the bins that the cells' channel length
 can select took 4.5 s and 275 MB with the same node voltages to 16 digits (also a probe kept outside the
 repository). The path decks load that library, and tests/test_trim.py holds its crossings equal to those of
-the library trimmed by device alone. In the ``ixcor path`` run of 4bc1b99 the same deck took 139 s. In CI
+the library trimmed by device alone. In a run of ``ixcor path --jobs 2 --out /tmp/p2 --full 2`` at 4bc1b99 the
+same deck took 139 s. In CI
 the full deck runs for the first two correlated paths of each kind at each corner (``--full 2``), and
 ``make flight`` runs it for every correlated path.
 

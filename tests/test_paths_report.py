@@ -517,10 +517,19 @@ def test_render_fails_on_a_garbled_full_deck():
     fails([failed_without], "has a full-netlist deck but no reduced deck")
     reduced_kind = path()
     reduced_kind.full.kind = "reduced"
-    fails([reduced_kind], "full-netlist deck's result comes from a reduced deck")
+    fails([reduced_kind], "a reduced deck's result was given as the reduced deck's and a reduced deck's as the full")
     unnamed = path()
     unnamed.replaced = []
     fails([unnamed], "its replaced cells are given for 0")
+    unknown_role = path()
+    unknown_role.replaced = [[], [("_7_", "sky130_fd_sc_hd__inv_1", "resistor")], []]
+    fails([unknown_role], "a replaced cell is given as")
+
+    # a cell in both roles, as deck.replaced_cells names it
+    both_roles = path()
+    both_roles.replaced = [[], [("_7_", "sky130_fd_sc_hd__dfxtp_1", "capacitor and ideal source")], []]
+    text = render([both_roles], gate([both_roles], [TT]), context(corners=[TT]))
+    assert "`_7_` (sky130_fd_sc_hd__dfxtp_1, capacitor and ideal source)" in text
 
     with pytest.raises(PathError, match="lacks full"):
         render([path()], gate([path()], [TT]), {key: value for key, value in context(corners=[TT]).items()

@@ -251,7 +251,7 @@ def build_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, kept
     launch_before, launch_after = sensitisation.launch_before, sensitisation.launch_after
     clock_ramp = header.ramp_time(timing.clock_slew, "rise"), header.ramp_time(timing.clock_slew, "fall")
     data_ramp = header.ramp_time(timing.input_slew, "rise"), header.ramp_time(timing.input_slew, "fall")
-    # a clock edge before the launch would only store the .ic value again, and cost a full deck about 12 s
+    # a clock edge before the launch would only store the .ic value again, at a cost (doc/paths.rst)
     launch_time = LAUNCH_EDGE
     clock = pwl(0, [(launch_time, vdd)], clock_ramp)
     data = pwl(vdd if launch_before else 0, [(DATA_EDGE, vdd if launch_after else 0)], data_ramp)

@@ -59,9 +59,9 @@ def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str]
             f"meas tran b{index} find v({node}) at={launch:.9g}",
             f"meas tran e{index} find v({node}) at={deck.stop:.9g}",
             # the last crossing of the same edge, which is the first unless the net crossed back and again
-            f"meas tran l{index} when v({node})={header.output_threshold(edge) * vdd:.6g} {edge}=LAST "
+            f"meas tran z{index} when v({node})={header.output_threshold(edge) * vdd:.6g} {edge}=LAST "
             f"td={launch:.9g}",
-            f"let r{index} = l{index} - t{index}",
+            f"let r{index} = z{index} - t{index}",
         ]
         keys += [f"t{index}", f"s{index}", f"b{index}", f"e{index}", f"r{index}"]
     for index, name in enumerate(sorted(deck.held)):

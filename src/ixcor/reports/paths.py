@@ -14,7 +14,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from ..path.correlate import BOUND_PCT, KINDS, LEAST_PATHS, error_pct, from_clock
-from ..path.deck import FULL, HELD, REDUCED
+from ..path.deck import HELD, REDUCED
 from ..path.model import PathError
 
 LIBRARIES = ("ixcor", "shipped")
@@ -24,6 +24,8 @@ CHOICE_KEYS = ("listed", "chosen", "rounds", "not_chosen", "covers")
 BAR_WIDTH = 40
 # a stage whose delay differs between the reduced and the full deck by more than this names its replaced cells
 REPLACED_PCT = 1.0
+# what stands in for a replaced cell, as deck.replaced_cells names it
+ROLES = ("capacitor", "ideal source", "capacitor and ideal source")
 
 
 def timing(result, library: str):
@@ -245,17 +247,14 @@ def check_full(result) -> None:
         return
     if result.full_failure:
         raise PathError(f"{name(result)} has both a full-netlist deck and a failure of it: {result.full_failure}")
-    if result.full.kind != FULL:
-        raise PathError(f"{name(result)}: its full-netlist deck's result comes from a {result.full.kind} deck")
-    if result.full.path != result.deck.path:
-        raise PathError(f"{name(result)}: its full-netlist deck's result is that of {result.full.path}")
+    # the kinds, the path and the crossings of the two decks
     result.differences()
     if len(result.replaced) != len(result.shipped.stages):
         raise PathError(f"{name(result)} has {len(result.shipped.stages)} stages, and its replaced cells are given "
                         f"for {len(result.replaced)}")
     for stage in result.replaced:
         for entry in stage:
-            if len(entry) != 3 or entry[2] not in ("capacitor", "ideal source"):
+            if len(entry) != 3 or entry[2] not in ROLES:
                 raise PathError(f"{name(result)}: a replaced cell is given as {entry!r}, not as an instance, its "
                                 "cell, and a capacitor or an ideal source")
 
