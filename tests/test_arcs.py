@@ -6,6 +6,7 @@ from ixcor.nldm.arcs import (
     FunctionError,
     cell_arcs,
     combinational_arcs,
+    conditions,
     parse_function,
     register_arcs,
     side_states,
@@ -196,3 +197,43 @@ def test_next_state_not_a_pin():
 def test_register_arcs_need_ff():
     with pytest.raises(ValueError):
         register_arcs(cell("sky130_fd_sc_hd__inv_1", ["A"], {"Y": "(!A)"}))
+
+
+# conditions of the two groups of a pin pair with both senses
+
+def test_xor2_groups_are_conditioned_on_the_side_input():
+    arcs = combinational_arcs(cell("xor2", ["A", "B"], {"X": "(A&!B) | (!A&B)"}))
+    found = {(arc.related_pin, arc.timing_sense): conditions(arc, arcs) for arc in arcs}
+    assert found[("A", "positive_unate")] == ("!B", "B == 1'b0")
+    assert found[("A", "negative_unate")] == ("B", "B == 1'b1")
+    assert found[("B", "positive_unate")] == ("!A", "A == 1'b0")
+
+
+def test_a_sum_group_takes_every_side_state_of_its_sense():
+    arcs = combinational_arcs(cell("fa", ["A", "B", "CIN"], {"COUT": "(A&B) | (A&CIN) | (B&CIN)",
+                                                              "SUM": "(A&!B&!CIN) | (!A&B&!CIN) | (!A&!B&CIN) | (A&B&CIN)"}))
+    by = {(arc.output, arc.related_pin, arc.timing_sense): arc for arc in arcs}
+    when, sdf_cond = conditions(by[("SUM", "CIN", "negative_unate")], arcs)
+    assert when == "!A&B | A&!B"
+    assert sdf_cond == "(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)"
+    # one sense between a pin pair needs no condition, however many side states it has
+    assert conditions(by[("COUT", "A", "positive_unate")], arcs) is None
+
+
+def test_a_single_group_has_no_condition():
+    arcs = combinational_arcs(cell("a21oi", ["A1", "A2", "B1"], {"Y": "(!A1&!B1) | (!A2&!B1)"}))
+    assert all(conditions(arc, arcs) is None for arc in arcs)
+
+
+def test_two_groups_of_one_sense_fail():
+    arc = Arc("X", "A", "positive_unate", "combinational", [{"B": False}])
+    twin = Arc("X", "A", "positive_unate", "combinational", [{"B": True}])
+    with pytest.raises(ValueError, match="two groups of one sense"):
+        conditions(arc, [arc, twin])
+
+
+def test_a_pair_without_side_inputs_fails():
+    arc = Arc("X", "A", "positive_unate", "combinational", [{}])
+    other = Arc("X", "A", "negative_unate", "combinational", [{"B": True}])
+    with pytest.raises(ValueError, match="no side input"):
+        conditions(arc, [arc, other])

@@ -91,6 +91,19 @@ def test_half_pair_rejected(header, tmp_path):
         write_liberty(tmp_path / "half.lib", "half", header, [tiny_cell(fall_transition=False)], "ixcor test", COMMIT)
 
 
+def test_conditions_are_written_together(header, tmp_path):
+    cell = tiny_cell()
+    cell.pins[1].timing[0].when, cell.pins[1].timing[0].sdf_cond = "!A", "A == 1'b0"
+    path = tmp_path / "when.lib"
+    write_liberty(path, "when", header, [cell], "ixcor test", COMMIT)
+    timing = parse_liberty(path.read_text()).get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    assert str(timing["when"]).strip('"') == "!A"
+    assert str(timing["sdf_cond"]).strip('"') == "A == 1'b0"
+    cell.pins[1].timing[0].sdf_cond = None
+    with pytest.raises(ValueError, match="only one of when and sdf_cond"):
+        write_liberty(tmp_path / "half_when.lib", "when", header, [cell], "ixcor test", COMMIT)
+
+
 def test_opensta_reads(header, tmp_path):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"

@@ -32,6 +32,8 @@ class TimingArc:
     rise_transition: Table | None = None
     cell_fall: Table | None = None
     fall_transition: Table | None = None
+    when: str | None = None
+    sdf_cond: str | None = None
 
 
 @dataclass

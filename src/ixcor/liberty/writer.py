@@ -189,6 +189,10 @@ def timing_lines(arc: TimingArc, where: str, header: Header) -> list[str]:
         f"timing_sense : {arc.timing_sense};",
         f"timing_type : {arc.timing_type};",
     ]
+    if (arc.when is None) != (arc.sdf_cond is None):
+        raise ValueError(f"{where} has only one of when and sdf_cond")
+    if arc.when is not None:
+        body += [f"when : {quote(arc.when)};", f"sdf_cond : {quote(arc.sdf_cond)};"]
     for name in TABLE_NAMES:
         table = getattr(arc, name)
         if table is not None:

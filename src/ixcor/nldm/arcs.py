@@ -277,6 +277,33 @@ def combinational_arcs(cell: model.Cell) -> list[Arc]:
     return arcs
 
 
+def conditions(arc: Arc, arcs: list[Arc]) -> tuple[str, str] | None:
+    """The when and sdf_cond of a combinational timing group whose pin pair has a group of the other sense, and
+    None for any other group.
+
+    Two groups between one pin pair without a condition write two IOPATHs that an SDF reader cannot tell apart,
+    so each is conditioned on its side states, which the two senses never share."""
+    if arc.timing_type != "combinational":
+        return None
+    pair = [other for other in arcs if other.timing_type == "combinational" and other.output == arc.output
+            and other.related_pin == arc.related_pin]
+    if len(pair) == 1:
+        return None
+    if len({other.timing_sense for other in pair}) != len(pair):
+        raise ValueError(f"{arc.related_pin} to {arc.output} has two groups of one sense")
+    if not arc.side_states or any(not state for state in arc.side_states):
+        raise ValueError(f"{arc.related_pin} to {arc.output} ({arc.timing_sense}) has a group of both senses "
+                         "but no side input to tell them apart")
+    terms, sdf_terms = [], []
+    for state in arc.side_states:
+        names = sorted(state)
+        terms.append("&".join(name if state[name] else f"!{name}" for name in names))
+        sdf_terms.append(" && ".join(f"{name} == 1'b{int(state[name])}" for name in names))
+    if len(terms) == 1:
+        return terms[0], sdf_terms[0]
+    return " | ".join(terms), " || ".join(f"({term})" for term in sdf_terms)
+
+
 def control_pin(cell: model.Cell, text: str, role: str) -> tuple[str, bool]:
     """The single input pin of an ff control expression and the level at which it is active."""
     expression = parse_function(text)

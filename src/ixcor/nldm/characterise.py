@@ -20,7 +20,7 @@ from ..liberty.header import read_header
 from ..spice.cache import Cache
 from ..spice.deck import cell_deck
 from ..spice.runner import Runner
-from .arcs import Arc, cell_arcs, control_pin
+from .arcs import Arc, cell_arcs, conditions, control_pin
 from .bench import Bench, Event, Unsettled, other
 from .tables import bilinear, blame, geometric, insert, midpoints, miss, slowest, slowest_states
 
@@ -542,8 +542,9 @@ class Characteriser:
                     results.append(result)
                     tables = {name: model.Table(result.index_1, result.index_2, result.tables[name])
                               for name in result.tables}
+                    condition = conditions(arc, arcs) or (None, None)
                     pin.timing.append(model.TimingArc(arc.related_pin, arc.timing_sense, arc.timing_type,
-                                                      **tables))
+                                                      **tables, when=condition[0], sdf_cond=condition[1]))
             for name in self.inputs:
                 rise, fall = self.capacitance(name, arcs)
                 pin = cell.pin(name)
