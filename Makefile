@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 FLIGHT := tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95
 LEFT_OUT := configs/left_out.toml
 
-.PHONY: setup extract lib sample test paths signoff flight study clean
+.PHONY: setup extract lib sample test paths signoff flight flight-paths study clean
 
 setup: $(VENV)/installed
 
@@ -16,9 +16,10 @@ $(VENV)/installed: pyproject.toml
 	$(BIN)/pip install --quiet -e '.[test]'
 	touch $@
 
-# Magic netlists of the registers, which every run below characterises in place of the kit's
+# Magic netlists of every mapping cell: the registers, which every run below characterises in place of the kit's,
+# and the cells of the extracted path decks
 extract: setup
-	$(BIN)/ixcor extract --out build/extracted
+	$(BIN)/ixcor extract --set mapping --out build/extracted
 
 # the mapping set at the sample corners, then the committed counterpart of the sample from the same cache
 lib: extract
@@ -35,8 +36,9 @@ test: sample
 	$(BIN)/python -m pytest -q -n $(JOBS) --dist worksteal
 
 # the datapath's worst setup and hold paths at the sample corners, timed with the committed libraries and
-# rebuilt as reduced decks, and the first two of each kind at each corner as full-netlist decks; the gate decides
-# make's status
+# rebuilt as reduced decks, the first two of each kind at each corner as full-netlist decks, and every one as two
+# decks of extracted cells for the shipped Liberty's evidence; the gate, the evidence decks and the SDF round trip
+# decide make's status
 PATH_FULL ?= 2
 paths: extract
 	$(BIN)/ixcor path --jobs $(JOBS) --out build/paths --full $(PATH_FULL)
@@ -71,9 +73,13 @@ flight: extract
 	    --plain build/signoff/registers_plain/report.json --out reports/flight.md
 	$(BIN)/ixcor cpu --measure build/flight/measure --out reports/cpu.flight.md
 	$(BIN)/ixcor cpu --measure build/flight/measure --corner-set sample --out reports/cpu.sample.md
-	# every correlated path at the sample corners as a full-netlist deck too
-	$(BIN)/ixcor path --jobs $(JOBS) --out build/flight/paths --full all; echo $$? > build/flight.paths.status
+	$(MAKE) flight-paths JOBS=$(JOBS); echo $$? > build/flight.paths.status
 	[ "$$(cat build/flight.paths.status)" -eq 0 ] && exit $$(cat build/flight.status)
+
+# the path step of the flight run: ixcor's gate at the sample corners with every correlated path as a full-netlist
+# deck too, and the shipped Liberty's evidence at every flight corner on that corner's own worst paths
+flight-paths: extract
+	$(BIN)/ixcor path --jobs $(JOBS) --out build/flight/paths --full all --shipped-corners $(FLIGHT)
 
 # where the extracted registers' distance from the kit's tables comes from, at the hot-slow and cold-fast corners
 STUDY_CORNERS := ss_100C_1v60,ff_n40C_1v95

@@ -1,21 +1,45 @@
 # OpenSTA reports of register-to-register setup (max) or hold (min) paths, chosen (select) or given pin for pin
-# (retime).
+# (retime), or the design's SDF from the Liberty (sdf).
 # Environment: IXCOR_LIBERTY, IXCOR_NETLIST, IXCOR_TOP, IXCOR_SDC, IXCOR_MODE, IXCOR_DELAY, IXCOR_COUNT,
-# IXCOR_PER_ENDPOINT, IXCOR_THROUGH_CELL (optional), IXCOR_THROUGH, IXCOR_OUT
+# IXCOR_PER_ENDPOINT, IXCOR_THROUGH_CELL (optional), IXCOR_THROUGH, IXCOR_SDF (written in sdf mode, read where
+# given in the others), IXCOR_OUT
 set out $::env(IXCOR_OUT)
 set mode $::env(IXCOR_MODE)
-if {$mode ne "select" && $mode ne "retime"} {
-    error "IXCOR_MODE is '$mode', not select or retime"
+if {$mode ne "select" && $mode ne "retime" && $mode ne "sdf"} {
+    error "IXCOR_MODE is '$mode', not select or retime, and not sdf"
 }
-set delay $::env(IXCOR_DELAY)
-if {$delay ne "max" && $delay ne "min"} {
-    error "IXCOR_DELAY is '$delay', not max or min"
+set sdf ""
+if {[info exists ::env(IXCOR_SDF)]} {
+    set sdf $::env(IXCOR_SDF)
+}
+if {$mode eq "sdf" && $sdf eq ""} {
+    error "IXCOR_MODE is sdf but IXCOR_SDF names no file to write"
+}
+set delay ""
+if {$mode ne "sdf"} {
+    set delay $::env(IXCOR_DELAY)
+    if {$delay ne "max" && $delay ne "min"} {
+        error "IXCOR_DELAY is '$delay', not max or min"
+    }
 }
 
 read_liberty $::env(IXCOR_LIBERTY)
 read_verilog $::env(IXCOR_NETLIST)
 link_design $::env(IXCOR_TOP)
 read_sdc $::env(IXCOR_SDC)
+
+# SDF delays to 6 decimals of the Liberty's time unit (ns), so a 17-stage path rounds by less than 0.01 ps
+if {$mode eq "sdf"} {
+    write_sdf -digits 6 -no_timestamp -no_version $sdf
+    exit
+}
+
+if {$sdf ne ""} {
+    read_sdf $sdf
+    sta::redirect_file_begin $out/annotated.txt
+    report_annotated_delay -report_unannotated
+    sta::redirect_file_end
+}
 
 # report_units takes no redirection of its own
 sta::redirect_file_begin $out/units.txt

@@ -100,6 +100,19 @@ def test_extract_command_writes_the_configured_cells(tmp_path, capsys):
     assert "24 devices" in capsys.readouterr().out
 
 
+def test_extract_command_writes_a_cell_list_of_the_config(tmp_path, capsys):
+    assert main(["extract", "--set", "sample", "--out", str(tmp_path)]) == 0
+    written = sorted(path.name.removesuffix(".spice") for path in tmp_path.glob("*.spice"))
+    config = tomllib.loads((ROOT / "configs" / "cells.toml").read_text())
+    assert written == sorted(f"sky130_fd_sc_hd__{name}" for name in config["sample"])
+
+
+def test_extract_command_refuses_a_list_the_config_lacks(tmp_path):
+    with pytest.raises(SystemExit) as exit:
+        main(["extract", "--set", "nolist", "--out", str(tmp_path)])
+    assert "nolist" in str(exit.value.code)
+
+
 def test_extract_command_refuses_a_made_up_cell(tmp_path):
     with pytest.raises(SystemExit) as exit:
         main(["extract", "--cells", "nokit_1", "--out", str(tmp_path)])

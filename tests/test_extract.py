@@ -1,10 +1,13 @@
-"""Magic re-extraction of the registers, and the fixed order of its netlists."""
+"""Magic re-extraction of the registers and of every mapping cell, and the fixed order of its netlists."""
 
 import random
 import shutil
+import tomllib
 
 import pytest
 
+from conftest import ROOT
+from ixcor.cli import ConfigError, extracted_netlist
 from ixcor.extract import ExtractError, Subckt, compare, extract, ordered_text, run_magic, spice_number
 from ixcor.kit import Kit
 
@@ -75,6 +78,48 @@ def test_resistance_extraction_keeps_the_devices(kit, tmp_path):
     subckt = Subckt(path.read_text(), name)
     assert subckt.resistors
     compare(subckt, Subckt(kit.subckt(name)[1], name))
+
+
+def mapping_cells() -> list[str]:
+    data = tomllib.loads((ROOT / "configs" / "cells.toml").read_text())
+    return [f"sky130_fd_sc_hd__{name}" for name in data["mapping"]]
+
+
+@pytest.fixture(scope="module")
+def path_cells(kit, tmp_path_factory):
+    out = tmp_path_factory.mktemp("path_cells")
+    return out, {name: extract(kit, name, out) for name in mapping_cells()}
+
+
+def test_every_mapping_cell_keeps_the_kit_devices_and_gains_capacitance(kit, path_cells):
+    """The extracted path decks take every cell from the settings the registers use."""
+    _, written = path_cells
+    for name, path in written.items():
+        subckt = extracted_netlist(kit, name, path.parent)
+        assert subckt == path.resolve()
+        ours = Subckt(path.read_text(), name)
+        assert len(ours.devices) == len(Subckt(kit.subckt(name)[1], name).devices)
+        assert sum(spice_number(value) for _, _, value in ours.capacitors) > 0
+        assert not ours.resistors
+        assert "capacitance only" in path.read_text().splitlines()[0]
+
+
+def test_a_path_cell_with_one_device_changed_fails(kit, path_cells, tmp_path):
+    """A copy of the extracted nand2_1 with one transistor's width changed is refused where a run loads it."""
+    _, written = path_cells
+    name = "sky130_fd_sc_hd__nand2_1"
+    text = written[name].read_text()
+    line = next(line for line in text.splitlines() if line.startswith("X0 "))
+    width = next(word for word in line.split() if word.startswith("w="))
+    changed = line.replace(width, f"w={float(width[2:]) + 0.01:g}")
+    (tmp_path / f"{name}.spice").write_text(text.replace(line, changed))
+    with pytest.raises(ExtractError, match="extracted devices differ from the plain netlist"):
+        extracted_netlist(kit, name, tmp_path)
+
+
+def test_a_missing_path_cell_netlist_fails(kit, tmp_path):
+    with pytest.raises(ConfigError, match="extracted netlist of sky130_fd_sc_hd__xor2_1 is missing"):
+        extracted_netlist(kit, "xor2_1", tmp_path)
 
 
 def test_a_changed_width_is_found(kit, extracted):

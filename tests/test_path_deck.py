@@ -1,4 +1,5 @@
-"""Reduced decks: the one-stage deck against ixcor's own table, and held registers that must keep their state."""
+"""Reduced decks: the one-stage deck against ixcor's own table, and registers that must keep their state, also in
+the deck of extracted cells with the kit's original models."""
 
 from pathlib import Path
 from types import SimpleNamespace
@@ -7,17 +8,19 @@ import pytest
 
 from conftest import BUILD, ROOT
 from ixcor.corners import corner as corner_of
+from ixcor.extract import extract
 from ixcor.kit import Kit
 from ixcor.liberty.header import read_header
 from ixcor.nldm.tables import bilinear
 from ixcor.path.correlate import pin_capacitances
-from ixcor.path.deck import STORAGE, Timing, reduced_deck
+from ixcor.path.deck import HELD, ORIGINAL, STORAGE, Timing, extracted_deck, reduced_deck
 from ixcor.path.model import PathError, Stage, TimedPath
 from ixcor.path.netlist import read_netlist
 from ixcor.path.run import subckt_of
-from ixcor.path.simulate import DeckError, commands, evaluate, run_deck
+from ixcor.path.simulate import DeckError, check_registers_of_failed_run, commands, evaluate, run_deck
 from ixcor.spice.cache import Cache
 from ixcor.spice.runner import Runner
+from ixcor.spice.session import STEPPING
 from ixcor.spice.trim import devices, trimmed_library
 from liberty.parser import parse_liberty
 
@@ -63,7 +66,7 @@ def parts(tmp_path_factory):
     lib = ROOT / "lib" / f"ixcor_{CORNER}.lib"
     return SimpleNamespace(kit=kit, netlist=netlist, subckts=subckts, include=include, models=models, lib=lib,
                            caps=pin_capacitances(lib), header=read_header(kit.liberty_path(CORNER)),
-                           corner=corner_of(CORNER), folder=folder)
+                           corner=corner_of(CORNER), folder=folder, init=kit.spice_init())
 
 
 def build(parts, launch_edge="rise", held_state=True, capture_state=False):
@@ -72,12 +75,25 @@ def build(parts, launch_edge="rise", held_state=True, capture_state=False):
                         str(parts.include), parts.subckts, parts.caps, "trap", 5e-4)
 
 
-def simulate(parts, deck, name):
-    runner = Runner(deck.text, parts.folder, name, Cache(None), parts.kit.spice_init())
+def simulate(parts, deck, name, cache=None):
+    runner = Runner(deck.text, parts.folder, name, cache or Cache(None), parts.init)
     try:
         return run_deck(deck, runner, parts.header, parts.corner.vdd, 200e-12)
     finally:
         runner.close()
+
+
+def swapped(deck, instance: str, vdd: float):
+    """The deck with every storage node of one register set to the other rail."""
+    lines = []
+    for line in deck.text.splitlines():
+        if line.startswith(f".ic v(x{instance}."):
+            node, level = line.split("=")
+            line = f"{node}={0 if float(level) > 0 else vdd:g}"
+        lines.append(line)
+    assert sum(line.startswith(f".ic v(x{instance}.") for line in lines) == 2
+    deck.text = "\n".join(lines) + "\n"
+    return deck
 
 
 def table(lib: Path, cell: str, pin: str, related: str, name: str):
@@ -142,16 +158,113 @@ def test_one_stage_deck_against_ixcor_table(parts, launch_edge):
 def test_held_register_that_flips_fails(parts):
     """The held register's .ic is exchanged in a copy of the deck, so it starts at the other state and
     is found there at the launch edge."""
-    deck = build(parts, held_state=True)
-    lines = []
-    for line in deck.text.splitlines():
-        if line.startswith(".ic v(xheld."):
-            node, level = line.split("=")
-            line = f"{node}={0 if float(level) > 0 else parts.corner.vdd:g}"
-        lines.append(line)
-    deck.text = "\n".join(lines) + "\n"
+    deck = swapped(build(parts, held_state=True), "held", parts.corner.vdd)
     with pytest.raises(DeckError, match="held register held"):
         simulate(parts, deck, "flipped")
+
+
+@pytest.mark.spice
+def test_launch_register_at_the_wrong_state_fails(parts):
+    """The launch register's .ic is exchanged in a copy of the deck, so Q is already high before the clock edge
+    that should raise it."""
+    deck = swapped(build(parts, "rise"), "launch", parts.corner.vdd)
+    with pytest.raises(DeckError, match=r"launch register launch is at \S+ V at the launch edge, not at its "
+                                        r"state 0"):
+        simulate(parts, deck, "launch_swapped")
+
+
+# the one-stage deck with every cell from its Magic netlist and the kit's original libs.tech/ngspice models, at the
+# corner where their operating point needs gmin stepping
+
+ORIGINAL_CORNER = "ff_n40C_1v95"
+
+
+@pytest.fixture(scope="module")
+def original(parts, tmp_path_factory):
+    """lib/ holds no ixcor library at ff_n40C_1v95, so the launch register's D pin takes the capacitance of
+    tt_025C_1v80."""
+    folder = tmp_path_factory.mktemp("original")
+    netlists = {cell: BUILD / "extracted" / f"{cell}.spice" for cell in (LAUNCH, CAPTURE)}
+    netlists[INV] = extract(parts.kit, INV, folder / "extracted")
+    subckts = {cell: subckt_of(netlists[cell]) for cell in CELLS}
+    include = folder / "cells.spice"
+    include.write_text("".join(text for _, text in subckts.values()))
+    kit_models = parts.kit.path / "libs.tech" / "ngspice"
+    corner = corner_of(ORIGINAL_CORNER)
+    models = trimmed_library(kit_models / "sky130.lib.spice",
+                             set().union(*(devices(text) for _, text in subckts.values())), folder,
+                             used=[corner.process])
+    init = [line.strip() for line in (kit_models / "spinit").read_text().splitlines()
+            if line.strip() and not line.startswith("*")]
+    assert init == ["set ngbehavior=hsa", "set ng_nomodcheck"]
+    return SimpleNamespace(kit=parts.kit, netlist=parts.netlist, subckts=subckts, include=include, models=models,
+                           caps=parts.caps, header=read_header(parts.kit.liberty_path(ORIGINAL_CORNER)),
+                           corner=corner, folder=folder, init=init)
+
+
+def build_original(original, held_state=True):
+    return extracted_deck(ORIGINAL, original.netlist, one_stage_path("rise"), assignment("rise", held_state, False),
+                          original.corner, original.header, Timing(100e-12, 100e-12, 5e-15), str(original.models),
+                          str(original.include), original.subckts, original.caps, "trap", 5e-4)
+
+
+def test_extracted_original_deck_holds_magic_netlists_and_the_original_models(original):
+    deck = build_original(original)
+    assert deck.kind == ORIGINAL and deck.text.startswith("* ixcor extracted-original deck")
+    assert all(text.count("extracted by Magic") == 1 for _, text in original.subckts.values())
+    assert f'.lib "{original.models}" ff' in deck.text and ".temp -40" in deck.text
+    assert "libs.tech/ngspice/sky130.lib.spice for devices" in original.models.read_text().splitlines()[0]
+    assert "vvpwr vpwr 0 1.95" in deck.text
+
+
+@pytest.mark.spice
+@pytest.mark.long
+def test_extracted_original_deck_names_its_gmin_stepping(original, tmp_path):
+    """The same stepping from the fresh run and from the cache, and ngspice's own lines in the session log."""
+    deck = build_original(original)
+    cache = Cache(tmp_path / "cache")
+    fresh = simulate(original, deck, "original", cache)
+    cached = simulate(original, deck, "original", cache)
+    assert not fresh.cached and cached.cached
+    assert fresh.stepping == cached.stepping == ("dynamic gmin stepping",)
+    assert set(fresh.stepping) <= set(STEPPING)
+    log = (original.folder / "original.log").read_text()
+    assert "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n" in log
+
+
+@pytest.mark.spice
+@pytest.mark.long
+def test_held_register_that_flips_fails_in_the_extracted_original_deck(original):
+    deck = swapped(build_original(original, held_state=True), "held", original.corner.vdd)
+    with pytest.raises(DeckError, match=r"held register held is at \S+ V at the launch edge, not at its state 1"):
+        simulate(original, deck, "original_flipped")
+
+
+def stepping_case(name: str) -> str:
+    """A batch that ngspice 45 printed for this path as an extracted-original deck, without the line saying so."""
+    return (ROOT / "tests" / "cases" / "stepping" / f"{name}.txt").read_text().split("\n", 1)[1]
+
+
+def test_failed_measurements_after_a_clean_transient_name_the_launch_register(parts):
+    """The dynamic-gmin batch, at 1.95 V, with its launch Q at the supply before the launch, as a swapped .ic
+    leaves it; the registers in place pass, and a missing value leaves the measurement's error to stand."""
+    deck = build(parts)
+    text = stepping_case("dynamic_gmin")
+    check_registers_of_failed_run(deck, text, 1.95)
+    moved = text.replace("ixcor b0 = 6.99963E-09\n", "ixcor b0 = 1.95\n")
+    assert moved != text
+    with pytest.raises(DeckError, match="launch register launch is at 1.95 V at the launch edge, not at its state 0"):
+        check_registers_of_failed_run(deck, moved, 1.95)
+    check_registers_of_failed_run(deck, moved.replace("ixcor b0 = 1.95\n", "ixcor b0 =\n"), 1.95)
+
+
+def test_failed_operating_point_is_not_judged_by_its_registers(parts):
+    """Every stepping failed and ngspice's transient op left every register away from its state, so the
+    operating point's failure stands."""
+    deck = build(parts)
+    text = stepping_case("floating_node_every_stepping_failed")
+    assert "ixcor b0 = 1.95\n" in text
+    check_registers_of_failed_run(deck, text, 1.95)
 
 
 def printed_values(deck, vdd):
@@ -167,7 +280,11 @@ def test_evaluate_takes_arrivals_from_the_launch_clock(parts):
     assert [round(crossing.arrival * 1e12, 6) for crossing in result.crossings] == [300.0, 350.0]
 
 
-@pytest.mark.parametrize("key, value, words", [("e1", 1.8, "does not fall"), ("b0", 0.5, "does not rise"),
+@pytest.mark.parametrize("key, value, words", [("e1", 1.8, "does not fall"), ("b1", 1.5, "net stage_y does not fall"),
+                                               ("b0", 0.5, "launch register launch is at 0.5 V at the launch "
+                                                           "edge, not at its state 0"),
+                                               ("b0", 0.181, "launch register launch is at 0.181 V"),
+                                               ("e0", 1.5, "net launch_q does not rise"),
                                                ("h1", 0.0, "held register held"), ("t1", 4.5e-9, "before the net"),
                                                ("t0", 4.2e-9, "before the launch clock"),
                                                ("r0", 1.1e-15, "makes its rise again 0.0011 ps after"),
@@ -186,6 +303,28 @@ def test_evaluate_passes_a_net_whose_last_crossing_is_its_first(parts, key, valu
     deck = build(parts)
     vdd = parts.corner.vdd
     evaluate(deck, printed_values(deck, vdd) | {key: value}, parts.header, vdd, 1.0)
+
+
+def test_evaluate_passes_a_launch_register_just_inside_its_state(parts):
+    deck = build(parts)
+    vdd = parts.corner.vdd
+    assert HELD * vdd == pytest.approx(0.18, abs=1e-12)
+    evaluate(deck, printed_values(deck, vdd) | {"b0": 0.179}, parts.header, vdd, 1.0)
+
+
+@pytest.mark.parametrize("start, fails", [(1.619, True), (1.621, False)])
+def test_launch_register_of_a_falling_q_starts_high(parts, start, fails):
+    """Q falls, so the launch register starts at state 1, within 0.18 V of the 1.8 V supply."""
+    deck = build(parts, "fall")
+    vdd = parts.corner.vdd
+    values = printed_values(deck, vdd) | {"b0": start, "e0": 0.0, "b1": 0.0, "e1": vdd}
+    if fails:
+        with pytest.raises(DeckError, match="launch register launch is at 1.62 V at the launch edge, not at its "
+                                            "state 1"):
+            evaluate(deck, values, parts.header, vdd, 1.0)
+    else:
+        assert [crossing.edge for crossing in evaluate(deck, values, parts.header, vdd, 1.0).crossings] == \
+            ["fall", "rise"]
 
 
 # a side input that the launch register reaches: s of a NAND-NAND mux, held at 1 in both frames

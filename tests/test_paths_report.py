@@ -2,14 +2,18 @@
 
 import math
 import re
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
 
 from ixcor.path.correlate import Correlated, Gate, gate
+from ixcor.path.deck import COMBINED, ORIGINAL
 from ixcor.path.model import PathError, Stage, TimedPath
+from ixcor.path.sdf import SdfCheck
 from ixcor.path.simulate import Crossing, DeckResult
-from ixcor.reports.paths import distinct_stage_errors, histogram, histogram_png, render, stage_errors
+from ixcor.reports.paths import (distinct_stage_errors, histogram, histogram_columns, histogram_png, render,
+                                 shipped_histogram_png, shipped_plot_name, shipped_stage_errors, stage_errors)
 
 TT = "tt_025C_1v80"
 SS = "ss_100C_1v60"
@@ -35,16 +39,29 @@ def timed(name: str, arrivals: list[float], required: float | None = None, offse
                      required, slack, kind)
 
 
-def result(name: str, spice: list[float], ours: list[float], shipped: list[float], corner: str = TT,
-           required: float | None = 1.5e-9, relaxed=(), offset: float = 0.0, kind: str = "setup") -> Correlated:
-    shipped_path = timed(name, shipped, required, offset, kind)
-    ours_path = timed(name, ours, offset=offset, kind=kind)
+def deck_result(path: TimedPath, name: str, arrivals: list[float], kind: str = "reduced",
+                stepping: tuple = ()) -> DeckResult:
+    """A deck that crossed at arrivals (ps) on the path's nets."""
     crossings = [Crossing(f"{name}_n{index}", stage.output_edge, arrival * PS, 60 * PS)
-                 for index, (stage, arrival) in enumerate(zip(shipped_path.stages, spice))]
-    deck = DeckResult(shipped_path.name, crossings, 0.0312, f"{name}_side", 186, 2.5)
+                 for index, (stage, arrival) in enumerate(zip(path.stages, arrivals))]
+    return DeckResult(path.name, crossings, 0.0312, f"{name}_side", 186, 2.5, kind=kind, stepping=stepping)
+
+
+def result(name: str, spice: list[float], ours: list[float] | None, shipped: list[float], corner: str = TT,
+           required: float | None = 1.5e-9, relaxed=(), offset: float = 0.0, kind: str = "setup",
+           combined: list[float] | None = None, original: list[float] | None = None) -> Correlated:
+    """A correlated path whose reduced deck crossed at spice (ps) and whose extracted decks crossed at combined
+    and original (spice where not given). Without ours it is a path of a corner of the shipped Liberty's
+    evidence alone."""
+    shipped_path = timed(name, shipped, required, offset, kind)
+    ours_path = None if ours is None else timed(name, ours, offset=offset, kind=kind)
+    deck = deck_result(shipped_path, name, spice)
     sensitisation = SimpleNamespace(unsensitisable=False, reason="", relaxed=list(relaxed),
                                     side_states=[{} for _ in spice])
-    return Correlated(corner, shipped_path, ours_path, sensitisation, deck)
+    evidence = {COMBINED: deck_result(shipped_path, name, spice if combined is None else combined, COMBINED),
+                ORIGINAL: deck_result(shipped_path, name, spice if original is None else original, ORIGINAL)}
+    return Correlated(corner, shipped_path, ours_path, sensitisation, deck, evidence=evidence,
+                      side_order=[[]] + [[{}] for _ in spice[1:]], gated=ours is not None)
 
 
 def hold(name: str, spice: list[float], ours: list[float], shipped: list[float], corner: str = TT,
@@ -86,14 +103,25 @@ def choices(corners=(TT, SS), not_chosen: int = 2) -> dict:
                      for kind in ("setup", "hold")} for corner in corners}
 
 
+def sdf_check(corner: str, difference: float = 0.0, annotated: int = 412, arcs: int = 412) -> SdfCheck:
+    """A round trip whose annotated arrival is difference (s) from the Liberty's 2.222 ns."""
+    return SdfCheck(corner, f"build/paths/{corner}/sdf/ixcor.sdf", "_508_/CLK -> _525_/D", 2.222e-9,
+                    2.222e-9 + difference, annotated, arcs)
+
+
 def context(**changes) -> dict:
+    """The context of a run; the shipped Liberty's corners, the choice and the SDF checks follow the gated corners
+    where they are not given."""
     values = {"command": "ixcor path --corners tt_025C_1v80,ss_100C_1v60", "commit": "abc1234", "date": "2026-12-21",
               "corners": [TT, SS], "path_set": ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfxtp_1",
                                                 "sky130_fd_sc_hd__xor2_1"],
               "cells": {"sky130_fd_sc_hd__inv_1": 12, "sky130_fd_sc_hd__dfxtp_1": 24},
               "design": "designs/mac.v", "sdc": "designs/mac.sdc", "paths_asked": 6,
-              "considered": 40, "per_endpoint": 3, "choice": choices(), "full": 2}
+              "considered": 40, "per_endpoint": 3, "full": 2, "shipped_when": set()}
     values.update(changes)
+    values.setdefault("shipped_corners", list(values["corners"]))
+    values.setdefault("choice", choices(values["shipped_corners"]))
+    values.setdefault("sdf", [sdf_check(corner) for corner in values["corners"]])
     return values
 
 
@@ -248,15 +276,18 @@ def test_render_holds_every_section():
            "`report_checks -path_delay min`) between registers with the kit's shipped Liberty" in text
     assert ("measured from the launch clock's threshold crossing at the register's CLK pin, in the deck and in "
             "OpenSTA alike, so a hold path's arrival is short and mostly the launch register's CLK to Q.") in text
-    assert "needs at least 5 correlated paths of each kind at each corner" in text
+    assert "needs at least 5 correlated paths of each kind at each gated corner" in text
     assert "ixcor's registers have neither setup nor hold time yet" in text
     # twenty reduced decks of 2.5 CPU seconds, and two full decks of which one came from the cache
     assert "The 20 reduced decks took 50.0 CPU seconds of ngspice in all." in text
+    assert "The 40 extracted decks took 100.0 CPU seconds of ngspice in all." in text
     assert ("The 2 full-netlist decks took 40.0 CPU seconds of ngspice in all, and the values of 1 of them came "
             "from the cache.") in text
+    assert "Each correlated path was also timed again pin for pin with ixcor's Liberty." in text
     assert "`unbuilt:paths:own-slack`" in text
     assert "reported and not gated" in text
-    assert "whose combinational cells lack the parasitics of the netlists the shipped tables were made from" in text
+    assert "unbuilt:paths:shipped-extracted" not in text
+    assert "against the two decks of extracted cells" in text
     assert "from the kit's plain netlists for the combinational cells and the Magic netlists for the registers" in text
 
     assert "# Path set and netlist" in text
@@ -280,23 +311,28 @@ def test_render_holds_every_section():
             assert f"#### {corner}, setup, `{short}{index}_reg/CLK -> capture_reg/D`" in paths
             assert f"#### {corner}, hold, `{short}h{index}_reg/CLK -> capture_reg/D`" in paths
     assert paths.count("| Path | Stages | ngspice (ns) |") == 4
-    assert paths.count("With ixcor's Liberty, over 15 distinct stages:") == 2
-    assert paths.count("With the shipped Liberty, over 15 distinct stages:") == 2
-    assert paths.count("With ixcor's Liberty, over 10 distinct stages:") == 2
-    assert paths.count("| Pin | Edge | ngspice (ps) |") == 20
-    assert f"The per-stage delay errors of the setup paths at {TT} are counted below. `{plot}` draws both." in paths
-    assert f"The per-stage delay errors of the hold paths at {TT} are counted below.\n" in paths
+    assert paths.count("with ixcor's Liberty are counted below, over 15 distinct stages.") == 2
+    assert paths.count("with ixcor's Liberty are counted below, over 10 distinct stages.") == 2
+    assert paths.count("| Pin | Edge | Shipped (ps) | reduced (ps) | Delay error (%) | extracted-combined (ps) "
+                       "| Delay error (%) | extracted-original (ps) | Delay error (%) | ixcor (ps) | ixcor error (ps) "
+                       "| ixcor error (%) |") == 20
+    assert (f"The per-stage delay errors of the setup paths at {TT} with ixcor's Liberty are counted below, over 15 "
+            f"distinct stages. `{plot}` draws the counts.") in paths
+    assert (f"The per-stage delay errors of the hold paths at {TT} with ixcor's Liberty are counted below, over 10 "
+            "distinct stages.\n") in paths
 
-    # tt0: whole path +5.5 % with ixcor's, -5 % shipped, slack 1.120 and 1.100 ns, stage 2 relaxed
-    assert ("| `tt0_reg/CLK -> capture_reg/D` | 3 | 0.400 | 0.422 | +5.50 | 0.380 | -5.00 | 1.120 | 1.100 | 2 "
+    # tt0: whole path +5.5 % with ixcor's, slack 1.120 and 1.100 ns, stage 2 relaxed
+    assert ("| `tt0_reg/CLK -> capture_reg/D` | 3 | 0.400 | 0.422 | +5.50 | 1.120 | 1.100 | 2 "
             "| 3.1 | `tt0_side` | 186 | 2.5 |") in paths
-    # tth0: 370 against 360 ps is +2.78 %, 350 is -2.78 %; hold slack 350 + 25 and 360 + 25 ps
-    assert ("| `tth0_reg/CLK -> capture_reg/D` | 2 | 0.360 | 0.370 | +2.78 | 0.350 | -2.78 | 0.375 | 0.385 | none "
+    # tth0: 370 against 360 ps is +2.78 %; hold slack 350 + 25 and 360 + 25 ps
+    assert ("| `tth0_reg/CLK -> capture_reg/D` | 2 | 0.360 | 0.370 | +2.78 | 0.375 | 0.385 | none "
             "| 3.1 | `tth0_side` | 186 | 2.5 |") in paths
-    # its last stage: ngspice 400 ps, ixcor 422 ps (+22 ps, +5.5 %), shipped 380 ps (-20 ps, -5 %)
-    assert "| `tt0_u2/Y` | rise | 400.0 | 422.0 | +22.00 | +5.50 | 380.0 | -20.00 | -5.00 |" in paths
+    # its last stage: shipped 380 ps, every deck 400 ps, stage delays 120 against 150 ps (-20 %), ixcor 422 ps
+    # (+22 ps, +5.5 %)
+    assert ("| `tt0_u2/Y` | rise | 380.0 | 400.0 | -20.00 | 400.0 | -20.00 | 400.0 | -20.00 | 422.0 | +22.00 "
+            "| +5.50 |") in paths
     # ixcor's stage errors of +11 %, -13.33 % and 20.67 % to 23.33 % in the five setup paths of tt
-    block = paths.split("With ixcor's Liberty, over 15 distinct stages:")[1].split("```text")[1].split("```")[0]
+    block = paths.split("over 15 distinct stages.")[1].split("```text")[1].split("```")[0]
     found = counts(block.strip().splitlines())
     assert (found["10 to 12 %"], found["-14 to -12 %"], found["above 20 %"]) == (5, 5, 5)
 
@@ -362,7 +398,8 @@ def test_render_fails_on_missing_or_garbled_input():
     on_time = result("on_time", [100, 250, 400], [110, 240, 420], [90, 260, 380])
     assert late.error_ours == pytest.approx(on_time.error_ours) == pytest.approx(5.0)
     assert late.spice_slack == pytest.approx(on_time.spice_slack - 30 * PS, rel=0, abs=1e-16)
-    assert "| `late_u2/Y` | rise | 400.0 | 420.0 | +20.00 | +5.00 |" in render(
+    assert ("| `late_u2/Y` | rise | 380.0 | 400.0 | -20.00 | 400.0 | -20.00 | 400.0 | -20.00 | 420.0 | +20.00 "
+            "| +5.00 |") in render(
         results + [late], gate(results + [late], [TT]), context(corners=[TT]))
 
     # a sensitised path without its deck, and a path timed through other pins with ixcor's Liberty
@@ -648,7 +685,7 @@ def test_a_stage_that_two_paths_share_is_counted_once():
 
 def test_a_glitched_deck_is_listed_and_not_gated():
     glitched = result("g", [100, 250, 400], [110, 240, 420], [90, 260, 380])
-    glitched.deck = None
+    glitched.deck, glitched.evidence = None, {}
     glitched.glitch = "g_reg/CLK -> capture_reg/D: side input s moves 52.0% of the supply"
     results = corner_results(TT) + [glitched]
     verdict = gate(results, [TT])
@@ -700,3 +737,396 @@ def test_gate_without_paths_needs_none_where_none_are_asked_for():
     verdict = gate([], [TT], kinds=("hold",), least=0)
     assert verdict.passed and verdict.lines == ["PASS tt_025C_1v80: no correlated hold paths, and none needed"]
     assert not gate([], [TT], kinds=("hold",)).passed
+
+
+# the shipped Liberty against three decks
+
+SHIPPED_HEADER = ("| Path | Stages | Shipped (ns) | reduced (ns) | Error (%) | Verdict | extracted-combined (ns) "
+                  "| Error (%) | Verdict | extracted-original (ns) | Error (%) | Verdict | Stepping |")
+
+
+def evidence_only(corner: str = SS) -> list[Correlated]:
+    """Setup and hold paths of a corner of the shipped Liberty's evidence alone, with no timing of ixcor's."""
+    short = corner[:2]
+    return ([result(f"{short}e{index}", [100, 250, 400], None, [90, 260, 380], corner) for index in range(2)]
+            + [unsensitisable(f"{short}x", corner)]
+            + [result(f"{short}f{index}", [300, 360], None, [290, 350], corner, kind="hold") for index in range(2)])
+
+
+def shipped_part(text: str) -> str:
+    return text.split("# The shipped Liberty against three decks")[1].split("# SDF from ixcor's Liberty")[0]
+
+
+@pytest.mark.parametrize("last, error, word", [(440.04, "+10.01", "over"), (439.96, "+9.99", "within"),
+                                               (359.96, "-10.01", "over"), (360.04, "-9.99", "within")])
+def test_the_shipped_verdict_just_past_and_just_inside_the_bound(last, error, word):
+    path = result("v", [100, 250, 400], [110, 240, 420], [90, 260, last])
+    text = render([path], gate([path], [TT]), context(corners=[TT]))
+    assert SHIPPED_HEADER in text
+    assert (f"| `v_reg/CLK -> capture_reg/D` | 3 | {last / 1000:.3f} | 0.400 | {error} | {word} | 0.400 | {error} "
+            f"| {word} | 0.400 | {error} | {word} | none |") in text
+    over = 1 if word == "over" else 0
+    assert f"| tt_025C_1v80 | extracted-original | 1 | {error} | {over} | 0 | none | 0 | 0 |" in text
+
+
+@pytest.mark.parametrize("combined, original", [(399.96, 400.04), (400.04, 399.96)])
+def test_each_deck_kind_has_its_own_verdict_in_both_orders(combined, original):
+    # 440 against 399.96 ps is +10.01 %, against 400.04 ps +9.99 %
+    path = result("m", [100, 250, 400.4], [110, 240, 420], [90, 260, 440], combined=[100, 250, combined],
+                  original=[100, 250, original])
+    text = render([path], gate([path], [TT]), context(corners=[TT]))
+    cells = {399.96: "0.400 | +10.01 | over", 400.04: "0.400 | +9.99 | within"}
+    assert (f"| `m_reg/CLK -> capture_reg/D` | 3 | 0.440 | 0.400 | +9.89 | within | {cells[combined]} "
+            f"| {cells[original]} | none |") in text
+    assert f"| tt_025C_1v80 | extracted-combined | 1 | {cells[combined].split(' | ')[1]} | " \
+           f"{1 if combined == 399.96 else 0} |" in text
+
+
+@pytest.mark.parametrize("first, second", [(-3.0, 7.0), (7.0, -3.0)])
+def test_the_summary_gives_the_least_and_greatest_error_in_both_orders(first, second):
+    pair = [result(name, [100, 250, 400], [110, 240, 420], [90, 260, 400 * (1 + error / 100)])
+            for name, error in (("a", first), ("b", second))]
+    text = render(pair, gate(pair, [TT]), context(corners=[TT]))
+    assert "| tt_025C_1v80 | reduced | 2 | -3.00 to +7.00 | 0 | 0 | none | 0 | 0 |" in text
+
+
+def test_a_corner_of_the_evidence_alone_has_no_columns_of_ixcor():
+    gated = setups(TT)
+    others = evidence_only(SS)
+    text = render(gated + others, gate(gated, [TT]), context(corners=[TT], shipped_corners=[TT, SS]))
+    paths = text.split("# Paths by corner")[1].split("# The shipped Liberty against three decks")[0]
+    evidence = paths.split(f"\n## {SS}\n")[1]
+
+    assert "At the gated corner tt_025C_1v80, each correlated path was also timed again pin for pin" in text
+    assert "At each of the corners tt_025C_1v80 and ss_100C_1v60, OpenSTA listed" in text
+    assert (f"At {SS} the paths were chosen and run for the shipped Liberty's figures alone, so they are not timed "
+            "with ixcor's Liberty, not gated and not run as full-netlist decks.") in evidence
+    assert "OpenSTA listed 40 setup paths. 1 path was found unsensitisable, 0 decks glitched, 2 paths were" in evidence
+    assert "ixcor" not in evidence.replace("ixcor's Liberty, not gated", "")
+    assert "| `ssx_reg/CLK -> capture_reg/D` | rise | 3 | 0.900 |" in evidence
+    assert ("| `sse0_reg/CLK -> capture_reg/D` | 3 | 0.400 | 1.120 | 1.100 | none | 3.1 | `sse0_side` | 186 | 2.5 |"
+            in evidence)
+    assert evidence.count("| Pin | Edge | Shipped (ps) | reduced (ps) | Delay error (%) | extracted-combined (ps) "
+                          "| Delay error (%) | extracted-original (ps) | Delay error (%) |\n") == 4
+    assert "| `sse0_u2/Y` | rise | 380.0 | 400.0 | -20.00 | 400.0 | -20.00 | 400.0 | -20.00 |\n" in evidence
+    assert "Every cell of the netlist lies" not in evidence and "distinct stages" not in evidence
+
+    shipped = shipped_part(text)
+    assert ("from ixcor's Liberty in the reduced decks at the gated corner tt_025C_1v80, and from the shipped Liberty "
+            "in the reduced decks at the other corners and in every extracted deck") in shipped
+    assert f"## {SS}" in shipped
+    assert ("| `ssf0_reg/CLK -> capture_reg/D` | 2 | 0.350 | 0.360 | -2.78 | within | 0.360 | -2.78 | within | 0.360 "
+            "| -2.78 | within | none |") in shipped
+    assert "| ss_100C_1v60 | reduced | 2 | -5.00 | 0 | 2 | -2.78 | 0 | 0 |" in shipped
+    # the SDF and the full decks at the gated corner alone
+    sdf, full = text.split("# SDF from ixcor's Liberty")[1].split("# Reduced deck against the full netlist")
+    assert SS not in sdf and TT in sdf
+    assert f"## {SS}" not in full
+
+
+def test_a_gated_corner_or_path_out_of_place_fails():
+    gated = setups(TT)
+    others = evidence_only(SS)
+    verdict = gate(gated, [TT])
+
+    def fails(paths: list, match: str, **changes) -> None:
+        values = {"corners": [TT], "shipped_corners": [TT, SS]} | changes
+        with pytest.raises(PathError, match=match):
+            render(paths, verdict, context(**values))
+
+    fails(gated + others, "the gated corner ss_100C_1v60 is not among the shipped Liberty's corners",
+          corners=[TT, SS], shipped_corners=[TT], sdf=[sdf_check(TT), sdf_check(SS)])
+    fails(gated + others, "which the run does not name", shipped_corners=[TT])
+    fails(gated, "OpenSTA listed 80 paths at ss_100C_1v60, and none of them has a result")
+    fails(gated + others, "has a choice of paths at ff_n40C_1v95, a corner the run does not name",
+          choice=choices([TT, SS, "ff_n40C_1v95"]))
+    fails(gated + others, "names a corner of the shipped Liberty twice", shipped_corners=[TT, SS, SS])
+
+    timed_there = evidence_only(SS)
+    timed_there[0].ours = timed("sse0", [110, 240, 420])
+    fails(gated + timed_there, "is timed with ixcor's Liberty at a corner of the shipped Liberty's evidence alone")
+    timed_there[0].gated = True
+    fails(gated + timed_there, "is gated, and ss_100C_1v60 is a corner of the shipped Liberty's evidence alone")
+    untimed_here = setups(TT)
+    untimed_here[0].ours, untimed_here[0].gated = None, False
+    fails(untimed_here + others, "is not gated, and tt_025C_1v80 is a gated corner")
+    untimed_here[0].gated = True
+    fails(untimed_here + others, "has a deck but no timing with ixcor's Liberty")
+    full_there = evidence_only(SS)
+    with_full(full_there[0], [100, 250, 400])
+    fails(gated + full_there, "has a full-netlist deck at a corner of the shipped Liberty's evidence alone")
+    covered = choices([TT, SS])
+    covered[SS]["setup"]["covers"] = {"sky130_fd_sc_hd__inv_1": None}
+    fails(gated + others, "which only a gated corner has", choice=covered)
+
+
+def test_a_failed_extracted_deck_is_listed_with_its_reason_and_no_number():
+    reason = "ngspice: timestep too small at 1.234e-09 s"
+    path = result("f", [100, 250, 400], [110, 240, 420], [90, 260, 380], original=[101, 251, 777])
+    del path.evidence[ORIGINAL]
+    path.evidence_failure[ORIGINAL] = reason
+    other = result("o", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    text = render([path, other], gate([path, other], [TT]), context(corners=[TT]))
+    shipped = shipped_part(text)
+    assert ("| `f_reg/CLK -> capture_reg/D` | 3 | 0.380 | 0.400 | -5.00 | within | 0.400 | -5.00 | within | failed "
+            "| | | none |") in shipped
+    assert "These decks of setup paths at tt_025C_1v80 gave no figure." in shipped
+    assert f"| `f_reg/CLK -> capture_reg/D` | extracted-original | {reason} |" in shipped
+    assert "| tt_025C_1v80 | extracted-original | 1 | -5.00 | 0 | 0 | none | 0 | 1 |" in shipped
+    assert "| `f_u2/Y` | rise | 380.0 | 400.0 | -20.00 | 400.0 | -20.00 | failed | | 420.0 | +20.00 | +5.00 |" in text
+    assert "0.777" not in text and "777.0" not in text
+    assert "1 more extracted deck gave no figure." in text
+    # the other deck's stage errors are counted over one path fewer
+    assert "over 6, 6 and 3 distinct stages" in shipped
+
+
+def test_an_extracted_deck_that_is_garbled_or_missing_fails():
+    def fails(path: Correlated, match: str) -> None:
+        with pytest.raises(PathError, match=match):
+            render([path], gate([path], [TT]), context(corners=[TT]))
+
+    def path() -> Correlated:
+        return result("g", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+
+    both = path()
+    both.evidence_failure[COMBINED] = "no convergence"
+    fails(both, "has both a extracted-combined deck and a failure of it")
+    neither = path()
+    del neither.evidence[ORIGINAL]
+    fails(neither, "has neither a extracted-original deck nor a failure of it")
+    reasonless = path()
+    del reasonless.evidence[ORIGINAL]
+    reasonless.evidence_failure[ORIGINAL] = " "
+    fails(reasonless, "failed with no reason given")
+    swapped = path()
+    swapped.evidence[COMBINED].kind = ORIGINAL
+    fails(swapped, "its extracted-combined deck's result comes from a extracted-original deck")
+    unknown = path()
+    unknown.evidence["extracted-rc"] = unknown.evidence[COMBINED]
+    fails(unknown, "'extracted-rc' is not one of the extracted deck kinds")
+    short = path()
+    short.evidence[COMBINED].crossings.pop()
+    fails(short, "3 stages with the shipped Liberty and 2 crossings in the extracted-combined deck")
+    stepless = path()
+    stepless.evidence[COMBINED].stepping = "gmin stepping"
+    fails(stepless, "gives its stepping as 'gmin stepping'")
+    glitched = path()
+    glitched.deck, glitched.glitch = None, "side input s moves 52.0% of the supply"
+    fails(glitched, "has extracted decks but no reduced deck")
+
+
+def test_the_stepping_of_any_deck_is_named():
+    path = result("s", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    path.deck.stepping = ("gmin stepping",)
+    path.evidence[ORIGINAL].stepping = ("gmin stepping", "source stepping")
+    other = result("o", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    text = render([path, other], gate([path, other], [TT]), context(corners=[TT]))
+    assert ("| -5.00 | within | gmin stepping (reduced, extracted-original), source stepping (extracted-original) |"
+            in text)
+    assert "| `o_reg/CLK -> capture_reg/D` | 3 | 0.380 | 0.400 | -5.00 | within |" in text
+    assert text.count("| within | none |") == 1
+
+
+STATES = [{"A1": True, "A2": False}, {"A1": False, "A2": True}, {"A1": False, "A2": False}]
+
+
+def with_sides(path: Correlated, used: int) -> Correlated:
+    """The path with its second stage's arc of three side states, the used one at index used of the order."""
+    path.side_order = [[], [{}], list(STATES)]
+    path.sensitisation.side_states = [{}, {}, dict(STATES[used])]
+    return path
+
+
+def test_the_side_state_used_is_named_with_its_rank():
+    first = with_sides(result("p", [100, 250, 400], [110, 240, 420], [90, 260, 380]), 1)
+    second = with_sides(result("q", [100, 250, 400], [110, 240, 420], [90, 260, 380]), 0)
+    plain = result("r", [100, 250, 400], [110, 240, 420], [90, 260, 380])
+    paths = [first, second, plain]
+    text = render(paths, gate(paths, [TT]), context(corners=[TT]))
+    assert "| `p_u2/Y` | rise | `A1=0 A2=1`, 2nd of 3 | 380.0 |" in text
+    assert "| `q_u2/Y` | rise | `A1=1 A2=0`, 1st of 3 | 380.0 |" in text
+    assert "| `p_u1/Y` | fall |  | 260.0 |" in text
+    # a path whose arcs have one side state each has no side state column
+    assert "| `r_u2/Y` | rise | 380.0 | 400.0 |" in text
+    assert ("The run found that the shipped Liberty gives the only arc of these paths that more than one side "
+            "state sensitises without `when`, so one of its tables stands for every side state of such an arc. In "
+            "ngspice such a stage takes the slowest side state that the path allows, as ixcor's tables do") in text
+
+    # the arc with when in the shipped Liberty, named by its timing sense or as non_unate
+    for sense in ("negative_unate", "non_unate"):
+        arcs = {("sky130_fd_sc_hd__inv_1", "A", "Y", sense), ("sky130_fd_sc_hd__nand2_1", "A", "Y", "negative_unate")}
+        text = render(paths, gate(paths, [TT]), context(corners=[TT], shipped_when=arcs))
+        assert ("gives the only arc of these paths that more than one side state sensitises with `when` (the "
+                "negative_unate arc of sky130_fd_sc_hd__inv_1 from A to Y).") in text
+    text = render(paths, gate(paths, [TT]),
+                  context(corners=[TT], shipped_when={("sky130_fd_sc_hd__inv_1", "A", "Y", "positive_unate")}))
+    assert "sensitises without `when`" in text
+
+    # two arcs of three side states, one of them with when: a hold path through a nand2_1 from A to Y
+    other = hold("h", [300, 360], [310, 370], [290, 350])
+    launch, stage = other.shipped.stages
+    other.shipped = replace(other.shipped, stages=(launch, replace(stage, cell="sky130_fd_sc_hd__nand2_1")))
+    other.side_order = [[], list(STATES)]
+    other.sensitisation.side_states = [{}, dict(STATES[2])]
+    paths.append(other)
+    text = render(paths, gate(paths, [TT]),
+                  context(corners=[TT], shipped_when={("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate")}))
+    assert ("gives 1 of the 2 arcs of these paths that more than one side state sensitises with `when` (the "
+            "negative_unate arc of sky130_fd_sc_hd__inv_1 from A to Y), and the other 1 without it.") in text
+    assert "| `h_u1/Y` | fall | `A1=0 A2=0`, 3rd of 3 | 350.0 |" in text
+    text = render(paths, gate(paths, [TT]), context(corners=[TT]))
+    assert "gives each of the 2 arcs of these paths that more than one side state sensitises without `when`" in text
+
+
+def test_a_side_state_out_of_its_order_fails():
+    def fails(path: Correlated, match: str, **changes) -> None:
+        with pytest.raises(PathError, match=match):
+            render([path], gate([path], [TT]), context(corners=[TT], **changes))
+
+    def path() -> Correlated:
+        return with_sides(result("p", [100, 250, 400], [110, 240, 420], [90, 260, 380]), 1)
+
+    stray = path()
+    stray.sensitisation.side_states[2] = {"A1": True, "A2": True}
+    fails(stray, "the side state A1=1 A2=1 of stage 2 is not among its arc's side states")
+    short = path()
+    short.side_order = short.side_order[:2]
+    fails(short, "its side states are given for 3 and their order for 2")
+    launch = path()
+    launch.side_order[0] = [{}]
+    fails(launch, "the launch stage is given a side state")
+    empty = path()
+    empty.side_order[1] = []
+    fails(empty, "stage 1 has no side state in its arc's order")
+    twice = path()
+    twice.side_order[2] = STATES + [dict(STATES[0])]
+    fails(twice, "has the side state A1=1 A2=0 twice")
+    for garbled in ([("sky130_fd_sc_hd__inv_1", "A", "Y")], {("sky130_fd_sc_hd__inv_1", "A", "Y", "unate")},
+                    {("sky130_fd_sc_hd__inv_1", "", "Y", "negative_unate")}):
+        fails(path(), "arcs with when|an arc with when", shipped_when=garbled)
+
+
+def histogram_column_counts(block: str) -> dict[str, tuple[int, ...]]:
+    found = {}
+    for line in block.strip().splitlines()[1:]:
+        match = re.match(r"^\s*(.+ %)((?:\s+\d+(?:\s+#+)?)+)$", line)
+        assert match, line
+        found[match.group(1)] = tuple(int(count) for count in re.findall(r"(?<![#\d])\d+", match.group(2)))
+    return found
+
+
+def test_a_histogram_per_corner_and_deck_kind(tmp_path):
+    # shipped stage delays 90, 170 and 120 ps against the reduced deck's 95, 155 and 155 (-5.26, +9.68 and
+    # -22.58 %), the extracted-combined deck's 110, 155 and 145 (-18.18, +9.68 and -17.24 %) and the
+    # extracted-original deck's 102, 148 and 95 (-11.76, +14.86 and +26.32 %)
+    def path(name: str, corner: str) -> Correlated:
+        return result(name, [95, 250, 405], [110, 240, 420], [90, 260, 380], corner,
+                      combined=[110, 265, 410], original=[102, 250, 345])
+
+    # a hold path through the same stages, given first, whose reduced deck's last stage is 165 ps
+    shared = result("a", [95, 250, 415], [110, 240, 420], [90, 260, 380], kind="hold")
+    results = [shared, path("a", TT), path("b", SS)]
+    plots = {(TT, deck): f"build/paths/{shipped_plot_name(TT, deck)}" for deck in ("reduced", COMBINED)}
+    text = render(results[1:], gate(results[1:], [TT, SS], kinds=("setup",)),
+                  context(shipped_plots=plots, kinds=("setup",)))
+    shipped = shipped_part(text)
+    assert shipped.count("### Stage delay errors") == 2
+    assert ("The shipped Liberty's stage delay errors at tt_025C_1v80 against the reduced, extracted-combined and "
+            "extracted-original decks are counted below, over 3, 3 and 3 distinct stages. They are drawn in "
+            "`build/paths/shipped.tt_025C_1v80.reduced.png` and "
+            "`build/paths/shipped.tt_025C_1v80.extracted-combined.png`.") in shipped
+    block = shipped.split(f"## {TT}")[1].split("```text")[1].split("```")[0]
+    assert block.splitlines()[1].split() == ["reduced", "extracted-combined", "extracted-original"]
+    found = histogram_column_counts(block)
+    assert len(found) == 22
+    expected = {"-6 to -4 %": (1, 0, 0), "8 to 10 %": (1, 1, 0), "below -20 %": (1, 0, 0),
+                "-20 to -18 %": (0, 1, 0), "-18 to -16 %": (0, 1, 0), "-12 to -10 %": (0, 0, 1),
+                "14 to 16 %": (0, 0, 1), "above 20 %": (0, 0, 1)}
+    for label, row in found.items():
+        assert row == expected.get(label, (0, 0, 0)), label
+    assert shipped_stage_errors(results, TT, COMBINED) == pytest.approx([-2000 / 110, 1500 / 155, -2500 / 145],
+                                                                        abs=1e-9)
+    # a stage that a setup and a hold path share is counted once, from the setup path
+    assert shipped_stage_errors(results, TT, "reduced") == pytest.approx([-500 / 95, 1500 / 155, -3500 / 155],
+                                                                         abs=1e-9)
+    assert shipped_stage_errors(results[:1], TT, "reduced")[2] == pytest.approx(-4500 / 165, abs=1e-9)
+    assert len(shipped_stage_errors(results, SS, ORIGINAL)) == 3
+
+    png = tmp_path / shipped_plot_name(SS, ORIGINAL)
+    assert png.name == "shipped.ss_100C_1v60.extracted-original.png"
+    shipped_histogram_png(shipped_stage_errors(results, SS, ORIGINAL), SS, ORIGINAL, png)
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    with pytest.raises(PathError, match="no errors"):
+        shipped_histogram_png([], SS, ORIGINAL, tmp_path / "empty.png")
+    with pytest.raises(PathError, match="not a deck kind"):
+        shipped_plot_name(SS, "full")
+
+
+def test_histogram_columns_bars_and_garbled_input():
+    lines = histogram_columns({"one": [1.0] * 40 + [3.0], "two": [-30.0]})
+    assert lines[0].split() == ["one", "two"]
+    assert re.search(r" 0 to 2 %   40  #{20}\s+0$", lines[12])
+    assert re.search(r" 2 to 4 %    1  #\s+0$", lines[13])
+    assert re.search(r"^ below -20 %\s+0\s+1  #{20}$", lines[1])
+    with pytest.raises(PathError, match="no errors"):
+        histogram_columns({})
+    with pytest.raises(PathError, match="no errors"):
+        histogram_columns({"one": [1.0], "two": []})
+    with pytest.raises(PathError, match="cannot be counted"):
+        histogram_columns({"one": [math.inf]})
+
+
+# the SDF round trip
+
+@pytest.mark.parametrize("difference, annotated, check", [
+    (0.999e-12, 412, "PASS"), (-0.999e-12, 412, "PASS"), (1.001e-12, 412, "FAIL (over 1 ps)"),
+    (-1.001e-12, 412, "FAIL (over 1 ps)"), (0.0, 411, "FAIL (1 not annotated)"),
+    (2e-12, 400, "FAIL (over 1 ps, 12 not annotated)")])
+def test_the_sdf_section_passes_and_fails(difference, annotated, check):
+    paths = corner_results(TT) + corner_results(SS)
+    sdf = [sdf_check(TT), sdf_check(SS, difference, annotated)]
+    text = render(paths, gate(paths, [TT, SS]), context(sdf=sdf))
+    section = text.split("# SDF from ixcor's Liberty")[1].split("# Reduced deck")[0]
+    assert "| tt_025C_1v80 | `build/paths/tt_025C_1v80/sdf/ixcor.sdf` | `_508_/CLK -> _525_/D` | 2.222000 | 2.222000 " \
+           "| +0.000 | 412 of 412 | PASS |" in section
+    annotated_ns = f"{(2.222e-9 + difference) * 1e9:.6f}"
+    assert (f"| ss_100C_1v60 | `build/paths/ss_100C_1v60/sdf/ixcor.sdf` | `_508_/CLK -> _525_/D` | 2.222000 "
+            f"| {annotated_ns} | {difference * 1e12:+.3f} | {annotated} of 412 | {check} |") in section
+    if check == "PASS":
+        assert "The check passed at every gated corner." in section
+    else:
+        assert "The check failed at ss_100C_1v60." in section
+
+
+def test_a_missing_or_garbled_sdf_check_fails():
+    paths = corner_results(TT) + corner_results(SS)
+    verdict = gate(paths, [TT, SS])
+
+    def fails(match: str, sdf: list) -> None:
+        with pytest.raises(PathError, match=match):
+            render(paths, verdict, context(sdf=sdf))
+
+    fails("no SDF check at ss_100C_1v60", [sdf_check(TT)])
+    fails("the SDF check at tt_025C_1v80 stands twice", [sdf_check(TT), sdf_check(TT), sdf_check(SS)])
+    fails("an SDF check is at ff_n40C_1v95, which is not a gated corner",
+          [sdf_check(TT), sdf_check(SS), sdf_check("ff_n40C_1v95")])
+    fails("annotated 413 of 412 arcs", [sdf_check(TT), sdf_check(SS, annotated=413)])
+    fails("annotated 0 of 0 arcs", [sdf_check(TT), sdf_check(SS, annotated=0, arcs=0)])
+    broken = sdf_check(SS)
+    broken.annotated_arrival = math.nan
+    fails("not a positive time", [sdf_check(TT), broken])
+    fails("not as a list", None)
+    # a run of hold paths alone has no SDF check
+    holds_only = holds(TT)
+    choice = {TT: {"hold": choices([TT])[TT]["hold"]}}
+    text = render(holds_only, gate(holds_only, [TT], kinds=("hold",)),
+                  context(corners=[TT], kinds=("hold",), choice=choice, sdf=[]))
+    assert "No setup paths were asked for, so no SDF round trip was run." in text
+
+
+@pytest.mark.parametrize("key", ["shipped_corners", "sdf", "shipped_when", "corners", "choice"])
+def test_a_missing_context_key_fails(key):
+    paths = corner_results(TT)
+    values = {name: value for name, value in context(corners=[TT]).items() if name != key}
+    with pytest.raises(PathError, match=f"lacks {key}"):
+        render(paths, gate(paths, [TT]), values)

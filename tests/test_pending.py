@@ -17,7 +17,7 @@ def test_committed_list_has_no_gate():
 def test_unbuilt_parts_are_listed():
     keys = {key for key, _ in read_pending(ROOT / "signoff" / "pending")}
     for part in ["unbuilt:constraints:dfrtp_2", "unbuilt:csm:solver",
-                 "unbuilt:paths:own-slack", "unbuilt:paths:shipped-extracted",
+                 "unbuilt:paths:own-slack", "unbuilt:ci:spef",
                  "unbuilt:faults:swapped-bounds", "unbuilt:faults:transposed-axes",
                  "unbuilt:faults:dropped-miller", "unbuilt:faults:time-step", "unbuilt:later:ccs"]:
         assert part in keys

@@ -423,6 +423,14 @@ def test_select_and_retime_hold_paths(mapped, tmp_path):
                    paths[:1] + setup[:1])
 
 
+def test_select_through_a_launch_register(mapped, tmp_path):
+    """A path through a register's Q is launched by that register, which is its first stage and no later one."""
+    liberty, sdc = Kit().liberty_path(CORNER), CASES / "add3.sdc"
+    paths = sta.select(mapped, "add3", liberty, sdc, tmp_path / "dfxtp", 4, 2, through_cell="sky130_fd_sc_hd__dfxtp_1")
+    assert paths
+    assert all(path.stages[0].cell == "sky130_fd_sc_hd__dfxtp_1" for path in paths)
+
+
 def test_select_through_one_cell(mapped, tmp_path):
     liberty, sdc = Kit().liberty_path(CORNER), CASES / "add3.sdc"
     paths = sta.select(mapped, "add3", liberty, sdc, tmp_path / "inv", 4, 2, through_cell="sky130_fd_sc_hd__inv_1")

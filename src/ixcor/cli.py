@@ -327,8 +327,7 @@ def extracted_netlist(kit, cell: str, folder: Path) -> Path:
     name = kit.full_name(cell)
     path = folder / f"{name}.spice"
     if not path.is_file():
-        raise ConfigError(f"{name} is characterised from its extracted netlist, but {path} is missing "
-                          f"(run ixcor extract --out {folder})")
+        raise ConfigError(f"the extracted netlist of {name} is missing: {path} (run ixcor extract --out {folder})")
     checked_netlist(kit, name, path)
     return path.resolve()
 
@@ -344,9 +343,14 @@ def init_commands(path: Path) -> list[str]:
 def extract(args) -> int:
     kit = Kit()
     try:
-        cells = args.cells or optional_list(args.config, "extracted")
+        if args.cells:
+            cells = args.cells
+        elif args.set:
+            cells = cell_list(args.config, args.set)
+        else:
+            cells = optional_list(args.config, "extracted")
         if not cells:
-            raise ConfigError(f"{args.config} names no extracted cell and --cells is not given")
+            raise ConfigError(f"{args.config} names no extracted cell and neither --cells nor --set is given")
         for cell in cells:
             path = extract_cell(kit, cell, Path(args.out), resistance=args.resistance)
             print(f"{path}: {path.read_text().splitlines()[3].lstrip('* ')}", flush=True)
@@ -422,7 +426,8 @@ def path(args) -> int:
     from .path.mapping import path_set
     from .path.model import PathError
     from .path.run import Setup, correlate
-    from .reports.paths import distinct_stage_errors, histogram_png, render
+    from .reports.paths import (distinct_stage_errors, histogram_png, render, shipped_histogram_png,
+                                shipped_plot_name, shipped_stage_errors)
 
     try:
         kit = Kit()
@@ -439,6 +444,17 @@ def path(args) -> int:
                 raise ConfigError(f"ixcor's library for {corner} is missing: {lib}")
         netlists = {kit.full_name(cell): extracted_netlist(kit, cell, Path(args.netlists))
                     for cell in extracted if kit.full_name(cell) in cells}
+        shipped_corners = corners if args.shipped_corners is None else args.shipped_corners
+        repeated(shipped_corners, "the shipped corner")
+        for corner in shipped_corners:
+            corner_of(corner)
+            kit.liberty_path(corner)
+        # the report sets each path's figures with ixcor's Liberty beside the shipped Liberty's
+        for corner in corners:
+            if corner not in shipped_corners:
+                raise ConfigError(f"--shipped-corners leaves out the path corner {corner}, where the shipped "
+                                  "Liberty's evidence runs beside the gate")
+        every = {cell: extracted_netlist(kit, cell, Path(args.netlists)) for cell in cells} if shipped_corners else {}
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         cache = Cache(Path(args.cache) if args.cache else out / "cache")
@@ -448,7 +464,9 @@ def path(args) -> int:
                 raise ConfigError(f"--kinds names {kind!r}, which is neither setup nor hold")
         full = None if args.full == "all" else args.full
         setup = Setup(kit, Path(args.design), args.top, Path(args.sdc), corners, cells, libs, netlists, out,
-                      args.count, args.considered, args.per_endpoint, args.jobs or 0, cache, kinds, full)
+                      args.count, args.considered, args.per_endpoint, args.jobs or 0, cache, kinds, full,
+                      shipped_corners, every)
+        conditional = set().union(*(correlation.conditional_arcs(kit, cells, corner) for corner in shipped_corners))
         results, used = correlate(setup, progress=path_progress)
     except (ConfigError, KitError, CornerError, HeaderError, PathError, TrimError, ExtractError) as error:
         stop(error, "path")
@@ -459,11 +477,28 @@ def path(args) -> int:
         stop(os_problem(error), "path")
 
     try:
-        verdict = correlation.gate(results, corners, kinds)
+        verdict = correlation.gate([result for result in results if result.gated], corners, kinds)
     except PathError as error:
         stop(error, "path")
     for line in verdict.lines:
         print(line, flush=True)
+
+    # the evidence decks and the SDF must each give their figure, though the shipped Liberty's errors are not gated
+    failures = []
+    for result in results:
+        for deck_kind, reason in sorted(result.evidence_failure.items()):
+            failures.append(f"FAIL {result.corner} {result.kind} {deck_kind} deck of {result.shipped.name}: {reason}")
+    for check in used["sdf"]:
+        state = "PASS" if check.passed else "FAIL"
+        line = (f"{state} {check.corner} SDF: {check.path} {check.annotated_arrival * 1e9:.6f} ns annotated, "
+                f"{check.liberty_arrival * 1e9:.6f} ns from the Liberty, {check.difference * 1e12:+.3f} ps, "
+                f"{check.annotated} of {check.arcs} cell arcs annotated")
+        if not check.passed:
+            failures.append(line)
+        print(line, flush=True)
+    for line in failures:
+        if " SDF: " not in line:
+            print(line, flush=True)
     counts = {}
     for instance in used["netlist"].instances.values():
         counts[instance.cell] = counts.get(instance.cell, 0) + 1
@@ -471,12 +506,19 @@ def path(args) -> int:
     context = {"command": command, "commit": source_commit(PROJECT), "date": args.date or today(),
                "corners": corners, "path_set": cells, "cells": counts, "design": args.design, "sdc": args.sdc,
                "paths_asked": args.count, "considered": args.considered, "per_endpoint": args.per_endpoint,
-               "choice": used["choice"], "kinds": kinds, "full": args.full}
+               "choice": used["choice"], "kinds": kinds, "full": args.full,
+               "shipped_corners": used["shipped_corners"], "sdf": used["sdf"], "shipped_when": conditional}
     try:
         report = Path(args.report) if args.report else out / "paths.md"
         report.parent.mkdir(parents=True, exist_ok=True)
         plots = {(corner, kind): out / f"histogram.{corner}.{kind}.png" for corner in corners for kind in kinds}
-        report.write_text(render(results, verdict, context | {"plots": plots}))
+        shipped_plots = {(corner, deck): out / shipped_plot_name(corner, deck)
+                         for corner in used["shipped_corners"] for deck in correlation.SHIPPED_DECKS}
+        report.write_text(render(results, verdict, context | {"plots": plots, "shipped_plots": shipped_plots}))
+        for (corner, deck), plot in shipped_plots.items():
+            errors = shipped_stage_errors(results, corner, deck)
+            if errors:
+                shipped_histogram_png(errors, corner, deck, plot)
         for (corner, kind), plot in plots.items():
             here = [result for result in results if result.corner == corner and result.kind == kind
                     and result.correlated]
@@ -487,8 +529,9 @@ def path(args) -> int:
         stop(error, "path")
     except OSError as error:
         stop(os_problem(error), "path")
-    print(f"{report}: {len(results)} paths, gate {'passed' if verdict.passed else 'FAILED'}")
-    return 0 if verdict.passed else 1
+    print(f"{report}: {len(results)} paths, gate {'passed' if verdict.passed else 'FAILED'}"
+          + (f", {len(failures)} evidence decks or SDF checks failed" if failures else ""))
+    return 0 if verdict.passed and not failures else 1
 
 
 def full_count(text: str):
@@ -554,7 +597,9 @@ def main(argv=None) -> int:
 
     command = commands.add_parser("extract", help="Magic netlists of kit cells, checked against the kit's")
     command.add_argument("--config", default="configs/cells.toml")
-    command.add_argument("--cells", type=name_list, help="comma-separated cells, in place of the config's extracted list")
+    which = command.add_mutually_exclusive_group()
+    which.add_argument("--cells", type=name_list, help="comma-separated cells, in place of the config's extracted list")
+    which.add_argument("--set", help="a cell list of the config, such as mapping, in place of its extracted list")
     command.add_argument("--out", default="build/extracted")
     command.add_argument("--resistance", action="store_true", help="resistance as well as capacitance")
     command.set_defaults(function=extract)
@@ -616,6 +661,10 @@ def main(argv=None) -> int:
                                                                         "correlated paths of each kind at each corner, "
                                                                         "or all")
     command.add_argument("--per-endpoint", type=job_count, default=5, help="of those, at most this many an endpoint")
+    command.add_argument("--shipped-corners", type=name_list,
+                         help="comma-separated corners of the shipped Liberty's evidence, decks of extracted cells "
+                              "with both model libraries; the path corners if not given, which it must hold, and a "
+                              "corner that is not a path corner runs the evidence alone")
     command.add_argument("--jobs", type=job_count, help="workers, one or more; all cores if not given")
     command.add_argument("--cache", help="folder of raw ngspice output; OUT/cache if not given")
     command.add_argument("--out", default="build/paths")

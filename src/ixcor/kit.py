@@ -28,6 +28,9 @@ UNSUPPORTED_PIN_ATTRIBUTES = ("three_state", "state_function")
 UNSUPPORTED_FF_ATTRIBUTES = ("clear_preset_var1", "clear_preset_var2")
 
 
+# the kit's two device model libraries: the current continuous models and the original micro-binned ones
+MODEL_LIBRARIES = {"combined": "combined", "original": "ngspice"}
+
 class KitError(ValueError):
     pass
 
@@ -66,11 +69,18 @@ class Kit:
             raise KitError(f"kit {self.name} has no netlist for {self.library}: {path} is missing")
         return path
 
-    def models_lib(self) -> Path:
-        path = self.path / "libs.tech" / "combined" / "sky130.lib.spice"
+    def models_lib(self, library: str = "combined") -> Path:
+        """The device model library of libs.tech/combined, the current models, or of libs.tech/ngspice, the
+        original ones."""
+        path = self.path / "libs.tech" / self._model_folder(library) / "sky130.lib.spice"
         if not path.is_file():
             raise KitError(f"kit {self.name} has no device model library: {path} is missing")
         return path
+
+    def _model_folder(self, library: str) -> str:
+        if library not in MODEL_LIBRARIES:
+            raise KitError(f"{library!r} is not one of the kit's model libraries ({', '.join(MODEL_LIBRARIES)})")
+        return MODEL_LIBRARIES[library]
 
     def mag_path(self, cell: str) -> Path:
         path = self.library_path / "mag" / f"{self.full_name(cell)}.mag"
@@ -84,18 +94,18 @@ class Kit:
             raise KitError(f"kit {self.name} has no Magic rcfile: {path} is missing")
         return path
 
-    def spice_init_path(self) -> Path:
-        path = self.path / "libs.tech" / "combined" / "spinit"
+    def spice_init_path(self, library: str = "combined") -> Path:
+        path = self.path / "libs.tech" / self._model_folder(library) / "spinit"
         if not path.is_file():
             raise KitError(f"kit {self.name} has no ngspice init for its device models: {path} is missing")
         return path
 
-    def spice_init(self) -> list[str]:
-        """The commands of the kit's ngspice init, in order, without its comments."""
-        lines = [line.strip() for line in self.spice_init_path().read_text().splitlines()]
+    def spice_init(self, library: str = "combined") -> list[str]:
+        """The commands of the ngspice init beside a model library, in order, without its comments."""
+        lines = [line.strip() for line in self.spice_init_path(library).read_text().splitlines()]
         commands = [line for line in lines if line and not line.startswith("*")]
         if not commands:
-            raise KitError(f"{self.spice_init_path()} holds no command")
+            raise KitError(f"{self.spice_init_path(library)} holds no command")
         return commands
 
     @cached_property
@@ -133,11 +143,10 @@ class Kit:
                 raise KitError(str(error)) from error
         return self._headers[corner_name]
 
-    def cell_view(self, cell: str, corner_name: str) -> Cell:
-        """A cell's names and scalars from the shipped Liberty, with no capacitance or timing."""
+    def cell_group(self, cell: str, corner_name: str):
+        """The cell's group of the shipped Liberty, parsed alone."""
         name = self.full_name(cell)
         path = self.liberty_path(corner_name)
-        header = self._header(corner_name)
         text = self._liberty_text(corner_name)
 
         start = text.find(f'cell ("{name}")')
@@ -150,9 +159,16 @@ class Kit:
             # the last cell runs on to the library's closing brace
             cell_text = text[start : text.rindex("}")]
         try:
-            group = parse_liberty(cell_text)
+            return parse_liberty(cell_text)
         except Exception as error:
             raise KitError(f"cannot parse cell {name} in {path}: {error}") from error
+
+    def cell_view(self, cell: str, corner_name: str) -> Cell:
+        """A cell's names and scalars from the shipped Liberty, with no capacitance or timing."""
+        name = self.full_name(cell)
+        path = self.liberty_path(corner_name)
+        header = self._header(corner_name)
+        group = self.cell_group(name, corner_name)
 
         where = f"cell {name} in {path}"
         for group_name in UNSUPPORTED_GROUPS:

@@ -13,6 +13,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ..liberty.header import read_header
+from .deck import COMBINED, ORIGINAL, REDUCED
 from .model import PathError, TimedPath
 
 # the specification's bound on whole-path arrival, ixcor's Liberty against ngspice
@@ -20,6 +21,8 @@ BOUND_PCT = 10.0
 # correlated paths of each kind that each path corner needs
 LEAST_PATHS = 5
 KINDS = ("setup", "hold")
+# the decks that the shipped Liberty is compared with: the plain reduced deck and the two extracted ones
+SHIPPED_DECKS = (REDUCED, COMBINED, ORIGINAL)
 
 
 def pin_capacitances(lib: Path) -> dict[str, dict[str, float]]:
@@ -42,6 +45,39 @@ def pin_capacitances(lib: Path) -> dict[str, dict[str, float]]:
                 raise PathError(f"{lib}: pin {pin_name} of {name} has no capacitance")
             pins[pin_name] = float(value) * header.capacitive_load_unit
         found[name] = pins
+    return found
+
+
+def shipped_pin_capacitances(kit, cells: list[str], corner: str) -> dict[str, dict[str, float]]:
+    """Each cell's input pins and their capacitance in farads, from the kit's shipped Liberty of a corner."""
+    unit = read_header(kit.liberty_path(corner)).capacitive_load_unit
+    found = {}
+    for cell in cells:
+        group = kit.cell_group(cell, corner)
+        pins = {}
+        for pin in group.get_groups("pin"):
+            if str(pin.get("direction")).strip('"') != "input":
+                continue
+            pin_name = str(pin.args[0]).strip('"')
+            value = pin.get("capacitance")
+            if value is None:
+                raise PathError(f"{kit.liberty_path(corner)}: pin {pin_name} of {cell} has no capacitance")
+            pins[pin_name] = float(value) * unit
+        found[kit.full_name(cell)] = pins
+    return found
+
+
+def conditional_arcs(kit, cells: list[str], corner: str) -> set[tuple[str, str, str, str]]:
+    """(cell, related pin, pin, timing sense) of every combinational timing group of the shipped Liberty that
+    carries a when condition."""
+    found = set()
+    for cell in cells:
+        for pin in kit.cell_group(cell, corner).get_groups("pin"):
+            for group in pin.get_groups("timing"):
+                if group.get("when") is None:
+                    continue
+                found.add((kit.full_name(cell), str(group.get("related_pin")).strip('"'), str(pin.args[0]).strip('"'),
+                           str(group.get("timing_sense")).strip('"')))
     return found
 
 
@@ -73,6 +109,23 @@ def error_pct(timer: float, spice: float) -> float:
     if not spice > 0:
         raise PathError(f"ngspice's figure {spice!r} is not positive")
     return 100.0 * (timer - spice) / spice
+
+
+def verdict(error: float, bound: float = BOUND_PCT) -> str:
+    """A path's verdict for an error in percent: within the bound, or over it."""
+    if error != error:
+        raise PathError("an error that is not a number has no verdict")
+    return "within" if abs(error) <= bound else "over"
+
+
+@dataclass(frozen=True)
+class ShippedStage:
+    """The shipped Liberty's arrival at one stage output against one deck's."""
+    pin: str
+    edge: str
+    shipped: float  # s, from the launch clock's arrival at CLK
+    spice: float  # s, the deck's crossing
+    delay_pct: float  # the stage's delay (from the stage before) with the shipped Liberty against the deck's, %
 
 
 @dataclass(frozen=True)
@@ -134,6 +187,10 @@ class Correlated:
     full: object | None = None  # the full-netlist deck's result, where one was run
     full_failure: str | None = None  # why the full-netlist deck failed the path, where it did
     replaced: list = field(default_factory=list)  # per stage, (instance, cell, how) the reduced deck replaced
+    evidence: dict = field(default_factory=dict)  # extracted deck kind -> its result
+    evidence_failure: dict = field(default_factory=dict)  # extracted deck kind -> why it gave no figure
+    side_order: list = field(default_factory=list)  # per stage, its arc's side states slowest first ([] at launch)
+    gated: bool = True  # False at a corner where only the shipped Liberty's evidence runs
 
     @property
     def correlated(self) -> bool:
@@ -159,6 +216,47 @@ class Correlated:
                          from_clock(self.shipped, shipped.arrival), from_clock(self.ours, ours.arrival),
                          crossing.arrival))
         return rows
+
+    def deck_of(self, kind: str):
+        """The result of the plain reduced deck or of an extracted deck, None where that deck gave none."""
+        if kind not in SHIPPED_DECKS:
+            raise PathError(f"{kind!r} is not a deck kind that the shipped Liberty is compared with")
+        return self.deck if kind == REDUCED else self.evidence.get(kind)
+
+    def shipped_stages(self, kind: str) -> list[ShippedStage]:
+        """Stage by stage, the shipped Liberty's arrival against the deck's of one kind."""
+        deck = self.deck_of(kind)
+        if deck is None:
+            raise PathError(f"{self.corner} {self.shipped.name} has no {kind} deck result")
+        if len(self.shipped.stages) != len(deck.crossings):
+            raise PathError(f"{self.corner} {self.shipped.name}: {len(self.shipped.stages)} stages with the shipped "
+                            f"Liberty and {len(deck.crossings)} crossings in the {kind} deck")
+        rows, before = [], (0.0, 0.0)
+        for stage, crossing in zip(self.shipped.stages, deck.crossings):
+            pin = f"{stage.instance}/{stage.output_pin}"
+            if (self.deck.crossings[len(rows)].net, self.deck.crossings[len(rows)].edge) != (crossing.net,
+                                                                                         crossing.edge):
+                raise PathError(f"{self.corner} {self.shipped.name}: the {kind} deck measured {crossing.net} "
+                                f"({crossing.edge}) where the reduced deck measured another net or edge")
+            if stage.output_edge != crossing.edge:
+                raise PathError(f"{self.corner} {self.shipped.name}: {pin} is {stage.output_edge} with the shipped "
+                                f"Liberty and {crossing.edge} in the {kind} deck")
+            shipped = from_clock(self.shipped, stage.arrival)
+            delay_shipped, delay_spice = shipped - before[0], crossing.arrival - before[1]
+            if not delay_spice > 0:
+                raise PathError(f"{self.corner} {self.shipped.name}: the {kind} deck's delay to {pin} is "
+                                f"{delay_spice * 1e12:.3g} ps, not positive")
+            rows.append(ShippedStage(pin, stage.output_edge, shipped, crossing.arrival,
+                                     100.0 * (delay_shipped - delay_spice) / delay_spice))
+            before = (shipped, crossing.arrival)
+        return rows
+
+    def shipped_error(self, kind: str) -> float:
+        """The shipped Liberty's whole-path arrival against one deck kind's, in %."""
+        deck = self.deck_of(kind)
+        if deck is None:
+            raise PathError(f"{self.corner} {self.shipped.name} has no {kind} deck result")
+        return error_pct(from_clock(self.shipped, self.shipped.arrival), deck.crossings[-1].arrival)
 
     @property
     def spice_arrival(self) -> float:

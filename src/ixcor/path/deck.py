@@ -48,7 +48,12 @@ class Timing:
 
 REDUCED = "reduced"
 FULL = "full"
-TEMPLATES = {REDUCED: "path.sp", FULL: "full.sp"}
+# decks of the reduced deck's shape with every cell from its Magic netlist, with the kit's combined models and with
+# its original libs.tech/ngspice models
+COMBINED = "extracted-combined"
+ORIGINAL = "extracted-original"
+EXTRACTED = (COMBINED, ORIGINAL)
+TEMPLATES = {REDUCED: "path.sp", FULL: "full.sp", COMBINED: "path.sp", ORIGINAL: "path.sp"}
 
 
 @dataclass
@@ -158,6 +163,19 @@ def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, heade
                       subckts, pin_caps, method, reltol)
 
 
+def extracted_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, corner, header, timing: Timing,
+                   models: str, include: str, subckts: dict[str, tuple[list[str], str]],
+                   pin_caps: dict[str, dict[str, float]], method: str, reltol: float) -> Deck:
+    """The reduced deck's instances, sources and measurements, with subckts and include holding every cell's
+    extracted netlist and models the library of the kind."""
+    if kind not in EXTRACTED:
+        raise PathError(f"a deck of kind {kind!r} is not one of the extracted kinds {', '.join(EXTRACTED)}")
+    check_path(path, sensitisation)
+    kept, sides = kept_instances(netlist, path)
+    return build_deck(kind, netlist, path, sensitisation, kept, sides, corner, header, timing, models, include,
+                      subckts, pin_caps, method, reltol)
+
+
 def full_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, header, timing: Timing,
               models: str, include: str, subckts: dict[str, tuple[list[str], str]],
               pin_caps: dict[str, dict[str, float]], method: str, reltol: float) -> Deck:
@@ -181,7 +199,7 @@ def build_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, kept
                reltol: float) -> Deck:
     """A deck of the kept instances at transistor level, the launch register first."""
     if kind not in TEMPLATES:
-        raise PathError(f"a deck of kind {kind!r}, which is neither {REDUCED} nor {FULL}")
+        raise PathError(f"a deck of kind {kind!r}, which is none of {', '.join(TEMPLATES)}")
     if not kept or kept[0] != path.launch:
         raise PathError(f"{path.name}: the deck's first instance is not the launch register")
     vdd = corner.vdd
@@ -284,7 +302,7 @@ def build_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, kept
                         for name, pin in sides if netlist.instances[name].pins[pin] in nodes})
 
     stop = launch_time + 1.6 * path.arrival + 1e-9
-    text = render(TEMPLATES[kind], path=path.name, corner=corner.name, models=models, process=corner.process,
+    text = render(TEMPLATES[kind], kind=kind, path=path.name, corner=corner.name, models=models, process=corner.process,
                   netlist=include, temp=f"{corner.temp:g}", method=method, reltol=f"{reltol:g}", vdd=f"{vdd:g}",
                   sources="\n".join(sources), instances="\n".join(lines),
                   capacitors="\n".join(capacitors) or "* none", initial="\n".join(initial) or "* none")

@@ -1,7 +1,9 @@
-"""ixcor path: the datapath mapped once, its worst setup and hold paths at each path corner, and their decks.
+"""ixcor path: the datapath mapped once, its worst setup and hold paths at each corner, and their decks.
 
-Each chosen path is run as a reduced deck, in rounds that replace a path whose deck glitched, and then the
-first paths of each kind (or all) are run again as full-netlist decks, all corners in one batch.
+Each chosen path is run as a reduced deck, in rounds that replace a path whose deck glitched. At a path corner the
+first paths of each kind (or all) are run again as full-netlist decks. At a corner of the shipped Liberty's
+evidence every correlated path is run again as two decks of extracted cells, one with each model library. The
+full-netlist and extracted decks of all corners go in one batch.
 """
 
 import re
@@ -16,14 +18,16 @@ from ..spice.pool import run_all
 from ..spice.runner import Runner
 from ..spice.trim import channel_lengths, devices, trimmed_library
 from . import sta
-from .correlate import KINDS, Correlated, pin_capacitances, sdc_timing
-from .deck import STORAGE, Timing, full_deck, reduced_deck, replaced_cells
+from .correlate import KINDS, Correlated, pin_capacitances, sdc_timing, shipped_pin_capacitances
+from .deck import COMBINED, EXTRACTED, FULL, ORIGINAL, STORAGE, Timing, extracted_deck, full_deck, reduced_deck, \
+    replaced_cells
+from .sdf import round_trip
 from .mapping import map_datapath
 from .model import PathError
 from .netlist import read_netlist
 from .order import slowest_first
 from .sensitise import cell_functions, sensitise
-from .simulate import DeckGlitch, run_deck
+from .simulate import DeckError, DeckGlitch, run_deck
 
 
 # paths tried, one after another, for a cell that no chosen path crosses, where a deck glitches
@@ -48,6 +52,8 @@ class Setup:
     cache: Cache
     kinds: tuple[str, ...] = KINDS
     full: int | None = None  # full-netlist decks for the first this many paths of each kind, None for all
+    shipped_corners: list[str] | None = None  # corners of the shipped Liberty's evidence, None for the path corners
+    extracted: dict[str, Path] | None = None  # every path cell's extracted netlist, for the evidence decks
 
 
 @dataclass
@@ -72,12 +78,23 @@ class Glitch:
     reason: str
 
 
+@dataclass
+class Failure:
+    """An extracted deck that gave no figure, with the reason."""
+    reason: str
+
+
 def run_job(job: DeckJob, folder: Path):
     runner = Runner(job.deck.text, folder, f"{job.deck.kind}.{job.corner}.{job.index + 1}", job.cache, job.init)
     try:
         return run_deck(job.deck, runner, job.header, job.vdd, job.max_step)
     except DeckGlitch as error:
-        return Glitch(str(error))
+        return Glitch(str(error)) if job.deck.kind not in EXTRACTED else Failure(str(error))
+    except DeckError as error:
+        # an extracted deck is evidence on a path whose plain deck ran, so its failure is reported with it
+        if job.deck.kind in EXTRACTED:
+            return Failure(str(error))
+        raise
     finally:
         runner.close()
 
@@ -152,15 +169,17 @@ def first_sensitisable(listed: list, sensitised, done: list):
     return None
 
 
-def unsensitisable_results(corner: str, kind: str, met: list, found: dict) -> list[Correlated]:
+def unsensitisable_results(corner: str, kind: str, met: list, found: dict, gated: bool = True) -> list[Correlated]:
     """The paths of a kind found unsensitisable, in order of slack, worst first. found maps (kind, pins) to a
     path's sensitisation."""
-    return [Correlated(corner, path, None, found[(kind, tuple(path.pins))]) for path in sorted(met, key=sta.rank)
+    return [Correlated(corner, path, None, found[(kind, tuple(path.pins))], gated=gated)
+            for path in sorted(met, key=sta.rank)
             if path.kind == kind and found[(kind, tuple(path.pins))].unsensitisable]
 
 
 def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
-    """Every path reported at every corner, and what the run used: the netlist, its Verilog and the choice."""
+    """Every path reported at every corner, and what the run used: the netlist, its Verilog, the choice, the
+    corners of the shipped Liberty's evidence and the SDF checks."""
     # ngspice, Yosys and OpenSTA each run in a folder of their own, so every path they read is absolute
     kit, out = setup.kit, Path(setup.out).resolve()
     settings = Settings()
@@ -169,6 +188,13 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
             raise PathError(f"paths of kind {kind!r} were asked for, which is neither setup nor hold")
     if setup.full is not None and (isinstance(setup.full, bool) or not isinstance(setup.full, int) or setup.full < 0):
         raise PathError(f"the number of full-netlist decks of each kind must be a whole number, not {setup.full!r}")
+    shipped_corners = list(setup.corners if setup.shipped_corners is None else setup.shipped_corners)
+    # the path corners first, then the corners of the evidence alone
+    corners = list(dict.fromkeys(list(setup.corners) + shipped_corners))
+    if shipped_corners:
+        missing = [cell for cell in setup.cells if cell not in (setup.extracted or {})]
+        if missing:
+            raise PathError(f"the shipped Liberty's evidence needs every path cell extracted, and {missing[0]} is not")
 
     # one netlist, mapped with the first corner's shipped Liberty
     verilog, json_netlist = map_datapath(setup.design, setup.top, kit.liberty_path(setup.corners[0]),
@@ -178,7 +204,7 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
     netlist = read_netlist(json_netlist, directions, setup.top)
     functions = cell_functions(views)
 
-    # cell netlists: the kit's, and the registers' extracted ones
+    # cell netlists: the kit's, and the registers' extracted ones; in the evidence decks every cell's extracted one
     subckts = {}
     for cell in setup.cells:
         subckts[cell] = subckt_of(setup.netlists[cell]) if cell in setup.netlists else setup.kit.subckt(cell)
@@ -186,23 +212,31 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
     include = out / "cells.spice"
     include.write_text("* cell netlists of the path decks, written by ixcor path\n"
                        + "".join(subckts[cell][1] for cell in setup.cells))
-    wanted = set().union(*(devices(text) for _, text in subckts.values()))
-    sections = list(dict.fromkeys(corner_of(name).process for name in setup.corners))
-    # ngspice copies every bin of a device's models for each instance, so the library keeps only the bins the
-    # cells' channel lengths can select, which a deck of the whole netlist needs to load in reasonable memory
-    lengths = {}
-    for _, text in subckts.values():
-        for device, used in channel_lengths(text).items():
-            lengths.setdefault(device, set()).update(used)
-    models = trimmed_library(kit.models_lib(), wanted, out / "models", used=sections, lengths=lengths)
+    sections = list(dict.fromkeys(corner_of(name).process for name in corners))
+    models = library_for(kit, "combined", subckts.values(), out / "models", sections)
+
+    extracted, libraries = {}, {}
+    if shipped_corners:
+        extracted = {cell: subckt_of(setup.extracted[cell]) for cell in setup.cells}
+        check_registers(views, extracted, setup.extracted)
+        extracted_include = out / "cells.extracted.spice"
+        extracted_include.write_text("* extracted cell netlists of the evidence decks, written by ixcor path\n"
+                                     + "".join(extracted[cell][1] for cell in setup.cells))
+        evidence_sections = list(dict.fromkeys(corner_of(name).process for name in shipped_corners))
+        libraries = {COMBINED: library_for(kit, "combined", extracted.values(), out / "models", evidence_sections),
+                     ORIGINAL: library_for(kit, "original", extracted.values(), out / "models", evidence_sections)}
+        inits = {COMBINED: kit.spice_init("combined"), ORIGINAL: kit.spice_init("original")}
     clock_slew, input_slew, output_load = sdc_timing(setup.sdc, read_header(kit.liberty_path(setup.corners[0])))
     timing = Timing(clock_slew, input_slew, output_load)
 
-    results, choice, full_batch = [], {}, []
-    for corner_name in setup.corners:
+    results, choice, late_batch, checks = [], {}, [], []
+    for corner_name in corners:
         corner = corner_of(corner_name)
+        gated = corner_name in setup.corners
         header = read_header(kit.liberty_path(corner_name))
-        caps = pin_capacitances(setup.libs[corner_name])
+        shipped_caps = shipped_pin_capacitances(kit, setup.cells, corner_name)
+        # outside cells load a plain deck with ixcor's pin capacitance where its library holds every cell
+        caps = pin_capacitances(setup.libs[corner_name]) if gated else shipped_caps
         found_once, met, decks = {}, [], [0]
         choice[corner_name] = {}
         here = []
@@ -224,7 +258,7 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
                 rounds += 1
                 batch = build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models,
                                     include, subckts, timing, settings, verilog,
-                                    out / corner_name / f"retime.{kind}.{rounds}", decks[0])
+                                    out / corner_name / f"retime.{kind}.{rounds}", decks[0], gated)
                 decks[0] += len(batch)
                 outcomes = run_all([job for _, job in batch], run_job, out / "runs", setup.jobs, progress=progress)
                 for (result, _), outcome in zip(batch, outcomes):
@@ -252,7 +286,7 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
             # each cell of the netlist that no correlated setup path runs through gets the worst sensitisable
             # setup path through one of its instances, so that the gate judges its tables too
             covers = {}
-            if kind == "setup":
+            if kind == "setup" and gated:
                 present = {instance.cell for instance in netlist.instances.values()}
                 for cell in setup.cells:
                     crossed = {stage.cell for result in accepted for stage in result.ours.stages}
@@ -274,40 +308,78 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
                             covers[cell] = path.name
                             break
 
-            unsensitisable = unsensitisable_results(corner_name, kind, met, found_once)
+            # the SDF of ixcor's Liberty times the shipped Liberty's worst setup path with its annotated delays
+            if kind == "setup" and gated:
+                checks.append(round_trip(verilog, setup.top, setup.libs[corner_name], setup.sdc,
+                                         out / corner_name / "sdf", listed[0], corner_name))
+
+            unsensitisable = unsensitisable_results(corner_name, kind, met, found_once, gated)
             order = {tuple(path.pins): index for index, path in enumerate(met) if path.kind == kind}
             here += unsensitisable + glitched + sorted(accepted, key=lambda result: order[tuple(result.shipped.pins)])
             choice[corner_name][kind] = {"listed": len(listed), "chosen": len(accepted), "rounds": rounds,
                                          "not_chosen": not_chosen, "covers": covers}
 
         # full-netlist decks of the first correlated paths of each kind, in report order
-        for kind in setup.kinds:
+        for kind in setup.kinds if gated else ():
             ready = [result for result in here if result.kind == kind and result.correlated]
             for result in ready if setup.full is None else ready[:setup.full]:
                 deck = full_deck(netlist, result.ours, result.sensitisation, corner, header, timing, str(models),
                                  str(include), subckts, caps, settings.method, settings.reltol)
-                full_batch.append((result, DeckJob(corner_name, len(full_batch), deck, header, corner.vdd,
+                late_batch.append((result, DeckJob(corner_name, len(late_batch), deck, header, corner.vdd,
                                                    kit.spice_init(), setup.cache, settings.max_step)))
+
+        # the same paths with every cell extracted, once with each model library
+        if corner_name in shipped_corners:
+            for result in here:
+                if not result.correlated:
+                    continue
+                for kind in EXTRACTED:
+                    deck = extracted_deck(kind, netlist, result.ours or result.shipped, result.sensitisation, corner,
+                                          header, timing, str(libraries[kind]), str(extracted_include), extracted,
+                                          shipped_caps, settings.method, settings.reltol)
+                    late_batch.append((result, DeckJob(corner_name, len(late_batch), deck, header, corner.vdd,
+                                                       inits[kind], setup.cache, settings.max_step)))
         results += here
 
-    # the longest transients first, so that two workers finish together
-    full_batch.sort(key=lambda item: (-item[1].deck.stop, item[1].index))
-    if full_batch:
-        outcomes = run_all([job for _, job in full_batch], run_job, out / "runs", setup.jobs, progress=progress)
-        for (result, _), outcome in zip(full_batch, outcomes):
-            if isinstance(outcome, Glitch):
+    # the full-netlist decks first, the longest first, so that the workers finish together
+    late_batch.sort(key=lambda item: (item[1].deck.kind != FULL, -item[1].deck.stop, item[1].index))
+    if late_batch:
+        outcomes = run_all([job for _, job in late_batch], run_job, out / "runs", setup.jobs, progress=progress)
+        for (result, job), outcome in zip(late_batch, outcomes):
+            kind = job.deck.kind
+            if kind == FULL and isinstance(outcome, Glitch):
                 result.full_failure = outcome.reason
-            else:
+            elif kind == FULL:
                 result.full = outcome
-    return results, {"netlist": netlist, "verilog": verilog, "choice": choice}
+            elif isinstance(outcome, Failure):
+                result.evidence_failure[kind] = outcome.reason
+            else:
+                result.evidence[kind] = outcome
+    return results, {"netlist": netlist, "verilog": verilog, "choice": choice, "shipped_corners": shipped_corners,
+                     "sdf": checks}
+
+
+def library_for(kit, library: str, cells, folder: Path, sections: list[str]) -> Path:
+    """One of the kit's model libraries trimmed to the devices and channel lengths of the cell netlists.
+
+    ngspice copies every bin of a device's models for each instance, so the library keeps only the bins the
+    cells' channel lengths can select, which a deck of the whole netlist needs to load in reasonable memory."""
+    texts = [text for _, text in cells]
+    wanted = set().union(*(devices(text) for text in texts))
+    lengths = {}
+    for text in texts:
+        for device, used in channel_lengths(text).items():
+            lengths.setdefault(device, set()).update(used)
+    return trimmed_library(kit.models_lib(library), wanted, folder, used=sections, lengths=lengths)
 
 
 def build_decks(setup, corner_name, corner, header, chosen, caps, netlist, functions, models, include, subckts,
-                timing, settings, verilog, folder, first: int) -> list:
-    """Each chosen path timed with ixcor's Liberty, sensitised with its side states slowest first, and its reduced
-    deck. The paths are all of one kind."""
+                timing, settings, verilog, folder, first: int, gated: bool = True) -> list:
+    """Each chosen path timed with ixcor's Liberty where the corner is a path corner, sensitised with its side
+    states slowest first, and its reduced deck. The paths are all of one kind. At a corner of the shipped
+    Liberty's evidence alone the deck is built on the shipped Liberty's timing."""
     kit, out = setup.kit, Path(setup.out).resolve()
-    ours = sta.retime(verilog, setup.top, setup.libs[corner_name], setup.sdc, folder, chosen)
+    ours = sta.retime(verilog, setup.top, setup.libs[corner_name], setup.sdc, folder, chosen) if gated else chosen
     characterisers, batch = {}, []
 
     def characteriser(cell):
@@ -323,7 +395,8 @@ def build_decks(setup, corner_name, corner, header, chosen, caps, netlist, funct
             if found.unsensitisable:
                 raise PathError(f"{timed.name} at {corner_name} was sensitised with every side state allowed, "
                                 f"but not with them in order of delay: {found.reason}")
-            result = Correlated(corner_name, shipped, timed, found)
+            result = Correlated(corner_name, shipped, timed if gated else None, found, side_order=candidates,
+                                gated=gated)
             deck = reduced_deck(netlist, timed, found, corner, header, timing, str(models), str(include),
                                 subckts, caps, settings.method, settings.reltol)
             result.replaced = replaced_cells(netlist, timed, deck.kept)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ..spice.session import SpiceError
+from ..spice.session import PROMPT, VALUE, SpiceError, parse_values, stepping_of
 from .deck import HELD, Deck
 from .model import PathError
 
@@ -25,6 +25,7 @@ class DeckResult:
     cpu_seconds: float  # ngspice's CPU time for the deck; 0 where it came from the cache
     cached: bool = False  # whether the printed values came from the cache, so that no CPU time was spent
     kind: str = "reduced"
+    stepping: tuple[str, ...] = ()  # the operating point's stepping as ngspice named it, empty for none
 
 
 # the first and the last crossing of an edge are one crossing when they are this close, the two being
@@ -78,13 +79,9 @@ def commands(deck: Deck, header, vdd: float, max_step: float) -> tuple[list[str]
 
 
 def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_seconds: float,
-             cached: bool = False) -> DeckResult:
-    """Crossings from printed values, after every held register and path net is checked."""
-    for index, name in enumerate(sorted(deck.held)):
-        level = vdd if deck.held[name] else 0.0
-        if abs(values[f"h{index}"] - level) > HELD * vdd:
-            raise DeckError(f"{deck.path.name}: held register {name} is at {values[f'h{index}']:.3g} V at the launch "
-                            f"edge, not at its state {int(deck.held[name])}")
+             cached: bool = False, stepping: tuple[str, ...] = ()) -> DeckResult:
+    """Crossings from printed values, after every register and path net is checked."""
+    check_registers(deck, values, vdd)
 
     crossings = []
     for index, (net, edge) in enumerate(deck.measured):
@@ -114,15 +111,63 @@ def evaluate(deck: Deck, values: dict[str, float], header, vdd: float, cpu_secon
                             f"held value after the launch edge, more than {HELD * 100:g}%")
         if move > side_move:
             side_move, side_net = move, net
-    return DeckResult(deck.path.name, crossings, side_move, side_net, deck.devices, cpu_seconds, cached, deck.kind)
+    return DeckResult(deck.path.name, crossings, side_move, side_net, deck.devices, cpu_seconds, cached, deck.kind,
+                      tuple(stepping))
+
+
+def check_registers(deck: Deck, values: dict[str, float], vdd: float) -> None:
+    """Every register's Q at the launch edge at the state the deck set it to, the launch register's before the
+    launch."""
+    state = deck.measured[0][1] != "rise"
+    if abs(values["b0"] - (vdd if state else 0.0)) > HELD * vdd:
+        raise DeckError(f"{deck.path.name}: launch register {deck.path.launch} is at {values['b0']:.3g} V at the "
+                        f"launch edge, not at its state {int(state)}")
+    for index, name in enumerate(sorted(deck.held)):
+        level = vdd if deck.held[name] else 0.0
+        if abs(values[f"h{index}"] - level) > HELD * vdd:
+            raise DeckError(f"{deck.path.name}: held register {name} is at {values[f'h{index}']:.3g} V at the launch "
+                            f"edge, not at its state {int(deck.held[name])}")
+
+
+def check_registers_of_failed_run(deck: Deck, text: str, vdd: float) -> None:
+    """The registers of a batch whose transient ran clean but whose measurements failed, from the values it did
+    print. A register that starts away from its state leaves the path's nets still, so that their crossings
+    are not found, and it is named rather than the measurement."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if PROMPT.match(line)]
+    transient = [index for index in starts if PROMPT.sub("", lines[index]).startswith("tran ")]
+    if len(transient) != 1:
+        return
+    end = min([index for index in starts if index > transient[0]], default=len(lines))
+    try:
+        parse_values("\n".join(lines[transient[0] + 1:end]), [], accept_stepping=True)
+    except SpiceError:
+        return
+
+    printed = {}
+    for line in lines:
+        match = VALUE.match(line)
+        if match:
+            try:
+                printed[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    keys = ["b0"] + [f"h{index}" for index in range(len(deck.held))]
+    if all(key in printed for key in keys):
+        check_registers(deck, printed, vdd)
 
 
 def run_deck(deck: Deck, runner, header, vdd: float, max_step: float) -> DeckResult:
+    """The deck's result; its operating point may come from ngspice's gmin or source stepping, which the
+    result names, and ngspice's own lines on it stay in the session log."""
     lines, keys = commands(deck, header, vdd, max_step)
     before = runner.session.cpu_seconds() if runner.session else 0.0
     try:
-        values = runner.run(lines, keys)
+        values = runner.run(lines, keys, accept_stepping=True)
+        stepping = stepping_of(runner.output)
     except SpiceError as error:
+        if runner.output is not None:
+            check_registers_of_failed_run(deck, runner.output, vdd)
         raise DeckError(f"{deck.path.name}: {error}") from None
     after = runner.session.cpu_seconds() if runner.session else 0.0
-    return evaluate(deck, values, header, vdd, after - before, cached=runner.simulated == 0)
+    return evaluate(deck, values, header, vdd, after - before, cached=runner.simulated == 0, stepping=stepping)

@@ -90,9 +90,11 @@ def run_sta(environment: dict[str, str], folder: Path, outputs: list[str], timeo
     for name in outputs:
         (folder / name).unlink(missing_ok=True)
 
+    # an IXCOR_SDF left in the caller's environment would be read by every run
+    variables = dict(os.environ, IXCOR_SDF="", IXCOR_OUT=str(folder.resolve()))
+    variables.update(environment)
     try:
-        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder,
-                              env=dict(os.environ, IXCOR_OUT=str(folder.resolve()), **environment),
+        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=variables,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise PathError(f"sta ran for more than {timeout:g} s on {SCRIPT.name} and was stopped") from None
@@ -504,14 +506,28 @@ def select(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path, co
                         + (f" through {through_cell}" if through_cell else ""))
     if through_cell is not None:
         for path in paths:
-            if not any(stage.cell == through_cell for stage in path.stages[1:]):
+            # a register's output starts the path, as its launch stage
+            if not any(stage.cell == through_cell for stage in path.stages):
                 raise PathError(f"OpenSTA gave {path.name}, which runs through no {through_cell}")
     return worst_paths(paths, count, per_endpoint)
 
 
+def write_sdf(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path) -> Path:
+    """folder/<top>.sdf, the design's cell and net delays that OpenSTA computes with liberty."""
+    if UNSAFE.search(top):
+        raise PathError(f"the top module name {top!r} cannot be passed to OpenSTA")
+    folder = Path(folder)
+    sdf = folder / f"{top}.sdf"
+    environment = design(netlist_v, top, liberty, sdc) | {"IXCOR_MODE": "sdf", "IXCOR_SDF": str(sdf.resolve())}
+    run_sta(environment, folder, [sdf.name])
+    return sdf
+
+
 def retime(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
-           paths: list[TimedPath]) -> list[TimedPath]:
-    """Each path timed again with liberty through exactly its own pins and edges, as a path of its own kind."""
+           paths: list[TimedPath], sdf: Path | None = None) -> list[TimedPath]:
+    """Each path timed again with liberty through exactly its own pins and edges, as a path of its own kind.
+    Where sdf is given, OpenSTA reads it after the SDC and writes folder/annotated.txt, its report of the
+    annotated delays."""
     if not paths:
         raise PathError("no path was given to time again")
     kinds = {path.kind for path in paths}
@@ -533,6 +549,11 @@ def retime(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
     environment = design(netlist_v, top, liberty, sdc) | {"IXCOR_MODE": "retime", "IXCOR_DELAY": DELAY[kind],
                                                           "IXCOR_THROUGH": str(through.resolve())}
     reports = [f"path{index}.{kind}" for index in range(1, len(paths) + 1) for kind in ("json", "txt")]
+    if sdf is not None:
+        if not Path(sdf).is_file():
+            raise PathError(f"the SDF {sdf} is missing")
+        environment["IXCOR_SDF"] = str(Path(sdf).resolve())
+        reports.append("annotated.txt")
     run_sta(environment, folder, ["units.txt"] + reports)
 
     timed = []

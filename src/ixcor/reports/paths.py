@@ -1,9 +1,10 @@
 """The path correlation report: OpenSTA's timed setup and hold paths against their ngspice decks, as Markdown.
 
-Each correlated path is shown with its whole-path arrival from its reduced deck, from OpenSTA with ixcor's
-Liberty and from OpenSTA with the shipped Liberty, and then stage by stage. The per-stage delay errors of each
-corner and kind are counted in text histograms and drawn in a PNG. The paths that also ran as full-netlist decks
-are compared with their reduced decks in a section of their own. Only ixcor's whole-path error is gated.
+At a gated corner each correlated path is shown with its whole-path arrival from its reduced deck and from
+OpenSTA with ixcor's Liberty, and then stage by stage. Only that whole-path error is gated. At every corner the
+shipped Liberty is compared with three decks of each path (the reduced deck and two decks of extracted cells),
+per path, per stage and in histograms, and those figures are reported only. The SDF round trip of ixcor's
+Liberty and the full-netlist decks of the gated corners have sections of their own.
 """
 
 import math
@@ -13,13 +14,14 @@ from pathlib import Path
 from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
-from ..path.correlate import BOUND_PCT, KINDS, LEAST_PATHS, error_pct, from_clock
-from ..path.deck import HELD, REDUCED
+from ..path.correlate import BOUND_PCT, KINDS, LEAST_PATHS, SHIPPED_DECKS, error_pct, from_clock, verdict
+from ..path.deck import EXTRACTED, HELD, REDUCED
 from ..path.model import PathError
+from ..path.sdf import ARRIVAL_TOLERANCE
 
 LIBRARIES = ("ixcor", "shipped")
-CONTEXT_KEYS = ("command", "commit", "date", "corners", "path_set", "cells", "design", "sdc", "paths_asked",
-                "considered", "per_endpoint", "choice", "full")
+CONTEXT_KEYS = ("command", "commit", "date", "corners", "shipped_corners", "path_set", "cells", "design", "sdc",
+                "paths_asked", "considered", "per_endpoint", "choice", "full", "sdf", "shipped_when")
 CHOICE_KEYS = ("listed", "chosen", "rounds", "not_chosen", "covers")
 BAR_WIDTH = 40
 # a stage whose delay differs between the reduced and the full deck by more than this names its replaced cells
@@ -190,6 +192,42 @@ def name(result) -> str:
     return f"{result.corner} {result.kind} path {result.shipped.name}"
 
 
+def listing(words: list[str]) -> str:
+    """Words joined as in a sentence: a, b and c."""
+    words = list(words)
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def ordinal(number: int) -> str:
+    suffix = "th" if 10 <= number % 100 <= 20 else {1: "st", 2: "nd", 3: "rd"}.get(number % 10, "th")
+    return f"{number}{suffix}"
+
+
+def state_text(state: dict) -> str:
+    """A side state as pin=value pairs in the order the cell's inputs are given, A1=1 A2=0."""
+    return " ".join(f"{pin}={int(value)}" for pin, value in state.items())
+
+
+def side_state(result, index: int) -> str:
+    """The side state that a stage used and its rank among its arc's side states, slowest first, where the arc
+    has more than one; empty otherwise."""
+    order = result.side_order[index]
+    if len(order) < 2:
+        return ""
+    used = result.sensitisation.side_states[index]
+    return f"{code(state_text(used))}, {ordinal(order.index(used) + 1)} of {len(order)}"
+
+
+def stepping(result) -> str:
+    """The operating point's stepping that any of the path's three decks needed, with the decks, or none."""
+    found = {}
+    for kind in SHIPPED_DECKS:
+        deck = result.deck_of(kind)
+        for step in () if deck is None else deck.stepping:
+            found.setdefault(step, []).append(kind)
+    return ", ".join(f"{step} ({', '.join(kinds)})" for step, kinds in found.items()) or "none"
+
+
 # checks of what is rendered
 
 def check_context(context: dict) -> list[str]:
@@ -197,8 +235,19 @@ def check_context(context: dict) -> list[str]:
     missing = [key for key in CONTEXT_KEYS if key not in context]
     if missing:
         raise PathError(f"the report's context lacks {', '.join(missing)}")
-    if not context["corners"]:
+    corners, shipped = context["corners"], context["shipped_corners"]
+    if not corners:
         raise PathError("the report's context names no corner")
+    if not isinstance(shipped, (list, tuple)) or not shipped:
+        raise PathError(f"the report's context gives the shipped Liberty's corners as {shipped!r}, not as a list "
+                        "of corners")
+    for what, named in (("gated corner", corners), ("corner of the shipped Liberty", shipped)):
+        if len(set(named)) != len(named):
+            raise PathError(f"the report's context names a {what} twice")
+    outside = [corner for corner in corners if corner not in shipped]
+    if outside:
+        raise PathError(f"the gated corner {outside[0]} is not among the shipped Liberty's corners "
+                        f"{', '.join(shipped)}")
     if not context["path_set"]:
         raise PathError("the report's context names no cell of the path set")
     asked = context["paths_asked"]
@@ -222,7 +271,10 @@ def check_context(context: dict) -> list[str]:
     choices = context["choice"]
     if not isinstance(choices, dict):
         raise PathError(f"the report's context gives the choice of paths as {type(choices).__name__}, not by corner")
-    for corner in context["corners"]:
+    unknown = [corner for corner in choices if corner not in shipped]
+    if unknown:
+        raise PathError(f"the report's context has a choice of paths at {unknown[0]}, a corner the run does not name")
+    for corner in shipped:
         for kind in kinds:
             by_kind = choices.get(corner)
             choice = by_kind.get(kind) if isinstance(by_kind, dict) else None
@@ -234,7 +286,108 @@ def check_context(context: dict) -> list[str]:
             if kind != "setup" and choice["covers"]:
                 raise PathError(f"the choice of {kind} paths at {corner} has paths chosen for cells, which only "
                                 "setup paths have")
+            if corner not in corners and choice["covers"]:
+                raise PathError(f"the choice of {kind} paths at {corner} has paths chosen for cells, which only a "
+                                "gated corner has")
+    check_when(context["shipped_when"])
+    check_sdf(context["sdf"], corners, kinds)
     return kinds
+
+
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+
+def check_when(arcs) -> None:
+    """The shipped Liberty's arcs that carry when, as (cell, related pin, pin, timing sense)."""
+    if not isinstance(arcs, (set, frozenset)):
+        raise PathError(f"the report's context gives the shipped Liberty's arcs with when as "
+                        f"{type(arcs).__name__}, not as a set")
+    for arc in arcs:
+        if (not isinstance(arc, tuple) or len(arc) != 4 or not all(isinstance(part, str) and part for part in arc)
+                or arc[3] not in SENSES):
+            raise PathError(f"an arc with when is given as {arc!r}, not as a cell, its related pin, its pin and "
+                            f"one of {', '.join(SENSES)}")
+
+
+def check_sdf(checks, corners: list[str], kinds: list[str]) -> None:
+    """One SDF round trip at each gated corner where setup paths were asked for, none elsewhere."""
+    if not isinstance(checks, (list, tuple)):
+        raise PathError(f"the report's context gives the SDF checks as {type(checks).__name__}, not as a list")
+    seen = set()
+    for check in checks:
+        if check.corner not in corners:
+            raise PathError(f"an SDF check is at {check.corner}, which is not a gated corner")
+        if check.corner in seen:
+            raise PathError(f"the SDF check at {check.corner} stands twice")
+        seen.add(check.corner)
+        if not str(check.path).strip() or not str(check.sdf).strip():
+            raise PathError(f"the SDF check at {check.corner} names no path or no SDF file")
+        for value in (check.liberty_arrival, check.annotated_arrival):
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise PathError(f"the SDF check at {check.corner} gives an arrival of {value!r}, not a positive time")
+        whole = all(isinstance(value, int) and not isinstance(value, bool) for value in (check.annotated, check.arcs))
+        if not whole or check.arcs < 1 or not 0 <= check.annotated <= check.arcs:
+            raise PathError(f"the SDF check at {check.corner} annotated {check.annotated!r} of {check.arcs!r} arcs")
+    if "setup" in kinds:
+        lacking = [corner for corner in corners if corner not in seen]
+        if lacking:
+            raise PathError(f"the report's context has no SDF check at {lacking[0]}")
+
+
+def check_sides(result) -> None:
+    """The side state of every stage among its arc's side states, which are given slowest first."""
+    stages = len(result.shipped.stages)
+    order, used = result.side_order, result.sensitisation.side_states
+    if len(order) != stages or len(used) != stages:
+        raise PathError(f"{name(result)} has {stages} stages, and its side states are given for {len(used)} and "
+                        f"their order for {len(order)}")
+    if order[0] or used[0]:
+        raise PathError(f"{name(result)}: the launch stage is given a side state")
+    for index in range(1, stages):
+        states = order[index]
+        if not states:
+            raise PathError(f"{name(result)}: stage {index} has no side state in its arc's order")
+        for state in states:
+            if not isinstance(state, dict) or not all(isinstance(value, bool) for value in state.values()):
+                raise PathError(f"{name(result)}: stage {index} has a side state {state!r}, not pins and values")
+            if states.count(state) > 1:
+                raise PathError(f"{name(result)}: stage {index} has the side state {state_text(state)} twice")
+        if used[index] not in states:
+            raise PathError(f"{name(result)}: the side state {state_text(used[index])} of stage {index} is not "
+                            "among its arc's side states")
+
+
+def check_evidence(result) -> None:
+    """The extracted decks of a path: each kind gave a result or a failure, never both, on the path's nets."""
+    given = list(result.evidence) + list(result.evidence_failure)
+    unknown = [kind for kind in given if kind not in EXTRACTED]
+    if unknown:
+        raise PathError(f"{name(result)}: {unknown[0]!r} is not one of the extracted deck kinds "
+                        f"{', '.join(EXTRACTED)}")
+    if not result.correlated:
+        if given:
+            raise PathError(f"{name(result)} has extracted decks but no reduced deck")
+        return
+    for kind in EXTRACTED:
+        deck, reason = result.evidence.get(kind), result.evidence_failure.get(kind)
+        if deck is not None and reason is not None:
+            raise PathError(f"{name(result)} has both a {kind} deck and a failure of it: {reason}")
+        if deck is None and reason is None:
+            raise PathError(f"{name(result)} has neither a {kind} deck nor a failure of it")
+        if reason is not None and not str(reason).strip():
+            raise PathError(f"{name(result)}: its {kind} deck failed with no reason given")
+        if deck is not None and deck.kind != kind:
+            raise PathError(f"{name(result)}: its {kind} deck's result comes from a {deck.kind} deck")
+        if deck is not None and deck.path != result.deck.path:
+            raise PathError(f"{name(result)}: its {kind} deck is of {deck.path}")
+    for kind in SHIPPED_DECKS:
+        deck = result.deck_of(kind)
+        if deck is None:
+            continue
+        if not isinstance(deck.stepping, tuple) or not all(isinstance(step, str) and step.strip()
+                                                           for step in deck.stepping):
+            raise PathError(f"{name(result)}: its {kind} deck gives its stepping as {deck.stepping!r}")
+        result.shipped_stages(kind)
 
 
 def check_full(result) -> None:
@@ -259,23 +412,47 @@ def check_full(result) -> None:
                                 "cell, and a capacitor or an ideal source")
 
 
-def check_results(results: list, corners: list[str], kinds: list[str], asked: int, full) -> None:
+def check_gating(result, gated_corner: bool) -> None:
+    """ixcor's timing, full decks and paths chosen for cells at gated corners alone. An unsensitisable path has
+    neither timing nor deck, so its gated flag says nothing."""
+    glitch = getattr(result, "glitch", None)
+    where = "a gated corner" if gated_corner else "a corner of the shipped Liberty's evidence alone"
+    if (result.correlated or glitch) and result.gated != gated_corner:
+        raise PathError(f"{name(result)} is {'gated' if result.gated else 'not gated'}, and {result.corner} is "
+                        f"{where}")
+    if gated_corner:
+        if result.correlated and result.ours is None:
+            raise PathError(f"{name(result)} has a deck but no timing with ixcor's Liberty")
+        return
+    if result.ours is not None:
+        raise PathError(f"{name(result)} is timed with ixcor's Liberty at {where}")
+    if has_full(result):
+        raise PathError(f"{name(result)} has a full-netlist deck at {where}")
+    if getattr(result, "cover", None):
+        raise PathError(f"{name(result)} was chosen for a cell at {where}")
+
+
+def check_results(results: list, context: dict, kinds: list[str]) -> None:
+    corners, shipped = list(context["corners"]), list(context["shipped_corners"])
+    asked, full = context["paths_asked"], context["full"]
     if not results:
         raise PathError("no path results to report")
     for result in results:
-        if result.corner not in corners:
+        if result.corner not in shipped:
             raise PathError(f"{result.shipped.name} is at corner {result.corner}, which the run does not name")
         if result.kind not in kinds:
             raise PathError(f"{result.shipped.name} at {result.corner} is a {result.kind!r} path, a kind the run "
                             "did not ask for")
         if result.kind != "setup" and getattr(result, "cover", None):
             raise PathError(f"{name(result)} was chosen for a cell, which only setup paths are")
+        check_gating(result, result.corner in corners)
         check_full(result)
         glitch = getattr(result, "glitch", None)
         if result.sensitisation.unsensitisable != (not result.correlated and not glitch):
             raise PathError(f"{result.corner} {result.shipped.name} is "
                             f"{'unsensitisable' if result.sensitisation.unsensitisable else 'sensitised'} "
                             f"but {'has' if result.correlated else 'lacks'} a deck")
+        check_evidence(result)
         if glitch:
             if result.correlated:
                 raise PathError(f"{result.corner} {result.shipped.name} has both a deck and a glitch")
@@ -286,8 +463,13 @@ def check_results(results: list, corners: list[str], kinds: list[str], asked: in
             continue
         if result.deck.kind != REDUCED:
             raise PathError(f"{name(result)}: its reduced deck's result comes from a {result.deck.kind} deck")
-        crossings(result)
-    for corner in corners:
+        if result.ours is not None:
+            crossings(result)
+        check_sides(result)
+    for corner in shipped:
+        listed = sum(context["choice"][corner][kind]["listed"] for kind in kinds)
+        if listed and not any(result.corner == corner for result in results):
+            raise PathError(f"OpenSTA listed {listed} paths at {corner}, and none of them has a result")
         for kind in kinds:
             here = [result for result in results if result.corner == corner and result.kind == kind]
             count = sum(1 for result in here if result.correlated and not getattr(result, "cover", None))
@@ -329,13 +511,12 @@ def cpu_sentence(decks: list, what: str) -> str:
 
 
 def opening_lines(results: list, gate, context: dict, kinds: list[str]) -> list[str]:
-    corners = context["corners"]
+    corners, shipped = list(context["corners"]), list(context["shipped_corners"])
     if context["commit"] is None:
         made = f"Written on {context['date']} (UTC). The commit is unknown."
     else:
         made = f"Written on {context['date']} (UTC) at commit {context['commit']}."
-    where = (f"At {corners[0]}" if len(corners) == 1
-             else f"At each of the corners {', '.join(corners[:-1])} and {corners[-1]}")
+    where = f"At {shipped[0]}" if len(shipped) == 1 else f"At each of the corners {listing(shipped)}"
     listed = " and ".join(f"the {context['considered']} worst {LISTED[kind]}" for kind in kinds)
     if "hold" in kinds:
         arrival = ("The whole-path arrival of a path of either kind is measured from the launch clock's threshold "
@@ -344,11 +525,23 @@ def opening_lines(results: list, gate, context: dict, kinds: list[str]) -> list[
     else:
         arrival = ("The whole-path arrival is measured from the launch clock's threshold crossing at the "
                    "register's CLK pin, in the deck and in OpenSTA alike.")
+    if len(corners) == len(shipped):
+        retimed = "Each correlated path was also timed again pin for pin with ixcor's Liberty."
+    else:
+        retimed = (f"At the gated {'corner' if len(corners) == 1 else 'corners'} {listing(corners)}, each "
+                   "correlated path was also timed again pin for pin with ixcor's Liberty. The other corners give "
+                   "the shipped Liberty's figures alone.")
     reduced = [result.deck for result in results if result.correlated]
+    extracted = [deck for result in results for deck in result.evidence.values()]
     full = [result.full for result in results if result.full is not None]
+    failures = []
     failed = sum(1 for result in results if result.full_failure)
-    failures = (f" {plural(failed, 'more full-netlist deck', 'more full-netlist decks')} failed "
-                f"{'its path' if failed == 1 else 'their paths'}." if failed else "")
+    if failed:
+        failures.append(f"{plural(failed, 'more full-netlist deck', 'more full-netlist decks')} failed "
+                        f"{'its path' if failed == 1 else 'their paths'}.")
+    failed = sum(len(result.evidence_failure) for result in results)
+    if failed:
+        failures.append(f"{plural(failed, 'more extracted deck', 'more extracted decks')} gave no figure.")
     lines = [
         f"Generated by {code(context['command'])} for the design {code(context['design'])} with the constraints "
         f"{code(context['sdc'])}.",
@@ -357,17 +550,18 @@ def opening_lines(results: list, gate, context: dict, kinds: list[str]) -> list[
         f"{context['per_endpoint']} an endpoint. ixcor took the paths of each kind in order of slack and "
         f"correlated up to {context['paths_asked']} of them, each the worst sensitisable path to an endpoint that "
         "no chosen path of its kind had, first only from launch registers that no such path had and then from "
-        "any. Every path found unsensitisable is listed below. Each correlated path was timed again pin for pin "
-        "with ixcor's Liberty and run as a reduced deck in ngspice, from the kit's plain netlists for the "
-        "combinational cells and the Magic netlists for the registers, the netlists ixcor's Liberty was made "
-        f"from. {arrival}",
+        "any. Every path found unsensitisable is listed below. Each correlated path was run as a reduced deck in "
+        "ngspice, from the kit's plain netlists for the combinational cells and the Magic netlists for the "
+        "registers, the netlists ixcor's Liberty was made from, and as two decks of extracted cells. "
+        f"{retimed} {arrival}",
         "",
-        f"{cpu_sentence(reduced, 'reduced')} {cpu_sentence(full, 'full-netlist')}{failures}",
+        " ".join([cpu_sentence(reduced, "reduced"), cpu_sentence(extracted, "extracted"),
+                  cpu_sentence(full, "full-netlist")] + failures),
         "",
         f"The gate {'passed' if gate.passed else 'failed'}. It holds the whole-path arrival of every correlated "
         f"path with ixcor's Liberty within {BOUND_PCT:g} % of ngspice's in the reduced deck, needs at least "
-        f"{LEAST_PATHS} correlated paths of each kind at each corner, and fails a path whose full-netlist deck "
-        "failed it.",
+        f"{LEAST_PATHS} correlated paths of each kind at each gated corner, and fails a path whose full-netlist "
+        "deck failed it.",
         "",
         "```text",
         *gate.lines,
@@ -379,11 +573,10 @@ def opening_lines(results: list, gate, context: dict, kinds: list[str]) -> list[
         "computes with the shipped Liberty. A setup path's slack is that required time less its arrival, and a "
         "hold path's is its arrival less that required time.",
         "",
-        "The errors with the shipped Liberty are reported and not gated, because they measure the kit's tables "
-        "rather than ixcor's. They are taken against the same decks, whose combinational cells lack the "
-        "parasitics of the netlists the shipped tables were made from, so they hold that difference as well as "
-        "the tables' own error, and so does the ngspice slack. The shipped Liberty against decks of extracted "
-        "cells is not built (`unbuilt:paths:shipped-extracted`).",
+        "The shipped Liberty's errors are reported and not gated, because they measure the kit's tables rather "
+        "than ixcor's. They are taken against the reduced deck and against the two decks of extracted cells, "
+        "whose cells carry the parasitics that the reduced deck's combinational cells lack, in the section on "
+        "the shipped Liberty below.",
         "",
     ]
     return lines
@@ -421,15 +614,15 @@ def choice_lines(corner: str, kind: str, here: list, choice: dict, asked: int) -
             "launch register already taken in the first pass, or the count reached).", ""]
 
 
-def summary_lines(corner: str, kind: str, here: list) -> list[str]:
+def summary_lines(corner: str, kind: str, here: list, gated: bool) -> list[str]:
     correlated = [result for result in here if result.correlated]
     if not correlated:
         return [f"No {kind} path was correlated at {corner}.", ""]
+    ours = ("| ixcor (ns) | ixcor error (%) ", "---:|---:|") if gated else ("", "")
     lines = [
-        "| Path | Stages | ngspice (ns) | ixcor (ns) | ixcor error (%) | Shipped (ns) | Shipped error (%) "
-        "| Shipped slack (ns) | ngspice slack (ns) | Relaxed stages | Side move (%) | Side net | Devices "
-        "| CPU (s) |",
-        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|---|---:|---:|",
+        f"| Path | Stages | ngspice (ns) {ours[0]}| Shipped slack (ns) | ngspice slack (ns) | Relaxed stages "
+        "| Side move (%) | Side net | Devices | CPU (s) |",
+        f"|---|---:|---:|{ours[1]}---:|---:|---|---:|---|---:|---:|",
     ]
     for result in correlated:
         deck = result.deck
@@ -437,11 +630,11 @@ def summary_lines(corner: str, kind: str, here: list) -> list[str]:
         slack = result.spice_slack
         relaxed = ", ".join(str(index) for index in result.sensitisation.relaxed) or "none"
         side_net = "none" if deck.side_net is None else code(deck.side_net)
+        timed = (f"| {ns(from_clock(result.ours, result.ours.arrival))} | {signed(result.error_ours)} "
+                 if gated else "")
         lines.append(
-            f"| {code(result.shipped.name)} | {len(result.shipped.stages)} | {ns(result.spice_arrival)} "
-            f"| {ns(from_clock(result.ours, result.ours.arrival))} | {signed(result.error_ours)} "
-            f"| {ns(from_clock(result.shipped, result.shipped.arrival))} "
-            f"| {signed(result.error_shipped)} | {shipped_slack} | {'none' if slack is None else ns(slack)} "
+            f"| {code(result.shipped.name)} | {len(result.shipped.stages)} | {ns(result.spice_arrival)} {timed}"
+            f"| {shipped_slack} | {'none' if slack is None else ns(slack)} "
             f"| {relaxed} | {deck.side_move * 100:.1f} | {side_net} | {deck.devices} | {cpu(deck)} |")
     lines.append("")
     return lines
@@ -512,27 +705,324 @@ def histogram_lines(corner: str, kind: str, here: list, plot: Path | None) -> li
     correlated = [result for result in here if result.correlated]
     if not correlated:
         return []
-    drawn = f" `{plot}` draws both." if plot is not None else ""
-    lines = [f"The per-stage delay errors of the {kind} paths at {corner} are counted below.{drawn}", ""]
-    for library, title in (("ixcor", "ixcor's Liberty"), ("shipped", "the shipped Liberty")):
-        errors = distinct_stage_errors(correlated, library)
-        lines += [f"With {title}, over {plural(len(errors), 'distinct stage', 'distinct stages')}:", "", "```text",
-                  *histogram(errors), "```", ""]
-    return lines
+    errors = distinct_stage_errors(correlated, "ixcor")
+    drawn = f" `{plot}` draws the counts." if plot is not None else ""
+    return [f"The per-stage delay errors of the {kind} paths at {corner} with ixcor's Liberty are counted below, "
+            f"over {plural(len(errors), 'distinct stage', 'distinct stages')}.{drawn}", "",
+            "```text", *histogram(errors), "```", ""]
 
 
 def stage_lines(result) -> list[str]:
-    lines = [f"#### {result.corner}, {result.kind}, {code(result.shipped.name)}", "",
-             "| Pin | Edge | ngspice (ps) | ixcor (ps) | ixcor error (ps) | ixcor error (%) | Shipped (ps) "
-             "| Shipped error (ps) | Shipped error (%) |",
-             "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
-    crossings(result)
-    for pin, edge, shipped, ours, spice in result.stage_rows():
-        lines.append(
-            f"| {code(pin)} | {edge} | {ps(spice)} | {ps(ours)} | {signed((ours - spice) * 1e12)} "
-            f"| {signed(error_pct(ours, spice))} | {ps(shipped)} | {signed((shipped - spice) * 1e12)} "
-            f"| {signed(error_pct(shipped, spice))} |")
+    """Stage by stage, the shipped Liberty's arrival and each deck's with the shipped stage delay error against
+    it, and at a gated corner ixcor's arrival and its error against the reduced deck."""
+    gated = result.ours is not None
+    # the side state column only where an arc of the path has more than one
+    sides = any(len(order) > 1 for order in result.side_order)
+    header = f"| Pin | Edge |{' Side state |' if sides else ''} Shipped (ps) |"
+    rule = f"|---|---|{'---|' if sides else ''}---:|"
+    for kind in SHIPPED_DECKS:
+        header += f" {kind} (ps) | Delay error (%) |"
+        rule += "---:|---:|"
+    if gated:
+        header += " ixcor (ps) | ixcor error (ps) | ixcor error (%) |"
+        rule += "---:|---:|---:|"
+        ours = [from_clock(result.ours, stage.arrival) for stage in result.ours.stages]
+        crossings(result)
+    lines = [f"#### {result.corner}, {result.kind}, {code(result.shipped.name)}", "", header, rule]
+    by_kind = {kind: result.shipped_stages(kind) if result.deck_of(kind) is not None else None
+               for kind in SHIPPED_DECKS}
+    for index, stage in enumerate(result.shipped.stages):
+        row = by_kind[REDUCED][index]
+        side = f" {side_state(result, index)} |" if sides else ""
+        line = f"| {code(row.pin)} | {row.edge} |{side} {ps(row.shipped)} |"
+        for kind in SHIPPED_DECKS:
+            rows = by_kind[kind]
+            line += " failed | |" if rows is None else f" {ps(rows[index].spice)} | {signed(rows[index].delay_pct)} |"
+        if gated:
+            spice = row.spice
+            line += (f" {ps(ours[index])} | {signed((ours[index] - spice) * 1e12)} "
+                     f"| {signed(error_pct(ours[index], spice))} |")
+        lines.append(line)
     lines.append("")
+    return lines
+
+
+# the shipped Liberty against the three decks
+
+COLUMN_BAR = 20
+
+
+def shipped_plot_name(corner: str, deck: str) -> str:
+    """The PNG of the shipped Liberty's stage delay errors against one deck kind at one corner, in the run's
+    output folder."""
+    if deck not in SHIPPED_DECKS:
+        raise PathError(f"{deck!r} is not a deck kind that the shipped Liberty is compared with")
+    return f"shipped.{corner}.{deck}.png"
+
+
+def shipped_stage_errors(results: list, corner: str, deck: str) -> list[float]:
+    """The shipped Liberty's stage delay errors against one deck kind at one corner, setup paths first, each
+    stage (instance, pins and edges) counted once, from the first path through it whose deck gave a figure."""
+    if deck not in SHIPPED_DECKS:
+        raise PathError(f"{deck!r} is not a deck kind that the shipped Liberty is compared with")
+    seen, errors = set(), []
+    for kind in KINDS:
+        for result in results:
+            if result.corner != corner or result.kind != kind or not result.correlated:
+                continue
+            if result.deck_of(deck) is None:
+                continue
+            for stage, row in zip(result.shipped.stages, result.shipped_stages(deck)):
+                key = (stage.instance, stage.input_pin, stage.output_pin, stage.input_edge, stage.output_edge)
+                if key not in seen:
+                    seen.add(key)
+                    errors.append(row.delay_pct)
+    return errors
+
+
+def shipped_histogram_png(errors: list[float], corner: str, deck: str, path: Path,
+                          width: float = 2.0, span: float = 20.0) -> None:
+    """The shipped Liberty's stage delay errors against one deck kind at one corner, in the bins of histogram()."""
+    if deck not in SHIPPED_DECKS:
+        raise PathError(f"{deck!r} is not a deck kind that the shipped Liberty is compared with")
+    histogram_png({f"shipped against {deck}": errors},
+                  f"shipped Liberty's stage delay error against the {deck} decks at {corner}", path, width, span)
+
+
+def histogram_columns(errors_by_column: dict[str, list[float]], width: float = 2.0,
+                      span: float = 20.0) -> list[str]:
+    """The bins of histogram() with a count and a bar for each column side by side, under a line of the
+    columns' titles. Each column's largest bin is COLUMN_BAR wide and any other non-empty bin at least one."""
+    if not errors_by_column:
+        raise PathError("no errors to count in a histogram")
+    counted = {title: bin_counts(errors, width, span) for title, errors in errors_by_column.items()}
+    labels = next(iter(counted.values()))[0]
+    label_width = max(len(label) for label in labels)
+    columns = []
+    for title, (_, counts) in counted.items():
+        largest = max(counts)
+        count_width = len(str(largest))
+        cells = []
+        for count in counts:
+            length = 0 if count == 0 else max(1, round(count * COLUMN_BAR / largest))
+            cells.append(f"{count:>{count_width}}  {'#' * length}")
+        column_width = max(len(title), count_width + 2 + COLUMN_BAR)
+        columns.append((title, column_width, cells))
+    lines = [(" " * label_width + "".join(f"   {title:<{size}}" for title, size, _ in columns)).rstrip()]
+    for row, label in enumerate(labels):
+        lines.append((f"{label:>{label_width}}" + "".join(f"   {cells[row]:<{size}}" for _, size, cells in columns))
+                     .rstrip())
+    return lines
+
+
+def arc_of(stage) -> tuple[str, str, str, str]:
+    return (stage.cell, stage.input_pin, stage.output_pin, stage.sense)
+
+
+def when_sentence(results: list, shipped_when: set) -> str:
+    """What the run found of when on the arcs that more than one side state sensitises."""
+    arcs = {}
+    for result in results:
+        if not result.correlated:
+            continue
+        for stage, order in zip(result.shipped.stages, result.side_order):
+            if len(order) > 1:
+                arcs.setdefault(arc_of(stage), None)
+    if not arcs:
+        return ("No stage of a correlated path runs through an arc that more than one side state sensitises, so no "
+                "stage names its side state.")
+    carried = [arc for arc in arcs if arc in shipped_when or arc[:3] + ("non_unate",) in shipped_when]
+    count, rest = len(arcs), len(arcs) - len(carried)
+    these = "the only arc" if count == 1 else f"each of the {count} arcs"
+    these += " of these paths that more than one side state sensitises"
+    named = ", ".join(f"the {sense} arc of {cell} from {related} to {pin}" for cell, related, pin, sense in carried)
+    if not carried:
+        found = (f"The run found that the shipped Liberty gives {these} without `when`, so one of its tables stands "
+                 "for every side state of such an arc.")
+    elif not rest:
+        found = f"The run found that the shipped Liberty gives {these} with `when` ({named})."
+    else:
+        found = (f"The run found that the shipped Liberty gives {len(carried)} of the {count} arcs of these paths "
+                 f"that more than one side state sensitises with `when` ({named}), and the other {rest} without it.")
+    return (f"{found} In ngspice such a stage takes the slowest side state that the path allows, as ixcor's tables "
+            "do, and the stage tables above name the side state used and its rank among the arc's side states, "
+            "slowest first.")
+
+
+def shipped_opening(results: list, context: dict) -> list[str]:
+    corners, shipped = list(context["corners"]), list(context["shipped_corners"])
+    if len(corners) == len(shipped):
+        loads = "from ixcor's Liberty in the reduced decks and from the shipped Liberty in every extracted deck"
+    else:
+        gated = f"the gated {'corner' if len(corners) == 1 else 'corners'} {listing(corners)}"
+        loads = (f"from ixcor's Liberty in the reduced decks at {gated}, and from the shipped Liberty in the reduced "
+                 "decks at the other corners and in every extracted deck")
+    return [
+        "# The shipped Liberty against three decks",
+        "",
+        "The shipped Liberty's arrivals are compared here with three ngspice decks of each correlated path, at "
+        f"{'the corner' if len(shipped) == 1 else 'each of the corners'} {listing(shipped)}. The reduced deck is "
+        "the one of the tables above, with the kit's plain netlists for the combinational cells, the Magic "
+        "netlists for the registers and the kit's libs.tech/combined models. The extracted-combined deck has the "
+        "reduced deck's instances, sources and measurements with every cell from its Magic netlist (capacitance "
+        "only) and the same combined models. The extracted-original deck is that deck with the kit's original "
+        "libs.tech/ngspice models. These figures measure the kit's tables rather than ixcor's, so they are "
+        "reported and not gated. A cell that a deck replaces with a capacitor takes the capacitance of its input "
+        f"pin {loads}.",
+        "",
+        "An error is the shipped Liberty's figure less the deck's, in percent of the deck's. A path is within "
+        f"where its whole-path error is {BOUND_PCT:g} % or less either way, and over where it is more. The "
+        "stepping column names any stepping that ngspice needed for the operating point of one of the path's "
+        "three decks, with the decks that needed it. A deck that gave no figure is shown as failed, and its "
+        "reason is listed below its table. The histograms count the shipped Liberty's stage delay errors of both "
+        "kinds of path at a corner, each stage once as in the histograms above.",
+        "",
+        when_sentence(results, context["shipped_when"]),
+        "",
+    ]
+
+
+def error_range(errors: list[float]) -> str:
+    """The least and the greatest of signed errors."""
+    if not errors:
+        return "none"
+    least, greatest = min(errors), max(errors)
+    return signed(least) if least == greatest else f"{signed(least)} to {signed(greatest)}"
+
+
+def shipped_summary_lines(results: list, shipped: list[str], kinds: list[str]) -> list[str]:
+    header = "| Corner | Deck |"
+    rule = "|---|---|"
+    for kind in kinds:
+        title = kind.capitalize()
+        header += f" {title} paths | {title} error range (%) | {title} over {BOUND_PCT:g} % |"
+        rule += "---:|---|---:|"
+    lines = [f"The whole-path errors of each corner and deck kind are summed up below. No figure counts the paths "
+             "whose deck of that kind failed.", "", header + " No figure |", rule + "---:|"]
+    for corner in shipped:
+        for deck in SHIPPED_DECKS:
+            line = f"| {corner} | {deck} |"
+            failed = 0
+            for kind in kinds:
+                here = [result for result in results
+                        if result.corner == corner and result.kind == kind and result.correlated]
+                errors = [result.shipped_error(deck) for result in here if result.deck_of(deck) is not None]
+                failed += len(here) - len(errors)
+                over = sum(1 for error in errors if verdict(error) == "over")
+                line += f" {len(errors)} | {error_range(errors)} | {over} |"
+            lines.append(line + f" {failed} |")
+    lines.append("")
+    return lines
+
+
+def shipped_table_lines(corner: str, kind: str, here: list) -> list[str]:
+    correlated = [result for result in here if result.correlated]
+    lines = [f"### {kind.capitalize()} paths", ""]
+    if not correlated:
+        return lines + [f"No {kind} path was correlated at {corner}.", ""]
+    header = "| Path | Stages | Shipped (ns) |"
+    rule = "|---|---:|---:|"
+    for deck in SHIPPED_DECKS:
+        header += f" {deck} (ns) | Error (%) | Verdict |"
+        rule += "---:|---:|---|"
+    lines += [header + " Stepping |", rule + "---|"]
+    failures = []
+    for result in correlated:
+        line = (f"| {code(result.shipped.name)} | {len(result.shipped.stages)} "
+                f"| {ns(from_clock(result.shipped, result.shipped.arrival))} |")
+        for deck in SHIPPED_DECKS:
+            found = result.deck_of(deck)
+            if found is None:
+                failures.append((result, deck))
+                line += " failed | | |"
+                continue
+            error = result.shipped_error(deck)
+            line += f" {ns(found.crossings[-1].arrival)} | {signed(error)} | {verdict(error)} |"
+        lines.append(line + f" {stepping(result)} |")
+    lines.append("")
+    if failures:
+        lines += [f"These decks of {kind} paths at {corner} gave no figure.", "",
+                  "| Path | Deck | Reason |", "|---|---|---|"]
+        for result, deck in failures:
+            lines.append(f"| {code(result.shipped.name)} | {deck} | {cell_text(result.evidence_failure[deck])} |")
+        lines.append("")
+    return lines
+
+
+def shipped_histogram_lines(results: list, corner: str, plots: dict) -> list[str]:
+    errors = {deck: shipped_stage_errors(results, corner, deck) for deck in SHIPPED_DECKS}
+    lines = ["### Stage delay errors", ""]
+    drawn = [deck for deck in SHIPPED_DECKS if errors[deck]]
+    if not drawn:
+        return lines + [f"No deck gave a stage delay at {corner}.", ""]
+    counted = listing([str(len(errors[deck])) for deck in drawn])
+    text = (f"The shipped Liberty's stage delay errors at {corner} against the {listing(drawn)} "
+            f"{'deck' if len(drawn) == 1 else 'decks'} are counted below, over {counted} distinct stages.")
+    files = [code(plots[(corner, deck)]) for deck in drawn if (corner, deck) in plots]
+    if files:
+        text += f" They are drawn in {listing(files)}."
+    lines += [text, ""]
+    for deck in SHIPPED_DECKS:
+        if not errors[deck]:
+            lines += [f"No {deck} deck gave a figure at {corner}.", ""]
+    lines += ["```text", *histogram_columns({deck: errors[deck] for deck in drawn}), "```", ""]
+    return lines
+
+
+def shipped_lines(results: list, context: dict, kinds: list[str]) -> list[str]:
+    shipped = list(context["shipped_corners"])
+    plots = context.get("shipped_plots", {})
+    lines = shipped_opening(results, context) + shipped_summary_lines(results, shipped, kinds)
+    for corner in shipped:
+        lines += [f"## {corner}", ""]
+        for kind in kinds:
+            here = [result for result in results if result.corner == corner and result.kind == kind]
+            lines += shipped_table_lines(corner, kind, here)
+        lines += shipped_histogram_lines(results, corner, plots)
+    return lines
+
+
+# the SDF of ixcor's Liberty
+
+def sdf_lines(checks: list, corners: list[str]) -> list[str]:
+    lines = ["# SDF from ixcor's Liberty", ""]
+    if not checks:
+        return lines + ["No setup paths were asked for, so no SDF round trip was run.", ""]
+    tolerance = f"{ARRIVAL_TOLERANCE * 1e12:g} ps"
+    lines += [
+        "At each gated corner OpenSTA wrote an SDF file from ixcor's Liberty, read it back with the netlist, and "
+        "timed again with the annotated delays the worst setup path that it had listed with the shipped Liberty. "
+        f"The check passes where the annotated arrival is within {tolerance} of the arrival with ixcor's Liberty alone "
+        "and the SDF annotates every cell arc of the netlist. Both arrivals run from the launch clock's edge.",
+        "",
+        "| Corner | SDF | Path | Liberty (ns) | Annotated (ns) | Difference (ps) | Annotated arcs | Check |",
+        "|---|---|---|---:|---:|---:|---:|---|",
+    ]
+    by_corner = {check.corner: check for check in checks}
+    failed = []
+    for corner in corners:
+        check = by_corner.get(corner)
+        if check is None:
+            continue
+        reasons = []
+        if abs(check.difference) > ARRIVAL_TOLERANCE:
+            reasons.append(f"over {tolerance}")
+        if check.annotated != check.arcs:
+            reasons.append(f"{check.arcs - check.annotated} not annotated")
+        if check.passed != (not reasons):
+            raise PathError(f"the SDF check at {corner} {'passed' if check.passed else 'failed'}, and its figures "
+                            "say otherwise")
+        if reasons:
+            failed.append(corner)
+        result = "PASS" if check.passed else f"FAIL ({', '.join(reasons)})"
+        lines.append(f"| {corner} | {code(check.sdf)} | {code(check.path)} | {check.liberty_arrival * 1e9:.6f} "
+                     f"| {check.annotated_arrival * 1e9:.6f} | {check.difference * 1e12:+.3f} "
+                     f"| {check.annotated} of {check.arcs} | {result} |")
+    lines.append("")
+    if failed:
+        lines += [f"The check failed at {listing(failed)}.", ""]
+    else:
+        lines += [f"The check passed at {'the gated corner' if len(checks) == 1 else 'every gated corner'}.", ""]
     return lines
 
 
@@ -629,13 +1119,15 @@ def full_stage_lines(result) -> list[str]:
 
 
 def render(results: list, gate, context: dict) -> str:
-    """The Markdown text. context holds command, commit, date, corners, path_set, cells, design, sdc,
-    paths_asked (of each kind), considered, per_endpoint, choice (per corner and kind) and full (all or a
-    count of each kind), and may hold kinds (both where it does not) and plots, the PNG of each corner and
-    kind."""
+    """The Markdown text. context holds command, commit, date, corners (the gated ones), shipped_corners (every
+    corner of the shipped Liberty's evidence, in the run's order), path_set, cells, design, sdc, paths_asked (of
+    each kind), considered, per_endpoint, choice (per corner and kind), full (all or a count of each kind), sdf
+    (the SDF checks) and shipped_when (the shipped Liberty's arcs with when, as cell, related pin, pin and
+    timing sense). It may hold kinds (both where it does not), plots (the PNG of each gated corner and kind)
+    and shipped_plots (the PNG of each corner and deck kind)."""
     kinds = check_context(context)
-    corners = list(context["corners"])
-    check_results(results, corners, kinds, context["paths_asked"], context["full"])
+    corners, shipped = list(context["corners"]), list(context["shipped_corners"])
+    check_results(results, context, kinds)
     check_gate(gate)
     plots = context.get("plots", {})
 
@@ -645,12 +1137,18 @@ def render(results: list, gate, context: dict) -> str:
         "",
         "Each corner gives its setup paths first and then its hold paths. Arrivals run from the launch clock's "
         "threshold crossing at the register's CLK pin, and the stage count includes the launch register's CLK "
-        "to Q. An error is the timer's figure less ngspice's, in percent of ngspice's. A relaxed stage has a side "
-        "state other than its slowest, and the side move is the largest excursion of a side input from its held "
-        "value, in percent of the supply.",
+        "to Q. An error is the timer's figure less ngspice's, in percent of ngspice's, and ngspice's figure is "
+        "the reduced deck's unless another deck is named. A relaxed stage has a side state other than its "
+        "slowest, and the side move is the largest excursion of a side input from its held value, in percent of "
+        "the supply. At a corner of the shipped Liberty's evidence alone the tables have no columns of ixcor's "
+        "Liberty.",
         "",
-        "The table of each path gives the arrival at every stage output, the last of which is the capture pin's, "
-        "and its errors are those of the arrival at that pin.",
+        "The table of each path gives the arrival at every stage output with the shipped Liberty and in each of "
+        "the three decks, the last of which is the capture pin's. Each delay error is the shipped Liberty's stage "
+        "delay error against the deck to its left, and ixcor's errors are those of its arrival against the "
+        "reduced deck. Where the arc of a stage has more than one side state that sensitises it, the table has a "
+        "side state column, which names the side state used and its rank among the arc's side states, slowest "
+        "first.",
         "",
         "Each histogram counts the stage delay errors, where a stage's delay runs from the output of the stage "
         "before (the launch stage's from the clock). A stage that several paths of one kind share, with the same "
@@ -659,22 +1157,29 @@ def render(results: list, gate, context: dict) -> str:
         "edge.",
         "",
     ]
-    for corner in corners:
+    for corner in shipped:
+        gated = corner in corners
         lines += [f"## {corner}", ""]
+        if not gated:
+            lines += [f"At {corner} the paths were chosen and run for the shipped Liberty's figures alone, so they "
+                      "are not timed with ixcor's Liberty, not gated and not run as full-netlist decks.", ""]
         for kind in kinds:
             here = [result for result in results if result.corner == corner and result.kind == kind]
             choice = context["choice"][corner][kind]
             lines += [f"### {kind.capitalize()} paths at {corner}", ""]
             lines += choice_lines(corner, kind, here, choice, context["paths_asked"])
-            if kind == "setup":
+            if kind == "setup" and gated:
                 lines += cover_lines(corner, here, choice["covers"], context["considered"])
                 lines += coverage_lines(corner, here, context["path_set"], context["cells"])
-            lines += summary_lines(corner, kind, here) + unsensitisable_lines(corner, kind, here)
-            lines += histogram_lines(corner, kind, here, plots.get((corner, kind)))
+            lines += summary_lines(corner, kind, here, gated) + unsensitisable_lines(corner, kind, here)
+            if gated:
+                lines += histogram_lines(corner, kind, here, plots.get((corner, kind)))
             for result in here:
                 if result.correlated:
                     lines += stage_lines(result)
 
+    lines += shipped_lines(results, context, kinds)
+    lines += sdf_lines(list(context["sdf"]), corners)
     lines += full_opening(context["full"])
     for corner in corners:
         here = [result for kind in kinds for result in results if result.corner == corner and result.kind == kind]

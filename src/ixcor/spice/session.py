@@ -3,7 +3,8 @@
 Python sends batches of control commands, each closed by an echoed sentinel, and
 reads back the raw text that ngspice printed up to it. Values are printed as
 `ixcor <key> = <value>` lines, and anything missing, garbled or reported as an
-error fails the batch.
+error fails the batch. A batch that accepts stepping reads ngspice's notes on the
+operating point's gmin and source stepping line by line, by STEPPING.
 """
 
 import os
@@ -15,8 +16,26 @@ from pathlib import Path
 VALUE = re.compile(r"^ixcor (\S+) = (\S+)\s*$")
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 TROUBLE = re.compile(
-    r"error|fail|timestep too small|singular|aborted|not found|no such|cannot|can't|unknown",
+    r"error|fail|timestep too small|singular|aborted|not found|no such|cannot|can't|unknown|transient op",
     re.IGNORECASE)
+
+# The operating point's stepping as ngspice 45 prints it, each line copied from a run of a path deck
+# (tests/cases/stepping): the line that starts it, the line that says it converged and the one that says it
+# failed. ngspice tries its steppings in turn after the direct solution fails, until one converges. No run has
+# shown true gmin stepping converge, so its line for that is not known and a run that prints one fails. Source
+# stepping in fixed steps (option srcsteps above 1) prints no line when it converges, only when it fails.
+STEPPING = {
+    "dynamic gmin stepping": ("Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed",
+                              "Warning: Dynamic gmin stepping failed"),
+    "true gmin stepping": ("Note: Starting true gmin stepping", None, "Warning: True gmin stepping failed"),
+    "spice3 gmin stepping": ("Note: Starting spice3 gmin stepping", "Note: spice3 gmin stepping completed",
+                             "Warning: spice3 gmin stepping failed"),
+    "source stepping": ("Note: Starting source stepping", "Note: Source stepping completed",
+                        "Warning: source stepping failed"),
+}
+SILENT = {"source stepping"}
+STEPPING_LINES = {line for lines in STEPPING.values() for line in lines if line}
+STEPPING_WORDS = re.compile(r"stepping|gmin|source step|supplies reduced", re.IGNORECASE)
 
 
 # ngspice otherwise loads BSIM4 devices on OpenMP threads on every core, whatever OMP_NUM_THREADS says
@@ -26,10 +45,56 @@ class SpiceError(RuntimeError):
     """An ngspice run that did not give every expected value."""
 
 
-def parse_values(text: str, keys: list[str]) -> dict[str, float]:
-    """Every expected key as a float, from the raw text of one batch."""
+def stepping_of(text: str) -> tuple[str, ...]:
+    """The steppings that ngspice started for the operating points of one batch, in order, each by its name in
+    STEPPING; empty where every direct solution converged.
+
+    Each stepping must end, as converged or failed, before the next starts, and one that failed must be
+    followed by another that converged. A line about stepping that STEPPING does not hold fails.
+    """
+    started, running, failed = [], None, None
     for line in text.splitlines():
         if PROMPT.match(line):
+            continue
+        line = line.strip()
+        if line not in STEPPING_LINES:
+            if STEPPING_WORDS.search(line):
+                raise SpiceError(f"ngspice printed a line on stepping that ixcor does not know: {line}")
+            continue
+        for name, (start, converged, stopped) in STEPPING.items():
+            if line == start:
+                if running is not None and running not in SILENT:
+                    raise SpiceError(f"ngspice started {name} before {running} ended: {line}")
+                if running is not None:
+                    failed = None
+                started.append(name)
+                running = name
+            elif line in (converged, stopped):
+                if running != name:
+                    raise SpiceError(f"ngspice ended {name}, which it had not started: {line}")
+                running = None
+                failed = line if line == stopped else None
+
+    if running is not None and running not in SILENT:
+        raise SpiceError(f"ngspice started {running} and printed no end to it")
+    if running is None and failed is not None:
+        raise SpiceError(f"the operating point did not converge: {failed}")
+    return tuple(started)
+
+
+def parse_values(text: str, keys: list[str], accept_stepping: bool = False) -> dict[str, float]:
+    """Every expected key as a float, from the raw text of one batch.
+
+    With accept_stepping, the operating point may come from ngspice's gmin or source stepping, as stepping_of
+    reads it. Without it, the lines of a stepping pass only as TROUBLE lets them: one that failed fails the
+    batch, one that converged does not.
+    """
+    known = set()
+    if accept_stepping:
+        stepping_of(text)
+        known = STEPPING_LINES
+    for line in text.splitlines():
+        if PROMPT.match(line) or line.strip() in known:
             continue
         if TROUBLE.search(line) and not VALUE.match(line):
             raise SpiceError(f"ngspice reported: {line.strip()}")

@@ -1,4 +1,4 @@
-* ixcor reduced deck for ${path} at ${corner}
+* ixcor ${kind} deck for ${path} at ${corner}
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
