@@ -2,7 +2,7 @@
 # (retime), or the design's SDF from the Liberty (sdf).
 # Environment: IXCOR_LIBERTY, IXCOR_NETLIST, IXCOR_TOP, IXCOR_SDC, IXCOR_MODE, IXCOR_DELAY, IXCOR_COUNT,
 # IXCOR_PER_ENDPOINT, IXCOR_THROUGH_CELL (optional), IXCOR_THROUGH, IXCOR_SDF (written in sdf mode, read where
-# given in the others), IXCOR_OUT
+# given in the others and written again from the annotated design), IXCOR_OUT
 set out $::env(IXCOR_OUT)
 set mode $::env(IXCOR_MODE)
 if {$mode ne "select" && $mode ne "retime" && $mode ne "sdf"} {
@@ -29,8 +29,9 @@ link_design $::env(IXCOR_TOP)
 read_sdc $::env(IXCOR_SDC)
 
 # SDF delays to 6 decimals of the Liberty's time unit (ns), so a 17-stage path rounds by less than 0.01 ps
+set sdf_options {-digits 6 -no_timestamp -no_version}
 if {$mode eq "sdf"} {
-    write_sdf -digits 6 -no_timestamp -no_version $sdf
+    write_sdf {*}$sdf_options $sdf
     exit
 }
 
@@ -39,6 +40,8 @@ if {$sdf ne ""} {
     sta::redirect_file_begin $out/annotated.txt
     report_annotated_delay -report_unannotated
     sta::redirect_file_end
+    # every delay of the design as read, for comparison with the SDF from the Liberty alone
+    write_sdf {*}$sdf_options $out/rewritten.sdf
 }
 
 # report_units takes no redirection of its own

@@ -103,10 +103,12 @@ def choices(corners=(TT, SS), not_chosen: int = 2) -> dict:
                      for kind in ("setup", "hold")} for corner in corners}
 
 
-def sdf_check(corner: str, difference: float = 0.0, annotated: int = 412, arcs: int = 412) -> SdfCheck:
-    """A round trip whose annotated arrival is difference (s) from the Liberty's 2.222 ns."""
+def sdf_check(corner: str, difference: float = 0.0, annotated: int = 412, arcs: int = 412,
+              mismatched: int = 0) -> SdfCheck:
+    """A round trip whose annotated arrival is difference (s) from the Liberty's 2.222 ns, of whose 4000 compared
+    values mismatched differ."""
     return SdfCheck(corner, f"build/paths/{corner}/sdf/ixcor.sdf", "_508_/CLK -> _525_/D", 2.222e-9,
-                    2.222e-9 + difference, annotated, arcs)
+                    2.222e-9 + difference, annotated, arcs, mismatched=mismatched, compared=4000)
 
 
 def context(**changes) -> dict:
@@ -948,19 +950,20 @@ def test_the_side_state_used_is_named_with_its_rank():
     assert "| `p_u1/Y` | fall |  | 260.0 |" in text
     # a path whose arcs have one side state each has no side state column
     assert "| `r_u2/Y` | rise | 380.0 | 400.0 |" in text
-    assert ("The run found that the shipped Liberty gives the only arc of these paths that more than one side "
-            "state sensitises without `when`, so one of its tables stands for every side state of such an arc. In "
-            "ngspice such a stage takes the slowest side state that the path allows, as ixcor's tables do") in text
+    assert ("More than one side state sensitises the negative_unate arc of sky130_fd_sc_hd__inv_1 from A to Y on "
+            "these paths, and the run found that the shipped Liberty gives it without `when`, so one of its tables "
+            "stands for every side state of such an arc. In ngspice such a stage takes the slowest side state that "
+            "the path allows, as ixcor's tables do") in text
 
     # the arc with when in the shipped Liberty, named by its timing sense or as non_unate
     for sense in ("negative_unate", "non_unate"):
         arcs = {("sky130_fd_sc_hd__inv_1", "A", "Y", sense), ("sky130_fd_sc_hd__nand2_1", "A", "Y", "negative_unate")}
         text = render(paths, gate(paths, [TT]), context(corners=[TT], shipped_when=arcs))
-        assert ("gives the only arc of these paths that more than one side state sensitises with `when` (the "
-                "negative_unate arc of sky130_fd_sc_hd__inv_1 from A to Y).") in text
+        assert ("More than one side state sensitises the negative_unate arc of sky130_fd_sc_hd__inv_1 from A to Y on "
+                "these paths, and the run found that the shipped Liberty gives it with `when`.") in text
     text = render(paths, gate(paths, [TT]),
                   context(corners=[TT], shipped_when={("sky130_fd_sc_hd__inv_1", "A", "Y", "positive_unate")}))
-    assert "sensitises without `when`" in text
+    assert "gives it without `when`" in text
 
     # two arcs of three side states, one of them with when: a hold path through a nand2_1 from A to Y
     other = hold("h", [300, 360], [310, 370], [290, 350])
@@ -971,11 +974,12 @@ def test_the_side_state_used_is_named_with_its_rank():
     paths.append(other)
     text = render(paths, gate(paths, [TT]),
                   context(corners=[TT], shipped_when={("sky130_fd_sc_hd__inv_1", "A", "Y", "negative_unate")}))
-    assert ("gives 1 of the 2 arcs of these paths that more than one side state sensitises with `when` (the "
-            "negative_unate arc of sky130_fd_sc_hd__inv_1 from A to Y), and the other 1 without it.") in text
+    assert ("More than one side state sensitises 2 arcs on these paths. The run found that the shipped Liberty gives "
+            "the negative_unate arc of sky130_fd_sc_hd__inv_1 from A to Y with `when`, and the other 1 without "
+            "it.") in text
     assert "| `h_u1/Y` | fall | `A1=0 A2=0`, 3rd of 3 | 350.0 |" in text
     text = render(paths, gate(paths, [TT]), context(corners=[TT]))
-    assert "gives each of the 2 arcs of these paths that more than one side state sensitises without `when`" in text
+    assert ("the run found that the shipped Liberty gives each without `when`") in text
 
 
 def test_a_side_state_out_of_its_order_fails():
@@ -1078,20 +1082,21 @@ def test_histogram_columns_bars_and_garbled_input():
 
 # the SDF round trip
 
-@pytest.mark.parametrize("difference, annotated, check", [
-    (0.999e-12, 412, "PASS"), (-0.999e-12, 412, "PASS"), (1.001e-12, 412, "FAIL (over 1 ps)"),
-    (-1.001e-12, 412, "FAIL (over 1 ps)"), (0.0, 411, "FAIL (1 not annotated)"),
-    (2e-12, 400, "FAIL (over 1 ps, 12 not annotated)")])
-def test_the_sdf_section_passes_and_fails(difference, annotated, check):
+@pytest.mark.parametrize("difference, annotated, mismatched, check", [
+    (0.999e-12, 412, 0, "PASS"), (-0.999e-12, 412, 0, "PASS"), (1.001e-12, 412, 0, "FAIL (over 1 ps)"),
+    (-1.001e-12, 412, 0, "FAIL (over 1 ps)"), (0.0, 411, 0, "FAIL (1 not annotated)"),
+    (0.0, 412, 1, "FAIL (1 values differ)"), (2e-12, 400, 3, "FAIL (over 1 ps, 12 not annotated, 3 values differ)")])
+def test_the_sdf_section_passes_and_fails(difference, annotated, mismatched, check):
     paths = corner_results(TT) + corner_results(SS)
-    sdf = [sdf_check(TT), sdf_check(SS, difference, annotated)]
+    sdf = [sdf_check(TT), sdf_check(SS, difference, annotated, mismatched=mismatched)]
     text = render(paths, gate(paths, [TT, SS]), context(sdf=sdf))
     section = text.split("# SDF from ixcor's Liberty")[1].split("# Reduced deck")[0]
     assert "| tt_025C_1v80 | `build/paths/tt_025C_1v80/sdf/ixcor.sdf` | `_508_/CLK -> _525_/D` | 2.222000 | 2.222000 " \
-           "| +0.000 | 412 of 412 | PASS |" in section
+           "| +0.000 | 412 of 412 | 0 of 4000 | PASS |" in section
     annotated_ns = f"{(2.222e-9 + difference) * 1e9:.6f}"
     assert (f"| ss_100C_1v60 | `build/paths/ss_100C_1v60/sdf/ixcor.sdf` | `_508_/CLK -> _525_/D` | 2.222000 "
-            f"| {annotated_ns} | {difference * 1e12:+.3f} | {annotated} of 412 | {check} |") in section
+            f"| {annotated_ns} | {difference * 1e12:+.3f} | {annotated} of 412 | {mismatched} of 4000 "
+            f"| {check} |") in section
     if check == "PASS":
         assert "The check passed at every gated corner." in section
     else:
@@ -1112,6 +1117,7 @@ def test_a_missing_or_garbled_sdf_check_fails():
           [sdf_check(TT), sdf_check(SS), sdf_check("ff_n40C_1v95")])
     fails("annotated 413 of 412 arcs", [sdf_check(TT), sdf_check(SS, annotated=413)])
     fails("annotated 0 of 0 arcs", [sdf_check(TT), sdf_check(SS, annotated=0, arcs=0)])
+    fails("found 4001 of 4000 values differing", [sdf_check(TT), sdf_check(SS, mismatched=4001)])
     broken = sdf_check(SS)
     broken.annotated_arrival = math.nan
     fails("not a positive time", [sdf_check(TT), broken])

@@ -492,7 +492,8 @@ def path(args) -> int:
         state = "PASS" if check.passed else "FAIL"
         line = (f"{state} {check.corner} SDF: {check.path} {check.annotated_arrival * 1e9:.6f} ns annotated, "
                 f"{check.liberty_arrival * 1e9:.6f} ns from the Liberty, {check.difference * 1e12:+.3f} ps, "
-                f"{check.annotated} of {check.arcs} cell arcs annotated")
+                f"{check.annotated} of {check.arcs} cell arcs annotated, {check.mismatched} of {check.compared} "
+                "values differing" + (f"; {check.reason()}" if not check.passed else ""))
         if not check.passed:
             failures.append(line)
         print(line, flush=True)

@@ -20,6 +20,9 @@ from .model import PathError, Stage, TimedPath
 PROJECT = Path(__file__).resolve().parents[3]
 SCRIPT = PROJECT / "tcl" / "paths.tcl"
 
+# the SDF that retime writes again after reading one
+REWRITTEN = "rewritten.sdf"
+
 # a hang guard only: the datapath's reports take about a second
 STA_TIMEOUT = 300
 
@@ -527,7 +530,8 @@ def retime(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
            paths: list[TimedPath], sdf: Path | None = None) -> list[TimedPath]:
     """Each path timed again with liberty through exactly its own pins and edges, as a path of its own kind.
     Where sdf is given, OpenSTA reads it after the SDC and writes folder/annotated.txt, its report of the
-    annotated delays."""
+    annotated delays, and folder/rewritten.sdf, the annotated design's delays written with the options of
+    write_sdf."""
     if not paths:
         raise PathError("no path was given to time again")
     kinds = {path.kind for path in paths}
@@ -553,7 +557,7 @@ def retime(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
         if not Path(sdf).is_file():
             raise PathError(f"the SDF {sdf} is missing")
         environment["IXCOR_SDF"] = str(Path(sdf).resolve())
-        reports.append("annotated.txt")
+        reports += ["annotated.txt", REWRITTEN]
     run_sta(environment, folder, ["units.txt"] + reports)
 
     timed = []

@@ -328,6 +328,11 @@ def check_sdf(checks, corners: list[str], kinds: list[str]) -> None:
         whole = all(isinstance(value, int) and not isinstance(value, bool) for value in (check.annotated, check.arcs))
         if not whole or check.arcs < 1 or not 0 <= check.annotated <= check.arcs:
             raise PathError(f"the SDF check at {check.corner} annotated {check.annotated!r} of {check.arcs!r} arcs")
+        counts = (check.mismatched, check.compared)
+        if not all(isinstance(value, int) and not isinstance(value, bool) for value in counts) \
+                or check.compared < 1 or not 0 <= check.mismatched <= check.compared:
+            raise PathError(f"the SDF check at {check.corner} found {check.mismatched!r} of {check.compared!r} "
+                            "values differing")
     if "setup" in kinds:
         lacking = [corner for corner in corners if corner not in seen]
         if lacking:
@@ -833,20 +838,24 @@ def when_sentence(results: list, shipped_when: set) -> str:
                 "stage names its side state.")
     carried = [arc for arc in arcs if arc in shipped_when or arc[:3] + ("non_unate",) in shipped_when]
     count, rest = len(arcs), len(arcs) - len(carried)
-    these = "the only arc" if count == 1 else f"each of the {count} arcs"
-    these += " of these paths that more than one side state sensitises"
-    named = ", ".join(f"the {sense} arc of {cell} from {related} to {pin}" for cell, related, pin, sense in carried)
+
+    def names(chosen: list) -> str:
+        return listing([f"the {sense} arc of {cell} from {related} to {pin}" for cell, related, pin, sense in chosen])
+
     if not carried:
-        found = (f"The run found that the shipped Liberty gives {these} without `when`, so one of its tables stands "
+        found = (f"More than one side state sensitises {names(list(arcs))} on these paths, and the run found that the "
+                 f"shipped Liberty gives {'it' if count == 1 else 'each'} without `when`, so one of its tables stands "
                  "for every side state of such an arc.")
     elif not rest:
-        found = f"The run found that the shipped Liberty gives {these} with `when` ({named})."
+        found = (f"More than one side state sensitises {names(list(arcs))} on these paths, and the run found that the "
+                 f"shipped Liberty gives {'it' if count == 1 else 'each'} with `when`.")
     else:
-        found = (f"The run found that the shipped Liberty gives {len(carried)} of the {count} arcs of these paths "
-                 f"that more than one side state sensitises with `when` ({named}), and the other {rest} without it.")
+        found = (f"More than one side state sensitises {count} arcs on these paths. The run found that the shipped "
+                 f"Liberty gives {names(carried)} with `when`, and the other {rest} without it.")
     return (f"{found} In ngspice such a stage takes the slowest side state that the path allows, as ixcor's tables "
             "do, and the stage tables above name the side state used and its rank among the arc's side states, "
-            "slowest first.")
+            "slowest first. A hold path's stage is judged at that slowest side state too, though the hold case of "
+            "such an arc is its fastest side state, which no deck here measures.")
 
 
 def shipped_opening(results: list, context: dict) -> list[str]:
@@ -992,11 +1001,14 @@ def sdf_lines(checks: list, corners: list[str]) -> list[str]:
     lines += [
         "At each gated corner OpenSTA wrote an SDF file from ixcor's Liberty, read it back with the netlist, and "
         "timed again with the annotated delays the worst setup path that it had listed with the shipped Liberty. "
-        f"The check passes where the annotated arrival is within {tolerance} of the arrival with ixcor's Liberty alone "
-        "and the SDF annotates every cell arc of the netlist. Both arrivals run from the launch clock's edge.",
+        f"The check passes where the annotated arrival is within {tolerance} of the arrival with ixcor's Liberty alone, "
+        "the SDF annotates every cell arc of the netlist, and the SDF that OpenSTA writes again from the annotated "
+        "design carries every value of the one it wrote from the Liberty alone, within 1 fs. Both arrivals run "
+        "from the launch clock's edge.",
         "",
-        "| Corner | SDF | Path | Liberty (ns) | Annotated (ns) | Difference (ps) | Annotated arcs | Check |",
-        "|---|---|---|---:|---:|---:|---:|---|",
+        "| Corner | SDF | Path | Liberty (ns) | Annotated (ns) | Difference (ps) | Annotated arcs | Values differing "
+        "| Check |",
+        "|---|---|---|---:|---:|---:|---:|---:|---|",
     ]
     by_corner = {check.corner: check for check in checks}
     failed = []
@@ -1009,6 +1021,8 @@ def sdf_lines(checks: list, corners: list[str]) -> list[str]:
             reasons.append(f"over {tolerance}")
         if check.annotated != check.arcs:
             reasons.append(f"{check.arcs - check.annotated} not annotated")
+        if check.mismatched:
+            reasons.append(f"{check.mismatched} values differ")
         if check.passed != (not reasons):
             raise PathError(f"the SDF check at {corner} {'passed' if check.passed else 'failed'}, and its figures "
                             "say otherwise")
@@ -1017,7 +1031,7 @@ def sdf_lines(checks: list, corners: list[str]) -> list[str]:
         result = "PASS" if check.passed else f"FAIL ({', '.join(reasons)})"
         lines.append(f"| {corner} | {code(check.sdf)} | {code(check.path)} | {check.liberty_arrival * 1e9:.6f} "
                      f"| {check.annotated_arrival * 1e9:.6f} | {check.difference * 1e12:+.3f} "
-                     f"| {check.annotated} of {check.arcs} | {result} |")
+                     f"| {check.annotated} of {check.arcs} | {check.mismatched} of {check.compared} | {result} |")
     lines.append("")
     if failed:
         lines += [f"The check failed at {listing(failed)}.", ""]
