@@ -92,7 +92,7 @@ STUDY_without_mode := --init configs/init_without_mode.spinit
 STUDY_ngspice_models := --models $(PDK_ROOT)/sky130A/libs.tech/ngspice/sky130.lib.spice
 STUDY_sf := --section sf
 STUDY_fs := --section fs
-# dfrtp_2 at ff_n40C_1v95 needs gmin stepping at its DC start with the older models, which a run refuses
+# dfrtp_2 at ff_n40C_1v95 needs gmin stepping at its DC start with the older models, so that variant holds dfxtp_1
 STUDY_CELLS := dfxtp_1,dfrtp_2
 STUDY_CELLS_ngspice_models := dfxtp_1
 

@@ -11,8 +11,9 @@ ngspice runs of its own (K6 to K10). X1 to X12 come from the registers' extracti
 building it, and one reading of the change by a fresh reviewer with failing cases of its own (X1 to X6). Q0 to
 Q5 come from the second review of the plan (the review record, section "Review after the extracted registers",
 with its failing cases), and W1 to W11 from the closing notes of the two landings before it and from the runs
-of the corner move. V1 to V10 come from the timed path correlation, its review and its runs. A row whose part
-is not built yet is covered by nothing yet, and names its row in signoff/pending.
+of the corner move. V1 to V10 come from the timed path correlation, its review and its runs. Y1 to Y9 come from
+the shipped Liberty's path evidence. A row whose part is not built yet is covered by nothing yet, and names its
+row in signoff/pending.
 
 Severity is high where a wrong number could reach a written library or a sign-off verdict, medium where a
 check could pass that should fail, and low where a document or message says more than was done.
@@ -457,7 +458,7 @@ Registers from extracted netlists
      - None, since RC is a study variant only. ``make study`` extracts it once.
      - Two runs of ``ixcor extract --resistance`` whose dfxtp_1 netlists ``diff`` compared; no test.
    * - X10. With the kit's libs.tech/ngspice models, dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping,
-       which a run refuses.
+       which the study's run was taken to refuse (Y8 found that a stepping that converged passes).
      - low
      - The study's libs.tech/ngspice variant holds dfxtp_1 only, and says so.
      - reports/extraction.md.
@@ -502,7 +503,10 @@ Second review and the corner move
        libraries are written by ``make flight`` into build/ only. The row ``ixcor:review:sample-corners``
        ended.
      - ``signoff lock``, ``signoff run signoff/sample.toml`` in CI, and ``make flight`` of this landing
-       (reports/flight.md).
+       (reports/flight.md). The original models serve the path decks alone: the extracted-original decks of
+       ``make flight-paths`` at d4cbc79 (reports/paths.md) put the shipped Liberty within 8.72% of every path at
+       all five flight corners, and tests/test_path_deck.py::test_extracted_original_deck_holds_magic_netlists_and_the_original_models
+       builds such a deck.
    * - Q3. ha_1 is left out at ss_n40C_1v60, so a sample without xor2_1 rebuilds no pin pair with both senses
        and no two-output cell at that corner.
      - medium
@@ -523,9 +527,16 @@ Second review and the corner move
    * - Q2. The flight run correlated paths only where the written library holds every netlist cell, so no hot
        or fast corner had path evidence.
      - high
-     - The shipped Liberty's path evidence runs at all five flight corners, with ngspice's own stepping
-       logged.
-     - Not built (``unbuilt:paths:shipped-extracted``).
+     - The shipped Liberty's path evidence runs at all five flight corners (``--shipped-corners``), on each
+       corner's own worst paths of the one netlist, independent of ixcor's library. Path decks accept ngspice's
+       own gmin and source stepping from a closed list of its notes, record it, and fail when no operating point
+       is found or a register is away from its state.
+     - ``make flight-paths`` at d4cbc79 (reports/paths.md, eight setup and eight hold paths at each of
+       ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, dynamic gmin stepping named where used);
+       tests/test_stepping.py, tests/test_path_deck.py::test_extracted_original_deck_names_its_gmin_stepping,
+       test_held_register_that_flips_fails_in_the_extracted_original_deck,
+       test_launch_register_at_the_wrong_state_fails and test_failed_operating_point_is_not_judged_by_its_registers;
+       ``make paths`` in CI at the sample corners.
    * - Q4. 41 dfrtp_2 registers in one transient cost 0.47 s a register against 0.07 s alone.
      - high
      - One register a transient, a 3 by 3 table in CI.
@@ -643,9 +654,11 @@ runs of its own on commit 4bc1b99.
        3.826 ns against OpenSTA's 4.004 ns at tt_025C_1v80, where the report gave 4.465 ns.
      - high
      - The report, the README and doc/paths.rst say which netlists the decks use and that the shipped
-       errors and the slack hold the netlist difference. Decks of extracted cells are not built.
-     - tests/test_paths_report.py::test_render_holds_every_section checks the report's statement. The
-       comparison itself is ``unbuilt:paths:shipped-extracted``.
+       errors and the slack hold the netlist difference. Decks of extracted cells with both model libraries
+       now measure the shipped Liberty on the same paths (Y1 to Y9). The ngspice slack still comes from the
+       plain deck.
+     - tests/test_paths_report.py::test_render_holds_every_section checks the report's statement, and
+       ``make flight-paths`` at d4cbc79 gives the shipped Liberty against all three decks (reports/paths.md).
    * - V2. A side input that two-frame sensitisation holds can still glitch. In a review netlist with a
        NAND-NAND mux on a side input, the side input moved 50% to 107% of the supply, every deck check
        passed, and the last stage was timed from the glitch (35 ps with ixcor's Liberty against 57 ps to
@@ -788,3 +801,94 @@ runs of its own on commit 4bc1b99.
        path in the gate.
      - tests/test_sta.py::test_select_through_a_cell_on_no_register_path and
        tests/test_path_choice.py::test_progress_of_a_glitched_deck.
+
+The shipped Liberty's path evidence
+-----------------------------------
+
+Y1, Y3 and Y7 come from the runs and tests made while building the evidence decks and the SDF round trip. Y2,
+Y4, Y5 and Y6 come from one reading of the design by a fresh reviewer, given the specification, the plan and
+the design of the change, with ngspice, OpenSTA and Magic runs of its own, and Y8 and Y9 from the helpers'
+probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Y1. ixcor's xor2_1 and xnor2_1 gave a positive_unate and a negative_unate group between one pin pair
+       with no condition, so ``write_sdf`` wrote two IOPATHs for the pair and OpenSTA's reader gave both groups
+       the values of the last, with no warning and every arc annotated. The worst setup path of the datapath
+       moved by -64.9 ps at tt_025C_1v80 and -124.0 ps at ss_n40C_1v60 (lib/ of cd79c01), and in a review
+       design four of the eight arcs of every xor2_1 and xnor2_1 changed.
+     - high
+     - The two groups of such a pin pair carry ``when`` and ``sdf_cond`` from their side states
+       (``arcs.conditions``). ``make lib`` at b5d7059 wrote lib/ again with the same tables and the conditions.
+     - tests/test_sdf.py::test_round_trip_through_both_senses_of_an_xor2 (four edge pairs) and
+       test_round_trip_fails_without_the_conditions (a copy of the Liberty without them);
+       tests/test_arcs.py and tests/test_writer.py::test_conditions_are_written_together; the SDF rows of
+       ``make paths`` in CI.
+   * - Y2. The SDF check judged one path's arrival and the annotation count, so an SDF that read cleanly with one
+       digit changed on an off-path inv_1 IOPATH (73.6 to 13.6 ps) passed, and ``(TIMESCALE 1ps)`` was read
+       silently.
+     - medium
+     - OpenSTA writes the SDF again from the annotated design, and every value must equal the SDF written from
+       the Liberty alone within 1 fs. An entry that ``write_sdf`` does not write fails to parse.
+     - tests/test_sdf.py (the off-path change on tests/cases/sdf/spur.v, the time scale, a missing and an extra
+       key, values 2 fs apart in both orders).
+   * - Y3. The cover pass for a register that no correlated setup path launched stopped the run with "OpenSTA
+       gave _520_/CLK -> _526_/D, which runs through no sky130_fd_sc_hd__dfxtp_1" (``ixcor path --count 2`` at
+       ss_n40C_1v60), because a path through a register's Q has that register as its launch stage only.
+     - low
+     - The check takes the launch stage as one the path runs through.
+     - tests/test_sta.py::test_select_through_a_launch_register.
+   * - Y4. ngspice's operating point takes routes that the plan did not name: a failed dynamic gmin stepping
+       followed by a converged source stepping, and a transient operating point after every stepping failed,
+       which left every register away from its ``.ic`` state in a deck with a floating node.
+     - medium
+     - A closed list of ngspice's own notes, each copied from a run. A failed stepping followed by a converged
+       one is accepted, and the transient operating point is not.
+     - tests/test_stepping.py, with the captured batches of tests/cases/stepping.
+   * - Y5. A hold path is judged at the slowest side state of each arc, though its hold case is the fastest.
+       a21oi_1 B1 to Y rising, extracted with the original models at 60 ps and 5 fF, took 102.9, 127.2 and
+       147.8 ps in its three side states at tt_025C_1v80 against the shipped table's 146.4 ps, and 76.7, 92.0
+       and 105.7 ps at ff_n40C_1v95 against 77.6 ps.
+     - medium
+     - None yet. The report says that a hold path's stage is judged at its slowest side state and that no
+       deck measures the fastest. Writing such arcs once per side state and building hold decks at the
+       fastest is the plan's later step (V15).
+     - Not covered. In ``make flight-paths`` at d4cbc79 no correlated hold path crosses such an arc.
+   * - Y6. A cell outside an extracted deck becomes a capacitor of the shipped Liberty's pin capacitance. At
+       review the extracted nand2_1 A, xnor2_1 B, a21oi_1 B1 and dfrtp_2 D drew -10.0% to +9.5% of that value at
+       three corners, and the two model libraries differ from each other by up to 9%.
+     - low
+     - None yet. The report and doc/paths.rst name the source of the capacitors. These capacitors load only
+       the nets of cells beside the path, and their effect on a path's delay was not measured.
+     - Not covered.
+   * - Y7. The launch register's wrong starting state failed as a net that "does not rise from rail to rail",
+       and a register that flipped stopped the measurements before any check named it.
+     - low
+     - The launch register is checked at the launch edge and named. Where the measurements fail after a clean
+       transient, the printed register values are read first.
+     - tests/test_path_deck.py::test_launch_register_at_the_wrong_state_fails,
+       test_evaluate_passes_a_launch_register_just_inside_its_state,
+       test_launch_register_of_a_falling_q_starts_high and
+       test_failed_measurements_after_a_clean_transient_name_the_launch_register.
+   * - Y8. In the characterisation a dynamic gmin stepping that completed passes unseen, and 23 of the 86 path
+       batches of a ``make paths`` cache used one, while the README, the Makefile and reports/extraction.md say
+       that a run refuses gmin stepping.
+     - low
+     - None in the characterisation, whose reading of ngspice's output is unchanged. The path decks name their
+       stepping. The README now says that a run refuses a stepping that failed and passes one that converged,
+       and that which of the two the study's dfrtp_2 run met was not recorded. reports/extraction.md, a
+       generated report, keeps its sentence until ``make study`` runs again.
+     - tests/test_stepping.py::test_stepping_that_converged_after_one_that_failed_is_accepted_only_with_stepping.
+   * - Y9. A deck of the original models loads its trimmed library in about 7 s of CPU, against 0.1 s for the
+       combined models, because the original library's parameter files (parameters/typical.spice alone holds
+       about 9000 capacitor parameters) stay whole in the trimmed copy.
+     - low
+     - None. It costs about 6 s a deck, 36 decks in CI.
+     - ``ngspice -b`` on a deck with the trimmed library alone, 7.3 s (a probe kept outside the repository).
+

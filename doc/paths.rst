@@ -7,7 +7,10 @@ ixcor's committed Liberty, and rebuilds each as a reduced ngspice deck. The firs
 again as a deck of the whole netlist at transistor level, and the difference between the two decks is
 printed per stage. The gate holds ixcor's whole-path arrival within 10% of the reduced deck's on every
 correlated path, with at least five correlated setup paths and five hold paths at each of tt_025C_1v80 and
-ss_n40C_1v60. ``make paths`` runs it in CI, and reports/paths.md holds a run's figures.
+ss_n40C_1v60. Each correlated path is also run as two decks of extracted cells, which measure the shipped
+Liberty, and at three more flight corners the shipped Liberty's own worst paths are run that way alone. OpenSTA
+writes an SDF from ixcor's Liberty at each sample corner and reads it back. ``make paths`` runs it in CI,
+``make flight-paths`` at all five flight corners, and reports/paths.md holds a run's figures.
 
 Datapath and mapping
 --------------------
@@ -114,13 +117,74 @@ starts at the threshold itself, and it called ``_519_/CLK -> _494_/D`` glitched 
 ``_215_`` "back to 0.9 V" in the CI run of 1a6591c. The same deck at gear, reltol 1e-6 and a 0.2 ps step
 falls once, with its largest value after the crossing 0.897 V at the crossing itself.
 
-The shipped Liberty is timed on the same paths, and its errors against these decks are reported. They are
-not the kit tables' own error. The combinational cells in the decks are the kit's plain netlists, while
-the shipped tables were made from extracted ones, so the shipped errors and the ngspice slack hold that
-difference as well. On ``_508_/CLK -> _525_/D`` the report's shipped errors of +21.59% (tt_025C_1v80) and
-+39.81% (ss_n40C_1v60) became -6.44% and +5.10% against the same deck with the six combinational cells
-extracted by ``ixcor extract``, in a review run of 2f5e958. Decks of extracted cells are
-``unbuilt:paths:shipped-extracted``.
+The shipped Liberty's evidence
+------------------------------
+
+The flight team signs off with the shipped Liberty, so each correlated path is timed with it too and run in two
+more decks of the reduced deck's shape: the same instances, sources, ``.ic`` lines and measurements, with every
+cell from its Magic netlist. One deck (extracted-combined) loads the corner's section of libs.tech/combined, the
+other (extracted-original) the same section of libs.tech/ngspice, the kit's original micro-binned models, each
+trimmed to the cells' devices and channel lengths and with the kit's ngspice init from its own folder. The
+plain reduced deck cannot serve here. Its combinational cells are the kit's plain netlists, which lack even
+junction areas, while the shipped tables were made from extracted ones. On ``_508_/CLK -> _525_/D`` the
+shipped Liberty lies +21.61% from the plain deck at tt_025C_1v80 and -6.37% and -0.05% from the two extracted
+decks (reports/paths.md).
+
+``ixcor extract --set mapping`` (``make extract``) writes every mapping cell's netlist with the registers'
+settings: capacitance and coupling, no resistance, and no ``extract no all``, which at review made Magic write
+about 10 fF between every pair of nets of inv_1. ``ixcor path`` checks each netlist device by device against the
+kit's, as ``ixcor char`` does for the registers. A cell that an extracted deck replaces with a capacitor takes
+the shipped Liberty's pin capacitance, because the shipped tables were made from extracted cells. The plain
+deck takes ixcor's at the sample corners, as before, and the shipped Liberty's at the other corners, where
+ixcor's library lacks cells.
+
+At the sample corners the evidence runs on the gate's own correlated paths. ``--shipped-corners`` adds corners
+where it runs alone: there the paths are chosen from the shipped Liberty's worst setup and hold paths as at a
+sample corner, with the same count and rounds, on the same netlist, and rebuilt as plain and extracted decks.
+Side states are ordered by the characterisation engine at the shipped Liberty's slews and loads, since there is
+no timing by ixcor's Liberty there, and there are no cover paths and no full-netlist decks. ``make flight-paths``,
+which ``make flight`` calls, runs all five flight corners. The shipped Liberty's errors are reported per stage
+and per path against each of the three decks, with a verdict per path against 10% and a histogram of stage delay
+errors per corner and deck kind (text in the report, PNG in the run's folder). They are not gated, because they
+measure the kit's tables. An extracted deck that gives no figure is listed with its reason and makes the
+command's exit status 1 after the report is written.
+
+The shipped Liberty gives every arc of the path cells without ``when``, so for an arc with more than one side
+state of its sense (a21oi_1 and o21ai_0 at B1, the sums of fa_1 and ha_1) one table stands for all of them. The
+deck takes the slowest side state that the path allows, as ixcor's tables do, and the report names the side
+state used and its rank. In ``make flight-paths`` at d4cbc79 one stage did so, an a21oi_1 B1 stage of a setup
+path at ss_n40C_1v60, at its slowest state (``A1=1 A2=0``, first of three).
+
+With the original models the operating point of some decks needs ngspice's own gmin stepping. ngspice tries
+dynamic gmin, true gmin, spice3 gmin and source stepping in turn after the direct solution fails, and prints a
+note as each starts and ends. A path deck accepts those notes from a closed list (``STEPPING`` in
+src/ixcor/spice/session.py, each line copied from a run in tests/cases/stepping), records the steppings in the
+deck's result, and the report names them. A failed stepping followed by one that converged is accepted, one
+that fails last fails the deck, and any other line about stepping fails it. ngspice's last fallback, a transient
+operating point, is not accepted. The characterisation keeps its stricter reading, in which a failed stepping
+fails the run. The launch register's Q and every held register's Q are checked at the launch edge, and one that
+is more than 10% of the supply from its state fails the deck with the register's name. When the measurements
+themselves fail after a clean transient, the register values the batch printed are read first, so a register
+that flipped is named rather than a missing crossing.
+
+SDF
+---
+
+At each sample corner OpenSTA writes an SDF of the netlist from ixcor's Liberty (``write_sdf -digits 6``), and a
+second run reads the netlist, the Liberty, the SDC and the SDF. Any Error or Warning line fails. The run times
+the shipped Liberty's worst setup path pin for pin with the annotated delays, and a third without the SDF. The
+check needs the two arrivals within 1 ps, every cell arc annotated (``report_annotated_delay``), every
+interconnect delay zero, and the SDF that OpenSTA writes again from the annotated design equal to the first in
+every value within 1 fs, which finds a wrong value on an arc off the path as well.
+
+ixcor's xor2_1 and xnor2_1 have a positive_unate and a negative_unate timing group between each pin pair, as the
+sums of ha_1 and fa_1 do. Without a condition ``write_sdf`` wrote two IOPATHs for such a pair, and OpenSTA's
+reader gave both groups the values of the last. On the datapath's worst setup path that moved the arrival by
+-64.9 ps at tt_025C_1v80 and -124.0 ps at ss_n40C_1v60, with every arc annotated and no warning. So ixcor's
+Liberty gives those two groups ``when`` and ``sdf_cond`` from their side states (``!B`` and ``B == 1'b0`` for
+xor2_1's A to X positive_unate group), which leaves OpenSTA's timing with the Liberty alone unchanged, and
+``make lib`` at b5d7059 wrote lib/ again with the same tables. tests/test_sdf.py holds the round trip through
+all four edge pairs of an xor2 and fails it on a copy of the Liberty without the conditions.
 
 The full-netlist deck
 ---------------------
@@ -162,6 +226,13 @@ Known limits
   tests/test_path_deck.py (a script kept outside the repository, on the tree committed as 2f5e958), the
   inverter driving two register D pins took 31.81 ps falling and 47.29 ps rising, 12% and 14% less than
   with a capacitor of their Liberty capacitance in their place (36.22 ps and 55.16 ps).
+- The extracted decks load cells outside the deck with the shipped Liberty's pin capacitance, which a review
+  probe found -10.0% to +9.5% from what the extracted cells draw with either model library (design review
+  row Y6).
+- A deck of the original models spends about 7 s of CPU loading its library (row Y9), so the 36 such decks of
+  ``make paths`` cost about four minutes of CPU before they simulate.
+- The SDF check compares OpenSTA with itself. It shows that the SDF carries what OpenSTA computed from the
+  Liberty, not that OpenSTA read the Liberty right, and the SDF has no timing checks yet.
 - Hold paths are judged against the slowest side state of each arc, because ixcor's Liberty has one table
   an arc. A hold path through an arc whose other side state is faster (a21oi_1 and o21ai_0 at B1) can be
   faster in the circuit than OpenSTA says with that Liberty, which no deck here measures.

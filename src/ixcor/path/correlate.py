@@ -25,6 +25,20 @@ KINDS = ("setup", "hold")
 SHIPPED_DECKS = (REDUCED, COMBINED, ORIGINAL)
 
 
+def input_capacitances(cell, unit: float, where: str) -> dict[str, float]:
+    """The input pins of one parsed cell group and their capacitance in farads."""
+    name, pins = str(cell.args[0]).strip('"'), {}
+    for pin in cell.get_groups("pin"):
+        if str(pin.get("direction")).strip('"') != "input":
+            continue
+        pin_name = str(pin.args[0]).strip('"')
+        value = pin.get("capacitance")
+        if value is None:
+            raise PathError(f"{where}: pin {pin_name} of {name} has no capacitance")
+        pins[pin_name] = float(value) * unit
+    return pins
+
+
 def pin_capacitances(lib: Path) -> dict[str, dict[str, float]]:
     """Each cell's input pins and their capacitance in farads, from a Liberty file."""
     header = read_header(lib)
@@ -32,39 +46,15 @@ def pin_capacitances(lib: Path) -> dict[str, dict[str, float]]:
         library = parse_liberty(Path(lib).read_text())
     except Exception as error:
         raise PathError(f"cannot parse {lib}: {error}") from None
-    found = {}
-    for cell in library.get_groups("cell"):
-        name = str(cell.args[0]).strip('"')
-        pins = {}
-        for pin in cell.get_groups("pin"):
-            if str(pin.get("direction")).strip('"') != "input":
-                continue
-            pin_name = str(pin.args[0]).strip('"')
-            value = pin.get("capacitance")
-            if value is None:
-                raise PathError(f"{lib}: pin {pin_name} of {name} has no capacitance")
-            pins[pin_name] = float(value) * header.capacitive_load_unit
-        found[name] = pins
-    return found
+    return {str(cell.args[0]).strip('"'): input_capacitances(cell, header.capacitive_load_unit, str(lib))
+            for cell in library.get_groups("cell")}
 
 
 def shipped_pin_capacitances(kit, cells: list[str], corner: str) -> dict[str, dict[str, float]]:
     """Each cell's input pins and their capacitance in farads, from the kit's shipped Liberty of a corner."""
-    unit = read_header(kit.liberty_path(corner)).capacitive_load_unit
-    found = {}
-    for cell in cells:
-        group = kit.cell_group(cell, corner)
-        pins = {}
-        for pin in group.get_groups("pin"):
-            if str(pin.get("direction")).strip('"') != "input":
-                continue
-            pin_name = str(pin.args[0]).strip('"')
-            value = pin.get("capacitance")
-            if value is None:
-                raise PathError(f"{kit.liberty_path(corner)}: pin {pin_name} of {cell} has no capacitance")
-            pins[pin_name] = float(value) * unit
-        found[kit.full_name(cell)] = pins
-    return found
+    path = kit.liberty_path(corner)
+    unit = read_header(path).capacitive_load_unit
+    return {kit.full_name(cell): input_capacitances(kit.cell_group(cell, corner), unit, str(path)) for cell in cells}
 
 
 def conditional_arcs(kit, cells: list[str], corner: str) -> set[tuple[str, str, str, str]]:

@@ -10,7 +10,7 @@ ixcor shows, cell by cell and path by path, that OpenSTA's numbers for the SkyWa
 | default_max_transition, a limit that also sets where max_capacitance is measured | the library header |
 | each input pin's max_transition, a limit of the kit and not a measurement | each input pin |
 
-What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers, dfxtp_1 and dfrtp_2, are characterised from netlists that Magic extracts from the kit's layouts with their capacitance. Cells that lie too far from the kit's tables at a corner are left out of the Liberty written there and listed. Timed path correlation is built for setup and hold paths at the two sample corners: OpenSTA's worst register-to-register paths through a multiply-accumulate of our own are rebuilt as reduced ngspice decks and compared with OpenSTA's arrivals from ixcor's Liberty and from the shipped one, and the first paths of each kind are run again as decks of the whole netlist, to measure what the reduction costs. The shipped Liberty against extracted decks, slack with ixcor's own setup and hold, endpoint constraints by bisection and current-source models are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
+What is built so far is the characterisation engine and the fifteen cells of the mapping set in configs/cells.toml, with their combinational, rising_edge and clear arcs. The two registers, dfxtp_1 and dfrtp_2, are characterised from netlists that Magic extracts from the kit's layouts with their capacitance. Cells that lie too far from the kit's tables at a corner are left out of the Liberty written there and listed. Timed path correlation is built for setup and hold paths at the two sample corners: OpenSTA's worst register-to-register paths through a multiply-accumulate of our own are rebuilt as reduced ngspice decks and compared with OpenSTA's arrivals from ixcor's Liberty and from the shipped one, and the first paths of each kind are run again as decks of the whole netlist, to measure what the reduction costs. Each correlated path is also run as two decks of Magic-extracted cells, with the kit's combined and original model libraries, which measure the shipped Liberty on the same paths at all five flight corners, and OpenSTA writes an SDF from ixcor's Liberty and reads it back. Slack with ixcor's own setup and hold, endpoint constraints by bisection, SPEF and current-source models are not built yet, and each stands as an `unbuilt:` row in signoff/pending.
 
 ## What it needs
 
@@ -19,8 +19,8 @@ What is built so far is the characterisation engine and the fifteen cells of the
 | ngspice 45 | every simulation, in pipe mode (`ngspice -p`) |
 | OpenSTA (`sta`) | reading the written Liberty, in the tests and in sign-off, and timing the datapath's paths |
 | Yosys | mapping a small design with every written Liberty, and the datapath to the path set |
-| Magic 8.3 | `ixcor extract`, the registers' netlists with capacitance, from the kit's layouts |
-| the sky130A kit in `$PDK_ROOT` | transistor netlists, device models (`libs.tech/combined`), shipped Liberty headers |
+| Magic 8.3 | `ixcor extract`, the netlists of every mapping cell with capacitance, from the kit's layouts |
+| the sky130A kit in `$PDK_ROOT` | transistor netlists, device models (`libs.tech/combined`, and `libs.tech/ngspice` for the path decks of the original models), shipped Liberty headers and, for the path decks, its pin capacitances |
 | `signoff` | the project's sign-off command |
 | Python 3.11 or newer | ixcor itself, with numpy, scipy, liberty-parser, matplotlib, pycosat and pytest, installed into `.venv` by `make setup` |
 
@@ -65,13 +65,13 @@ The cache in build/cache holds raw ngspice output only, keyed by a hash of the c
 
 ## Registers from extracted netlists
 
-The kit's plain netlists carry no parasitics, not even junction areas, while the kit's register tables were made from netlists that had them, so the plain-netlist registers lie 35% to 40% from the kit's tables at ss_100C_1v60. `ixcor extract` (`make extract`) runs Magic 8.3 in batch mode with the kit's rcfile and tcl/extract.tcl on a copy of each register's .mag file and writes build/extracted/CELL.spice. It extracts capacitance only, coupling included, with `ext2spice scale off` (scale on would write `.option scale=5m`, which overrides the models' own scale), `cthresh 0`, `merge none` and `subcircuit top on`. dfxtp_1 gains 80 capacitors (11.54 fF) and dfrtp_2 96 (15.28 fF).
+The kit's plain netlists carry no parasitics, not even junction areas, while the kit's register tables were made from netlists that had them, so the plain-netlist registers lie 35% to 40% from the kit's tables at ss_100C_1v60. `ixcor extract` (`make extract`, which runs `ixcor extract --set mapping`) runs Magic 8.3 in batch mode with the kit's rcfile and tcl/extract.tcl on a copy of each mapping cell's .mag file and writes build/extracted/CELL.spice. The characterisation takes only the registers from these netlists. The path decks of extracted cells take every cell from them. It extracts capacitance only, coupling included, with `ext2spice scale off` (scale on would write `.option scale=5m`, which overrides the models' own scale), `cthresh 0`, `merge none` and `subcircuit top on`. dfxtp_1 gains 80 capacitors (11.54 fF) and dfrtp_2 96 (15.28 fF).
 
-Magic writes the capacitor lines in a new order on every run, and the netlist's hash keys the ngspice cache. The lines are therefore sorted, zero capacitors dropped and every element renumbered before the file is written, and two extractions give the same bytes (tests/test_extract.py). The extracted devices must equal the plain netlist's in model, W, L, multipliers, gate, body and the unordered drain and source nets, and the ports must keep the kit's order. The file's second line holds the SHA-256 of the .mag file and of the Tcl script. `ixcor char` refuses a netlist that `ixcor extract` did not write, one extracted from another layout or script, one without capacitance and one whose devices differ.
+Magic writes the capacitor lines in a new order on every run, and the netlist's hash keys the ngspice cache. The lines are therefore sorted, zero capacitors dropped and every element renumbered before the file is written, and two extractions give the same bytes (tests/test_extract.py). The extracted devices must equal the plain netlist's in model, W, L, multipliers, gate, body and the unordered drain and source nets, and the ports must keep the kit's order. The file's second line holds the SHA-256 of the .mag file and of the Tcl script. `ixcor char` and `ixcor path` refuse a netlist that `ixcor extract` did not write, one extracted from another layout or script, one without capacitance and one whose devices differ.
 
 configs/cells.toml names the extracted cells, and every run (`make sample`, `make lib`, `make flight`) includes their extracted netlists in the benches in place of the kit's. The sign-off configurations name the same files with `[[cell]] extracted`, so the sign-off command simulates what ixcor simulated and judges the registers as a separate group against the 10% extracted bound, while the other cells stay in the plain group against 25%.
 
-`make study` characterises both registers at ss_100C_1v60 and ff_n40C_1v95, the sample corners of that time, in seven variants and writes reports/extraction.md (`make study` at 532201d, 4524 CPU s). The variants are the plain netlist, C only, R and C (`extresist tolerance 10`), C without the kit's `ngbehavior=hsa`, C with the kit's older libs.tech/ngspice models, and C at the neighbouring sections sf and fs. The libs.tech/ngspice variant holds dfxtp_1 only, because dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping with those models, which a run refuses.
+`make study` characterises both registers at ss_100C_1v60 and ff_n40C_1v95, the sample corners of that time, in seven variants and writes reports/extraction.md (`make study` at 532201d, 4524 CPU s). The variants are the plain netlist, C only, R and C (`extresist tolerance 10`), C without the kit's `ngbehavior=hsa`, C with the kit's older libs.tech/ngspice models, and C at the neighbouring sections sf and fs. The libs.tech/ngspice variant holds dfxtp_1 only, because dfrtp_2's DC start at ff_n40C_1v95 needs gmin stepping with those models. The characterisation refuses a stepping that failed and passes one that converged (doc/design_review.rst, Y8), and which of the two that run met was not recorded.
 
 | Variant | ss_100C_1v60 (%) | ff_n40C_1v95 (%) |
 |---|---:|---:|
@@ -89,7 +89,26 @@ The figures are the sign-off command's medians over both registers. The extracte
 
 ## Timed path correlation
 
-`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths and the 120 worst hold paths (`report_checks -path_delay min`) with the shipped Liberty, at most five an endpoint. ixcor sensitises each kind in order of slack over two frames, with only the launch register clocked, and chooses eight of each, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that no chosen setup path runs through, the worst sensitisable setup path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. Both kinds' arrivals run from the launch clock's threshold crossing at the register's CLK pin, so a hold path's arrival is mostly the register's CLK to Q. The first two correlated paths of each kind at each corner (`--full 2`, in CI) or every one (`--full all`, in `make flight`) are run again as a deck of the whole netlist, 2566 transistors, with the same assignment and sources, and the report prints the reduced deck's arrival against the full deck's per stage and per path, both decks' device counts and CPU seconds, and the cells the reduced deck replaced on any stage that differs by more than 1%. That difference is measured, not gated, but a full deck whose side input moves more than 10% fails its path. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's reduced deck, with at least five correlated setup paths and five hold paths at each corner, and fails `make paths` otherwise. The shipped Liberty's errors on the same paths are reported and not gated. They are taken against decks of plain netlists, while the shipped tables were made from extracted ones, so they hold that difference as well as the tables' own error, and decks of extracted cells are not built yet. doc/paths.rst describes the design and its limits. reports/paths.md is the report of `ixcor path --jobs 6 --out build/flight/paths --full all`, the path run of `make flight`, on the clean tree of bc717d7 on six cores, with every correlated path also run as a full-netlist deck. At each corner it correlates ten setup paths (5 to 17 stages) and eight hold paths (2 to 4 stages). With ixcor's Liberty the setup paths lie +0.03% to +5.08% from ngspice at tt_025C_1v80 and -1.57% to +5.72% at ss_n40C_1v60, and the hold paths -0.88% to +2.76% and -2.69% to -0.14%. The shipped Liberty lies +8.57% to +24.16% and +27.24% to +57.50% from the same plain-netlist decks on the setup paths, and -2.11% to +3.97% and +8.98% to +26.09% on the hold paths. Every reduced deck lies within 15.08 ps (0.69%) of its full-netlist deck over the whole path. The largest stage delay difference, -4.20%, is at a stage of `_507_/CLK -> _494_/D` at ss_n40C_1v60 whose side inputs the reduced deck holds on ideal sources. Every cell of the netlist lies on a correlated setup path, and the netlist holds no buf_1.
+`ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths and the 120 worst hold paths (`report_checks -path_delay min`) with the shipped Liberty, at most five an endpoint. ixcor sensitises each kind in order of slack over two frames, with only the launch register clocked, and chooses eight of each, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that no chosen setup path runs through, the worst sensitisable setup path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. Both kinds' arrivals run from the launch clock's threshold crossing at the register's CLK pin, so a hold path's arrival is mostly the register's CLK to Q. The first two correlated paths of each kind at each corner (`--full 2`, in CI) or every one (`--full all`, in `make flight`) are run again as a deck of the whole netlist, 2566 transistors, with the same assignment and sources, and the report prints the reduced deck's arrival against the full deck's per stage and per path, both decks' device counts and CPU seconds, and the cells the reduced deck replaced on any stage that differs by more than 1%. That difference is measured, not gated, but a full deck whose side input moves more than 10% fails its path. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's reduced deck, with at least five correlated setup paths and five hold paths at each corner, and fails `make paths` otherwise. doc/paths.rst describes the design and its limits.
+
+Every correlated path is also run as two decks of the reduced deck's shape with every cell from its Magic netlist (`ixcor extract`), once with the corner's section of libs.tech/combined and once with the same section of libs.tech/ngspice, the kit's original models, each with the kit's ngspice init beside it. These decks measure the shipped Liberty, which the flight team signs off with: its per-stage and whole-path errors against the plain reduced deck and both extracted decks, with a histogram per corner and deck kind and a verdict per path against 10%, are reported and not gated, because they measure the kit's tables. `make paths` runs them at the two sample corners. `make flight` calls `make flight-paths`, which also runs them at ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 (`--shipped-corners`) on each corner's own worst setup and hold paths of the same netlist, with no timing by ixcor's Liberty there. A path deck may find its operating point by ngspice's own gmin or source stepping, which the deck's result and the report name. A deck whose operating point is not found, or whose launch or held register is away from its state at the launch edge, fails, naming the register. An extracted deck that gives no figure fails the command after the report is written. At each sample corner OpenSTA also writes an SDF of the netlist from ixcor's Liberty (`write_sdf`), reads it back with no error or warning, and times the shipped Liberty's worst setup path with the annotated delays. The check needs that arrival within 1 ps of the Liberty's, every cell arc annotated, and the SDF that OpenSTA writes again from the annotated design equal to the first in every value. ixcor's Liberty gives the two timing groups of a pin pair with both senses (xor2_1, xnor2_1, the sums of ha_1 and fa_1) `when` and `sdf_cond` from their side states, because without them `write_sdf` writes two IOPATHs that the reader cannot tell apart.
+
+reports/paths.md is the report of `make flight-paths JOBS=6` (`ixcor path --jobs 6 --out build/flight/paths --full all --shipped-corners tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95`) on the clean tree of d4cbc79 on six cores, with every correlated path at the sample corners also run as a full-netlist deck. At each sample corner it correlates ten setup paths (5 to 17 stages) and eight hold paths (2 to 4 stages), and at each of the three other corners eight of each. With ixcor's Liberty the setup paths lie +0.03% to +5.08% from ngspice at tt_025C_1v80 and -1.57% to +5.72% at ss_n40C_1v60, and the hold paths -0.88% to +2.76% and -2.69% to -0.14%. Every reduced deck lies within 15.08 ps (0.69%) of its full-netlist deck over the whole path. The SDF round trip differs by 0.002 ps at tt_025C_1v80 and 0.001 ps at ss_n40C_1v60, with all 734 cell arcs annotated. The shipped Liberty's whole-path errors are these:
+
+| Corner | Kind | Plain reduced deck (%) | Extracted cells, combined models (%) | Extracted cells, original models (%) |
+|---|---|---|---|---|
+| tt_025C_1v80 | setup | +8.57 to +24.16 | -10.59 to -4.57 | -2.28 to +1.82 |
+| tt_025C_1v80 | hold | -2.11 to +3.97 | -6.77 to -2.82 | +0.59 to +4.24 |
+| ss_100C_1v60 | setup | +44.58 to +56.42 | +10.72 to +19.85 | -6.13 to -0.11 |
+| ss_100C_1v60 | hold | +16.54 to +31.63 | +10.38 to +21.59 | -3.55 to +2.05 |
+| ss_n40C_1v60 | setup | +27.24 to +57.50 | -0.16 to +18.79 | -8.68 to -1.98 |
+| ss_n40C_1v60 | hold | +8.98 to +26.09 | +1.04 to +19.94 | -8.44 to +0.77 |
+| ff_n40C_1v95 | setup | -3.36 to +7.74 | -20.92 to -16.15 | +1.50 to +3.97 |
+| ff_n40C_1v95 | hold | -10.54 to -6.34 | -18.43 to -13.12 | +3.32 to +5.64 |
+| ff_100C_1v95 | setup | +2.63 to +6.89 | -19.32 to -16.46 | +2.73 to +8.72 |
+| ff_100C_1v95 | hold | -9.89 to -5.98 | -18.98 to -12.33 | +4.26 to +6.50 |
+
+Against the extracted decks with the original models, every path at every flight corner lies within 10% (8.72% at most), so what remains against the combined models is the drift between the kit's two model libraries, as the extraction study found for the registers. Every cell of the netlist lies on a correlated setup path at the sample corners, and the netlist holds no buf_1.
 
 ## Which figures are checked where
 
@@ -108,7 +127,9 @@ The figures are the sign-off command's medians over both registers. The extracte
 | the three other corners (ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95) | only `make flight`; figures in reports/flight.md |
 | whole-path arrival of every correlated setup and hold path within 10% of ngspice with ixcor's Liberty, and at least five paths of each kind at each sample corner | `make paths`, in CI; figures in reports/paths.md |
 | the reduced deck against the full-netlist deck, per stage and per path, with both decks' device counts and CPU seconds | `make paths` for the first two paths of each kind at each sample corner, and `make flight` for every correlated path; reported, not gated |
-| the shipped Liberty's whole-path and per-stage errors on the same paths, against the plain-netlist decks | reported by `make paths`, not gated |
+| the shipped Liberty's whole-path and per-stage errors on the same paths, against the plain reduced deck and the decks of extracted cells with the combined and the original models, with a verdict per path against 10% | reported by `make paths` at the sample corners and by `make flight-paths` at all five flight corners, not gated; an extracted deck that gives no figure fails the command |
+| the SDF from ixcor's Liberty read back with no error or warning, every cell arc annotated, every value written again unchanged and the worst setup path's arrival within 1 ps | `make paths` at both sample corners, in CI; tests/test_sdf.py |
+| the side states of an arc slowest first, ngspice's operating-point stepping named, and a launch or held register away from its state | tests/test_side_order.py, test_stepping.py and test_path_deck.py, in CI |
 | a one-stage deck against ixcor's delay table, a held register that flips, the path set and the one-line stop, sensitisation, OpenSTA's setup and hold reports, the full deck's side-input check, a side input tied in the reduced deck that shows at its stage, and the report's figures against hand calculations | tests/test_path_*.py, test_full_deck.py, test_sensitise.py, test_sta.py and test_paths_report.py, in CI |
 
 ## Layout
