@@ -808,7 +808,8 @@ The shipped Liberty's path evidence
 Y1, Y3 and Y7 come from the runs and tests made while building the evidence decks and the SDF round trip. Y2,
 Y4, Y5 and Y6 come from one reading of the design by a fresh reviewer, given the specification, the plan and
 the design of the change, with ngspice, OpenSTA and Magic runs of its own, and Y8 and Y9 from the helpers'
-probes.
+probes. Y10 to Y13 come from one reading of the built change (27bf040 to c8cb78d) by another fresh reviewer,
+with runs of its own.
 
 .. list-table::
    :header-rows: 1
@@ -891,4 +892,33 @@ probes.
      - low
      - None. It costs about 6 s a deck, 36 decks in CI.
      - ``ngspice -b`` on a deck with the trimmed library alone, 7.3 s (a probe kept outside the repository).
+   * - Y10. The shipped Liberty's errors hold OpenSTA's graph-based slew merge as well as the kit's tables. On
+       ``_508_/CLK -> _525_/D`` at tt_025C_1v80 the arrival with the shipped Liberty went from 2.5948 ns to
+       2.5519 ns (-1.65%) when each path pin took the slew of the arc the path uses
+       (``set_assigned_transition``), since o21ai_0 Y falling carries 0.0950 ns of merged slew where its own
+       arc gives 0.0712 ns.
+     - medium
+     - The report says that these errors hold the graph-based timing too. Path-based timing is
+       ``unbuilt:paths:path-based``, the plan's next step.
+     - Not covered until that is built.
+   * - Y11. ``ixcor path`` took netlists extracted with resistance (``ixcor extract --resistance``), and the
+       report still said "capacitance only". With RC netlists of nand2_1 and xor2_1 the extracted-original
+       error of ``_413_/CLK -> _443_/D`` moved from -0.21% to -2.91%.
+     - medium
+     - ``ixcor path`` refuses a netlist with resistors or not written as capacitance only. The characterisation
+       still takes RC netlists, which the extraction study needs.
+     - tests/test_extract.py::test_a_path_cell_extracted_with_resistance_fails_for_the_path_decks.
+   * - Y12. The progress line of an extracted deck that gave no figure said "glitched, another path takes its
+       place", with no reason, and numbered the late decks by their place in the batch ("path 10" at a corner
+       of two paths).
+     - low
+     - Such a line says that the deck gave no figure, which fails the command, with the reason, and the late
+       decks are numbered by the path's place among its corner's paths of its kind.
+     - tests/test_path_choice.py::test_progress_of_an_extracted_deck_that_gave_no_figure.
+   * - Y13. doc/paths.rst said that the original models need gmin stepping in some decks, while the report
+       shows dynamic gmin stepping in 12 of the 36 reduced decks of the gate at the sample corners too.
+     - low
+     - doc/paths.rst gives the counts of each deck kind from reports/paths.md and says that the gate's decks
+       now accept a failed stepping followed by one that converged.
+     - reports/paths.md (the stepping column).
 

@@ -155,14 +155,18 @@ deck takes the slowest side state that the path allows, as ixcor's tables do, an
 state used and its rank. In ``make flight-paths`` at d4cbc79 one stage did so, an a21oi_1 B1 stage of a setup
 path at ss_n40C_1v60, at its slowest state (``A1=1 A2=0``, first of three).
 
-With the original models the operating point of some decks needs ngspice's own gmin stepping. ngspice tries
+The operating point of many decks needs ngspice's own dynamic gmin stepping, with either model library. In
+reports/paths.md it named 24 of the 84 plain reduced decks, 32 of the 84 extracted-combined decks and 48 of the
+84 extracted-original decks, the gate's own decks at the sample corners among them (12 of 36). ngspice tries
 dynamic gmin, true gmin, spice3 gmin and source stepping in turn after the direct solution fails, and prints a
 note as each starts and ends. A path deck accepts those notes from a closed list (``STEPPING`` in
 src/ixcor/spice/session.py, each line copied from a run in tests/cases/stepping), records the steppings in the
 deck's result, and the report names them. A failed stepping followed by one that converged is accepted, one
 that fails last fails the deck, and any other line about stepping fails it. ngspice's last fallback, a transient
-operating point, is not accepted. The characterisation keeps its stricter reading, in which a failed stepping
-fails the run. The launch register's Q and every held register's Q are checked at the launch edge, and one that
+operating point, is not accepted. The gate's reduced decks take the same reading, so a failed stepping followed
+by one that converged no longer stops them, as it did before this reading was built. The characterisation keeps
+its own reading, in which a failed stepping fails the run and a converged one passes unseen (design review row
+Y8). The launch register's Q and every held register's Q are checked at the launch edge, and one that
 is more than 10% of the supply from its state fails the deck with the register's name. When the measurements
 themselves fail after a clean transient, the register values the batch printed are read first, so a register
 that flipped is named rather than a missing crossing.

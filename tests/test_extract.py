@@ -117,6 +117,15 @@ def test_a_path_cell_with_one_device_changed_fails(kit, path_cells, tmp_path):
         extracted_netlist(kit, name, tmp_path)
 
 
+def test_a_path_cell_extracted_with_resistance_fails_for_the_path_decks(kit, tmp_path):
+    """The characterisation takes an RC netlist for the extraction study, but the path decks take capacitance only,
+    the registers' setting."""
+    path = extract(kit, "sky130_fd_sc_hd__inv_1", tmp_path, resistance=True)
+    assert extracted_netlist(kit, "inv_1", tmp_path) == path.resolve()
+    with pytest.raises(ExtractError, match="extracted with resistance .* take capacitance only"):
+        extracted_netlist(kit, "inv_1", tmp_path, capacitance_only=True)
+
+
 def test_a_missing_path_cell_netlist_fails(kit, tmp_path):
     with pytest.raises(ConfigError, match="extracted netlist of sky130_fd_sc_hd__xor2_1 is missing"):
         extracted_netlist(kit, "xor2_1", tmp_path)

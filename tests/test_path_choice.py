@@ -6,7 +6,7 @@ import pytest
 
 from ixcor.cli import path_progress
 from ixcor.path.model import Stage, TimedPath
-from ixcor.path.run import DeckJob, Glitch, choose, first_sensitisable, unsensitisable_results
+from ixcor.path.run import DeckJob, Failure, Glitch, choose, first_sensitisable, unsensitisable_results
 from ixcor.spice.pool import JobEnd
 
 
@@ -142,3 +142,16 @@ def test_progress_of_a_glitched_deck(capsys, deck_kind, words):
     path_progress(JobEnd(job, Glitch("r_l/CLK -> r_c/D: side input s moves 12.0% of the supply"), None, 1, 2))
     line = capsys.readouterr().out
     assert f"{deck_kind} deck" in line and words in line
+
+
+@pytest.mark.parametrize("deck_kind", ["extracted-combined", "extracted-original"])
+def test_progress_of_an_extracted_deck_that_gave_no_figure(capsys, deck_kind):
+    """No other path takes the place of an extracted deck's path, and the reason is printed; the path is numbered
+    by its place among the corner's paths, not by its place in the batch."""
+    deck = SimpleNamespace(path=path("r_l", "r_c", 1e-9), kind=deck_kind)
+    job = DeckJob("ff_n40C_1v95", 9, deck, None, 1.95, [], None, 1e-11, 2)
+    path_progress(JobEnd(job, Failure("r_l/CLK -> r_c/D: held register h is at 0.9 V at the launch edge"), None,
+                         10, 12))
+    line = capsys.readouterr().out
+    assert line.startswith(f"ff_n40C_1v95 setup path 2 (r_l/CLK -> r_c/D), {deck_kind} deck: gave no figure")
+    assert "held register h is at 0.9 V" in line and "another path" not in line

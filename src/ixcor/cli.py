@@ -322,13 +322,14 @@ def short_name(kit, name: str) -> str:
     return name.removeprefix(f"{kit.library}__")
 
 
-def extracted_netlist(kit, cell: str, folder: Path) -> Path:
-    """FOLDER/<cell>.spice as `ixcor extract` wrote it, its devices and ports checked against the kit's."""
+def extracted_netlist(kit, cell: str, folder: Path, capacitance_only: bool = False) -> Path:
+    """FOLDER/<cell>.spice as `ixcor extract` wrote it, its devices and ports checked against the kit's, and with
+    capacitance_only extracted without resistance."""
     name = kit.full_name(cell)
     path = folder / f"{name}.spice"
     if not path.is_file():
         raise ConfigError(f"the extracted netlist of {name} is missing: {path} (run ixcor extract --out {folder})")
-    checked_netlist(kit, name, path)
+    checked_netlist(kit, name, path, capacitance_only)
     return path.resolve()
 
 
@@ -442,7 +443,7 @@ def path(args) -> int:
         for corner, lib in libs.items():
             if not lib.is_file():
                 raise ConfigError(f"ixcor's library for {corner} is missing: {lib}")
-        netlists = {kit.full_name(cell): extracted_netlist(kit, cell, Path(args.netlists))
+        netlists = {kit.full_name(cell): extracted_netlist(kit, cell, Path(args.netlists), capacitance_only=True)
                     for cell in extracted if kit.full_name(cell) in cells}
         shipped_corners = corners if args.shipped_corners is None else args.shipped_corners
         repeated(shipped_corners, "the shipped corner")
@@ -454,7 +455,8 @@ def path(args) -> int:
             if corner not in shipped_corners:
                 raise ConfigError(f"--shipped-corners leaves out the path corner {corner}, where the shipped "
                                   "Liberty's evidence runs beside the gate")
-        every = {cell: extracted_netlist(kit, cell, Path(args.netlists)) for cell in cells} if shipped_corners else {}
+        every = {cell: extracted_netlist(kit, cell, Path(args.netlists), capacitance_only=True)
+                 for cell in cells} if shipped_corners else {}
         out = Path(args.out)
         out.mkdir(parents=True, exist_ok=True)
         cache = Cache(Path(args.cache) if args.cache else out / "cache")
@@ -549,11 +551,16 @@ def full_count(text: str):
 
 
 def path_progress(end: JobEnd) -> None:
+    from .path.deck import EXTRACTED
+
     count = f"{end.finished} of {end.total} decks"
     if end.error is not None:
         print(f"{end.job}: failed, {count}", flush=True)
     elif not hasattr(end.result, "devices") and end.job.deck.kind == "full":
         print(f"{end.job}: glitched, which fails its path in the gate, {count}", flush=True)
+    elif not hasattr(end.result, "devices") and end.job.deck.kind in EXTRACTED:
+        print(f"{end.job}: gave no figure, which fails the command once the report is written "
+              f"({one_line(end.result.reason)}), {count}", flush=True)
     elif not hasattr(end.result, "devices"):
         print(f"{end.job}: glitched, another path takes its place, {count}", flush=True)
     else:

@@ -179,9 +179,9 @@ def sources(kit, name: str) -> str:
     return f"{kit.mag_path(name).name} sha256 {digest(kit.mag_path(name))}, tcl/extract.tcl sha256 {digest(SCRIPT)}"
 
 
-def checked_netlist(kit, cell: str, path: Path) -> Subckt:
+def checked_netlist(kit, cell: str, path: Path, capacitance_only: bool = False) -> Subckt:
     """A netlist that `ixcor extract` wrote from the kit's current layout and script, with the kit's
-    devices and ports and some capacitance."""
+    devices and ports and some capacitance, and with capacitance_only no resistance."""
     name = kit.full_name(cell)
     text = Path(path).read_text()
     lines = text.splitlines()
@@ -194,6 +194,9 @@ def checked_netlist(kit, cell: str, path: Path) -> Subckt:
     compare(subckt, Subckt(kit.subckt(name)[1], name))
     if not any(spice_number(value) for _, _, value in subckt.capacitors):
         raise ExtractError(f"{path} holds no capacitance")
+    if capacitance_only and (subckt.resistors or ", capacitance only, " not in lines[0]):
+        raise ExtractError(f"{path} was extracted with resistance ({len(subckt.resistors)} resistors), and the path "
+                           "decks take capacitance only, as the registers' Liberty does")
     return subckt
 
 

@@ -66,9 +66,11 @@ class DeckJob:
     init: list[str]
     cache: Cache
     max_step: float
+    number: int | None = None  # the path's place among the corner's correlated paths of its kind, for the progress
 
     def __str__(self):
-        return (f"{self.corner} {self.deck.path.kind} path {self.index + 1} ({self.deck.path.name}), "
+        number = self.index + 1 if self.number is None else self.number
+        return (f"{self.corner} {self.deck.path.kind} path {number} ({self.deck.path.name}), "
                 f"{self.deck.kind} deck")
 
 
@@ -322,23 +324,23 @@ def correlate(setup: Setup, progress=None) -> tuple[list[Correlated], dict]:
         # full-netlist decks of the first correlated paths of each kind, in report order
         for kind in setup.kinds if gated else ():
             ready = [result for result in here if result.kind == kind and result.correlated]
-            for result in ready if setup.full is None else ready[:setup.full]:
+            for number, result in enumerate(ready if setup.full is None else ready[:setup.full], start=1):
                 deck = full_deck(netlist, result.ours, result.sensitisation, corner, header, timing, str(models),
                                  str(include), subckts, caps, settings.method, settings.reltol)
                 late_batch.append((result, DeckJob(corner_name, len(late_batch), deck, header, corner.vdd,
-                                                   kit.spice_init(), setup.cache, settings.max_step)))
+                                                   kit.spice_init(), setup.cache, settings.max_step, number)))
 
         # the same paths with every cell extracted, once with each model library
         if corner_name in shipped_corners:
-            for result in here:
-                if not result.correlated:
-                    continue
-                for kind in EXTRACTED:
-                    deck = extracted_deck(kind, netlist, result.ours or result.shipped, result.sensitisation, corner,
-                                          header, timing, str(libraries[kind]), str(extracted_include), extracted,
-                                          shipped_caps, settings.method, settings.reltol)
-                    late_batch.append((result, DeckJob(corner_name, len(late_batch), deck, header, corner.vdd,
-                                                       inits[kind], setup.cache, settings.max_step)))
+            for path_kind in setup.kinds:
+                ready = [result for result in here if result.kind == path_kind and result.correlated]
+                for number, result in enumerate(ready, start=1):
+                    for kind in EXTRACTED:
+                        deck = extracted_deck(kind, netlist, result.ours or result.shipped, result.sensitisation,
+                                              corner, header, timing, str(libraries[kind]), str(extracted_include),
+                                              extracted, shipped_caps, settings.method, settings.reltol)
+                        late_batch.append((result, DeckJob(corner_name, len(late_batch), deck, header, corner.vdd,
+                                                           inits[kind], setup.cache, settings.max_step, number)))
         results += here
 
     # the full-netlist decks first, the longest first, so that the workers finish together

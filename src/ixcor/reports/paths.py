@@ -876,8 +876,11 @@ def shipped_opening(results: list, context: dict) -> list[str]:
         "reduced deck's instances, sources and measurements with every cell from its Magic netlist (capacitance "
         "only) and the same combined models. The extracted-original deck is that deck with the kit's original "
         "libs.tech/ngspice models. These figures measure the kit's tables rather than ixcor's, so they are "
-        "reported and not gated. A cell that a deck replaces with a capacitor takes the capacitance of its input "
-        f"pin {loads}.",
+        "reported and not gated. They also hold OpenSTA's graph-based timing, which gives each pin the worst slew "
+        "over every arc into it, so a stage after a pin pair with both senses or after a cell with more than one "
+        "arc into its output can be timed with another arc's slew. Timing each path with the slews of its own "
+        "arcs is not built (`unbuilt:paths:path-based`). A cell that a deck replaces with a capacitor takes the "
+        f"capacitance of its input pin {loads}.",
         "",
         "An error is the shipped Liberty's figure less the deck's, in percent of the deck's. A path is within "
         f"where its whole-path error is {BOUND_PCT:g} % or less either way, and over where it is more. The "

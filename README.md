@@ -91,7 +91,7 @@ The figures are the sign-off command's medians over both registers. The extracte
 
 `ixcor path` (`make paths`) maps designs/mac.v, a 6 by 6 multiply-accumulate with registered operands and product (dfxtp_1) and a 16-bit accumulator (dfrtp_2), once to the path set. The path set is the mapping set less the cells left out at either sample corner (inv_1, buf_1, nand2_1, nor2_1, or2_1, xor2_1, xnor2_1, a21oi_1, o21ai_0, dfxtp_1 and dfrtp_2 today), and a register left out at a sample corner stops the command with one line before Yosys runs. At each sample corner OpenSTA lists the 120 worst register-to-register setup paths and the 120 worst hold paths (`report_checks -path_delay min`) with the shipped Liberty, at most five an endpoint. ixcor sensitises each kind in order of slack over two frames, with only the launch register clocked, and chooses eight of each, each the worst sensitisable path to an endpoint not yet taken, from new launch registers first. For each cell of the netlist that no chosen setup path runs through, the worst sensitisable setup path through one of its instances is added. Unsensitisable paths are listed in the report with their reasons. Each chosen path is timed again pin for pin with ixcor's committed Liberty and rebuilt as a reduced deck of the netlists its Liberty was made from (the kit's plain netlists, and the registers' extracted ones), with every register set by `.ic` on its storage nodes. A deck whose side input moves more than 10% of the supply, or whose path net crosses its threshold twice, is listed as glitched and another path takes its place. Both kinds' arrivals run from the launch clock's threshold crossing at the register's CLK pin, so a hold path's arrival is mostly the register's CLK to Q. The first two correlated paths of each kind at each corner (`--full 2`, in CI) or every one (`--full all`, in `make flight`) are run again as a deck of the whole netlist, 2566 transistors, with the same assignment and sources, and the report prints the reduced deck's arrival against the full deck's per stage and per path, both decks' device counts and CPU seconds, and the cells the reduced deck replaced on any stage that differs by more than 1%. That difference is measured, not gated, but a full deck whose side input moves more than 10% fails its path. The gate holds every correlated path's whole-path arrival with ixcor's Liberty within 10% of ngspice's reduced deck, with at least five correlated setup paths and five hold paths at each corner, and fails `make paths` otherwise. doc/paths.rst describes the design and its limits.
 
-Every correlated path is also run as two decks of the reduced deck's shape with every cell from its Magic netlist (`ixcor extract`), once with the corner's section of libs.tech/combined and once with the same section of libs.tech/ngspice, the kit's original models, each with the kit's ngspice init beside it. These decks measure the shipped Liberty, which the flight team signs off with: its per-stage and whole-path errors against the plain reduced deck and both extracted decks, with a histogram per corner and deck kind and a verdict per path against 10%, are reported and not gated, because they measure the kit's tables. `make paths` runs them at the two sample corners. `make flight` calls `make flight-paths`, which also runs them at ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 (`--shipped-corners`) on each corner's own worst setup and hold paths of the same netlist, with no timing by ixcor's Liberty there. A path deck may find its operating point by ngspice's own gmin or source stepping, which the deck's result and the report name. A deck whose operating point is not found, or whose launch or held register is away from its state at the launch edge, fails, naming the register. An extracted deck that gives no figure fails the command after the report is written. At each sample corner OpenSTA also writes an SDF of the netlist from ixcor's Liberty (`write_sdf`), reads it back with no error or warning, and times the shipped Liberty's worst setup path with the annotated delays. The check needs that arrival within 1 ps of the Liberty's, every cell arc annotated, and the SDF that OpenSTA writes again from the annotated design equal to the first in every value. ixcor's Liberty gives the two timing groups of a pin pair with both senses (xor2_1, xnor2_1, the sums of ha_1 and fa_1) `when` and `sdf_cond` from their side states, because without them `write_sdf` writes two IOPATHs that the reader cannot tell apart.
+Every correlated path is also run as two decks of the reduced deck's shape with every cell from its Magic netlist (`ixcor extract`), once with the corner's section of libs.tech/combined and once with the same section of libs.tech/ngspice, the kit's original models, each with the kit's ngspice init beside it. These decks measure the shipped Liberty, which the flight team signs off with: its per-stage and whole-path errors against the plain reduced deck and both extracted decks, with a histogram per corner and deck kind and a verdict per path against 10%, are reported and not gated, because they measure the kit's tables. They also hold OpenSTA's graph-based timing, which gives a pin the worst slew over every arc into it, and path-based timing is not built yet (`unbuilt:paths:path-based`). `make paths` runs them at the two sample corners. The path decks take every cell's netlist as extracted with capacitance only, and refuse one extracted with resistance. `make flight` calls `make flight-paths`, which also runs them at ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 (`--shipped-corners`) on each corner's own worst setup and hold paths of the same netlist, with no timing by ixcor's Liberty there. A path deck may find its operating point by ngspice's own gmin or source stepping, which the deck's result and the report name. A deck whose operating point is not found, or whose launch or held register is away from its state at the launch edge, fails, naming the register. An extracted deck that gives no figure fails the command after the report is written. At each sample corner OpenSTA also writes an SDF of the netlist from ixcor's Liberty (`write_sdf`), reads it back with no error or warning, and times the shipped Liberty's worst setup path with the annotated delays. The check needs that arrival within 1 ps of the Liberty's, every cell arc annotated, and the SDF that OpenSTA writes again from the annotated design equal to the first in every value. ixcor's Liberty gives the two timing groups of a pin pair with both senses (xor2_1, xnor2_1, the sums of ha_1 and fa_1) `when` and `sdf_cond` from their side states, because without them `write_sdf` writes two IOPATHs that the reader cannot tell apart.
 
 reports/paths.md is the report of `make flight-paths JOBS=6` (`ixcor path --jobs 6 --out build/flight/paths --full all --shipped-corners tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95`) on the clean tree of d4cbc79 on six cores, with every correlated path at the sample corners also run as a full-netlist deck. At each sample corner it correlates ten setup paths (5 to 17 stages) and eight hold paths (2 to 4 stages), and at each of the three other corners eight of each. With ixcor's Liberty the setup paths lie +0.03% to +5.08% from ngspice at tt_025C_1v80 and -1.57% to +5.72% at ss_n40C_1v60, and the hold paths -0.88% to +2.76% and -2.69% to -0.14%. Every reduced deck lies within 15.08 ps (0.69%) of its full-netlist deck over the whole path. The SDF round trip differs by 0.002 ps at tt_025C_1v80 and 0.001 ps at ss_n40C_1v60, with all 734 cell arcs annotated. The shipped Liberty's whole-path errors are these:
 
