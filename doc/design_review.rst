@@ -504,7 +504,7 @@ Second review and the corner move
        ended.
      - ``signoff lock``, ``signoff run signoff/sample.toml`` in CI, and ``make flight`` of this landing
        (reports/flight.md). The original models serve the path decks alone: the extracted-original decks of
-       ``make flight-paths`` at d4cbc79 (reports/paths.md) put the shipped Liberty within 8.72% of every path at
+       ``make flight-paths`` at 4d5ef79 (reports/paths.md) put the shipped Liberty within 8.72% of every path at
        all five flight corners, and tests/test_path_deck.py::test_extracted_original_deck_holds_magic_netlists_and_the_original_models
        builds such a deck.
    * - Q3. ha_1 is left out at ss_n40C_1v60, so a sample without xor2_1 rebuilds no pin pair with both senses
@@ -531,7 +531,7 @@ Second review and the corner move
        corner's own worst paths of the one netlist, independent of ixcor's library. Path decks accept ngspice's
        own gmin and source stepping from a closed list of its notes, record it, and fail when no operating point
        is found or a register is away from its state.
-     - ``make flight-paths`` at d4cbc79 (reports/paths.md, eight setup and eight hold paths at each of
+     - ``make flight-paths`` at 4d5ef79 (reports/paths.md, eight setup and eight hold paths at each of
        ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, dynamic gmin stepping named where used);
        tests/test_stepping.py, tests/test_path_deck.py::test_extracted_original_deck_names_its_gmin_stepping,
        test_held_register_that_flips_fails_in_the_extracted_original_deck,
@@ -658,7 +658,7 @@ runs of its own on commit 4bc1b99.
        now measure the shipped Liberty on the same paths (Y1 to Y9). The ngspice slack still comes from the
        plain deck.
      - tests/test_paths_report.py::test_render_holds_every_section checks the report's statement, and
-       ``make flight-paths`` at d4cbc79 gives the shipped Liberty against all three decks (reports/paths.md).
+       ``make flight-paths`` at 4d5ef79 gives the shipped Liberty against all three decks (reports/paths.md).
    * - V2. A side input that two-frame sensitisation holds can still glitch. In a review netlist with a
        NAND-NAND mux on a side input, the side input moved 50% to 107% of the supply, every deck check
        passed, and the last stage was timed from the glitch (35 ps with ixcor's Liberty against 57 ps to
@@ -860,7 +860,7 @@ with runs of its own.
      - None yet. The report says that a hold path's stage is judged at its slowest side state and that no
        deck measures the fastest. Writing such arcs once per side state and building hold decks at the
        fastest is the plan's later step (V15).
-     - Not covered. In ``make flight-paths`` at d4cbc79 no correlated hold path crosses such an arc.
+     - Not covered. In ``make flight-paths`` at 4d5ef79 no correlated hold path crosses such an arc.
    * - Y6. A cell outside an extracted deck becomes a capacitor of the shipped Liberty's pin capacitance. At
        review the extracted nand2_1 A, xnor2_1 B, a21oi_1 B1 and dfrtp_2 D drew -10.0% to +9.5% of that value at
        three corners, and the two model libraries differ from each other by up to 9%.

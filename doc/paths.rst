@@ -152,7 +152,7 @@ command's exit status 1 after the report is written.
 The shipped Liberty gives every arc of the path cells without ``when``, so for an arc with more than one side
 state of its sense (a21oi_1 and o21ai_0 at B1, the sums of fa_1 and ha_1) one table stands for all of them. The
 deck takes the slowest side state that the path allows, as ixcor's tables do, and the report names the side
-state used and its rank. In ``make flight-paths`` at d4cbc79 one stage did so, an a21oi_1 B1 stage of a setup
+state used and its rank. In ``make flight-paths`` at 4d5ef79 one stage did so, an a21oi_1 B1 stage of a setup
 path at ss_n40C_1v60, at its slowest state (``A1=1 A2=0``, first of three).
 
 The operating point of many decks needs ngspice's own dynamic gmin stepping, with either model library. In

@@ -93,7 +93,7 @@ The figures are the sign-off command's medians over both registers. The extracte
 
 Every correlated path is also run as two decks of the reduced deck's shape with every cell from its Magic netlist (`ixcor extract`), once with the corner's section of libs.tech/combined and once with the same section of libs.tech/ngspice, the kit's original models, each with the kit's ngspice init beside it. These decks measure the shipped Liberty, which the flight team signs off with: its per-stage and whole-path errors against the plain reduced deck and both extracted decks, with a histogram per corner and deck kind and a verdict per path against 10%, are reported and not gated, because they measure the kit's tables. They also hold OpenSTA's graph-based timing, which gives a pin the worst slew over every arc into it, and path-based timing is not built yet (`unbuilt:paths:path-based`). `make paths` runs them at the two sample corners. The path decks take every cell's netlist as extracted with capacitance only, and refuse one extracted with resistance. `make flight` calls `make flight-paths`, which also runs them at ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 (`--shipped-corners`) on each corner's own worst setup and hold paths of the same netlist, with no timing by ixcor's Liberty there. A path deck may find its operating point by ngspice's own gmin or source stepping, which the deck's result and the report name. A deck whose operating point is not found, or whose launch or held register is away from its state at the launch edge, fails, naming the register. An extracted deck that gives no figure fails the command after the report is written. At each sample corner OpenSTA also writes an SDF of the netlist from ixcor's Liberty (`write_sdf`), reads it back with no error or warning, and times the shipped Liberty's worst setup path with the annotated delays. The check needs that arrival within 1 ps of the Liberty's, every cell arc annotated, and the SDF that OpenSTA writes again from the annotated design equal to the first in every value. ixcor's Liberty gives the two timing groups of a pin pair with both senses (xor2_1, xnor2_1, the sums of ha_1 and fa_1) `when` and `sdf_cond` from their side states, because without them `write_sdf` writes two IOPATHs that the reader cannot tell apart.
 
-reports/paths.md is the report of `make flight-paths JOBS=6` (`ixcor path --jobs 6 --out build/flight/paths --full all --shipped-corners tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95`) on the clean tree of d4cbc79 on six cores, with every correlated path at the sample corners also run as a full-netlist deck. At each sample corner it correlates ten setup paths (5 to 17 stages) and eight hold paths (2 to 4 stages), and at each of the three other corners eight of each. With ixcor's Liberty the setup paths lie +0.03% to +5.08% from ngspice at tt_025C_1v80 and -1.57% to +5.72% at ss_n40C_1v60, and the hold paths -0.88% to +2.76% and -2.69% to -0.14%. Every reduced deck lies within 15.08 ps (0.69%) of its full-netlist deck over the whole path. The SDF round trip differs by 0.002 ps at tt_025C_1v80 and 0.001 ps at ss_n40C_1v60, with all 734 cell arcs annotated. The shipped Liberty's whole-path errors are these:
+reports/paths.md is the report of `make flight-paths JOBS=6` (`ixcor path --jobs 6 --out build/flight/paths --full all --shipped-corners tt_025C_1v80,ss_100C_1v60,ss_n40C_1v60,ff_n40C_1v95,ff_100C_1v95`) on the clean tree of 4d5ef79 on six cores (16.5 minutes, 4652 ngspice CPU seconds: 224 s for the 84 reduced decks, 1122 s for the 168 extracted decks and 3306 s for the 36 full-netlist decks), with every correlated path at the sample corners also run as a full-netlist deck. At each sample corner it correlates ten setup paths (5 to 17 stages) and eight hold paths (2 to 4 stages), and at each of the three other corners eight of each. With ixcor's Liberty the setup paths lie +0.03% to +5.08% from ngspice at tt_025C_1v80 and -1.57% to +5.72% at ss_n40C_1v60, and the hold paths -0.88% to +2.76% and -2.69% to -0.14%. Every reduced deck lies within 15.08 ps (0.69%) of its full-netlist deck over the whole path. The SDF round trip differs by 0.002 ps at tt_025C_1v80 and 0.001 ps at ss_n40C_1v60, with all 734 cell arcs annotated. The shipped Liberty's whole-path errors are these:
 
 | Corner | Kind | Plain reduced deck (%) | Extracted cells, combined models (%) | Extracted cells, original models (%) |
 |---|---|---|---|---|
