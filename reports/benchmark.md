@@ -57,14 +57,14 @@ reports/cpu.flight.md gives all five flight corners and reports/cpu.sample.md th
 
 `bash .ci/run` was run on fresh clones with an empty HOME, an empty cache and `taskset -c 0,1` (so `nproc` gave 2). A flight run used the other six cores during the 91c4681 run and during part of the e4f54fb run. The stage times are the ones `.ci/run` printed.
 
-| Stage | 91c4681 (s) | e4f54fb (s) | 8756a2c (s) | 6fc71dd (s) | 6a557fc (s) | 1a6591c (s) | 456ed80 (s) | 68c2545 (s) | bf86915 (s) | d4cbc79 (s) | Planned (min) |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| install (`make setup`, a fresh virtual environment) | 40 | 41 | 40 | 56 | 76 | 52 | 71 | 74 | 68 | 63 | 5, with the tests |
-| the fixed sample's Liberty afresh at the sample corners of the time (`make sample`) | 544 | 316 | 314 | 434 | 409 | 426 | 465 | 390 | 406 | 470 | 6 |
-| tests (`make test`, with the sample already cached) | 412 | 247 | 251 | 222 | 205 | 238 | 257 | 219 | 206 | 327 | 5, with the install |
-| path correlation (`make paths`) at both sample corners, setup paths, from bf86915 hold paths and eight full-netlist decks, and from d4cbc79 two decks of extracted cells for each path | | | | | 83 | 134 | 148 | 123 | 456 | 976 | 8 |
-| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 27 | 27 | 38 | 37 | 46 | 46 | 47 | 43 | 49 | 10 |
-| install to sign-off | 1032 | 631 | 632 | 750 | 810 | 896 | 987 | 853 | 1179 | 1885 | 60 |
+| Stage | 91c4681 (s) | e4f54fb (s) | 8756a2c (s) | 6fc71dd (s) | 6a557fc (s) | 1a6591c (s) | 456ed80 (s) | 68c2545 (s) | bf86915 (s) | d4cbc79 (s) | ef1f149 (s) | Planned (min) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| install (`make setup`, a fresh virtual environment) | 40 | 41 | 40 | 56 | 76 | 52 | 71 | 74 | 68 | 63 | 66 | 5, with the tests |
+| the fixed sample's Liberty afresh at the sample corners of the time (`make sample`) | 544 | 316 | 314 | 434 | 409 | 426 | 465 | 390 | 406 | 470 | 432 | 6 |
+| tests (`make test`, with the sample already cached) | 412 | 247 | 251 | 222 | 205 | 238 | 257 | 219 | 206 | 327 | 265 | 5, with the install |
+| path correlation (`make paths`) at both sample corners, setup paths, from bf86915 hold paths and eight full-netlist decks, and from d4cbc79 two decks of extracted cells for each path | | | | | 83 | 134 | 148 | 123 | 456 | 976 | 605 | 8 |
+| `signoff run signoff/sample.toml`, every committed library and the rebuilt sample | 36 | 27 | 27 | 38 | 37 | 46 | 46 | 47 | 43 | 49 | 33 | 10 |
+| install to sign-off | 1032 | 631 | 632 | 750 | 810 | 896 | 987 | 853 | 1179 | 1885 | 1401 | 60 |
 
 At 91c4681 the sample was inv_1, nand2_1, ha_1 and dfrtp_2 at both corners, eight jobs and 898 ngspice CPU seconds, of which dfrtp_2 took 446 s and ha_1 349 s, and tests/test_accuracy.py held dfrtp_2 at four points (225 s in a separate `pytest --durations=10` run of the same tests on two cores). At e4f54fb buf_1 joined the sample, ha_1 and dfrtp_2 were left out at ss_100C_1v60 (configs/left_out.toml), and the accuracy test held dfxtp_1 at three points. The sample took 604 CPU seconds, and 373 tests passed in 238 s. At 8756a2c, the last commit before this report's own, the sample took 598 CPU seconds (dfrtp_2 274 s and ha_1 216 s at ff_n40C_1v95) and 374 tests passed in 243 s. Nothing else ran on the machine during the 8756a2c run.
 
@@ -74,7 +74,7 @@ At 6a557fc `make paths` joined CI. It mapped the datapath, chose eight setup pat
 
 At bf86915 `make paths` correlates hold paths beside the setup paths, eight of each kind at each sample corner and the two setup cover paths, and runs the first two correlated paths of each kind at each corner again as full-netlist decks of 2566 transistors. The 36 reduced decks took 91.3 ngspice CPU seconds and the 8 full decks 670.8 s (115 s to 135 s for a setup path, 35 s to 53 s for a hold path). The stage took 456 s of its 8 minutes, and 843 tests passed in 188 s. Install and tests took 274 s, within their 5 minutes as at 68c2545 (293 s), so the row `ixcor:budget:install-tests` left signoff/pending. Nothing else ran on the machine.
 
-At d4cbc79 every correlated path at the sample corners is also run as two decks of extracted cells, one with the combined and one with the original models, and OpenSTA checks an SDF round trip at each corner. The 36 reduced decks took 116.3 ngspice CPU seconds, the 72 extracted decks 495.8 s and the 8 full decks 771.8 s (build/paths/paths.md of that run). A deck of the original models spends about 7 s loading its library (doc/design_review.rst, Y9). The path stage took 976 s, over its 8 minutes, which the row `ixcor:budget:path-stage` in signoff/pending holds, and 991 tests passed in 299 s. `make flight-paths` for reports/paths.md ran on the other six cores during the whole of this run, so the stages are slower than on an idle machine.
+At d4cbc79 every correlated path at the sample corners is also run as two decks of extracted cells, one with the combined and one with the original models, and OpenSTA checks an SDF round trip at each corner. The 36 reduced decks took 116.3 ngspice CPU seconds, the 72 extracted decks 495.8 s and the 8 full decks 771.8 s (build/paths/paths.md of that run). A deck of the original models spends about 7 s loading its library (doc/design_review.rst, Y9). The path stage took 976 s, over its 8 minutes, which the row `ixcor:budget:path-stage` in signoff/pending holds, and 991 tests passed in 299 s. `make flight-paths` for reports/paths.md ran on the other six cores during the whole of this run, so the stages are slower than on an idle machine. At ef1f149, with nothing else running, the path stage took 605 s (36 reduced decks 95.3 CPU s, 72 extracted decks 319.3 s, 8 full decks 601.3 s), still over its 8 minutes, and 994 tests passed in 235 s. Install and tests took 331 s, over their 5 minutes, which the row `ixcor:budget:install-tests` holds again.
 
 ## Bench widths
 
