@@ -12,7 +12,7 @@ from ixcor.extract import extract
 from ixcor.kit import Kit
 from ixcor.liberty.header import read_header
 from ixcor.nldm.tables import bilinear
-from ixcor.path.correlate import pin_capacitances
+from ixcor.path.correlate import pin_capacitances, shipped_pin_capacitances
 from ixcor.path.deck import HELD, ORIGINAL, STORAGE, Timing, extracted_deck, reduced_deck
 from ixcor.path.model import PathError, Stage, TimedPath
 from ixcor.path.netlist import read_netlist
@@ -238,6 +238,49 @@ def test_held_register_that_flips_fails_in_the_extracted_original_deck(original)
     deck = swapped(build_original(original, held_state=True), "held", original.corner.vdd)
     with pytest.raises(DeckError, match=r"held register held is at \S+ V at the launch edge, not at its state 1"):
         simulate(original, deck, "original_flipped")
+
+
+def shipped_table(kit, corner: str, name: str):
+    """index_1, index_2 and values of one table of inv_1 A to Y in the shipped Liberty, read from the cell alone."""
+    for pin in kit.cell_group(INV, corner).get_groups("pin"):
+        if str(pin.args[0]).strip('"') != "Y":
+            continue
+        found = pin.get_groups("timing")[0].get_groups(name)[0]
+        return (found.get_array("index_1")[0].tolist(), found.get_array("index_2")[0].tolist(),
+                found.get_array("values").tolist())
+    raise AssertionError(f"the shipped Liberty has no {name} of {INV} A to Y")
+
+
+@pytest.mark.spice
+@pytest.mark.long
+def test_one_stage_extracted_original_deck_against_the_shipped_table(original):
+    """The extracted inverter with the original models against the shipped table at the slew and load the deck
+    gave it, within 10%, and the other edge's table value not within 10%, so a swapped edge would show. As in
+    test_one_stage_deck_against_ixcor_table, a copy of the deck moves the two register D pins off the inverter's
+    output for a capacitor of their shipped capacitance."""
+    deck = build_original(original)
+    caps = shipped_pin_capacitances(original.kit, [CAPTURE, LAUNCH], ORIGINAL_CORNER)
+    load = caps[CAPTURE]["D"] + caps[LAUNCH]["D"]
+    output = deck.nodes["stage_y"]
+    text = deck.text
+    for name in ("capture", "held"):
+        text = text.replace(f"x{name} vgnd {output} ", f"x{name} vgnd {name}_d ")
+    deck.text = text.replace("* registers", f"cload {output} 0 {load:.6g}\nrcapture_d capture_d 0 1e9\n"
+                                                  f"rheld_d held_d 0 1e9\n* registers")
+    result = simulate(original, deck, "one_stage_original")
+    q, y = result.crossings
+    delay = y.arrival - q.arrival
+
+    units = original.header
+    slew, farads = q.slew / units.time_unit, load / units.capacitive_load_unit
+    wrong_edge = "fall" if y.edge == "rise" else "rise"
+    expected = bilinear(*shipped_table(original.kit, ORIGINAL_CORNER, f"cell_{y.edge}"), slew, farads) * units.time_unit
+    swapped = bilinear(*shipped_table(original.kit, ORIGINAL_CORNER, f"cell_{wrong_edge}"), slew, farads) \
+        * units.time_unit
+    print(f"inv_1 {y.edge} in the extracted-original deck {delay * 1e12:.2f} ps, the shipped table "
+          f"{expected * 1e12:.2f} ps at {q.slew * 1e12:.1f} ps and {load * 1e15:.2f} fF")
+    assert abs(delay - expected) <= 0.10 * expected
+    assert abs(swapped - delay) > 0.10 * delay
 
 
 def stepping_case(name: str) -> str:

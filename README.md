@@ -130,7 +130,7 @@ Against the extracted decks with the original models, every path at every flight
 | the shipped Liberty's whole-path and per-stage errors on the same paths, against the plain reduced deck and the decks of extracted cells with the combined and the original models, with a verdict per path against 10% | reported by `make paths` at the sample corners and by `make flight-paths` at all five flight corners, not gated; an extracted deck that gives no figure fails the command |
 | the SDF from ixcor's Liberty read back with no error or warning, every cell arc annotated, every value written again unchanged and the worst setup path's arrival within 1 ps | `make paths` at both sample corners, in CI; tests/test_sdf.py |
 | the side states of an arc slowest first, ngspice's operating-point stepping named, and a launch or held register away from its state | tests/test_side_order.py, test_stepping.py and test_path_deck.py, in CI |
-| a one-stage deck against ixcor's delay table, a held register that flips, the path set and the one-line stop, sensitisation, OpenSTA's setup and hold reports, the full deck's side-input check, a side input tied in the reduced deck that shows at its stage, and the report's figures against hand calculations | tests/test_path_*.py, test_full_deck.py, test_sensitise.py, test_sta.py and test_paths_report.py, in CI |
+| a one-stage deck against ixcor's delay table and its extracted-original deck against the shipped table at ff_n40C_1v95, a held register that flips, the path set and the one-line stop, sensitisation, OpenSTA's setup and hold reports, the full deck's side-input check, a side input tied in the reduced deck that shows at its stage, and the report's figures against hand calculations | tests/test_path_*.py, test_full_deck.py, test_sensitise.py, test_sta.py and test_paths_report.py, in CI |
 
 ## Layout
 
