@@ -184,7 +184,8 @@ every value within 1 fs, which finds a wrong value on an arc off the path as wel
 ixcor's xor2_1 and xnor2_1 have a positive_unate and a negative_unate timing group between each pin pair, as the
 sums of ha_1 and fa_1 do. Without a condition ``write_sdf`` wrote two IOPATHs for such a pair, and OpenSTA's
 reader gave both groups the values of the last. On the datapath's worst setup path that moved the arrival by
--64.9 ps at tt_025C_1v80 and -124.0 ps at ss_n40C_1v60, with every arc annotated and no warning. So ixcor's
+-64.9 ps at tt_025C_1v80 and -124.0 ps at ss_n40C_1v60, with every arc annotated and no warning (``sdf.round_trip``
+on the netlist of ``make paths`` and lib/ of cd79c01, a probe kept outside the repository). So ixcor's
 Liberty gives those two groups ``when`` and ``sdf_cond`` from their side states (``!B`` and ``B == 1'b0`` for
 xor2_1's A to X positive_unate group), which leaves OpenSTA's timing with the Liberty alone unchanged, and
 ``make lib`` at b5d7059 wrote lib/ again with the same tables. tests/test_sdf.py holds the round trip through

@@ -96,6 +96,20 @@ def swapped(deck, instance: str, vdd: float):
     return deck
 
 
+def capacitor_load(deck, load: float):
+    """The deck with the two register D pins that the inverter drives moved off its output, each on a node of its
+    own held by a resistor, and a capacitor of load on the output in their place, as the table's load axis is."""
+    output = deck.nodes["stage_y"]
+    text = deck.text
+    for name in ("capture", "held"):
+        assert f"x{name} vgnd {output} " in text, f"register {name}'s D is not on the inverter's output"
+        text = text.replace(f"x{name} vgnd {output} ", f"x{name} vgnd {name}_d ")
+    assert "* registers" in text
+    deck.text = text.replace("* registers", f"cload {output} 0 {load:.6g}\nrcapture_d capture_d 0 1e9\n"
+                                                  f"rheld_d held_d 0 1e9\n* registers")
+    return deck
+
+
 def table(lib: Path, cell: str, pin: str, related: str, name: str):
     library = parse_liberty(lib.read_text())
     for group in library.get_groups("cell"):
@@ -131,14 +145,8 @@ def test_one_stage_deck_against_ixcor_table(parts, launch_edge):
 
     The table's load axis is a capacitor, so in a copy of the deck the two register D pins that the
     inverter drives are moved off its output and replaced by a capacitor of their Liberty capacitance."""
-    deck = build(parts, launch_edge)
     load = parts.caps[CAPTURE]["D"] + parts.caps[LAUNCH]["D"]
-    output = deck.nodes["stage_y"]
-    text = deck.text
-    for name in ("capture", "held"):
-        text = text.replace(f"x{name} vgnd {output} ", f"x{name} vgnd {name}_d ")
-    deck.text = text.replace("* registers", f"cload {output} 0 {load:.6g}\nrcapture_d capture_d 0 1e9\n"
-                                                  f"rheld_d held_d 0 1e9\n* registers")
+    deck = capacitor_load(build(parts, launch_edge), load)
     result = simulate(parts, deck, f"one_stage_{launch_edge}")
     q, y = result.crossings
     delay = y.arrival - q.arrival
@@ -258,15 +266,9 @@ def test_one_stage_extracted_original_deck_against_the_shipped_table(original):
     gave it, within 10%, and the other edge's table value not within 10%, so a swapped edge would show. As in
     test_one_stage_deck_against_ixcor_table, a copy of the deck moves the two register D pins off the inverter's
     output for a capacitor of their shipped capacitance."""
-    deck = build_original(original)
     caps = shipped_pin_capacitances(original.kit, [CAPTURE, LAUNCH], ORIGINAL_CORNER)
     load = caps[CAPTURE]["D"] + caps[LAUNCH]["D"]
-    output = deck.nodes["stage_y"]
-    text = deck.text
-    for name in ("capture", "held"):
-        text = text.replace(f"x{name} vgnd {output} ", f"x{name} vgnd {name}_d ")
-    deck.text = text.replace("* registers", f"cload {output} 0 {load:.6g}\nrcapture_d capture_d 0 1e9\n"
-                                                  f"rheld_d held_d 0 1e9\n* registers")
+    deck = capacitor_load(build_original(original), load)
     result = simulate(original, deck, "one_stage_original")
     q, y = result.crossings
     delay = y.arrival - q.arrival

@@ -301,38 +301,46 @@ def test_empty_annotation_report_fails():
         sdf.read_annotation("")
 
 
-# SDF lines
+# values of the SDF that was read
+
+def wrapped(entries: str) -> str:
+    """An SDF of write_sdf's layout around the ABSOLUTE entries of one instance, u."""
+    return ('(DELAYFILE\n (SDFVERSION "3.0")\n (DESIGN "t")\n (DIVIDER /)\n (TIMESCALE 1ns)\n (CELL\n'
+            '  (CELLTYPE "sky130_fd_sc_hd__xor2_1")\n  (INSTANCE u)\n  (DELAY\n   (ABSOLUTE\n' + entries
+            + '   )\n  )\n )\n)\n')
+
 
 @pytest.mark.parametrize("order", [(1, 2), (2, 1)])
 def test_largest_interconnect_delay(order):
     values = {1: "(0.000200::0.000200)", 2: "(-0.000300::0.000100) (0.000000::0.000000)"}
-    text = "(TIMESCALE 1ns)\n" + "".join(f"    (INTERCONNECT u{index}/Y v/A {values[index]})\n" for index in order)
-    assert sdf.interconnect_delay(text) == pytest.approx(0.3e-12, rel=0, abs=1e-20)
+    text = wrapped("".join(f"    (INTERCONNECT u{index}/Y v/A {values[index]})\n" for index in order))
+    assert sdf.interconnect_delay(sdf.delays(text)) == pytest.approx(0.3e-12, rel=0, abs=1e-20)
 
 
-@pytest.mark.parametrize("text, message", [
-    ("    (INTERCONNECT u/Y v/A (0.0::0.0))\n", "TIMESCALE"),
-    ("(TIMESCALE 1ns)\n    (INTERCONNECT u/Y v/A (0.0::x))\n", "not a number"),
-    ("(TIMESCALE 1ns)\n    (INTERCONNECT u/Y v/A)\n", "unparsed INTERCONNECT"),
+def test_no_interconnect_is_no_delay():
+    assert sdf.interconnect_delay(sdf.delays(wrapped("    (IOPATH A X (0.1::0.1) (0.2::0.2))\n"))) == 0
+
+
+@pytest.mark.parametrize("entries, message", [
+    ("    (INTERCONNECT u/Y v/A (0.0::x))\n", "not a number"),
+    ("    (INTERCONNECT u/Y v/A)\n", "not an INTERCONNECT of two pins and its delays"),
 ])
-def test_garbled_interconnect_fails(text, message):
+def test_garbled_interconnect_fails(entries, message):
     with pytest.raises(PathError, match=message):
-        sdf.interconnect_delay(text)
+        sdf.delays(wrapped(entries))
 
 
 def test_shared_pairs_leave_conditional_iopaths_out():
-    text = """\
-  (INSTANCE mix)
+    text = wrapped("""\
     (IOPATH A X (0.1::0.1) (0.2::0.2))
     (IOPATH A X (0.3::0.3) (0.4::0.4))
     (COND A == 1'b1
      (IOPATH B X (0.1::0.1) (0.2::0.2)))
     (COND A == 1'b0
      (IOPATH B X (0.3::0.3) (0.4::0.4)))
-  (INSTANCE other)
-    (IOPATH A X (0.1::0.1) (0.2::0.2))
-"""
-    assert sdf.shared_pairs(text) == {("mix", "A", "X")}
+    (IOPATH B Y (0.1::0.1) (0.2::0.2))
+""")
+    assert sdf.shared_pairs(sdf.delays(text)) == {("u", "A", "X")}
 
 
 # SDF values

@@ -486,22 +486,18 @@ def path(args) -> int:
         print(line, flush=True)
 
     # the evidence decks and the SDF must each give their figure, though the shipped Liberty's errors are not gated
-    failures = []
+    failures = 0
+    for check in used["sdf"]:
+        failures += not check.passed
+        print(f"{'PASS' if check.passed else 'FAIL'} {check.corner} SDF: {check.path} "
+              f"{check.annotated_arrival * 1e9:.6f} ns annotated, {check.liberty_arrival * 1e9:.6f} ns from the "
+              f"Liberty, {check.difference * 1e12:+.3f} ps, {check.annotated} of {check.arcs} cell arcs annotated, "
+              f"{check.mismatched} of {check.compared} values differing"
+              + (f"; {check.reason()}" if not check.passed else ""), flush=True)
     for result in results:
         for deck_kind, reason in sorted(result.evidence_failure.items()):
-            failures.append(f"FAIL {result.corner} {result.kind} {deck_kind} deck of {result.shipped.name}: {reason}")
-    for check in used["sdf"]:
-        state = "PASS" if check.passed else "FAIL"
-        line = (f"{state} {check.corner} SDF: {check.path} {check.annotated_arrival * 1e9:.6f} ns annotated, "
-                f"{check.liberty_arrival * 1e9:.6f} ns from the Liberty, {check.difference * 1e12:+.3f} ps, "
-                f"{check.annotated} of {check.arcs} cell arcs annotated, {check.mismatched} of {check.compared} "
-                "values differing" + (f"; {check.reason()}" if not check.passed else ""))
-        if not check.passed:
-            failures.append(line)
-        print(line, flush=True)
-    for line in failures:
-        if " SDF: " not in line:
-            print(line, flush=True)
+            failures += 1
+            print(f"FAIL {result.corner} {result.kind} {deck_kind} deck of {result.shipped.name}: {reason}", flush=True)
     counts = {}
     for instance in used["netlist"].instances.values():
         counts[instance.cell] = counts.get(instance.cell, 0) + 1
@@ -533,7 +529,7 @@ def path(args) -> int:
     except OSError as error:
         stop(os_problem(error), "path")
     print(f"{report}: {len(results)} paths, gate {'passed' if verdict.passed else 'FAILED'}"
-          + (f", {len(failures)} evidence decks or SDF checks failed" if failures else ""))
+          + (f", {failures} evidence decks or SDF checks failed" if failures else ""))
     return 0 if verdict.passed and not failures else 1
 
 

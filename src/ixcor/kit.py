@@ -31,6 +31,7 @@ UNSUPPORTED_FF_ATTRIBUTES = ("clear_preset_var1", "clear_preset_var2")
 # the kit's two device model libraries: the current continuous models and the original micro-binned ones
 MODEL_LIBRARIES = {"combined": "combined", "original": "ngspice"}
 
+
 class KitError(ValueError):
     pass
 

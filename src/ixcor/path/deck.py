@@ -155,11 +155,12 @@ def all_instances(netlist: Netlist, path: TimedPath) -> list[str]:
 
 def reduced_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, header, timing: Timing,
                  models: str, include: str, subckts: dict[str, tuple[list[str], str]],
-                 pin_caps: dict[str, dict[str, float]], method: str, reltol: float) -> Deck:
-    """subckts maps each cell to its ports and text; pin_caps each cell's input pins to their capacitance."""
+                 pin_caps: dict[str, dict[str, float]], method: str, reltol: float, kind: str = REDUCED) -> Deck:
+    """subckts maps each cell to its ports and text; pin_caps each cell's input pins to their capacitance. kind
+    names a deck of this shape with other netlists or models, as extracted_deck gives it."""
     check_path(path, sensitisation)
     kept, sides = kept_instances(netlist, path)
-    return build_deck(REDUCED, netlist, path, sensitisation, kept, sides, corner, header, timing, models, include,
+    return build_deck(kind, netlist, path, sensitisation, kept, sides, corner, header, timing, models, include,
                       subckts, pin_caps, method, reltol)
 
 
@@ -170,10 +171,8 @@ def extracted_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, 
     extracted netlist and models the library of the kind."""
     if kind not in EXTRACTED:
         raise PathError(f"a deck of kind {kind!r} is not one of the extracted kinds {', '.join(EXTRACTED)}")
-    check_path(path, sensitisation)
-    kept, sides = kept_instances(netlist, path)
-    return build_deck(kind, netlist, path, sensitisation, kept, sides, corner, header, timing, models, include,
-                      subckts, pin_caps, method, reltol)
+    return reduced_deck(netlist, path, sensitisation, corner, header, timing, models, include, subckts, pin_caps,
+                        method, reltol, kind)
 
 
 def full_deck(netlist: Netlist, path: TimedPath, sensitisation, corner, header, timing: Timing,
@@ -302,8 +301,9 @@ def build_deck(kind: str, netlist: Netlist, path: TimedPath, sensitisation, kept
                         for name, pin in sides if netlist.instances[name].pins[pin] in nodes})
 
     stop = launch_time + 1.6 * path.arrival + 1e-9
-    text = render(TEMPLATES[kind], kind=kind, path=path.name, corner=corner.name, models=models, process=corner.process,
-                  netlist=include, temp=f"{corner.temp:g}", method=method, reltol=f"{reltol:g}", vdd=f"{vdd:g}",
+    text = render(TEMPLATES[kind], kind=kind, path=path.name, corner=corner.name, models=models,
+                  process=corner.process, netlist=include, temp=f"{corner.temp:g}", method=method,
+                  reltol=f"{reltol:g}", vdd=f"{vdd:g}",
                   sources="\n".join(sources), instances="\n".join(lines),
                   capacitors="\n".join(capacitors) or "* none", initial="\n".join(initial) or "* none")
     return Deck(text, path, kept, nodes, launch_time, stop, measured, held, held_nodes, side_nets, devices,

@@ -21,11 +21,11 @@ from . import sta
 from .correlate import KINDS, Correlated, pin_capacitances, sdc_timing, shipped_pin_capacitances
 from .deck import COMBINED, EXTRACTED, FULL, ORIGINAL, STORAGE, Timing, extracted_deck, full_deck, reduced_deck, \
     replaced_cells
-from .sdf import round_trip
 from .mapping import map_datapath
 from .model import PathError
 from .netlist import read_netlist
 from .order import slowest_first
+from .sdf import round_trip
 from .sensitise import cell_functions, sensitise
 from .simulate import DeckError, DeckGlitch, run_deck
 

@@ -30,15 +30,6 @@ RULE = re.compile(r"^-+$")
 LISTED = re.compile(r"^ (delay|internal net|primary input net|primary output net)\s+(\S+) -> (\S+)(?: .*)?$")
 HEADER = ["Not", "Delay type Total Annotated Annotated"]
 
-# the SDF lines that write_sdf puts one a line
-INSTANCE = re.compile(r"^\s*\(INSTANCE\s*(\S*?)\)\s*$")
-IOPATH = re.compile(r"^\s*\(IOPATH\s+(\S+)\s+(\S+)\s")
-STARTS_INTERCONNECT = re.compile(r"^\s*\(INTERCONNECT\b")
-INTERCONNECT = re.compile(r"^\s*\(INTERCONNECT\s+(\S+)\s+(\S+)\s+(.*)\)\s*$")
-COND = re.compile(r"^\s*\(COND\b")
-TIMESCALE = re.compile(r"^\s*\(TIMESCALE\s+(1|10|100)\s*(us|ns|ps)\)\s*$")
-SCALE = {"us": 1e-6, "ns": 1e-9, "ps": 1e-12}
-
 # SDF tokens: a backslash escapes the next character of a name
 TOKEN = re.compile(r'\s+|(?P<open>\()|(?P<close>\))|(?P<string>"[^"\n]*")|(?P<atom>(?:\\.|[^\s()"\\])+)')
 HEADER_ENTRIES = {"SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVIDER", "VOLTAGE", "PROCESS",
@@ -165,59 +156,6 @@ def read_annotation(text: str) -> dict[str, tuple[int, int]]:
         raise PathError(f"the annotation report lists {listed['cell']} cell and {listed['net']} net arcs as "
                         f"unannotated where its counts give {missing['cell']} and {missing['net']}")
     return rows
-
-
-# SDF
-
-def interconnect_delay(text: str) -> float:
-    """The largest absolute INTERCONNECT delay of an SDF that write_sdf wrote, in seconds."""
-    scales = [TIMESCALE.match(line) for line in text.splitlines() if TIMESCALE.match(line)]
-    if len(scales) != 1:
-        raise PathError(f"the SDF gives {len(scales)} TIMESCALE lines, not one")
-    scale = int(scales[0].group(1)) * SCALE[scales[0].group(2)]
-    largest = 0.0
-    for line in text.splitlines():
-        if not STARTS_INTERCONNECT.match(line):
-            continue
-        match = INTERCONNECT.match(line)
-        if not match:
-            raise PathError(f"unparsed INTERCONNECT line in the SDF: {line.strip()!r}")
-        values = re.findall(r"\(([^()]*)\)", match.group(3))
-        if not values:
-            raise PathError(f"an INTERCONNECT of the SDF gives no delay: {line.strip()!r}")
-        for triple in values:
-            for token in triple.split(":"):
-                if not token:
-                    continue
-                try:
-                    value = float(token)
-                except ValueError:
-                    raise PathError(f"not a number in the SDF: {line.strip()!r}") from None
-                largest = max(largest, abs(value) * scale)
-    return largest
-
-
-def shared_pairs(text: str) -> set[tuple[str, str, str]]:
-    """(instance, from pin, to pin) that an SDF gives more than one unconditional IOPATH."""
-    seen, shared = set(), set()
-    instance, conditional = None, False
-    for line in text.splitlines():
-        match = INSTANCE.match(line)
-        if match:
-            # write_sdf escapes every character of a name that is not a letter, digit or underscore
-            instance = re.sub(r"\\(.)", r"\1", match.group(1))
-            continue
-        if COND.match(line):
-            conditional = True
-        match = IOPATH.match(line)
-        if match:
-            key = (instance, match.group(1), match.group(2))
-            if not conditional and key in seen:
-                shared.add(key)
-            if not conditional:
-                seen.add(key)
-            conditional = False
-    return shared
 
 
 # SDF values
@@ -410,6 +348,23 @@ def compare(liberty: dict[Key, Decimal | None], rewritten: dict[Key, Decimal | N
     return found
 
 
+def interconnect_delay(values: dict[Key, Decimal | None]) -> float:
+    """The largest absolute INTERCONNECT delay of an SDF's values, in seconds."""
+    found = [abs(value) for key, value in values.items() if key.arc.startswith("INTERCONNECT ") and value is not None]
+    return float(max(found, default=0))
+
+
+def shared_pairs(values: dict[Key, Decimal | None]) -> set[tuple[str, str, str]]:
+    """(instance, from pin, to pin) that an SDF's values give more than one IOPATH without a condition."""
+    shared = set()
+    for key in values:
+        if key.arc.startswith("IOPATH ") and key.condition is None and key.occurrence > 1:
+            # write_sdf escapes every character of a name that is not a letter, digit or underscore
+            _, source, target = key.arc.split()
+            shared.add((re.sub(r"\\(.)", r"\1", key.instance), source, target))
+    return shared
+
+
 # round trip
 
 def arrival(path: TimedPath) -> float:
@@ -465,10 +420,11 @@ def check_sdf(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
     folder = Path(folder)
     if not Path(sdf).is_file():
         raise PathError(f"the SDF {sdf} is missing")
-    text = Path(sdf).read_text()
 
+    # OpenSTA reads the SDF first, so that a garbled one fails on its own error
     (plain,) = sta.retime(netlist_v, top, liberty, sdc, folder / "liberty", [path])
     (annotated,) = sta.retime(netlist_v, top, liberty, sdc, folder / "annotated", [path], sdf=sdf)
+    given = delays(Path(sdf).read_text())
     try:
         report = (folder / "annotated" / "annotated.txt").read_text()
     except OSError as error:
@@ -479,7 +435,7 @@ def check_sdf(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
     net_arcs, net_annotated = (sum(rows[label][index] for label in NET_ARCS) for index in (0, 1))
     if net_annotated != net_arcs:
         raise PathError(f"the SDF {sdf} annotated {net_annotated} of {net_arcs} net arcs")
-    interconnect = interconnect_delay(text)
+    interconnect = interconnect_delay(given)
     if interconnect != 0:
         raise PathError(f"the SDF {sdf} gives an interconnect delay of {interconnect * 1e12:.4f} ps where the "
                         "netlist has no parasitics")
@@ -491,7 +447,7 @@ def check_sdf(netlist_v: Path, top: str, liberty: Path, sdc: Path, folder: Path,
     mismatches = compare(expected, delays((folder / "annotated" / sta.REWRITTEN).read_text()))
 
     stages = {(stage.instance, stage.input_pin, stage.output_pin) for stage in path.stages}
-    shared = sorted(stages & shared_pairs(text))
+    shared = sorted(stages & shared_pairs(given))
     return SdfCheck(corner=corner, sdf=Path(sdf), path=path.name,
                     liberty_arrival=arrival(plain), annotated_arrival=arrival(annotated),
                     annotated=rows[CELL_ARCS][1], arcs=rows[CELL_ARCS][0], net_arcs=net_arcs,

@@ -1004,8 +1004,8 @@ def sdf_lines(checks: list, corners: list[str]) -> list[str]:
     lines += [
         "At each gated corner OpenSTA wrote an SDF file from ixcor's Liberty, read it back with the netlist, and "
         "timed again with the annotated delays the worst setup path that it had listed with the shipped Liberty. "
-        f"The check passes where the annotated arrival is within {tolerance} of the arrival with ixcor's Liberty alone, "
-        "the SDF annotates every cell arc of the netlist, and the SDF that OpenSTA writes again from the annotated "
+        f"The check passes where the annotated arrival is within {tolerance} of the arrival with ixcor's Liberty "
+        "alone, the SDF annotates every cell arc of the netlist, and the SDF that OpenSTA writes again from the annotated "
         "design carries every value of the one it wrote from the Liberty alone, within 1 fs. Both arrivals run "
         "from the launch clock's edge.",
         "",
