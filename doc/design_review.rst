@@ -859,7 +859,7 @@ with runs of its own.
      - medium
      - None yet. The report says that a hold path's stage is judged at its slowest side state and that no
        deck measures the fastest. Writing such arcs once per side state and building hold decks at the
-       fastest is the plan's later step (V15).
+       fastest is the plan's later step (V15), ``unbuilt:paths:hold-side-state``.
      - Not covered. In ``make flight-paths`` at 4d5ef79 no correlated hold path crosses such an arc.
    * - Y6. A cell outside an extracted deck becomes a capacitor of the shipped Liberty's pin capacitance. At
        review the extracted nand2_1 A, xnor2_1 B, a21oi_1 B1 and dfrtp_2 D drew -10.0% to +9.5% of that value at
